@@ -1,0 +1,171 @@
+Design review findings
+======================
+
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. R1 to R3 come from the second review of the plan.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - With A_RES = 1/2 and abs(A_DAC) = 1, a linear loop of gain 1 gives an NTF impulse response of 1, 0, 1, 0, -0.5.
+     - high
+     - Every linear test uses a quantizer gain of 2. The resonators are z^-1/(1 + z^-2) with the extra delays in the DAC paths.
+     - Use case 1: impulse-response test, NTF = 1, 0, 2, 0, 1 and STF = 0, 0, 1.
+   * - O2
+     - Leaving out eps_F, eps_FB, eps_gF and eps_gFB makes (7) read 83.9 dB instead of 72.4 dB at M = 400.
+     - high
+     - The resonator testbench measures all seven errors on the extracted si_resonator at each corner, and a post script prints dr_eq7.
+     - si_resonator testbench (not built, row si_bpdsm:spec:dr_eq7).
+   * - O3
+     - eps_g taken as g_o/g_in is half the paper's figure, so a cell at 0.6 % would print 0.30 % and pass.
+     - high
+     - eps_g is the error of a cell-to-cell transfer, 2 g_o/g_in for matched cells.
+     - Use case 1: unit test of 28 ppm from Table I. Use case 2: memory-cell testbench measuring one cell into the next.
+   * - O4
+     - A change of the 4 eps_s term of xi1 to 3 eps_s moves (7) by only 2.0 dB, inside the 3 dB acceptance.
+     - high
+     - The acceptance test also compares the NTF zeros of the linear loop with those from (8), within 5 %.
+     - Use case 1: faults xi1_eps_s with 4 -> 3 and 4 -> 2 patches.
+   * - O5
+     - A reset count set from a prediction that is three times wrong still prints the predicted time.
+     - medium
+     - bias_settle, cmfb_settle and reset_release are each compared with their own prediction.
+     - Use case 3: start-up testbench at three corners.
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A 1 ns kick of 50 uA into 1 pF moves the mirror gates by 50 mV, so the beta multiplier can fall back to zero while the count completes and VALID rises.
+     - high
+     - Continuous start-up, VALID = count done and bias good, count at least 1.25 times the ss prediction.
+     - The row valid_margin (min 0 ns) is in signoff/si_bpdsm.toml now and pending until the start-up testbench of use case 3 exists. Re-wake, EN dip and slow-edge cases run outside CI in use case 3.
+   * - L2
+     - A band of 4.5 mV around 0.9 V is never entered for good when the clock ripple exceeds 9 mV peak to peak.
+     - high
+     - Settling is judged on samples taken once per cycle at the end of phi2, against the mean of cycles 40 to 47.
+     - Use case 3: start-up testbench and ossizer wakeup.
+   * - L3
+     - A negative charge-injection error meets a lone maximum only by its sign.
+     - medium
+     - Rows print magnitudes. Signed values print under their own names and feed the 30 % comparison.
+     - Use case 1: ossizer dr refuses a negative error. Use case 2: post-processing test with a negative input.
+   * - L4
+     - A crash is no catch, and eps_g grows only by (1 + A_reg) when the regulating loop opens.
+     - medium
+     - ossizer predicts each faulted figure, each fault runs once on the schematic first, and an uncaught fault is listed.
+     - regfb_open_lvs is planted now (tests/faults/regfb_open_lvs.patch, fails = "lvs"). The eps_g half comes with the memory-cell testbenches of use case 2.
+   * - L5
+     - A resonator that exists only as a schematic seemed impossible to list.
+     - none
+     - The lock allows a row ROW/schematic beside each locked spec row.
+     - Nothing to test.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At J = 40 uA a cell draws about 180 uA, so the modulator reaches 1.76 mA at tt and about 2.0 mA at ss.
+     - high
+     - J = 20 uA, I_ref = 5 uA, a current table at every corner, and size memcell refuses a worst-corner total above 1.5 mA.
+     - si_memcell: ``make optable-check`` prints the cell's current at tt, ss and ff (100 uA at each, 15 uA above the first plan's 85 uA). The supply testbench of si_bpdsm (use case 4) and the refusal in size memcell (use case 2) remain.
+   * - B2
+     - The 1024-cycle transient of about 500 devices takes 38 to 59 minutes on one thread.
+     - high
+     - Budget in wall-minutes on the critical path, measure seconds a cycle on the resonator and on 32 cycles first.
+     - doc/ci.md records the measured steps. The modulator transient comes with use case 4.
+   * - B3
+     - pMOS steering switches have 0 to 0.15 V of overdrive at ss, which gives eps_F of about 8 % and 46 dB from (7).
+     - high
+     - nMOS steering switches sized at ss, and a node-voltage table at ss and ff before the schematic.
+     - si_memcell's node-voltage table at tt, ss and ff (``make optable-check``). The steering switches come with si_resonator.
+   * - B4
+     - At C_H = 1 pF eps_s is about 1e-7 at ss, so memw_halved could never be caught.
+     - medium
+     - C_H is the largest value that keeps eps_s at half its limit at ss.
+     - The step simulation in doc/memcell.md sets C_H = 25 x 25 um (0.124 % at ss). The fault memw_halved comes with use case 2.
+
+Found while designing si_memcell
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The pfet_01v8 threshold is about 1.0 V (1.03 V at tt), so the paper's pMOS folded cascode would need its gate below VSS with the input node near 0.9 V.
+     - high
+     - The cell is turned over: pMOS memory transistor, nMOS folded cascode, pMOS regulating stage (doc/memcell.md).
+     - ``make optable-check``: every device except the switches keeps 100 mV above V_DSAT at tt, ss and ff at 0 and plus or minus J/2.
+   * - P2
+     - With a 0.84 um memory switch, a J/2 step at ss drove the folded node to 1.5 V while the memory gate crept up at 1.3 mV/ns through the nearly-off switch.
+     - high
+     - 2 um switch with a 1 um dummy.
+     - Step simulation in doc/memcell.md. The eps_s testbench at ss comes with use case 2.
+   * - P3
+     - A memory cell returns in its hold phase exactly the common-mode current it absorbed while sampling, whatever its CMFB does, because the CMFB acts on the stored state. A sign that the resonator makes by crossing the differential wires is no sign for the common mode. With the feedback of 2 crossed, the common-mode loop of the resonator has poles at 2 plus or minus the square root of 3.
+     - high
+     - To be designed with si_resonator: common-mode damping, for example a feedforward of the held common mode at each cell output. The cell's CMFB sets only its DC common mode.
+     - A common-mode impulse run of si_resonator, required before its layout (row ossizer:cell:si_resonator).
+
+Second review of the plan
+-------------------------
+
+The checks named below are in ``doc/review/loop_cases.tcl``, which runs the loop with a 1-bit quantizer and prints the peaks in units of I_ref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One latch and one flip-flop feeding one DAC give z^-1 at both taps. The characteristic equation becomes z^4 + z - 1 = 0 with a root at z = -1.22. The case holds. With z^-1 at both taps, ``tclsh doc/review/loop_cases.tcl`` reaches 881 I_ref in the first resonator after 4000 samples, against a peak of 2 I_ref with the plan's delays.
+     - high
+     - Tap 1 takes the bit from a clocked one-period register, with a DAC branch for each tap. Before layout, the transistor-level feedback sequence at both taps is compared with the behavioural loop.
+     - Not built yet. The rule stands in the rows ossizer:cell:si_dac and ossizer:cell:si_quantizer.
+   * - R2
+     - At -3 dBFS the first resonator's outputs are 0, 0.5, 0.5, -2, -2, 1.5 I_ref, so an integrator that holds the difference of successive outputs reaches 3.5 I_ref = 17.5 uA = 0.875 J, against a planned 0.5 J. The case holds: ``tclsh doc/review/loop_cases.tcl`` prints these outputs and a largest step of 3.5 I_ref. si_memcell is sized and tabulated at plus or minus J/2 only.
+     - high
+     - ossizer loop reports the peak current of all eight memory cells up to the largest rated input. The sizing takes I_ref, J and the internal scaling from those peaks, then prices supply current and thermal DR again.
+     - Not built yet. The rule stands in the rows ossizer:usecase:budget and ossizer:usecase:sizing.
+   * - R3
+     - EN is asynchronous to CLK. With a count of 16 edges, VALID comes at 1.875 us when EN rises just before an edge and at 2.0 us plus the logic delay when it rises just after, which misses the 2 us limit. No single phase is worst for both en_to_valid and valid_margin. The case holds by this arithmetic.
+     - high
+     - The start-up testbench runs with EN just before and just after the counting edge, and reports the greatest en_to_valid and the least valid_margin. The least reset count is 1.25 times the slowest prediction plus one clock period.
+     - Not built yet. The rule stands in the rows ossizer:usecase:wakeup and ossizer:cell:si_wake.

@@ -1,0 +1,3 @@
+magic?
+<< ndiff >>
+rect 0 0 one two

@@ -1,0 +1,73 @@
+# Hand check of the si_memcell supply current
+#
+#   tclsh tests/optable/handcheck.tcl PARAMS RESULT
+#
+# Sums the designed branch currents of the VDD pin at zero input and
+# compares them with the simulated I(VDD) of one corner, within 5 %.
+
+proc fail {message} {
+    puts stderr "handcheck: $message"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+if {[llength $argv] != 2} {
+    fail "usage: handcheck.tcl PARAMS RESULT"
+}
+lassign $argv paramsFile resultFile
+
+if {[catch {open $paramsFile} channel]} {
+    fail "cannot read $paramsFile"
+}
+set rows {}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {[llength $line] != 5} {
+        fail "unreadable row '$line'"
+    }
+    dict set rows [lindex $line 0] [lrange $line 1 end]
+}
+close $channel
+
+proc count {rows role column} {
+    set index [lsearch {w l nf m} $column]
+    if {![dict exists $rows $role]} {
+        fail "no row $role"
+    }
+    return [lindex [dict get $rows $role] $index]
+}
+
+# Designed currents in uA
+set bias 5.0
+set J 20.0
+set unitN [expr {$bias / [count $rows biasn m]}]
+set unitP [expr {$bias / [count $rows biasp m]}]
+set source [expr {[count $rows source m] * $unitP}]
+set regulator [expr {[count $rows regload m] * $unitN}]
+set reference [expr {[count $rows cmref m] * $unitN}]
+set sense [expr {2 * $J * [count $rows sense nf] / [count $rows memory nf]}]
+set mirror [expr {($reference - $sense) * [count $rows cmmirror m] / [count $rows cmdiode m]}]
+set cascodes [expr {[count $rows casngen m] * $unitP + [count $rows caspgen m] * $unitN}]
+set hand [expr {2 * $J + 2 * $source + 2 * $regulator + $reference + $mirror + $cascodes + $bias}]
+
+if {[catch {open $resultFile} channel]} {
+    fail "cannot read $resultFile"
+}
+set simulated ""
+foreach line [split [read $channel] \n] {
+    if {[lindex $line 0] eq "zero" && [lindex $line 1] eq "idd"} {
+        set simulated [expr {[lindex $line 2] * 1e6}]
+    }
+}
+close $channel
+if {$simulated eq ""} {
+    fail "no zero-input idd in $resultFile"
+}
+
+set error [expr {($simulated - $hand) / $hand}]
+puts [format "handcheck: hand %.1f uA, simulated %.1f uA, %+.1f %%" $hand $simulated [expr {100 * $error}]]
+if {abs($error) > 0.05} {
+    puts "0 passed, 1 failed"
+    exit 1
+}
+puts "1 passed, 0 failed"

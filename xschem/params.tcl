@@ -1,0 +1,110 @@
+# si_memcell size reader
+
+namespace eval ::memcell {
+    variable file [file join [file dirname [file normalize [info script]]] si_memcell.params]
+    variable rows [dict create]
+    variable text {}
+    variable errors {}
+}
+
+# Parse params text into a dict: role -> {w l nf m}
+proc ::memcell::parse {text path} {
+    set rows [dict create]
+    set number {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            error "$path:$lineno: expected 'role w l nf m', found [llength $fields] fields: $line"
+        }
+        lassign $fields role w l nf m
+
+        # Check every field before it reaches a netlist
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $role]} {
+            error "$path:$lineno: bad role name '$role'"
+        }
+        foreach name {w l} {
+            set value [set $name]
+            if {![regexp $number $value] || !([scan $value %g] > 0 && [scan $value %g] < Inf)} {
+                error "$path:$lineno: $role $name = '$value' is not a positive number"
+            }
+
+            # Scan to a double because Tcl reads 08 as a bad octal integer
+            set $name [scan $value %g]
+        }
+        foreach {name value} [list nf $nf m $m] {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                error "$path:$lineno: $role $name = '$value' is not a positive integer"
+            }
+        }
+        if {[dict exists $rows $role]} {
+            error "$path:$lineno: role '$role' is given twice"
+        }
+        dict set rows $role [dict create w $w l $l nf $nf m $m]
+    }
+    if {[dict size $rows] == 0} {
+        error "$path: no size rows"
+    }
+    return $rows
+}
+
+# Read the params file on every lookup and parse it again when it has changed
+proc ::memcell::load {} {
+    variable file
+    variable rows
+    variable text
+    if {![file isfile $file] || [catch {open $file r} channel]} {
+        set text {}
+        error "$file: params file not found or not readable"
+    }
+    set now [read $channel]
+    close $channel
+    if {$now ne $text} {
+        set text {}
+        set rows [parse $now $file]
+        set text $now
+    }
+    return $rows
+}
+
+# Print a number without float noise (0.42*3 gives 1.26, not 1.2599999999999998)
+proc ::memcell::number {value} {
+    return [format %.10g $value]
+}
+
+# Look up one size of a role: W (total width w*nf), w (one finger, the MIM width), L, nf or m
+proc ::memcell::size {role field} {
+    variable file
+    set rows [load]
+    if {![dict exists $rows $role]} {
+        error "$file: no row for role '$role'"
+    }
+    set row [dict get $rows $role]
+    switch -exact -- $field {
+        W {return [number [expr {[dict get $row w] * [dict get $row nf]}]]}
+        w {return [number [dict get $row w]]}
+        L {return [number [dict get $row l]]}
+        nf {return [dict get $row nf]}
+        m {return [dict get $row m]}
+        default {error "unknown size field '$field' for role '$role' (use W, w, L, nf or m)"}
+    }
+}
+
+# Return a size to an attribute, as in W="tcleval([memcell_size memory W])"
+proc memcell_size {role field} {
+    if {[catch {::memcell::size $role $field} result]} {
+        lappend ::memcell::errors $result
+        # xschem catches errors inside tcleval() and writes '?' into the
+        # netlist, so the message is printed here for netlist.sh to find.
+        if {[info commands xschem] ne {}} {
+            puts stderr "memcell_size error: $result"
+        }
+        error $result
+    }
+    return $result
+}

@@ -1,0 +1,89 @@
+# ossizer and si_bpdsm
+
+ossizer is a Tcl sizing tool for switched-current (SI) sigma-delta modulators on the SKY130 PDK. It applies the error-budget method of "A CMOS 0.8-μm Transistor-Only 1.63-MHz Switched-Current Bandpass ΣΔ Modulator for AM Signal A/D Conversion" (Sections II and III) and is proven on si_bpdsm, a fourth-order SI bandpass modulator at fs = 8 MHz with a 10 kHz band at fs/4. The modulator is designed, laid out, extracted and signed off in this repository, from kit devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po).
+
+The design is built for a sensor node that wakes the converter for short bursts, so the time from EN to a valid output and the supply current are held as tightly as the accuracy.
+
+## Set-up
+
+You need a machine with the tools below on PATH and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Then, from the repository's root:
+
+    make         # builds every netlist and layout and runs signoff on them
+    make test    # runs the tests, the builds, the project's checks and signoff, and ends with "N passed, M failed"
+
+`bash .ci/run` is what CI runs. It installs the Debian packages listed below at pinned versions, checks that the tools are present, and calls `make test`.
+
+| Tool | Use | Source |
+|---|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows and planted faults | comes with the machine |
+| Magic 8.3 | layout generators, the guard-ring check | comes with the machine |
+| Netgen | LVS (called by signoff) | comes with the machine |
+| xschem | schematics and their netlists | comes with the machine |
+| ngspice 45 | operating points and testbenches | comes with the machine |
+| tcl 8.6, tcllib | scripts, tests, JSON | Debian `tcl`, `tcllib` |
+| python3 3.11 or later | converts the TOML specification to JSON (tomllib) | Debian `python3` |
+| make, patch, rsync | flows and fault patches | Debian |
+
+`signoff` is a tool the project needs, not a part of it. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means that a design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. No release is cut while that list holds a row.
+
+## Specification
+
+The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own row valid_margin. The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
+
+## Make targets
+
+| Target | Result |
+|---|---|
+| `netlist` | `build/xschem/CELL.spice` from each xschem schematic, with sizes read from `xschem/CELL.params` |
+| `layout` | `build/mag/CELL.mag` and `build/gds/CELL.gds` from each Magic generator in `layout/` |
+| `signoff` | `signoff run signoff/si_bpdsm.toml`, whole |
+| `optable` | operating points of si_memcell at every corner, spliced into `doc/memcell.md` |
+| `optable-check` | fails when the tables in `doc/memcell.md` differ from a fresh run |
+| `guard-ring` | the guard-ring check on every laid-out cell of the configuration |
+| `test` | everything above that checks, then the verdict and the pending list |
+
+## Cells
+
+| Cell | State | Notes |
+|---|---|---|
+| si_memcell | schematic, layout, drc, lvs and pex in signoff | doc/memcell.md |
+| si_bias, si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
+
+## Guard-ring check
+
+Every laid-out cell must keep its nMOS devices inside a closed p-tap ring tied to VSS and its pMOS devices inside a closed n-tap ring tied to VDD. `checks/guard_ring.tcl` decides this in Magic from the flattened geometry: a device passes when no path from outside the cell's bounding box reaches it without crossing tap material of the right kind. Ring pieces must share an edge, because two pieces that touch only at a corner leave the ring open, as they do in Magic's own connectivity.
+
+    checks/run_guard_ring.sh signoff/si_bpdsm.toml        # every laid-out cell of the configuration
+    checks/run_guard_ring.sh build/gds/si_memcell.gds      # one layout
+
+| Line | Meaning |
+|---|---|
+| `guard_ring CELL pass` | every device of CELL is enclosed by a ring of the right kind |
+| `guard_ring CELL FAIL reason` | the first device found outside a ring, with its lower-left corner in um, or the input problem |
+| `guard_ring note: CELL has no layout yet` | the cell has `layout = ""` and is not judged |
+| `guard_ring summary: PASS (N cells)` or `FAIL (M of N cells failed)` | the verdict, always the last line |
+
+A missing, garbled or wrong-kit layout fails, as does a cell without MOS devices or a configuration that cannot be read. The check judges geometry only. LVS shows that the rings are tied to their rails. `tests/guard_ring/run.sh` draws its own small layouts and runs the check on them.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| regfb_open_lvs | removes the wire from INP to the regulating stage's gate in layout/si_memcell.tcl | lvs |
+| guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `README.md`, `Makefile`, `.ci/run` | set-up, flows and CI |
+| `bin/`, `ossizer/` | the tool (use case 1 onwards) |
+| `xschem/`, `xschem/tb/` | cells, symbols, parameter files, testbenches |
+| `layout/` | one Magic Tcl generator a cell, and their shared procedures |
+| `checks/` | the project's own checks (guard ring) |
+| `signoff/` | `si_bpdsm.toml`, the locked copy of the limits, `pending` |
+| `doc/` | design notes, review table, CI timing |
+| `tests/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests, our own inputs, files from elsewhere, deliberate test-bug patches |
+| `build/` | everything built, never committed |
