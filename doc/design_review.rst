@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. R1 to R3 come from the second review of the plan.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, which a reviewer ran with ngspice against the requirements alone. R1 to R3 come from the second review of the plan.
 
 Ordinary operation
 ------------------
@@ -105,12 +105,12 @@ Budgets
      - pMOS steering switches have 0 to 0.15 V of overdrive at ss, which gives eps_F of about 8 % and 46 dB from (7).
      - high
      - nMOS steering switches sized at ss, and a node-voltage table at ss and ff before the schematic.
-     - si_memcell's node-voltage table at tt, ss and ff (``make optable-check``). The steering switches come with si_resonator.
+     - si_memcell's node-voltage table at tt, ss and ff, sampling and holding (``make optable-check``). The folded nodes now sit at 0.73 V to 0.82 V at ss, so the steering switches need sizing there too (V2).
    * - B4
      - At C_H = 1 pF eps_s is about 1e-7 at ss, so memw_halved could never be caught.
      - medium
      - C_H is the largest value that keeps eps_s at half its limit at ss.
-     - The step simulation in doc/memcell.md sets C_H = 25 x 25 um (0.124 % at ss). The fault memw_halved comes with use case 2.
+     - doc/memcell.md sets C_H = 23 x 23 um, the largest square that keeps tau within 7.5 ns at ss with the capacitors high (V5). The fault memw_halved comes with use case 2.
 
 Found while designing si_memcell
 --------------------------------
@@ -127,18 +127,57 @@ Found while designing si_memcell
    * - P1
      - The pfet_01v8 threshold is about 1.0 V (1.03 V at tt), so the paper's pMOS folded cascode would need its gate below VSS with the input node near 0.9 V.
      - high
-     - The cell is turned over: pMOS memory transistor, nMOS folded cascode, pMOS regulating stage (doc/memcell.md).
-     - ``make optable-check``: every device except the switches keeps 100 mV above V_DSAT at tt, ss and ff at 0 and plus or minus J/2.
+     - The cell is turned over: pMOS memory transistor, nMOS folded cascode, pMOS regulating stage (doc/memcell.md). The input and output moved to the folded node after V1.
+     - ``make optable-check``: every device except the switches keeps 100 mV above V_DSAT at tt, ss and ff, at 0 and plus or minus J/2, sampling and holding.
    * - P2
      - With a 0.84 um memory switch, a J/2 step at ss drove the folded node to 1.5 V while the memory gate crept up at 1.3 mV/ns through the nearly-off switch.
      - high
      - 2 um switch with a 1 um dummy.
-     - Step simulation in doc/memcell.md. The eps_s testbench at ss comes with use case 2.
+     - A step simulation during the design, whose deck was not kept. The eps_s testbench at ss comes with use case 2.
    * - P3
      - A memory cell returns in its hold phase exactly the common-mode current it absorbed while sampling, whatever its CMFB does, because the CMFB acts on the stored state. A sign that the resonator makes by crossing the differential wires is no sign for the common mode. With the feedback of 2 crossed, the common-mode loop of the resonator has poles at 2 plus or minus the square root of 3.
      - high
      - To be designed with si_resonator: common-mode damping, for example a feedforward of the held common mode at each cell output. The cell's CMFB sets only its DC common mode.
      - A common-mode impulse run of si_resonator, required before its layout (row ossizer:cell:si_resonator).
+
+Review of the changed si_memcell plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With INP and INN on the regulated memory drain, a holding cell drives the next cell's regulated node, and the two regulators fight. Through a 2/0.15 steering switch at tt the next cell took 11.4 uA of 20 uA (``doc/review/v1/steer_tt.spice``, run beside the first plan's netlist kept there), and under tt mismatch 6 of 10 seeds showed offsets of about 12 uA. The folded node floated to a rail while the cell held.
+     - high
+     - INP and INN moved to the folded node, which is the input while sampling and a regulated-cascode output while holding. The memory drain stays regulated in both phases.
+     - ``make optable-check``: the transfer into a sampling copy at every corner (0.10 % to 0.37 % after 50 ns). Mismatch transfer comes with the eps_g_mc testbench of use case 2.
+   * - V2
+     - The saturation check covered the sampling phase only. Holding plus or minus J/2 and driving a copy, the fold cascode kept 33 mV at ss and the source cascode left saturation.
+     - high
+     - ``make optable`` adds the holding phase with the cell driving a sampling copy. The new sizes keep 101 mV in both phases. The folded nodes sit at 0.73 V to 0.82 V at ss, so 2/0.15 nMOS steering switches pass only about 90 % of the current there.
+     - ``make optable-check`` for the margins. ``doc/review/steering_cases.sh`` for the steering switches, whose sizing is a rule of si_resonator.
+   * - V3
+     - With RST high while PHI is high at tt, the cell still stored 8.7 uA of a 20 uA differential input, because the loops overpower the 0.84/0.15 reset switch.
+     - medium
+     - PHI stays low in every cell while RST is high, so the reset acts on held gates.
+     - Not built yet. The rule stands in the row ossizer:cell:si_clkgen, and the start-up testbench of use case 3 will show it.
+   * - V4
+     - A cell output left open between its memory switch opening and its steering switch closing runs to the rail and dumps its charge into the next cell. With the steering switches 5 ns late, the copy is 6.4 % off 50 ns later at ss.
+     - high
+     - The steering phases overlap the memory phases (phi1d, phi2d), so no output is ever left open.
+     - ``doc/review/steering_cases.sh``. The rule stands in the row ossizer:cell:si_clkgen.
+   * - V5
+     - The C_H budget used nominal capacitance. At the ss corner of the specification the capacitors are high, and a 25 x 25 um MIM reached 1.42 pF and 0.184 % at 8 MHz, over the half-limit target of 0.125 %. The stored bias was also 18.8 uA instead of 20 uA at tt.
+     - medium
+     - C_H is 23 x 23 um (1.21 pF with the capacitors high). The CMFB reference is 3 x 3.2/1, which stores 19.6 uA to 20.5 uA over the corners.
+     - The eps_s testbench of use case 2 at the ss corner of the specification. The stored bias is in the operating-point results of ``make optable``.
+
 
 Second review of the plan
 -------------------------

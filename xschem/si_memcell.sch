@@ -72,10 +72,10 @@ N -40 -200 -20 -200 {lab=vcasp}
 N 20 -200 60 -200 {lab=VDD}
 N 20 -270 20 -230 {lab=srcp}
 N 20 0 60 0 {lab=VSS}
-N 20 -170 20 -90 {lab=foldp}
-N 20 -90 20 -30 {lab=foldp}
-N 20 -90 180 -90 {lab=foldp}
-N -260 -100 -240 -100 {lab=INP}
+N 20 -170 20 -90 {lab=INP}
+N 20 -90 20 -30 {lab=INP}
+N 20 -90 180 -90 {lab=INP}
+N -260 -100 -240 -100 {lab=drainp}
 N -200 -100 -160 -100 {lab=VDD}
 N -200 -130 -200 -150 {lab=VDD}
 N -260 100 -240 100 {lab=IBN}
@@ -97,10 +97,10 @@ N 360 0 360 30 {lab=gatep}
 N 360 90 360 110 {lab=VSS}
 N 480 0 520 0 {lab=VDD}
 N 480 -30 480 -50 {lab=VDD}
-N 480 30 480 160 {lab=INP}
-N 20 30 20 160 {lab=INP}
-N 20 160 20 200 {lab=INP}
-N 20 160 480 160 {lab=INP}
+N 480 30 480 160 {lab=drainp}
+N 20 30 20 160 {lab=drainp}
+N 20 160 20 200 {lab=drainp}
+N 20 160 480 160 {lab=drainp}
 N -40 230 -20 230 {lab=vcasn}
 N 20 230 60 230 {lab=VSS}
 N -40 350 -20 350 {lab=IBN}
@@ -118,10 +118,10 @@ N 880 -200 900 -200 {lab=vcasp}
 N 940 -200 980 -200 {lab=VDD}
 N 940 -270 940 -230 {lab=srcn}
 N 940 0 980 0 {lab=VSS}
-N 940 -170 940 -90 {lab=foldn}
-N 940 -90 940 -30 {lab=foldn}
-N 940 -90 1100 -90 {lab=foldn}
-N 660 -100 680 -100 {lab=INN}
+N 940 -170 940 -90 {lab=INN}
+N 940 -90 940 -30 {lab=INN}
+N 940 -90 1100 -90 {lab=INN}
+N 660 -100 680 -100 {lab=drainn}
 N 720 -100 760 -100 {lab=VDD}
 N 720 -130 720 -150 {lab=VDD}
 N 660 100 680 100 {lab=IBN}
@@ -143,10 +143,10 @@ N 1280 0 1280 30 {lab=gaten}
 N 1280 90 1280 110 {lab=VSS}
 N 1400 0 1440 0 {lab=VDD}
 N 1400 -30 1400 -50 {lab=VDD}
-N 1400 30 1400 160 {lab=INN}
-N 940 30 940 160 {lab=INN}
-N 940 160 940 200 {lab=INN}
-N 940 160 1400 160 {lab=INN}
+N 1400 30 1400 160 {lab=drainn}
+N 940 30 940 160 {lab=drainn}
+N 940 160 940 200 {lab=drainn}
+N 940 160 1400 160 {lab=drainn}
 N 880 230 900 230 {lab=vcasn}
 N 940 230 980 230 {lab=VSS}
 N 880 350 900 350 {lab=IBN}
@@ -447,7 +447,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 60 0 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 -90 0 1 {name=l48 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 60 -90 0 1 {name=l48 sig_type=std_logic lab=INP}
 C {sky130_fd_pr/pfet_01v8.sym} -220 -100 0 0 {name=REGP
 W="tcleval([memcell_size regulator W])"
 L="tcleval([memcell_size regulator L])"
@@ -462,7 +462,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -260 -100 0 0 {name=l49 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -260 -100 0 0 {name=l49 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} -160 -100 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -200 -150 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -220 100 0 0 {name=RLP
@@ -542,7 +542,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 0 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -50 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 160 0 1 {name=l65 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 480 160 0 1 {name=l65 sig_type=std_logic lab=drainp}
 C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=SKCP
 W="tcleval([memcell_size sinkcas W])"
 L="tcleval([memcell_size sinkcas L])"
@@ -646,7 +646,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 980 0 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 -90 0 1 {name=l82 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 980 -90 0 1 {name=l82 sig_type=std_logic lab=INN}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=REGN
 W="tcleval([memcell_size regulator W])"
 L="tcleval([memcell_size regulator L])"
@@ -661,7 +661,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 -100 0 0 {name=l83 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 660 -100 0 0 {name=l83 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 760 -100 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -150 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=RLN
@@ -741,7 +741,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1440 0 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 -50 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 160 0 1 {name=l99 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1400 160 0 1 {name=l99 sig_type=std_logic lab=drainn}
 C {sky130_fd_pr/nfet_01v8.sym} 920 230 0 0 {name=SKCN
 W="tcleval([memcell_size sinkcas W])"
 L="tcleval([memcell_size sinkcas L])"

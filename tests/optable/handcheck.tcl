@@ -37,17 +37,25 @@ proc count {rows role column} {
     return [lindex [dict get $rows $role] $index]
 }
 
+# Size of a device as W/L times its count
+proc ratio {rows role} {
+    expr {[count $rows $role w] * [count $rows $role nf] * [count $rows $role m] / double([count $rows $role l])}
+}
+
+# Mirror a bias current into a role
+proc mirrored {rows role diode current} {
+    expr {$current * [ratio $rows $role] / [ratio $rows $diode]}
+}
+
 # Designed currents in uA
 set bias 5.0
 set J 20.0
-set unitN [expr {$bias / [count $rows biasn m]}]
-set unitP [expr {$bias / [count $rows biasp m]}]
-set source [expr {[count $rows source m] * $unitP}]
-set regulator [expr {[count $rows regload m] * $unitN}]
-set reference [expr {[count $rows cmref m] * $unitN}]
-set sense [expr {2 * $J * [count $rows sense nf] / [count $rows memory nf]}]
-set mirror [expr {($reference - $sense) * [count $rows cmmirror m] / [count $rows cmdiode m]}]
-set cascodes [expr {[count $rows casngen m] * $unitP + [count $rows caspgen m] * $unitN}]
+set source [mirrored $rows source biasp $bias]
+set regulator [mirrored $rows regload biasn $bias]
+set reference [mirrored $rows cmref biasn $bias]
+set sense [expr {2 * $J * [ratio $rows sense] / [ratio $rows memory]}]
+set mirror [mirrored $rows cmmirror cmdiode [expr {$reference - $sense}]]
+set cascodes [expr {[mirrored $rows casngen biasp $bias] + [mirrored $rows caspgen biasn $bias]}]
 set hand [expr {2 * $J + 2 * $source + 2 * $regulator + $reference + $mirror + $cascodes + $bias}]
 
 if {[catch {open $resultFile} channel]} {

@@ -75,10 +75,73 @@ test table-at-limit {101 mV is not a miss} -body {
     regexp {Every judged device keeps} $output
 } -result 1
 
-test table-past-limit {99 mV is a miss, named with its corner and state} -body {
+test table-past-limit-hold {99 mV while holding is a miss, named with its corner, phase and input} -body {
     lassign [run $script table $cases/tt.result $cases/past.result] status output
-    list [regexp {xcasp at ff \(\+J/2\): 99 mV} $output] [regexp {Every judged} $output]
+    list [regexp {xcasp at ff, holding \+J/2: 99 mV} $output] [regexp {Every judged} $output]
 } -result {1 0}
+
+test table-past-limit-sampling {99 mV while sampling is a miss too} -body {
+    lassign [run $script table $cases/tt.result $cases/pastsample.result] status output
+    list [regexp {xcasp at ff, sampling -J/2: 99 mV} $output] [regexp {holding} [lindex [regexp -inline {xcasp at ff, [^\n]*} $output] 0]]
+} -result {1 0}
+
+test table-transfer {transfer error is passed on less stored, over stored} -body {
+    lassign [run $script table $cases/tt.result $cases/ss.result] status output
+    list [regexp {\| tt \| \+J/2 \| 20.000 uA \| 20.050 uA \| \+0.250 % \|} $output] \
+        [regexp {\| ss \| -J/2 \| -20.000 uA \| -19.900 uA \| -0.500 % \|} $output]
+} -result {1 1}
+
+test table-transfer-missing {a hold state without the load current fails} -body {
+    set text [slurp $cases/tt.result]
+    regsub -all -line {^hold_plus load\.xmemn\.id .*$} $text {} text
+    write $scratch/noload.result $text
+    lassign [run $script table $scratch/noload.result] status output
+    list $status [regexp {load.xmemn.id missing} $output]
+} -result {1 1}
+
+# Hand check of the supply current
+set handcheck $root/tests/optable/handcheck.tcl
+
+proc idd_case {name idd} {
+    global cases scratch
+    set text [slurp $cases/tt.result]
+    regsub -line {^zero idd .*$} $text "zero idd $idd" text
+    write $scratch/$name.result $text
+    return $scratch/$name.result
+}
+
+test handcheck-within {95 uA against a hand sum of 99.0 uA passes} -body {
+    lassign [run $handcheck $cases/handcheck.params $cases/tt.result] status output
+    list $status [regexp {hand 99.0 uA, simulated 95.0 uA} $output]
+} -result {0 1}
+
+test handcheck-below {5.2 % below the hand sum fails} -body {
+    lindex [run $handcheck $cases/handcheck.params [idd_case low 9.385e-05]] 0
+} -result 1
+
+test handcheck-above {5.2 % above the hand sum fails} -body {
+    lindex [run $handcheck $cases/handcheck.params [idd_case high 1.0415e-04]] 0
+} -result 1
+
+test handcheck-double {twice the hand sum fails} -body {
+    lindex [run $handcheck $cases/handcheck.params [idd_case double 1.98e-04]] 0
+} -result 1
+
+test handcheck-missing-params {a missing parameter file fails} -body {
+    lassign [run $handcheck $cases/nothere.params $cases/tt.result] status output
+    list $status [regexp {cannot read} $output]
+} -result {1 1}
+
+test handcheck-garbled-params {a garbled parameter row fails} -body {
+    write $scratch/garbled.params "memory 6 0.5 8\n"
+    lassign [run $handcheck $scratch/garbled.params $cases/tt.result] status output
+    list $status [regexp {unreadable row} $output]
+} -result {1 1}
+
+test handcheck-no-idd {a result without the zero-input current fails} -body {
+    lassign [run $handcheck $cases/handcheck.params $cases/garbled.result] status output
+    list $status [regexp {no zero-input idd} $output]
+} -result {1 1}
 
 test table-supply {supply current row adds the IBN input} -body {
     lassign [run $script table $cases/tt.result] status output
@@ -116,6 +179,20 @@ test table-missing-vdsat {a device without its vdsat fails} -body {
     write $scratch/novdsat.result $text
     lassign [run $script table $cases/tt.result $scratch/novdsat.result] status output
     list $status [regexp {xcasp.vdsat missing} $output]
+} -result {1 1}
+
+test steer-override-garbled {a garbled steering override fails} -body {
+    set ::env(MEMCELL_STEER_W) wide
+    lassign [run $script table $cases/tt.result] status output
+    unset ::env(MEMCELL_STEER_W)
+    list $status [regexp {MEMCELL_STEER_W is not a positive number} $output]
+} -result {1 1}
+
+test steer-override-negative {a negative steering time fails} -body {
+    set ::env(MEMCELL_STEER_AT) -1e-9
+    lassign [run $script table $cases/tt.result] status output
+    unset ::env(MEMCELL_STEER_AT)
+    list $status [regexp {MEMCELL_STEER_AT is not a positive number} $output]
 } -result {1 1}
 
 # Simulator output

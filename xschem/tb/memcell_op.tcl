@@ -13,10 +13,28 @@ package require json
 namespace eval memcell_op {
     variable headroom 0.1
     variable states {zero 0 plus 10e-6 minus -10e-6}
+    # The memory switch opens at 100 ns, the steering switch closes 0.3 ns
+    # later while the input is still applied, as the overlapping steering
+    # phases do, and the cell is read after 50 ns of holding.
+    variable hold {open 100e-9 steer 100.3e-9 release 100.5e-9 read 150e-9 steer_w 8}
+}
+
+# Let a study change the steering switch's width (um) and closing time (s)
+foreach {variable key} {MEMCELL_STEER_W steer_w MEMCELL_STEER_AT steer} {
+    if {[info exists ::env($variable)]} {
+        if {![string is double -strict $::env($variable)] || $::env($variable) <= 0} {
+            puts stderr "memcell_op: $variable is not a positive number: $::env($variable)"
+            exit 1
+        }
+        dict set memcell_op::hold $key $::env($variable)
+    }
+}
+
+namespace eval memcell_op {
     variable nodes {
-        inp     "memory drain and regulated input (INP)"
+        inp     "input and output, folded node (INP)"
         gatep   "memory gate (gatep)"
-        foldp   "folded node (foldp)"
+        drainp  "memory drain, regulated node (drainp)"
         regp    "regulating-stage output, fold cascode gate (regp)"
         sinkp   "sink cascode source (sinkp)"
         srcp    "source cascode source (srcp)"
@@ -61,6 +79,19 @@ proc memcell_op::corner {spec name} {
     fail "corner $name is not in the specification"
 }
 
+proc memcell_op::probe {node} {
+    return [expr {$node in {inp inn} ? "v($node)" : "v(xdut.$node)"}]
+}
+
+# Scale the values of a pwl list by a parameter
+proc memcell_op::scaled {points parameter} {
+    set out {}
+    foreach {time value} $points {
+        lappend out $time [expr {$value == 0 ? 0 : "{$value*($parameter)}"}]
+    }
+    return [join $out]
+}
+
 proc memcell_op::deck {netlist corner devices} {
     variable states
     variable nodes
@@ -69,22 +100,65 @@ proc memcell_op::deck {netlist corner devices} {
     lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
     lappend lines ".include [file normalize $netlist]"
     lappend lines ".temp [dict get $corner temp]" ".param iin=0"
-    lappend lines "vdd vdd 0 $vdd" "vss vss 0 0" "vphi phi 0 $vdd" "vphib phib 0 0" "vrst rst 0 0"
+    variable hold
+    set phase [list 0 $vdd [dict get $hold open] $vdd [expr {[dict get $hold open] + 0.2e-9}] 0]
+    set phaseBar [list 0 0 [dict get $hold open] 0 [expr {[dict get $hold open] + 0.2e-9}] $vdd]
+    set steer [list 0 0 [dict get $hold steer] 0 [expr {[dict get $hold steer] + 0.2e-9}] $vdd]
+    set input [list 0 1 [dict get $hold release] 1 [expr {[dict get $hold release] + 1.5e-9}] 0]
+    lappend lines "vdd vdd 0 $vdd" "vss vss 0 0" "vrst rst 0 0"
+    lappend lines "vphi phi 0 pwl($phase)" "vphib phib 0 pwl($phaseBar)"
     lappend lines "vbias bias 0 $vdd" "ibn bias ibn 5u" "ibp ibp 0 5u"
-    lappend lines "iinp vdd inp {-iin}" "iinn vdd inn {iin}"
+    lappend lines "iinp vdd inp pwl([scaled $input -iin])" "iinn vdd inn pwl([scaled $input iin])"
     lappend lines "xdut vdd vss inp inn phi phib ibn ibp rst si_memcell"
+
+    # Load cell, sampling while the cell under test holds
+    lappend lines "vload load 0 $vdd" "vloadphi loadphi 0 $vdd"
+    lappend lines "ibnload load ibnload 5u" "ibpload ibpload 0 5u"
+    lappend lines "xload load vss loadp loadn loadphi vss ibnload ibpload rst si_memcell"
+    lappend lines "vsteer steer 0 pwl($steer)"
+    foreach side {p n} {
+        lappend lines "xsteer$side in$side steer load$side vss sky130_fd_pr__nfet_01v8 W=[dict get $hold steer_w] L=0.15"
+    }
+
     lappend lines ".control" "set width=400"
+    set saves {}
+    foreach {name model} $devices {
+        foreach quantity {vds vdsat id} {
+            lappend saves "@m.xdut.$name.m$model\[$quantity\]"
+        }
+    }
+    foreach side {p n} {
+        lappend saves "@m.xload.xmem$side.msky130_fd_pr__pfet_01v8\[id\]"
+    }
     foreach {state current} $states {
         lappend lines "alterparam iin=$current" "reset" "op"
         lappend lines "echo \"state $state\""
         foreach {node label} $nodes {
-            set probe [expr {$node in {inp inn} ? "v($node)" : "v(xdut.$node)"}]
-            lappend lines "print $probe"
+            lappend lines "print [probe $node]"
         }
         lappend lines "print -i(vdd)" "print -i(vbias)"
         foreach {name model} $devices {
             foreach quantity {vds vdsat id} {
                 lappend lines "print @m.xdut.$name.m$model\[$quantity\]"
+            }
+        }
+
+        # Hold and drive the load, then read the last point
+        lappend lines "save all [join $saves]" "tran 0.1n [dict get $hold read]" "let last = length(time) - 1"
+        lappend lines "echo \"state hold_$state\""
+        foreach {node label} $nodes {
+            lappend lines "let node_$node = [probe $node]\[last\]" "print node_$node"
+        }
+        foreach side {p n} {
+            set current "@m.xload.xmem$side.msky130_fd_pr__pfet_01v8\[id\]"
+            lappend lines "let load_mem$side = $current\[last\]" "print load_mem$side"
+        }
+        lappend lines "let supply_idd = -i(vdd)\[last\]" "print supply_idd"
+        lappend lines "let supply_ibias = -i(vbias)\[last\]" "print supply_ibias"
+        foreach {name model} $devices {
+            foreach quantity {vds vdsat id} {
+                lappend lines "let device_${name}_$quantity = @m.xdut.$name.m$model\[$quantity\]\[last\]"
+                lappend lines "print device_${name}_$quantity"
             }
         }
     }
@@ -111,6 +185,10 @@ proc memcell_op::parse {log corner} {
             regsub {^@m\.xdut\.(\w+)\.m\w+\[(\w+)\]$} $name {\1.\2} name
             regsub {^-i\(vdd\)$} $name idd name
             regsub {^-i\(vbias\)$} $name ibias name
+            regsub {^node_(\w+)$} $name {\1} name
+            regsub {^supply_(\w+)$} $name {\1} name
+            regsub {^load_mem(p|n)$} $name {load.xmem\1.id} name
+            regsub {^device_(\w+)_(vds|vdsat|id)$} $name {\1.\2} name
             dict set result $state $name $value
         }
     }
@@ -159,8 +237,12 @@ proc memcell_op::run {corner_name netlist spec_json outdir} {
     set result [parse $log $corner_name]
     variable states
     variable nodes
-    foreach {state current} $states {
-        foreach key [concat [dict keys $nodes] idd ibias] {
+    foreach state [concat [dict keys $states] [lmap state [dict keys $states] {string cat hold_ $state}]] {
+        set keys [concat [dict keys $nodes] idd ibias]
+        if {[string match hold_* $state]} {
+            lappend keys load.xmemp.id load.xmemn.id
+        }
+        foreach key $keys {
             if {![dict exists $result $state $key]} {
                 fail "$key missing at $corner_name $state"
             }
@@ -210,6 +292,24 @@ proc memcell_op::load {file} {
     return [list $corner $vdd $temp $values]
 }
 
+# Stored differential current, the current the load cell took, and the error
+#
+# The load stores the opposite sign, so a perfect transfer gives
+# passed = stored and error 0.
+proc memcell_op::transfer {values state} {
+    foreach {phase key} [list $state xmemp.id $state xmemn.id hold_$state load.xmemp.id hold_$state load.xmemn.id] {
+        if {![dict exists $values $phase $key]} {
+            fail "$key missing in state $phase"
+        }
+    }
+    set stored [expr {abs([dict get $values $state xmemp.id]) - abs([dict get $values $state xmemn.id])}]
+    set passed [expr {abs([dict get $values hold_$state load.xmemn.id]) - abs([dict get $values hold_$state load.xmemp.id])}]
+    if {$stored == 0} {
+        fail "no stored current in state $state"
+    }
+    return [list $stored $passed [expr {($passed - $stored) / $stored}]]
+}
+
 # Margin of one device: |V_DS| - |V_DSAT|, in volts
 proc memcell_op::margin {values state device} {
     foreach quantity {vds vdsat} {
@@ -257,28 +357,33 @@ proc memcell_op::table {files} {
     }
     set labels {zero 0 plus +J/2 minus -J/2}
 
-    # Node voltages
+    # Node voltages, sampling and then holding
     set out {}
-    set header "| Node |"
-    set rule "|---|"
-    dict for {corner info} $corners {
-        foreach state $stateNames {
-            append header " $corner [dict get $labels $state] |"
-            append rule "---:|"
-        }
-    }
-    lappend out "Node voltages (V):" "" $header $rule
-    foreach {node label} $nodes {
-        set row "| $label |"
+    foreach {prefix title} {"" "Node voltages while sampling (V):" hold_ "Node voltages while holding and driving a sampling cell (V):"} {
+        set header "| Node |"
+        set rule "|---|"
         dict for {corner info} $corners {
             foreach state $stateNames {
-                if {![dict exists $info values $state $node]} {
-                    fail "$node missing at $corner $state"
-                }
-                append row [format " %.3f |" [dict get $info values $state $node]]
+                append header " $corner [dict get $labels $state] |"
+                append rule "---:|"
             }
         }
-        lappend out $row
+        if {$prefix ne ""} {
+            lappend out ""
+        }
+        lappend out $title "" $header $rule
+        foreach {node label} $nodes {
+            set row "| $label |"
+            dict for {corner info} $corners {
+                foreach state $stateNames {
+                    if {![dict exists $info values $prefix$state $node]} {
+                        fail "$node missing at $corner $prefix$state"
+                    }
+                    append row [format " %.3f |" [dict get $info values $prefix$state $node]]
+                }
+            }
+            lappend out $row
+        }
     }
 
     # Supply current
@@ -291,19 +396,38 @@ proc memcell_op::table {files} {
             [dict get $info vdd] [dict get $info temp] $idd $ibias [expr {$idd + $ibias}]]
     }
 
-    # Saturation margins
+    # Transfer into the load cell, read 50 ns after the steering switch closes
+    lappend out "" "Transfer of the stored differential current into the sampling copy:" "" \
+        "| Corner | input | stored | passed on | error |" "|---|---|---:|---:|---:|"
+    dict for {corner info} $corners {
+        foreach state {plus minus} {
+            lassign [transfer [dict get $info values] $state] stored passed error
+            lappend out [format "| %s | %s | %.3f uA | %.3f uA | %+.3f %% |" $corner \
+                [dict get $labels $state] [expr {$stored * 1e6}] [expr {$passed * 1e6}] [expr {$error * 100}]]
+        }
+    }
+
+    # Saturation margins, least over the three inputs in each phase
+    set header "| Device |"
+    dict for {corner info} $corners {
+        append header " $corner sampling | $corner holding |"
+    }
     lappend out "" "Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are not judged:" "" \
-        "| Device | [join [dict keys $corners] { | }] | judged |" "|---|[string repeat ---:| [dict size $corners]]---|"
+        "$header judged |" "|---|[string repeat ---:| [expr {2 * [dict size $corners]}]]---|"
+    set holdNames [lmap state $stateNames {string cat hold_ $state}]
     set misses {}
     foreach device $devices {
         set row "| $device |"
         set judged [expr {$device ni $switches}]
         dict for {corner info} $corners {
-            lassign [least [dict get $info values] $stateNames $device] value state
-            append row [format " %.0f |" [expr {$value * 1000}]]
-            if {$judged && $value < $headroom} {
-                lappend misses [format "%s at %s (%s): %.0f mV" $device $corner \
-                    [dict get $labels $state] [expr {$value * 1000}]]
+            foreach phase [list $stateNames $holdNames] {
+                lassign [least [dict get $info values] $phase $device] value state
+                append row [format " %.0f |" [expr {$value * 1000}]]
+                if {$judged && $value < $headroom} {
+                    set phaseName [expr {[string match hold_* $state] ? "holding" : "sampling"}]
+                    lappend misses [format "%s at %s, %s %s: %.0f mV" $device $corner $phaseName \
+                        [dict get $labels [regsub {^hold_} $state {}]] [expr {$value * 1000}]]
+                }
             }
         }
         append row [expr {$judged ? " yes |" : " switch |"}]

@@ -1,6 +1,6 @@
 # si_memcell
 
-si_memcell is the fully differential regulated-folded-cascode memory cell of "A CMOS 0.8-μm Transistor-Only 1.63-MHz Switched-Current Bandpass ΣΔ Modulator for AM Signal A/D Conversion" (Section III-A, Fig. 3), moved to the 1.8 V devices of SKY130. Each half holds a memory transistor, a folded cascode with a regulating stage, a cascoded sink on the input node and a cascoded source on the folded node. A current-mode CMFB, the cascode bias generators and the reset switch are shared by both halves. C_H is a cap_mim_m3_1 with its top plate on each memory gate. The sizes are kept in xschem/si_memcell.params, which the schematic and the layout generator both read.
+si_memcell is the fully differential regulated-folded-cascode memory cell of "A CMOS 0.8-μm Transistor-Only 1.63-MHz Switched-Current Bandpass ΣΔ Modulator for AM Signal A/D Conversion" (Section III-A, Fig. 3), moved to the 1.8 V devices of SKY130. Each half holds a memory transistor, a folded cascode whose gate is driven by a regulating stage, a cascoded sink on the memory drain and a cascoded source on the folded node. The folded node is the cell's input while it samples and its output while it holds. A current-mode CMFB, the cascode bias generators and the reset switch are shared by both halves. C_H is a cap_mim_m3_1 with its top plate on each memory gate. The sizes are kept in xschem/si_memcell.params, which the schematic and the layout generator both read.
 
 ## Ports
 
@@ -8,26 +8,32 @@ si_memcell is the fully differential regulated-folded-cascode memory cell of "A 
 |---|---|---|
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground, substrate |
-| INP, INN | in/out | current input while sampling, current output while holding (the memory drains) |
+| INP, INN | in/out | the folded nodes: current input while sampling, current output while holding |
 | PHI | in | memory switches closed while high (sampling phase) |
 | PHIB | in | complement of PHI, drives the half-size dummies |
 | IBN | in | 5 uA into an nMOS diode (two 2.5 uA units) |
 | IBP | out | 5 uA out of a pMOS diode (two 2.5 uA units) |
 | RST | in | shorts the two memory gates while high, which stores a zero differential current |
 
-## Why the cell is turned over
+The steering switches that connect INP and INN to the neighbouring cells belong to the resonator. Their phases must overlap (phi1d, phi2d), because a cell output that is left open while holding runs to the rail and dumps its charge into the next cell when it is connected.
 
-The paper's cell uses an nMOS memory transistor and a pMOS folded cascode whose source sits on the input node. In SKY130 the pfet_01v8 threshold is about 1.0 V (1.03 V at tt for a 8/1 device at 20 uA, against 0.59 V for a 4/1 nfet_01v8, from an ngspice operating point of the kit models). The gate of a pMOS cascode would then have to sit below VSS, so that cell cannot work at 1.62 V.
+## Circuit
 
-si_memcell therefore uses a pMOS memory transistor (XMEMP, XMEMN) and an nMOS folded cascode (XCASP, XCASN). The input node X carries the memory drain, the source of the fold cascode and the cascoded sink. The folded node Y carries the drain of the fold cascode and the cascoded source J_f, and it drives the memory gate through the memory switch. The regulating stage is a pMOS common-source stage (XREGP, XREGN) with its gate on X and an nMOS load, and it drives the gate of the fold cascode. The node voltages follow from three gate-source drops:
+The paper's cell uses an nMOS memory transistor and a pMOS folded cascode. In SKY130 the pfet_01v8 threshold is about 1.0 V (1.03 V at tt for an 8/1 device at 20 uA, against 0.59 V for a 4/1 nfet_01v8, from an ngspice operating point of the kit models). The gate of a pMOS cascode would then have to sit below VSS, so that cell cannot work at 1.62 V.
 
-    Y = VDD - V_SG(memory, J)
-    X = VDD - V_SG(regulator, I_reg)
-    R = X + V_GS(fold, J_f)
+si_memcell is therefore turned over. The memory transistor (XMEMP, XMEMN) is pMOS and the folded cascode (XCASP, XCASN) is nMOS. The memory drain (drainp) carries the source of the fold cascode and the cascoded sink, and a pMOS common-source regulating stage (XREGP, XREGN) with an nMOS load holds it at a fixed voltage in both phases. The folded node (INP) carries the drain of the fold cascode and the cascoded source J_f, and it drives the memory gate through the memory switch.
 
-The fold cascode needs Y - X of about 0.2 V, and the cascoded sink needs X of about 0.45 V. The regulator is therefore sized to run about 0.3 V above the memory transistor's V_SG at every corner. Both are pMOS, so the difference tracks over the corners.
+While the cell samples, the folded node is tied to the memory gate, and an input current settles the memory current to I_M = I_sink - J_f - i_in. The input conductance is the memory transistor's g_m. While the cell holds, the fold cascode carries I_sink - I_M, so the folded node delivers -i_in, and its output conductance is that of a regulated cascode in parallel with the cascoded source. The output of one cell and the input of the next both sit near the memory gate voltage, so the fold cascode keeps its V_DS in both phases.
 
-The memory switches stay nMOS. With the memory gate at 0.73 V to 0.82 V at ss, a pMOS switch would have no overdrive.
+The node voltages follow from three gate-source drops:
+
+    INP = gate = VDD - V_SG(memory, J)        while sampling
+    drainp = VDD - V_SG(regulator, I_reg)
+    regp = drainp + V_GS(fold, J_f)
+
+The fold cascode needs INP - drainp of about 0.2 V, and the cascoded sink needs drainp of about 0.45 V. The regulator therefore runs about 0.2 V above the memory transistor's V_SG at every corner. Both are pMOS, so the difference tracks over the corners.
+
+The memory switches are nMOS. With the memory gate at 0.73 V to 0.82 V at ss, a pMOS switch would have no overdrive.
 
 ## Currents
 
@@ -37,23 +43,21 @@ Every bias current is a multiple of a 2.5 uA unit, mirrored from IBN (nMOS) or I
 |---|---|---|---|
 | memory transistor, each half | XMEMP, XMEMN | | J = 20 uA |
 | folded-node source, each half | XSRCP, XSRCN | 5 pMOS | J_f = 12.5 uA |
-| input-node sink, each half | XSNKP, XSNKN + XTRMP, XTRMN | 9 + 4 nMOS | 22.5 + 10 = 32.5 uA |
+| memory-drain sink, each half | XSNKP, XSNKN + XTRMP, XTRMN | 9 + 4 nMOS | 22.5 + 10 = 32.5 uA |
 | regulating stage, each half | XRLP, XRLN | 2 nMOS | I_reg = 5 uA |
-| CMFB reference | XCMR | 3 nMOS | 7.5 uA |
+| CMFB reference | XCMR | 3 nMOS of 3.2/1 | 8 uA |
 | CMFB sense | XSENP, XSENN | 1/8 of the memory transistor | 2.5 uA each |
-| CMFB mirror | XCMD to XCMM to XCMN | 1 : 2 pMOS, 2 nMOS | 2.5 uA, 5 uA |
+| CMFB mirror | XCMD to XCMM to XCMN | 1 : 2 pMOS, 2 nMOS | 3 uA, 6 uA |
 | cascode bias | XCNS into XCND, XCPS into XCPD | 1 unit each | 2.5 uA each |
 | bias inputs | XBN, XBP | 2 units each | 5 uA each |
 
-In the sampling phase the loop stores I_M = I_sink - J_f - i_in in the memory transistor, so J = 32.5 - 12.5 = 20 uA at zero input.
-
-The CMFB compares the sum of the two sense currents, (I_MP + I_MN)/8, with the 7.5 uA reference. The 2.5 uA difference flows in the pMOS diode XCMD, is doubled by XCMM into the nMOS diode XCMN, and is doubled again by the trim devices XTRMP and XTRMN, which set 10 uA of each sink. When the common-mode memory current rises, the sense current rises, the trim current falls and the sinks draw less. The loop gain is (2/8) x 2 x 2 = 1, so the loop halves any error of the sink and source mirrors in the stored common-mode current.
+The CMFB compares the sum of the two sense currents, (I_MP + I_MN)/8, with the reference. The difference flows in the pMOS diode XCMD, is doubled by XCMM into the nMOS diode XCMN, and is doubled again by the trim devices XTRMP and XTRMN, which set part of each sink. When the common-mode memory current rises, the sense current rises, the trim current falls and the sinks draw less. The loop gain is (2/8) x 2 x 2 = 1, so the loop halves any error of the sink and source mirrors in the stored common-mode current. In an ideal loop I_M = 5 uA + 2 I_ref, so the 3 x 3/1 reference of the first sizing (7.5 uA) should give 20 uA. It gave 18.8 uA at tt, because the sense devices' V_DS differs from the memory transistor's, and the 3.2/1 units of XCMR give 19.6 uA (ff), 20.0 uA (tt) and 20.5 uA (ss). The CMFB only sets the cell's DC common mode. A cell returns in its hold phase exactly the common-mode current it absorbed while sampling, so the common-mode loop of a resonator must be damped there (design review, P3).
 
 ### Hand check of the supply current
 
-At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 12.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (7.5 uA), the CMFB mirror (5 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 97.5 uA. The operating point at tt gives 95.0 uA (table below). The difference of 2.6 % comes from the mirrors' V_DS differences, and `tests/optable/handcheck.tcl` holds it within 5 %.
+At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 12.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (8 uA), the CMFB mirror (2 x (8 - 5) = 6 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 99.0 uA. The operating point at tt gives 98.8 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
 
-The first plan allotted 85 uA a cell. The cell draws 100 uA with its IBN input, so eight cells take 0.80 mA instead of 0.68 mA.
+The first plan allotted 85 uA a cell. The cell draws 103 uA to 105 uA with its IBN input, so eight cells take 0.83 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
 
 ## Sizes
 
@@ -61,108 +65,147 @@ The sizes are the rows of xschem/si_memcell.params. w is the width of one finger
 
 | Role | Devices | w (um) | l (um) | nf | m | Reason |
 |---|---|---|---|---|---|---|
-| memory | XMEMP, XMEMN | 5 | 0.5 | 8 | 1 | moderate inversion, so V_SG stays near 0.84 V at ss and 1.11 V at ff |
-| sense | XSENP, XSENN | 5 | 0.5 | 1 | 1 | one finger of the memory transistor |
+| memory | XMEMP, XMEMN | 6 | 0.5 | 8 | 1 | moderate inversion, so V_SG stays near 0.85 V at ss and 1.11 V at ff |
+| sense | XSENP, XSENN | 6 | 0.5 | 1 | 1 | one finger of the memory transistor |
 | switch | XSWP, XSWN | 2 | 0.15 | 1 | 1 | slews the memory gate at ss (see C_H below) |
 | dummy | XDUMP, XDUMN | 1 | 0.15 | 1 | 1 | half the switch |
 | reset | XRST | 0.84 | 0.15 | 1 | 1 | |
-| fold | XCASP, XCASN | 8 | 0.5 | 4 | 1 | low V_DSAT, so Y - X leaves 100 mV at +J/2 |
-| regulator | XREGP, XREGN | 2.75 | 1 | 1 | 1 | sets X about 0.3 V below Y |
-| sink, trim, regload, cmref, cmload, biasn, caspgen | | 3 | 1 | 1 | 9, 4, 2, 3, 2, 2, 1 | nMOS unit, V_DSAT near 90 mV at ff |
+| fold | XCASP, XCASN | 8 | 0.5 | 4 | 1 | low V_DSAT, so INP - drainp leaves 100 mV while holding at ff |
+| regulator | XREGP, XREGN | 2.65 | 1 | 1 | 1 | sets drainp about 0.2 V below the memory gate |
+| sink, trim, regload, cmload, biasn, caspgen | | 3 | 1 | 1 | 9, 4, 2, 2, 2, 1 | nMOS unit, V_DSAT near 90 mV at ff |
+| cmref | XCMR | 3.2 | 1 | 1 | 3 | sets J = 20 uA within 3.3 % |
 | source, biasp, casngen, cmdiode, cmmirror | | 4 | 1 | 1 | 5, 2, 1, 1, 2 | pMOS unit |
 | sinkcas | XSKCP, XSKCN | 8 | 0.5 | 4 | 1 | |
 | sourcecas | XSRCCP, XSRCCN | 8 | 0.5 | 2 | 1 | |
 | casndiode | XCND | 0.42 | 2.5 | 1 | 1 | puts the sink's midpoint at 0.18 V (ff) to 0.30 V (ss) |
 | caspdiode | XCPD | 0.6 | 2 | 1 | 1 | |
-| hold | XCHP, XCHN | 25 | 25 | | 1 | C_H, about 1.25 pF |
+| hold | XCHP, XCHN | 23 | 23 | | 1 | C_H, about 1.06 pF nominal and 1.21 pF at the high capacitor corner |
+
+The search for these sizes ran the operating points of the table below on variants of the parameter file, at first sampling only and then with the hold phase and the transfer into a second cell. The first sizing that held 100 mV while sampling lost it in the fold cascode while holding at ff (94 mV). Six fingers on the fold restored the margin but loaded the folded and drain nodes, so that the second cell rang and was still 2.2 % off 50 ns after the transfer began at ss. The fold therefore keeps four fingers, and a wider memory transistor lowers its V_SG and lifts the folded node by the few millivolts that the fold needed. The least margin is now 101 mV, in the sink cascodes at ss and the trims at ff.
 
 ## C_H and the settling window
 
-At fs = 8 MHz half a period is 62.5 ns. Less the non-overlap gap at ss and the latch, flip-flop and DAC delays, about 50 ns is left for sampling. While it samples, the cell is a diode-connected memory transistor loaded by C_H, so it settles with tau = C_H / g_m. The slowest half is the one that settles to J/2 = 10 uA. At ss its g_m is about 0.17 mS, because a 1.8 pF capacitor gave tau = 10.6 ns in a step simulation. For eps_s at half its limit (0.125 %) within 50 ns, tau must stay below 50 / ln(800) = 7.5 ns, so C_H must stay below 1.27 pF. A 25 x 25 um MIM (about 1.25 pF) is the largest square that meets it.
+At fs = 8 MHz half a period is 62.5 ns. Less the non-overlap gap at ss and the latch, flip-flop and DAC delays, about 50 ns is left for sampling. While it samples, the cell is a diode-connected memory transistor loaded by C_H, so it settles with tau = C_H / g_m. The slowest half is the one that settles to J/2 = 10 uA. At ss its g_m is about 0.17 mS, because a 1.8 pF capacitor gave tau = 10.6 ns in a step simulation. For eps_s at half its limit (0.125 %) within 50 ns, tau must stay below 50 / ln(800) = 7.5 ns, so C_H must stay below 1.27 pF.
 
-The step simulation applies a half-scale step (J/2 on each side, opposite signs) while the cell samples and reads the memory gate 50 ns later. The error of the gate voltage, relative to its own step, is:
+At the ss corner of the specification the capacitors are high, and a 25 x 25 um MIM reaches 1.42 pF there. It then gave 0.184 % at 8 MHz in the design review's clocked run, which meets the limit but not the half-limit target, and leaves no room for the extracted wiring on the gate. A 23 x 23 um MIM gives about 1.21 pF at the high capacitor corner, which is the largest square that keeps tau within 7.5 ns there.
 
-| Corner | Half at 30 uA | Half at 10 uA |
-|---|---|---|
-| tt | 0.017 % | 0.055 % |
-| ss | 0.043 % | 0.124 % |
-| ff | 0.004 % | 0.014 % |
+A 0.84 um memory switch made the same step slew at ss. The folded node rose to 1.5 V while the gate, seen through the nearly-off switch, crept up at about 1.3 mV/ns. A 2 um switch removed the slewing, and a 4 um switch gave no further gain.
 
-This is a sizing estimate. eps_s itself is defined on the stored current at the end of the sampling phase and is measured by the memory-cell testbenches of use case 2.
+eps_s itself is defined on the stored current at the end of the sampling phase and is measured by the memory-cell testbenches of use case 2, at the corners of the specification.
 
-With a 0.84 um memory switch the same step slewed at ss. The folded node rose to 1.5 V while the gate, seen through the nearly-off switch, crept up at about 1.3 mV/ns. A 2 um switch removed the slewing, and a 4 um switch gave no further gain.
+## Cell-to-cell transfer
+
+The resonator passes every sample from one cell to the next, so the operating-point run also checks the transfer. The cell under test samples plus or minus J/2 from current sources, its memory switch opens at 100 ns, and 0.3 ns later nMOS steering switches of 8/0.15 connect its outputs to a sampling copy of itself, while the input currents fall to zero. The copy's stored differential current is read from its memory transistors 50 ns after the steering switches close, and is compared with the current stored in the cell under test (the transfer table below).
+
+The error holds the copy's settling, the charge injection of the cell under test and the conductance error together, so it is not yet eps_s, eps_g or eps_q. The testbenches of use case 2 separate them. The netlist with the kit's diffusion areas is what is simulated, and it settles more slowly than a netlist without them. The resonator's steering switches must be sized at ss for these levels, and their phases must overlap. `doc/review/steering_cases.sh` shows both at ss. With 2/0.15 steering switches the copy stores 9.7 % too little, because the folded nodes sit at 0.73 V to 0.82 V, where an nMOS switch has little overdrive at 1.62 V. With the 8/0.15 switches closing 5 ns after the memory switch opens, the output of the cell under test runs to the rail in the gap, and the copy is still 6.4 % off 50 ns later. Both cases stand as rules for si_resonator and si_clkgen.
 
 ## Operating points
 
-`make optable` runs an operating point of the netlisted schematic at each corner of the specification, with the cell sampling (PHI high) and the input currents 0, +J/2 and -J/2 on INP and the opposite on INN. It checks that every device except the switches keeps at least 100 mV of V_DS above V_DSAT, and writes the tables below. The resistor and capacitor corners do not move this cell's operating point, because the cell holds no resistor and C_H carries no DC current. `make optable-check`, which `make test` runs, fails when the tables here differ from a fresh run.
+`make optable` runs the netlisted schematic at each corner of the specification with the input currents 0, +J/2 and -J/2 on INP and the opposite on INN. The cell first samples (an operating point with PHI high), then holds and drives a sampling copy of itself as described above, and is read after 50 ns of holding. The run checks that every device except the switches keeps at least 100 mV of V_DS above V_DSAT in both phases, and writes the tables below. The resistor and capacitor corners do not move this cell's operating point, because the cell holds no resistor and C_H carries no DC current. `make optable-check`, which `make test` runs, fails when the tables here differ from a fresh run.
 
 <!-- op-table begin: generated by make optable (xschem/tb/memcell_op.tcl), do not edit -->
-Node voltages (V):
+Node voltages while sampling (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| memory drain and regulated input (INP) | 0.579 | 0.579 | 0.579 | 0.510 | 0.510 | 0.510 | 0.690 | 0.690 | 0.690 |
-| memory gate (gatep) | 0.788 | 0.759 | 0.836 | 0.767 | 0.732 | 0.823 | 0.865 | 0.841 | 0.904 |
-| folded node (foldp) | 0.788 | 0.759 | 0.836 | 0.767 | 0.732 | 0.823 | 0.865 | 0.841 | 0.904 |
-| regulating-stage output, fold cascode gate (regp) | 1.294 | 1.295 | 1.293 | 1.168 | 1.168 | 1.167 | 1.455 | 1.455 | 1.454 |
-| sink cascode source (sinkp) | 0.233 | 0.233 | 0.233 | 0.306 | 0.306 | 0.306 | 0.179 | 0.179 | 0.179 |
+| input and output, folded node (INP) | 0.794 | 0.767 | 0.837 | 0.774 | 0.742 | 0.824 | 0.869 | 0.847 | 0.905 |
+| memory gate (gatep) | 0.794 | 0.767 | 0.837 | 0.774 | 0.742 | 0.824 | 0.869 | 0.847 | 0.905 |
+| memory drain, regulated node (drainp) | 0.575 | 0.577 | 0.575 | 0.506 | 0.508 | 0.505 | 0.686 | 0.687 | 0.686 |
+| regulating-stage output, fold cascode gate (regp) | 1.289 | 1.216 | 1.316 | 1.163 | 1.072 | 1.196 | 1.451 | 1.387 | 1.474 |
+| sink cascode source (sinkp) | 0.231 | 0.231 | 0.231 | 0.304 | 0.304 | 0.304 | 0.177 | 0.177 | 0.177 |
 | source cascode source (srcp) | 1.507 | 1.507 | 1.507 | 1.259 | 1.259 | 1.260 | 1.738 | 1.738 | 1.738 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
 | source cascode gate (vcasp) | 0.385 | 0.385 | 0.385 | 0.266 | 0.266 | 0.266 | 0.534 | 0.534 | 0.534 |
-| common-mode sense (cmsense) | 0.683 | 0.683 | 0.683 | 0.636 | 0.636 | 0.636 | 0.778 | 0.778 | 0.778 |
-| CMFB output (cmfb) | 0.650 | 0.650 | 0.650 | 0.619 | 0.619 | 0.619 | 0.673 | 0.673 | 0.673 |
+| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.623 | 0.623 | 0.623 | 0.770 | 0.769 | 0.769 |
+| CMFB output (cmfb) | 0.657 | 0.657 | 0.657 | 0.628 | 0.628 | 0.628 | 0.679 | 0.679 | 0.679 |
+
+Node voltages while holding and driving a sampling cell (V):
+
+| Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| input and output, folded node (INP) | 0.794 | 0.842 | 0.764 | 0.774 | 0.861 | 0.734 | 0.869 | 0.907 | 0.846 |
+| memory gate (gatep) | 0.794 | 0.767 | 0.837 | 0.774 | 0.742 | 0.824 | 0.869 | 0.847 | 0.905 |
+| memory drain, regulated node (drainp) | 0.575 | 0.577 | 0.575 | 0.506 | 0.509 | 0.506 | 0.686 | 0.688 | 0.686 |
+| regulating-stage output, fold cascode gate (regp) | 1.289 | 1.214 | 1.318 | 1.163 | 1.071 | 1.197 | 1.451 | 1.384 | 1.475 |
+| sink cascode source (sinkp) | 0.231 | 0.231 | 0.231 | 0.304 | 0.304 | 0.304 | 0.177 | 0.177 | 0.177 |
+| source cascode source (srcp) | 1.507 | 1.507 | 1.507 | 1.259 | 1.260 | 1.259 | 1.738 | 1.738 | 1.738 |
+| sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
+| source cascode gate (vcasp) | 0.385 | 0.385 | 0.385 | 0.266 | 0.267 | 0.267 | 0.534 | 0.534 | 0.534 |
+| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.623 | 0.623 | 0.623 | 0.770 | 0.770 | 0.770 |
+| CMFB output (cmfb) | 0.657 | 0.657 | 0.657 | 0.628 | 0.628 | 0.628 | 0.678 | 0.678 | 0.678 |
 
 Supply current at zero signal (uA):
 
 | Corner | VDD, temperature | I(VDD) | into IBN | total |
 |---|---|---:|---:|---:|
-| tt | 1.8 V, 27 C | 95.0 | 5.0 | 100.0 |
-| ss | 1.62 V, 125 C | 95.5 | 5.0 | 100.5 |
-| ff | 1.98 V, -40 C | 94.7 | 5.0 | 99.7 |
+| tt | 1.8 V, 27 C | 98.8 | 5.0 | 103.8 |
+| ss | 1.62 V, 125 C | 99.5 | 5.0 | 104.5 |
+| ff | 1.98 V, -40 C | 98.2 | 5.0 | 103.2 |
+
+Transfer of the stored differential current into the sampling copy:
+
+| Corner | input | stored | passed on | error |
+|---|---|---:|---:|---:|
+| tt | +J/2 | 20.000 uA | 20.069 uA | +0.345 % |
+| tt | -J/2 | -20.000 uA | -20.069 uA | +0.345 % |
+| ss | +J/2 | 20.000 uA | 20.073 uA | +0.366 % |
+| ss | -J/2 | -20.000 uA | -20.073 uA | +0.366 % |
+| ff | +J/2 | 20.000 uA | 20.019 uA | +0.097 % |
+| ff | -J/2 | -20.000 uA | -20.019 uA | +0.097 % |
 
 Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are not judged:
 
-| Device | tt | ss | ff | judged |
-|---|---:|---:|---:|---|
-| xbp | 975 | 819 | 1079 | yes |
-| xbn | 557 | 501 | 597 | yes |
-| xcns | 735 | 475 | 977 | yes |
-| xcnd | 604 | 554 | 634 | yes |
-| xcpd | 991 | 849 | 1086 | yes |
-| xcps | 295 | 150 | 463 | yes |
-| xsenp | 1004 | 851 | 1106 | yes |
-| xsenn | 1004 | 851 | 1106 | yes |
-| xcmd | 977 | 820 | 1081 | yes |
-| xcmr | 594 | 520 | 707 | yes |
-| xcmm | 1010 | 837 | 1185 | yes |
-| xcmn | 558 | 501 | 600 | yes |
-| xrst | -46 | -61 | -35 | switch |
-| xsrcp | 156 | 198 | 125 | yes |
-| xsrccp | 557 | 300 | 737 | yes |
-| xcasp | 121 | 143 | 105 | yes |
-| xregp | 279 | 191 | 324 | yes |
-| xrlp | 1204 | 1050 | 1383 | yes |
-| xswp | -155 | -121 | -155 | switch |
-| xdump | -45 | -61 | -34 | switch |
-| xmemp | 1111 | 979 | 1197 | yes |
-| xskcp | 272 | 105 | 455 | yes |
-| xsnkp | 144 | 190 | 108 | yes |
-| xtrmp | 142 | 189 | 106 | yes |
-| xsrcn | 156 | 198 | 125 | yes |
-| xsrccn | 557 | 300 | 737 | yes |
-| xcasn | 121 | 143 | 105 | yes |
-| xregn | 279 | 191 | 324 | yes |
-| xrln | 1204 | 1050 | 1383 | yes |
-| xswn | -155 | -121 | -155 | switch |
-| xdumn | -45 | -61 | -34 | switch |
-| xmemn | 1111 | 979 | 1197 | yes |
-| xskcn | 272 | 105 | 455 | yes |
-| xsnkn | 144 | 190 | 108 | yes |
-| xtrmn | 142 | 189 | 106 | yes |
+| Device | tt sampling | tt holding | ss sampling | ss holding | ff sampling | ff holding | judged |
+|---|---:|---:|---:|---:|---:|---:|---|
+| xbp | 975 | 975 | 819 | 819 | 1079 | 1079 | yes |
+| xbn | 557 | 557 | 501 | 501 | 597 | 597 | yes |
+| xcns | 735 | 735 | 475 | 475 | 977 | 977 | yes |
+| xcnd | 604 | 604 | 554 | 554 | 634 | 634 | yes |
+| xcpd | 991 | 991 | 849 | 849 | 1086 | 1086 | yes |
+| xcps | 295 | 295 | 150 | 150 | 463 | 463 | yes |
+| xsenp | 1022 | 1022 | 872 | 872 | 1121 | 1120 | yes |
+| xsenn | 1022 | 1022 | 872 | 872 | 1121 | 1120 | yes |
+| xcmd | 980 | 980 | 824 | 824 | 1083 | 1083 | yes |
+| xcmr | 584 | 584 | 507 | 507 | 699 | 700 | yes |
+| xcmm | 996 | 996 | 819 | 819 | 1174 | 1174 | yes |
+| xcmn | 562 | 562 | 505 | 505 | 603 | 603 | yes |
+| xrst | -46 | -46 | -61 | -61 | -35 | -35 | switch |
+| xsrcp | 156 | 156 | 198 | 197 | 125 | 125 | yes |
+| xsrccp | 556 | 550 | 298 | 261 | 736 | 734 | yes |
+| xcasp | 144 | 120 | 172 | 138 | 123 | 106 | yes |
+| xregp | 252 | 251 | 159 | 157 | 301 | 300 | yes |
+| xrlp | 1127 | 1125 | 956 | 955 | 1316 | 1314 | yes |
+| xswp | -152 | -44 | -115 | -60 | -153 | -34 | switch |
+| xdump | -45 | -143 | -61 | -109 | -34 | -145 | switch |
+| xmemp | 1119 | 1119 | 987 | 987 | 1204 | 1204 | yes |
+| xskcp | 269 | 269 | 101 | 101 | 452 | 452 | yes |
+| xsnkp | 142 | 142 | 187 | 187 | 107 | 107 | yes |
+| xtrmp | 136 | 136 | 181 | 181 | 101 | 101 | yes |
+| xsrcn | 156 | 156 | 198 | 197 | 125 | 125 | yes |
+| xsrccn | 556 | 550 | 298 | 261 | 736 | 734 | yes |
+| xcasn | 144 | 120 | 172 | 138 | 123 | 106 | yes |
+| xregn | 252 | 251 | 159 | 157 | 301 | 300 | yes |
+| xrln | 1127 | 1125 | 956 | 955 | 1316 | 1314 | yes |
+| xswn | -152 | -44 | -115 | -60 | -153 | -34 | switch |
+| xdumn | -45 | -143 | -61 | -109 | -34 | -145 | switch |
+| xmemn | 1119 | 1119 | 987 | 987 | 1204 | 1204 | yes |
+| xskcn | 269 | 269 | 101 | 101 | 452 | 452 | yes |
+| xsnkn | 142 | 142 | 187 | 187 | 107 | 107 | yes |
+| xtrmn | 136 | 136 | 181 | 181 | 101 | 101 | yes |
 
 Every judged device keeps at least 100 mV of V_DS above V_DSAT.
 <!-- op-table end -->
 
 ## Layout
 
-layout/si_memcell.tcl draws the cell from the same parameter file. See the layout notes below for the floorplan.
+layout/si_memcell.tcl draws the cell from the same parameter file with the shared procedures of layout/lib.tcl, and `make layout` writes build/mag/si_memcell.mag and build/gds/si_memcell.gds.
+
+The cell is built of four device rows, from the bottom: the lower nMOS row (switches, reset, dummies, fold cascodes, sink cascodes, regulator loads, trims), the lower pMOS row (regulators, sense devices, source cascodes and the memory pair), the upper pMOS row (sources and the pMOS bias devices) and the upper nMOS row (sinks and the nMOS bias devices). Two routing channels on metal1 and metal2 lie between them. Every row is mirrored about the cell's centre line, with the positive half on the left, and ends in dummies tied to its rail. The memory pair is split into halves placed A B B A, with a dummy on each side. A p-tap ring on VSS surrounds the whole cell, and an n-tap ring on VDD surrounds both pMOS rows in their n-well. The two MIM capacitors lie over the middle of the cell, their bottom plates tied to the VSS ring through via2, and their top plates brought down to the memory gates through metal4 and metal3 islands. Every port is labelled on metal2 in the top cell, in the order of the schematic. The wire from each memory drain to its regulator's gate is drawn by a block of its own, which the fault regfb_open_lvs removes.
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 2088 um2 | `signoff run signoff/si_bpdsm.toml` (si_memcell.area_um2) |
+| drc, lvs, pex | pass | the same run |
+| guard ring | pass | `make guard-ring` |
+
+The generator places each row from the parameter file, so new sizes need no edit of the generator. The memory pair must have an even nf x m, because it is split in two. A device with more than one finger must be at least 0.26 um long, and a capacitor side must lie between 2 um and 30 um. Note that a finger width of 3.25 um for XCMR made the kit's device generator draw contacts that failed licon.1 to licon.4 and several li and met1 rules, while 3.2 um and 3.3 um were clean. The cause was not found, so new widths must pass DRC before they are kept.
