@@ -54,6 +54,9 @@ expect() {
 echo "drawing test layouts in $cases"
 rm -rf "$build"
 mkdir -p "$build/config"
+
+# Name the junk input .gds only under build, because GDS files are never committed
+cp "$fixed/junk_gds.bin" "$build/junk.gds"
 if ! GUARD_RING_CASES=$cases magic -dnull -noconsole -rcfile "$rcfile" \
         $fixed/draw.tcl </dev/null >"$build/draw.log" 2>&1 \
         || ! grep -q '^draw done' "$build/draw.log"; then
@@ -84,13 +87,13 @@ expect no_devices 1 'gr_no_devices FAIL no MOS device' -- $cases/gr_no_devices.m
 
 # bad layout inputs
 expect missing_layout 1 'gr_gone FAIL layout file .*gr_gone\.gds not found' -- $cases/gr_gone.gds
-expect junk_gds 1 'junk FAIL .*junk\.gds is not a GDS file' -- $fixed/junk.gds
+expect junk_gds 1 'junk FAIL .*junk\.gds is not a GDS file' -- $build/junk.gds
 expect junk_mag 1 'junk FAIL .*junk\.mag is not a Magic file' -- $fixed/junk.mag
 expect other_kit_mag 1 'nokit FAIL .*nokit\.mag is not drawn in sky130A' -- $fixed/nokit.mag
 expect missing_subcell 1 'missing_sub FAIL subcell gr_absent_child .* could not be read' -- $fixed/missing_sub.mag
 expect cell_not_in_gds 1 'other FAIL cell other not found in' -- other=$cases/gr_closed.gds
 expect unknown_format 1 'gr_closed FAIL .*draw\.tcl is neither GDS nor \.mag' -- gr_closed=$fixed/draw.tcl
-expect one_bad_of_two 1 'gr_closed pass' 'summary: PASS' -- $cases/gr_closed.mag $fixed/junk.gds
+expect one_bad_of_two 1 'gr_closed pass' 'summary: PASS' -- $cases/gr_closed.mag $build/junk.gds
 
 # configurations
 cat >"$build/config/limits.toml" <<'EOF'
