@@ -12,8 +12,10 @@ suite() {
     local name=$1; shift
     local log=build/tests/$name.log
     echo "== $name"
+    local start=$SECONDS
     "$@" > "$log" 2>&1
     local status=$?
+    echo "   ($((SECONDS - start)) s)"
     local last
     last=$(grep -E '^[0-9]+ passed, [0-9]+ failed' "$log" | tail -n 1)
     tail -n 3 "$log" | sed 's/^/   /'
@@ -37,10 +39,13 @@ step() {
     local name=$1; shift
     local log=build/tests/$name.log
     echo "== $name"
+    local start=$SECONDS
     if "$@" > "$log" 2>&1; then
+        echo "   ($((SECONDS - start)) s)"
         passed=$((passed + 1))
         tail -n 2 "$log" | sed 's/^/   /'
     else
+        echo "   ($((SECONDS - start)) s)"
         failed=$((failed + 1)); failures+=("$name")
         tail -n 15 "$log" | sed 's/^/   /'
     fi
