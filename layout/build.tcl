@@ -24,6 +24,7 @@ set elapsed [time {set status [catch {
     # draw the cell
     puts "layout: drawing $cell"
     snap internal
+    source [file join $root xschem params.tcl]
     source [file join $root layout lib.tcl]
     set layout::root $root
     load $cell

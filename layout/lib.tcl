@@ -56,40 +56,12 @@ proc layout::rect_at {type x y width height} {
 
 # Read the sizes table: one row per role with w, l, nf and m
 proc layout::read_params {path} {
-    set handle [open $path r]
+    if {[catch {open $path r} handle]} {
+        error "$path: params file not found or not readable"
+    }
     set text [read $handle]
     close $handle
-
-    set sizes [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5} {
-            error "$path:$number: expected 'role w l nf m', got '$line'"
-        }
-        lassign $fields role w l nf m
-        foreach {name value} [list w $w l $l] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "$path:$number: $name of $role is not a positive number: $value"
-            }
-        }
-        foreach {name value} [list nf $nf m $m] {
-            if {![string is integer -strict $value] || $value < 1} {
-                error "$path:$number: $name of $role is not a positive integer: $value"
-            }
-        }
-        if {[dict exists $sizes $role]} {
-            error "$path:$number: role $role is given twice"
-        }
-        dict set sizes $role [dict create w $w l $l nf $nf m $m]
-    }
-    if {[dict size $sizes] == 0} {
-        error "$path holds no sizes"
-    }
-    return $sizes
+    return [::memcell::parse $text $path]
 }
 
 # Look up one size of a role

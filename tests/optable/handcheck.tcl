@@ -16,25 +16,20 @@ if {[llength $argv] != 2} {
 }
 lassign $argv paramsFile resultFile
 
+source [file join [file dirname [info script]] .. .. xschem params.tcl]
 if {[catch {open $paramsFile} channel]} {
     fail "cannot read $paramsFile"
 }
-set rows {}
-foreach line [split [read $channel] \n] {
-    if {[regexp {^\s*(#|$)} $line]} continue
-    if {[llength $line] != 5} {
-        fail "unreadable row '$line'"
-    }
-    dict set rows [lindex $line 0] [lrange $line 1 end]
+if {[catch {::memcell::parse [read $channel] $paramsFile} rows]} {
+    fail $rows
 }
 close $channel
 
 proc count {rows role column} {
-    set index [lsearch {w l nf m} $column]
     if {![dict exists $rows $role]} {
         fail "no row $role"
     }
-    return [lindex [dict get $rows $role] $index]
+    return [dict get $rows $role $column]
 }
 
 # Size of a device as W/L times its count

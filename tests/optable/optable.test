@@ -135,7 +135,7 @@ test handcheck-missing-params {a missing parameter file fails} -body {
 test handcheck-garbled-params {a garbled parameter row fails} -body {
     write $scratch/garbled.params "memory 6 0.5 8\n"
     lassign [run $handcheck $scratch/garbled.params $cases/tt.result] status output
-    list $status [regexp {unreadable row} $output]
+    list $status [regexp {expected 'role w l nf m'} $output]
 } -result {1 1}
 
 test handcheck-no-idd {a result without the zero-input current fails} -body {
