@@ -40,13 +40,13 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `optable` | operating points of si_memcell at every corner, spliced into `doc/memcell.md` |
 | `optable-check` | fails when the tables in `doc/memcell.md` differ from a fresh run |
 | `guard-ring` | the guard-ring check on every laid-out cell of the configuration |
-| `test` | everything above that checks, then the verdict and the pending list |
+| `test` | the tests of the parameter reader, the operating-point tables and the guard-ring check, then the builds, `optable-check`, the supply hand check, `guard-ring` and `signoff`, the verdict and the pending list |
 
 ## Cells
 
 | Cell | State | Notes |
 |---|---|---|
-| si_memcell | schematic, layout, drc, lvs and pex in signoff | doc/memcell.md |
+| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner | doc/memcell.md |
 | si_bias, si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
 
 ## Guard-ring check
@@ -84,6 +84,6 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `layout/` | one Magic Tcl generator a cell, and their shared procedures |
 | `checks/` | the project's own checks (guard ring) |
 | `signoff/` | `si_bpdsm.toml`, the locked copy of the limits, `pending` |
-| `doc/` | design notes, review table, CI timing |
+| `doc/` | design notes (`memcell.md`), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing (`ci.md`) |
 | `tests/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests, our own inputs, files from elsewhere, deliberate test-bug patches |
 | `build/` | everything built, never committed |
