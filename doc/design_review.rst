@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, which a reviewer ran with ngspice against the requirements alone. R1 to R3 come from the second review of the plan.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. R1 to R3 come from the second review of the plan.
 
 Ordinary operation
 ------------------
@@ -177,6 +177,42 @@ Review of the changed si_memcell plan
      - medium
      - C_H is 23 x 23 um (1.21 pF with the capacitors high). The CMFB reference is 3 x 3.2/1, which stores 19.6 uA to 20.5 uA over the corners.
      - The eps_s testbench of use case 2 at the ss corner of the specification. The stored bias is in the operating-point results of ``make optable``.
+
+
+Second review of the changed si_memcell plan
+--------------------------------------------
+
+The decks are in ``doc/review/v2``. ``doc/review/v2/run.sh reviewed`` runs them on the netlist that was reviewed, and ``run.sh current`` on the netlist of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - While sampling, the fold cascode carries J_f + i_in, only 2.5 uA at -J/2 with J_f = 12.5 uA, and the regulated loop loses its margin. tt mismatch seed 15 oscillates with 1.39 V on the memory drain, and 30 fF on each memory drain makes ff oscillate (58 % error after 900 ns).
+     - high
+     - J_f of 7 units (17.5 uA) and a sink of 11 units, 10 uA more a cell.
+     - ``run.sh current``: oscillation_seed15, oscillation_seed24 and drain_cap_ff settle. The extracted netlist in the eps_s testbench of use case 2.
+   * - F2
+     - eps_s at the ss corner of the specification (R and C high) rang to -0.549 % after a 50 ns window, against a limit of 0.25 %.
+     - high
+     - The same as F1.
+     - ``run.sh current``: eps_s_ss gives -0.009 %. The eps_s row of signoff once its testbench exists (use case 2).
+   * - F3
+     - eps_q at ff was 0.318 % with 0.3 ns clock edges and 0.389 % with 0.6 ns edges, against a limit of 0.35 %.
+     - medium
+     - A 1.1 um dummy (55 % of the switch) instead of 1 um. PHI and PHIB edges of 0.6 ns or faster, a rule of si_clkgen.
+     - ``run.sh current``: 0.084 % and 0.152 %, and at most 0.071 % over seeds 1 to 30 at tt (``run.sh current mismatch``). The eps_q and eps_q_mc rows of signoff (use case 2).
+   * - F4
+     - A common-mode input of 2 uA on each side comes back as 4.05 uA of output common mode at tt (common_mode_tt), so the cell passes the common mode with a gain of 1.01. This is the failing case of P3 at cell level.
+     - medium
+     - Damped at resonator level, as P3 requires. One way is to return the trim sinks to their zero-common-mode bias while the cell holds.
+     - The common-mode impulse run of si_resonator (row ossizer:cell:si_resonator).
 
 
 Second review of the plan

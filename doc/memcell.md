@@ -23,7 +23,7 @@ The paper's cell uses an nMOS memory transistor and a pMOS folded cascode. In SK
 
 si_memcell is therefore turned over. The memory transistor (XMEMP, XMEMN) is pMOS and the folded cascode (XCASP, XCASN) is nMOS. The memory drain (drainp) carries the source of the fold cascode and the cascoded sink, and a pMOS common-source regulating stage (XREGP, XREGN) with an nMOS load holds it at a fixed voltage in both phases. The folded node (INP) carries the drain of the fold cascode and the cascoded source J_f, and it drives the memory gate through the memory switch.
 
-While the cell samples, the folded node is tied to the memory gate, and an input current settles the memory current to I_M = I_sink - J_f - i_in. The input conductance is the memory transistor's g_m. While the cell holds, the fold cascode carries I_sink - I_M, so the folded node delivers -i_in, and its output conductance is that of a regulated cascode in parallel with the cascoded source. The output of one cell and the input of the next both sit near the memory gate voltage, so the fold cascode keeps its V_DS in both phases.
+While the cell samples, the folded node is tied to the memory gate, and an input current settles the memory current to I_M = I_sink - J_f - i_in. The fold cascode then carries J_f + i_in, so J_f must stay well above J/2 (see Sizes). The input conductance is the memory transistor's g_m. While the cell holds, the fold cascode carries I_sink - I_M, so the folded node delivers -i_in, and its output conductance is that of a regulated cascode in parallel with the cascoded source. The output of one cell and the input of the next both sit near the memory gate voltage, so the fold cascode keeps its V_DS in both phases.
 
 The node voltages follow from three gate-source drops:
 
@@ -42,22 +42,22 @@ Every bias current is a multiple of a 2.5 uA unit, mirrored from IBN (nMOS) or I
 | Branch | Device | Units | Current |
 |---|---|---|---|
 | memory transistor, each half | XMEMP, XMEMN | | J = 20 uA |
-| folded-node source, each half | XSRCP, XSRCN | 5 pMOS | J_f = 12.5 uA |
-| memory-drain sink, each half | XSNKP, XSNKN + XTRMP, XTRMN | 9 + 4 nMOS | 22.5 + 10 = 32.5 uA |
+| folded-node source, each half | XSRCP, XSRCN | 7 pMOS | J_f = 17.5 uA |
+| memory-drain sink, each half | XSNKP, XSNKN + XTRMP, XTRMN | 11 + 4 nMOS | 27.5 + 10 = 37.5 uA |
 | regulating stage, each half | XRLP, XRLN | 2 nMOS | I_reg = 5 uA |
-| CMFB reference | XCMR | 3 nMOS of 3.2/1 | 8 uA |
+| CMFB reference | XCMR | 3 nMOS of 4.3/1 | 8.1 uA |
 | CMFB sense | XSENP, XSENN | 1/8 of the memory transistor | 2.5 uA each |
-| CMFB mirror | XCMD to XCMM to XCMN | 1 : 2 pMOS, 2 nMOS | 3 uA, 6 uA |
+| CMFB mirror | XCMD to XCMM to XCMN | 1 : 2 pMOS, 2 nMOS | 3.1 uA, 6.1 uA |
 | cascode bias | XCNS into XCND, XCPS into XCPD | 1 unit each | 2.5 uA each |
 | bias inputs | XBN, XBP | 2 units each | 5 uA each |
 
-The CMFB compares the sum of the two sense currents, (I_MP + I_MN)/8, with the reference. The difference flows in the pMOS diode XCMD, is doubled by XCMM into the nMOS diode XCMN, and is doubled again by the trim devices XTRMP and XTRMN, which set part of each sink. When the common-mode memory current rises, the sense current rises, the trim current falls and the sinks draw less. The loop gain is (2/8) x 2 x 2 = 1, so the loop halves any error of the sink and source mirrors in the stored common-mode current. In an ideal loop I_M = 5 uA + 2 I_ref, so the 3 x 3/1 reference of the first sizing (7.5 uA) should give 20 uA. It gave 18.8 uA at tt, because the sense devices' V_DS differs from the memory transistor's, and the 3.2/1 units of XCMR give 19.6 uA (ff), 20.0 uA (tt) and 20.5 uA (ss). The CMFB only sets the cell's DC common mode. A cell returns in its hold phase exactly the common-mode current it absorbed while sampling, so the common-mode loop of a resonator must be damped there (design review, P3).
+The CMFB compares the sum of the two sense currents, (I_MP + I_MN)/8, with the reference. The difference flows in the pMOS diode XCMD, is doubled by XCMM into the nMOS diode XCMN, and is doubled again by the trim devices XTRMP and XTRMN, which set part of each sink. When the common-mode memory current rises, the sense current rises, the trim current falls and the sinks draw less. The loop gain is (2/8) x 2 x 2 = 1, so the loop halves any error of the sink and source mirrors in the stored common-mode current. With the unit reference of 7.5 uA the loop stored 18.8 uA at tt, because the sense devices' V_DS differs from the memory transistor's. XCMR is therefore 4.3/1 against the 4/1 units, and the cell stores 19.8 uA (tt), 20.7 uA (ss) and 20.2 uA (ff). The CMFB only sets the cell's DC common mode. A cell returns in its hold phase exactly the common-mode current it absorbed while sampling, so the common-mode loop of a resonator must be damped there (design review, P3).
 
 ### Hand check of the supply current
 
-At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 12.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (8 uA), the CMFB mirror (2 x (8 - 5) = 6 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 99.0 uA. The operating point at tt gives 98.8 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
+At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 17.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (8.1 uA), the CMFB mirror (2 x (8.1 - 5) = 6.1 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 109.2 uA. The operating point at tt gives 108.8 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
 
-The first plan allotted 85 uA a cell. The cell draws 103 uA to 105 uA with its IBN input, so eight cells take 0.83 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
+The first plan allotted 85 uA a cell. The cell draws 113 uA to 115 uA with its IBN input, so eight cells take 0.92 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
 
 ## Sizes
 
@@ -68,20 +68,20 @@ The sizes are the rows of xschem/si_memcell.params. w is the width of one finger
 | memory | XMEMP, XMEMN | 6 | 0.5 | 8 | 1 | moderate inversion, so V_SG stays near 0.85 V at ss and 1.11 V at ff |
 | sense | XSENP, XSENN | 6 | 0.5 | 1 | 1 | one finger of the memory transistor |
 | switch | XSWP, XSWN | 2 | 0.15 | 1 | 1 | slews the memory gate at ss (see C_H below) |
-| dummy | XDUMP, XDUMN | 1 | 0.15 | 1 | 1 | half the switch |
+| dummy | XDUMP, XDUMN | 1.1 | 0.15 | 1 | 1 | 55 % of the switch, which cancels the injection over the edge rates and corners (see below) |
 | reset | XRST | 0.84 | 0.15 | 1 | 1 | |
 | fold | XCASP, XCASN | 8 | 0.5 | 4 | 1 | low V_DSAT, so INP - drainp leaves 100 mV while holding at ff |
 | regulator | XREGP, XREGN | 2.65 | 1 | 1 | 1 | sets drainp about 0.2 V below the memory gate |
-| sink, trim, regload, cmload, biasn, caspgen | | 3 | 1 | 1 | 9, 4, 2, 2, 2, 1 | nMOS unit, V_DSAT near 90 mV at ff |
-| cmref | XCMR | 3.2 | 1 | 1 | 3 | sets J = 20 uA within 3.3 % |
-| source, biasp, casngen, cmdiode, cmmirror | | 4 | 1 | 1 | 5, 2, 1, 1, 2 | pMOS unit |
+| sink, trim, regload, cmload, biasn, caspgen | | 4 | 1 | 1 | 11, 4, 2, 2, 2, 1 | nMOS unit, low density for a small V_DSAT at ff |
+| cmref | XCMR | 4.3 | 1 | 1 | 3 | sets J = 20 uA within 3.6 % |
+| source, biasp, casngen, cmdiode, cmmirror | | 4 | 1 | 1 | 7, 2, 1, 1, 2 | pMOS unit |
 | sinkcas | XSKCP, XSKCN | 8 | 0.5 | 4 | 1 | |
 | sourcecas | XSRCCP, XSRCCN | 8 | 0.5 | 2 | 1 | |
-| casndiode | XCND | 0.42 | 2.5 | 1 | 1 | puts the sink's midpoint at 0.18 V (ff) to 0.30 V (ss) |
+| casndiode | XCND | 0.42 | 2.5 | 1 | 1 | puts the sink's midpoint at 0.17 V (ff) to 0.30 V (ss) |
 | caspdiode | XCPD | 0.6 | 2 | 1 | 1 | |
 | hold | XCHP, XCHN | 23 | 23 | | 1 | C_H, about 1.06 pF nominal and 1.21 pF at the high capacitor corner |
 
-The search for these sizes ran the operating points of the table below on variants of the parameter file, at first sampling only and then with the hold phase and the transfer into a second cell. The first sizing that held 100 mV while sampling lost it in the fold cascode while holding at ff (94 mV). Six fingers on the fold restored the margin but loaded the folded and drain nodes, so that the second cell rang and was still 2.2 % off 50 ns after the transfer began at ss. The fold therefore keeps four fingers, and a wider memory transistor lowers its V_SG and lifts the folded node by the few millivolts that the fold needed. The least margin is now 101 mV, in the sink cascodes at ss and the trims at ff.
+The search for these sizes ran the operating points of the table below on variants of the parameter file, at first sampling only and then with the hold phase and the transfer into a second cell. The first sizing that held 100 mV while sampling lost it in the fold cascode while holding at ff (94 mV). Six fingers on the fold restored the margin but loaded the folded and drain nodes, so that the second cell rang and was still 2.2 % off 50 ns after the transfer began at ss. The fold therefore keeps four fingers, and a wider memory transistor lowers its V_SG and lifts the folded node by the few millivolts that the fold needed. The second design review then showed that the fold cascode, which carries J_f + i_in while sampling, ran at only 2.5 uA at -J/2 with J_f = 12.5 uA. The regulated loop lost its margin there: two of 30 mismatch seeds oscillated, 30 fF of wiring on the memory drains made ff oscillate, and eps_s at ss rang to 0.55 %. J_f is therefore 7 units (17.5 uA) and the sink 11 units, at a cost of 10 uA a cell. The nMOS units went from 3/1 to 4/1 to keep the trims' margin at ff. The least margin is now 103 mV, in the sink cascodes at ss.
 
 ## C_H and the settling window
 
@@ -99,6 +99,21 @@ The resonator passes every sample from one cell to the next, so the operating-po
 
 The error holds the copy's settling, the charge injection of the cell under test and the conductance error together, so it is not yet eps_s, eps_g or eps_q. The testbenches of use case 2 separate them. The netlist with the kit's diffusion areas is what is simulated, and it settles more slowly than a netlist without them. The resonator's steering switches must be sized at ss for these levels, and their phases must overlap. `doc/review/steering_cases.sh` shows both at ss. With 2/0.15 steering switches the copy stores 9.7 % too little, because the folded nodes sit at 0.73 V to 0.82 V, where an nMOS switch has little overdrive at 1.62 V. With the 8/0.15 switches closing 5 ns after the memory switch opens, the output of the cell under test runs to the rail in the gap, and the copy is still 6.4 % off 50 ns later. Both cases stand as rules for si_resonator and si_clkgen.
 
+## Charge injection and stability checks
+
+The second design review's decks are kept in doc/review/v2 and run with `doc/review/v2/run.sh current` on the netlist of the schematic, or `reviewed` on the netlist that was reviewed. The charge-injection figure there is the signal-dependent error of the held current relative to the signal, measured against an ideal clamp at the output, which is close to eps_q as the testbenches of use case 2 will define it.
+
+| Case (deck) | Reviewed sizes | Current sizes |
+|---|---|---|
+| eps_q at ff, 0.3 ns clock edges (eps_q_ff) | 0.318 % | 0.084 % |
+| eps_q at ff, 0.6 ns clock edges (eps_q_ff_slow_edges) | 0.389 % | 0.152 % |
+| eps_s at ss with R and C high, 50 ns window (eps_s_ss) | -0.549 % | -0.009 % |
+| 30 fF on each memory drain at ff, error after 900 ns (drain_cap_ff) | 58 % (oscillates) | 0.0000 % |
+| tt mismatch seed 15, drain swing while sampling (oscillation_seed15) | 1.39 V peak to peak | none |
+| largest eps_q magnitude over seeds 1 to 30 at tt (`run.sh current mismatch`) | not run | 0.071 % |
+
+With a half-size dummy the injection grew with slower clock edges at ff, so the half-size dummy cancelled too little there. In scratch runs of the same decks a 0.9 um dummy doubled the error and a 1.2 um dummy reversed its sign. The 1.1 um dummy keeps the figure within 0.16 % at every corner up to 0.6 ns edges. Edges slower than 0.6 ns were not run, so si_clkgen must keep PHI and PHIB at 0.6 ns or faster.
+
 ## Operating points
 
 `make optable` runs the netlisted schematic at each corner of the specification with the input currents 0, +J/2 and -J/2 on INP and the opposite on INN. The cell first samples (an operating point with PHI high), then holds and drives a sampling copy of itself as described above, and is read after 50 ns of holding. The run checks that every device except the switches keeps at least 100 mV of V_DS above V_DSAT in both phases, and writes the tables below. The resistor and capacitor corners do not move this cell's operating point, because the cell holds no resistor and C_H carries no DC current. `make optable-check`, which `make test` runs, fails when the tables here differ from a fresh run.
@@ -108,90 +123,90 @@ Node voltages while sampling (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| input and output, folded node (INP) | 0.794 | 0.767 | 0.837 | 0.774 | 0.742 | 0.824 | 0.869 | 0.847 | 0.905 |
-| memory gate (gatep) | 0.794 | 0.767 | 0.837 | 0.774 | 0.742 | 0.824 | 0.869 | 0.847 | 0.905 |
-| memory drain, regulated node (drainp) | 0.575 | 0.577 | 0.575 | 0.506 | 0.508 | 0.505 | 0.686 | 0.687 | 0.686 |
-| regulating-stage output, fold cascode gate (regp) | 1.289 | 1.216 | 1.316 | 1.163 | 1.072 | 1.196 | 1.451 | 1.387 | 1.474 |
-| sink cascode source (sinkp) | 0.231 | 0.231 | 0.231 | 0.304 | 0.304 | 0.304 | 0.177 | 0.177 | 0.177 |
-| source cascode source (srcp) | 1.507 | 1.507 | 1.507 | 1.259 | 1.259 | 1.260 | 1.738 | 1.738 | 1.738 |
+| input and output, folded node (INP) | 0.794 | 0.767 | 0.836 | 0.773 | 0.741 | 0.822 | 0.869 | 0.847 | 0.904 |
+| memory gate (gatep) | 0.794 | 0.767 | 0.836 | 0.773 | 0.741 | 0.822 | 0.869 | 0.847 | 0.904 |
+| memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.506 | 0.504 | 0.685 | 0.685 | 0.684 |
+| regulating-stage output, fold cascode gate (regp) | 1.303 | 1.264 | 1.324 | 1.181 | 1.133 | 1.206 | 1.462 | 1.428 | 1.480 |
+| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.172 | 0.172 | 0.172 |
+| source cascode source (srcp) | 1.526 | 1.526 | 1.527 | 1.281 | 1.281 | 1.282 | 1.755 | 1.755 | 1.755 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
-| source cascode gate (vcasp) | 0.385 | 0.385 | 0.385 | 0.266 | 0.266 | 0.266 | 0.534 | 0.534 | 0.534 |
-| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.623 | 0.623 | 0.623 | 0.770 | 0.769 | 0.769 |
-| CMFB output (cmfb) | 0.657 | 0.657 | 0.657 | 0.628 | 0.628 | 0.628 | 0.679 | 0.679 | 0.679 |
+| source cascode gate (vcasp) | 0.384 | 0.384 | 0.384 | 0.264 | 0.264 | 0.264 | 0.533 | 0.533 | 0.533 |
+| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.622 | 0.622 | 0.622 | 0.769 | 0.769 | 0.769 |
+| CMFB output (cmfb) | 0.640 | 0.640 | 0.640 | 0.605 | 0.605 | 0.605 | 0.665 | 0.665 | 0.665 |
 
 Node voltages while holding and driving a sampling cell (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| input and output, folded node (INP) | 0.794 | 0.842 | 0.764 | 0.774 | 0.861 | 0.734 | 0.869 | 0.907 | 0.846 |
-| memory gate (gatep) | 0.794 | 0.767 | 0.837 | 0.774 | 0.742 | 0.824 | 0.869 | 0.847 | 0.905 |
-| memory drain, regulated node (drainp) | 0.575 | 0.577 | 0.575 | 0.506 | 0.509 | 0.506 | 0.686 | 0.688 | 0.686 |
-| regulating-stage output, fold cascode gate (regp) | 1.289 | 1.214 | 1.318 | 1.163 | 1.071 | 1.197 | 1.451 | 1.384 | 1.475 |
-| sink cascode source (sinkp) | 0.231 | 0.231 | 0.231 | 0.304 | 0.304 | 0.304 | 0.177 | 0.177 | 0.177 |
-| source cascode source (srcp) | 1.507 | 1.507 | 1.507 | 1.259 | 1.260 | 1.259 | 1.738 | 1.738 | 1.738 |
+| input and output, folded node (INP) | 0.794 | 0.841 | 0.764 | 0.773 | 0.855 | 0.731 | 0.869 | 0.906 | 0.845 |
+| memory gate (gatep) | 0.794 | 0.767 | 0.836 | 0.773 | 0.741 | 0.822 | 0.869 | 0.847 | 0.904 |
+| memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.506 | 0.504 | 0.685 | 0.685 | 0.684 |
+| regulating-stage output, fold cascode gate (regp) | 1.303 | 1.263 | 1.326 | 1.181 | 1.131 | 1.208 | 1.462 | 1.427 | 1.481 |
+| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.172 | 0.172 | 0.172 |
+| source cascode source (srcp) | 1.526 | 1.527 | 1.526 | 1.281 | 1.282 | 1.281 | 1.755 | 1.755 | 1.755 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
-| source cascode gate (vcasp) | 0.385 | 0.385 | 0.385 | 0.266 | 0.267 | 0.267 | 0.534 | 0.534 | 0.534 |
-| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.623 | 0.623 | 0.623 | 0.770 | 0.770 | 0.770 |
-| CMFB output (cmfb) | 0.657 | 0.657 | 0.657 | 0.628 | 0.628 | 0.628 | 0.678 | 0.678 | 0.678 |
+| source cascode gate (vcasp) | 0.384 | 0.384 | 0.384 | 0.264 | 0.264 | 0.264 | 0.533 | 0.533 | 0.533 |
+| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.622 | 0.622 | 0.622 | 0.769 | 0.769 | 0.769 |
+| CMFB output (cmfb) | 0.640 | 0.640 | 0.640 | 0.605 | 0.605 | 0.605 | 0.665 | 0.665 | 0.665 |
 
 Supply current at zero signal (uA):
 
 | Corner | VDD, temperature | I(VDD) | into IBN | total |
 |---|---|---:|---:|---:|
-| tt | 1.8 V, 27 C | 98.8 | 5.0 | 103.8 |
-| ss | 1.62 V, 125 C | 99.5 | 5.0 | 104.5 |
-| ff | 1.98 V, -40 C | 98.2 | 5.0 | 103.2 |
+| tt | 1.8 V, 27 C | 108.8 | 5.0 | 113.8 |
+| ss | 1.62 V, 125 C | 109.9 | 5.0 | 114.9 |
+| ff | 1.98 V, -40 C | 108.2 | 5.0 | 113.2 |
 
 Transfer of the stored differential current into the sampling copy:
 
 | Corner | input | stored | passed on | error |
 |---|---|---:|---:|---:|
-| tt | +J/2 | 20.000 uA | 20.069 uA | +0.345 % |
-| tt | -J/2 | -20.000 uA | -20.069 uA | +0.345 % |
-| ss | +J/2 | 20.000 uA | 20.073 uA | +0.366 % |
-| ss | -J/2 | -20.000 uA | -20.073 uA | +0.366 % |
-| ff | +J/2 | 20.000 uA | 20.019 uA | +0.097 % |
-| ff | -J/2 | -20.000 uA | -20.019 uA | +0.097 % |
+| tt | +J/2 | 19.999 uA | 19.987 uA | -0.059 % |
+| tt | -J/2 | -19.999 uA | -19.987 uA | -0.059 % |
+| ss | +J/2 | 19.999 uA | 19.991 uA | -0.040 % |
+| ss | -J/2 | -19.999 uA | -19.991 uA | -0.040 % |
+| ff | +J/2 | 19.999 uA | 20.007 uA | +0.039 % |
+| ff | -J/2 | -19.999 uA | -20.007 uA | +0.039 % |
 
 Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are not judged:
 
 | Device | tt sampling | tt holding | ss sampling | ss holding | ff sampling | ff holding | judged |
 |---|---:|---:|---:|---:|---:|---:|---|
 | xbp | 975 | 975 | 819 | 819 | 1079 | 1079 | yes |
-| xbn | 557 | 557 | 501 | 501 | 597 | 597 | yes |
+| xbn | 551 | 551 | 492 | 492 | 592 | 592 | yes |
 | xcns | 735 | 735 | 475 | 475 | 977 | 977 | yes |
 | xcnd | 604 | 604 | 554 | 554 | 634 | 634 | yes |
-| xcpd | 991 | 991 | 849 | 849 | 1086 | 1086 | yes |
-| xcps | 295 | 295 | 150 | 150 | 463 | 463 | yes |
-| xsenp | 1022 | 1022 | 872 | 872 | 1121 | 1120 | yes |
-| xsenn | 1022 | 1022 | 872 | 872 | 1121 | 1120 | yes |
+| xcpd | 991 | 991 | 850 | 850 | 1086 | 1086 | yes |
+| xcps | 305 | 305 | 161 | 161 | 471 | 471 | yes |
+| xsenp | 1022 | 1022 | 872 | 873 | 1121 | 1121 | yes |
+| xsenn | 1022 | 1022 | 872 | 873 | 1121 | 1121 | yes |
 | xcmd | 980 | 980 | 824 | 824 | 1083 | 1083 | yes |
-| xcmr | 584 | 584 | 507 | 507 | 699 | 700 | yes |
-| xcmm | 996 | 996 | 819 | 819 | 1174 | 1174 | yes |
-| xcmn | 562 | 562 | 505 | 505 | 603 | 603 | yes |
+| xcmr | 594 | 594 | 520 | 520 | 707 | 707 | yes |
+| xcmm | 1013 | 1012 | 841 | 841 | 1187 | 1187 | yes |
+| xcmn | 556 | 556 | 497 | 497 | 598 | 598 | yes |
 | xrst | -46 | -46 | -61 | -61 | -35 | -35 | switch |
-| xsrcp | 156 | 156 | 198 | 197 | 125 | 125 | yes |
-| xsrccp | 556 | 550 | 298 | 261 | 736 | 734 | yes |
-| xcasp | 144 | 120 | 172 | 138 | 123 | 106 | yes |
-| xregp | 252 | 251 | 159 | 157 | 301 | 300 | yes |
-| xrlp | 1127 | 1125 | 956 | 955 | 1316 | 1314 | yes |
-| xswp | -152 | -44 | -115 | -60 | -153 | -34 | switch |
-| xdump | -45 | -143 | -61 | -109 | -34 | -145 | switch |
-| xmemp | 1119 | 1119 | 987 | 987 | 1204 | 1204 | yes |
-| xskcp | 269 | 269 | 101 | 101 | 452 | 452 | yes |
-| xsnkp | 142 | 142 | 187 | 187 | 107 | 107 | yes |
-| xtrmp | 136 | 136 | 181 | 181 | 101 | 101 | yes |
-| xsrcn | 156 | 156 | 198 | 197 | 125 | 125 | yes |
-| xsrccn | 556 | 550 | 298 | 261 | 736 | 734 | yes |
-| xcasn | 144 | 120 | 172 | 138 | 123 | 106 | yes |
-| xregn | 252 | 251 | 159 | 157 | 301 | 300 | yes |
-| xrln | 1127 | 1125 | 956 | 955 | 1316 | 1314 | yes |
-| xswn | -152 | -44 | -115 | -60 | -153 | -34 | switch |
-| xdumn | -45 | -143 | -61 | -109 | -34 | -145 | switch |
-| xmemn | 1119 | 1119 | 987 | 987 | 1204 | 1204 | yes |
-| xskcn | 269 | 269 | 101 | 101 | 452 | 452 | yes |
-| xsnkn | 142 | 142 | 187 | 187 | 107 | 107 | yes |
-| xtrmn | 136 | 136 | 181 | 181 | 101 | 101 | yes |
+| xsrcp | 137 | 137 | 176 | 176 | 108 | 108 | yes |
+| xsrccp | 560 | 555 | 304 | 271 | 739 | 738 | yes |
+| xcasp | 139 | 118 | 164 | 130 | 120 | 105 | yes |
+| xregp | 243 | 242 | 147 | 145 | 293 | 292 | yes |
+| xrlp | 1185 | 1184 | 1030 | 1029 | 1365 | 1364 | yes |
+| xswp | -152 | -44 | -116 | -60 | -153 | -34 | switch |
+| xdump | -45 | -145 | -61 | -110 | -34 | -148 | switch |
+| xmemp | 1121 | 1121 | 989 | 989 | 1206 | 1206 | yes |
+| xskcp | 271 | 271 | 103 | 103 | 453 | 453 | yes |
+| xsnkp | 146 | 146 | 194 | 194 | 109 | 109 | yes |
+| xtrmp | 141 | 141 | 188 | 188 | 104 | 104 | yes |
+| xsrcn | 137 | 137 | 176 | 176 | 108 | 108 | yes |
+| xsrccn | 560 | 555 | 304 | 271 | 739 | 738 | yes |
+| xcasn | 139 | 118 | 164 | 130 | 120 | 105 | yes |
+| xregn | 243 | 242 | 147 | 145 | 293 | 292 | yes |
+| xrln | 1185 | 1184 | 1030 | 1029 | 1365 | 1364 | yes |
+| xswn | -152 | -44 | -116 | -60 | -153 | -34 | switch |
+| xdumn | -45 | -145 | -61 | -110 | -34 | -148 | switch |
+| xmemn | 1121 | 1121 | 989 | 989 | 1206 | 1206 | yes |
+| xskcn | 271 | 271 | 103 | 103 | 453 | 453 | yes |
+| xsnkn | 146 | 146 | 194 | 194 | 109 | 109 | yes |
+| xtrmn | 141 | 141 | 188 | 188 | 104 | 104 | yes |
 
 Every judged device keeps at least 100 mV of V_DS above V_DSAT.
 <!-- op-table end -->
@@ -204,7 +219,7 @@ The cell is built of four device rows, from the bottom: the lower nMOS row (swit
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 2088 um2 | `signoff run signoff/si_bpdsm.toml` (si_memcell.area_um2) |
+| size | 2234 um2 | `signoff run signoff/si_bpdsm.toml` (si_memcell.area_um2) |
 | drc, lvs, pex | pass | the same run |
 | guard ring | pass | `make guard-ring` |
 
