@@ -6,11 +6,11 @@ The measured column comes from one run of `.ci/run` on a fresh clone of main, wi
 
 | Step on the critical path | Plan (wall-minutes, 2 cores) | Measured (2 cores) |
 |---|---|---|
-| install, netlists, layouts, LEF | 6 | 4 s (install 0 s, netlist 0 s, layout 4 s, no LEF yet) |
-| drc, lvs, pex | 10 | 14 s, si_memcell only (drc 10 s, lvs 2 s, pex 2 s) |
+| install, netlists, layouts, LEF | 6 | 2 s (install 0 s, netlist 0 s, layout 2 s, no LEF yet) |
+| drc, lvs, pex | 10 | 17 s, si_memcell only (drc 12 s, lvs 3 s, pex 2 s) |
 | modulator 1024-cycle transient at tt (started first) | 35 | not built |
-| remaining testbenches and faults, beside it on the second core | (35) | faults 10 s, no testbench yet |
-| project tests (parameter reader, tables, guard-ring cases, op points) | not in the plan | 2 min (guard-ring cases 63 s, op points at three corners 55 s) |
-| total | 51 | 155 s |
+| remaining testbenches and faults, beside it on the second core | (35) | faults 11 s, no testbench yet |
+| project tests (parameter reader, tables, guard-ring cases, op points) | not in the plan | 94 s (guard-ring cases 55 s, op points and transfer at three corners 37 s) |
+| total | 51 | 124 s |
 
-The same run on 8 cores took 142 s. Under `make test` the op points of the three corners run one after the other.
+An earlier run of the same kind on 8 cores, before the second review's changes, took 142 s. Under `make test` the op points of the three corners run one after the other.
