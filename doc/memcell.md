@@ -85,11 +85,11 @@ The search for these sizes ran the operating points of the table below on varian
 
 ## C_H and the settling window
 
-At fs = 8 MHz half a period is 62.5 ns. Less the non-overlap gap at ss and the latch, flip-flop and DAC delays, about 50 ns is left for sampling. While it samples, the cell is a diode-connected memory transistor loaded by C_H, so it settles with tau = C_H / g_m. The slowest half is the one that settles to J/2 = 10 uA. At ss its g_m is about 0.17 mS, because a 1.8 pF capacitor gave tau = 10.6 ns in a step simulation. For eps_s at half its limit (0.125 %) within 50 ns, tau must stay below 50 / ln(800) = 7.5 ns, so C_H must stay below 1.27 pF.
+At fs = 8 MHz half a period is 62.5 ns. Less the non-overlap gap at ss and the latch, flip-flop and DAC delays, about 50 ns is left for sampling. While it samples, the cell is a diode-connected memory transistor loaded by C_H, so it settles with tau = C_H / g_m. The slowest half is the one that settles to J/2 = 10 uA. At ss its g_m is about 0.17 mS, because a 1.8 pF capacitor gave tau = 10.6 ns in a step simulation during the design (a scratch deck, not kept). For eps_s at half its limit (0.125 %) within 50 ns, tau must stay below 50 / ln(800) = 7.5 ns, so C_H must stay below 1.27 pF.
 
-At the ss corner of the specification the capacitors are high, and a 25 x 25 um MIM reaches 1.42 pF there. It then gave 0.184 % at 8 MHz in the design review's clocked run, which meets the limit but not the half-limit target, and leaves no room for the extracted wiring on the gate. A 23 x 23 um MIM gives about 1.21 pF at the high capacitor corner, which is the largest square that keeps tau within 7.5 ns there.
+At the ss corner of the specification the capacitors are high, and a 25 x 25 um MIM reaches 1.42 pF there. It then gave 0.184 % at 8 MHz in the first design review's clocked run (finding V5), which meets the limit but not the half-limit target, and leaves no room for the extracted wiring on the gate. A 23 x 23 um MIM gives about 1.21 pF at the high capacitor corner, which is the largest square that keeps tau within 7.5 ns there. The kept case eps_s_ss of doc/review/v2 gives -0.009 % at that corner with the present sizes.
 
-A 0.84 um memory switch made the same step slew at ss. The folded node rose to 1.5 V while the gate, seen through the nearly-off switch, crept up at about 1.3 mV/ns. A 2 um switch removed the slewing, and a 4 um switch gave no further gain.
+In the same scratch step simulation a 0.84 um memory switch slewed at ss. The folded node rose to 1.5 V while the gate, seen through the nearly-off switch, crept up at about 1.3 mV/ns. A 2 um switch removed the slewing, and a 4 um switch gave no further gain. A 1.2 um switch, which the second review proposed for charge injection, left the transfer at ss 9.3 % off in a trial of `make optable` (1.6 um left 0.26 %), so the switch stays at 2 um.
 
 eps_s itself is defined on the stored current at the end of the sampling phase and is measured by the memory-cell testbenches of use case 2, at the corners of the specification.
 
@@ -97,7 +97,7 @@ eps_s itself is defined on the stored current at the end of the sampling phase a
 
 The resonator passes every sample from one cell to the next, so the operating-point run also checks the transfer. The cell under test samples plus or minus J/2 from current sources, its memory switch opens at 100 ns, and 0.3 ns later nMOS steering switches of 8/0.15 connect its outputs to a sampling copy of itself, while the input currents fall to zero. The copy's stored differential current is read from its memory transistors 50 ns after the steering switches close, and is compared with the current stored in the cell under test (the transfer table below).
 
-The error holds the copy's settling, the charge injection of the cell under test and the conductance error together, so it is not yet eps_s, eps_g or eps_q. The testbenches of use case 2 separate them. The netlist with the kit's diffusion areas is what is simulated, and it settles more slowly than a netlist without them. The resonator's steering switches must be sized at ss for these levels, and their phases must overlap. `doc/review/steering_cases.sh` shows both at ss. With 2/0.15 steering switches the copy stores 9.7 % too little, because the folded nodes sit at 0.73 V to 0.82 V, where an nMOS switch has little overdrive at 1.62 V. With the 8/0.15 switches closing 5 ns after the memory switch opens, the output of the cell under test runs to the rail in the gap, and the copy is still 6.4 % off 50 ns later. Both cases stand as rules for si_resonator and si_clkgen.
+The error holds the copy's settling, the charge injection of the cell under test and the conductance error together, so it is not yet eps_s, eps_g or eps_q. The testbenches of use case 2 separate them. The netlist of the schematic carries the kit's diffusion areas and perimeters, and this is what is simulated. The resonator's steering switches must be sized at ss for these levels, and their phases must overlap. `doc/review/steering_cases.sh` shows both at ss. With 2/0.15 steering switches the copy stores 9.7 % too little, because the folded nodes sit at 0.73 V to 0.82 V, where an nMOS switch has little overdrive at 1.62 V. With the 8/0.15 switches closing 5 ns after the memory switch opens, the output of the cell under test runs to the rail in the gap, and the copy is still 6.4 % off 50 ns later. Both cases stand as rules for si_resonator and si_clkgen.
 
 ## Charge injection and stability checks
 
