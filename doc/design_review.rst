@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. R1 to R3 come from the second review of the plan.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan.
 
 Ordinary operation
 ------------------
@@ -213,6 +213,11 @@ The decks are in ``doc/review/v2``. ``doc/review/v2/run.sh reviewed`` runs them 
      - medium
      - Damped at resonator level, as P3 requires. One way is to return the trim sinks to their zero-common-mode bias while the cell holds.
      - The common-mode impulse run of si_resonator (row ossizer:cell:si_resonator).
+   * - F5
+     - The same decks on the extracted netlist gave eps_q at ff of -1.56 %, against 0.084 % on the schematic. PHI and PHIB ran in the channel of the memory-gate nets and coupled 1.52 fF (PHIB) and 0.63 fF (PHI) onto gatep, which left a 1.4 mV step on C_H at the start of every hold.
+     - high
+     - PHI, PHIB and RST run in a channel of their own below the lower nMOS row, and the gate nets keep two tracks from their folded nodes. The couplings are now 0.04 fF to 0.08 fF.
+     - ``make test`` runs ``run.sh extracted`` and judges it with ``tests/extracted/check.tcl``: eps_q -0.135 % and eps_s +0.006 % after extraction.
 
 
 Second review of the plan

@@ -10,6 +10,7 @@ namespace eval layout {
         stub      0.26
         via1      0.26
         via1_pad  0.32
+        via1_space 0.17
         mcon      0.17
         mcon_pad  0.34
         track     0.26
@@ -166,10 +167,13 @@ proc layout::cell_info {name} {
 # Describe one device of a row
 #
 # nets holds the nets of the even and the odd source/drain columns, counted
-# from the left. stub is the side of the gate strap: left or right.
+# from the left. stub is the side of the gate strap: left or right. A device
+# marked far has its gate contacts on the rail side of the row, and its gate
+# strap leads to a channel between the row and its rail.
 proc layout::device {inst kind w l fingers gate nets stub args} {
     return [dict create inst $inst kind $kind w $w l $l fingers $fingers \
-        gate $gate nets $nets stub $stub hold [expr {"hold" in $args}]]
+        gate $gate nets $nets stub $stub hold [expr {"hold" in $args}] \
+        far [expr {"far" in $args}]]
 }
 
 # Describe a device of a role from the sizes table
@@ -213,7 +217,11 @@ proc layout::row_plan {kind facing rail items} {
         if {[dict get $item kind] ne $kind} {
             error "[dict get $item inst] is not of kind $kind"
         }
-        set cell [mos_cell $kind [dict get $item w] [dict get $item l] [dict get $item fingers] $side]
+        set gateside $side
+        if {[dict get $item far]} {
+            set gateside [expr {$side eq "top" ? "bottom" : "top"}]
+        }
+        set cell [mos_cell $kind [dict get $item w] [dict get $item l] [dict get $item fingers] $gateside]
         set info [cell_info $cell]
         set columns [dict get $info columns]
         set first [expr {([lindex $columns 0 0] + [lindex $columns 0 2]) / 2}]
@@ -254,8 +262,9 @@ proc layout::row_plan {kind facing rail items} {
             incr index
         }
         set gate [dict get $item gate]
+        set to [expr {[dict get $item far] ? "far" : "channel"}]
         lappend pins [dict create net $gate x $stubx kind gate inst $inst index -1 \
-            to [expr {$gate eq $rail ? "rail" : "channel"}] hold [dict get $item hold]]
+            to [expr {$gate eq $rail ? "rail" : $to}] hold [dict get $item hold]]
 
         lappend devices [dict merge $item [dict create cell $cell offset $offset stubx $stubx]]
         set diff [dict get $info diff]
@@ -268,11 +277,14 @@ proc layout::row_plan {kind facing rail items} {
 }
 
 # Return the pins of a planned row, shifted by x0, that lead to the channel
-proc layout::row_channel_pins {plan x0} {
-    set side [expr {[dict get $plan facing] eq "up" ? "bottom" : "top"}]
+#
+# With to set to far, the pins are those that lead to the channel on the
+# rail side of the row.
+proc layout::row_channel_pins {plan x0 {to channel}} {
+    set side [expr {([dict get $plan facing] eq "up") == ($to eq "channel") ? "bottom" : "top"}]
     set found {}
     foreach pin [dict get $plan pins] {
-        if {[dict get $pin to] ne "channel"} continue
+        if {[dict get $pin to] ne $to} continue
         dict set pin x [expr {[dict get $pin x] + $x0}]
         dict set pin side $side
         lappend found $pin
@@ -285,6 +297,7 @@ proc layout::row_reach {plan} {
     variable rule
     set reach 0
     foreach device [dict get $plan devices] {
+        if {[dict get $device far]} continue
         set info [cell_info [dict get $device cell]]
         set diff [dict get $info diff]
         foreach gate [dict get $info gates] {
@@ -299,11 +312,34 @@ proc layout::row_reach {plan} {
     return $reach
 }
 
+# Return the depth of a row below its channel-side diffusion edge, counting
+# the gate contacts of far devices
+proc layout::row_depth {plan} {
+    variable rule
+    set depth [dict get $plan height]
+    set up [expr {[dict get $plan facing] eq "up"}]
+    foreach device [dict get $plan devices] {
+        if {![dict get $device far]} continue
+        set info [cell_info [dict get $device cell]]
+        set diff [dict get $info diff]
+        foreach gate [dict get $info gates] {
+            set middle [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
+            if {$up} {
+                set far [expr {[lindex $diff 3] - $middle + $rule(mcon_pad) / 2}]
+            } else {
+                set far [expr {$middle - [lindex $diff 1] + $rule(mcon_pad) / 2}]
+            }
+            if {$far > $depth} {set depth $far}
+        }
+    }
+    return $depth
+}
+
 # Draw a planned row
 #
 # edge is the y of the diffusion edge on the channel side, rail the y of the
 # near edge of the supply rail. Devices are aligned on the channel side. The
-# result lists the pins that lead to the channel, with the y where their
+# result lists the pins that lead to either channel, with the y where their
 # straps start.
 proc layout::row_draw {plan x0 edge rail} {
     variable rule
@@ -356,7 +392,7 @@ proc layout::row_draw {plan x0 edge rail} {
             }
             dict set pin x $px
             dict set pin y $start
-            dict set pin side [expr {$up ? "bottom" : "top"}]
+            dict set pin side [expr {$up == ([dict get $pin to] eq "channel") ? "bottom" : "top"}]
             lappend found $pin
         }
     }
@@ -370,12 +406,13 @@ proc layout::row_draw {plan x0 edge rail} {
 # than any other net's strap from below within one strap pitch. Where these
 # constraints form a cycle, the nets in it are split: their pins from below
 # get a lower track of their own, joined to the upper one by a dogleg that
-# continues one strap from above down to it.
-proc layout::channel_assign {name pins} {
+# continues one strap from above down to it. apart lists pairs of nets that
+# must keep at least two tracks between them wherever their spans meet.
+proc layout::channel_assign {name pins {apart {}}} {
     set split {}
     while 1 {
-        if {![catch {channel_try $name $pins $split} result]} {
-            return [channel_improve $name $pins $result]
+        if {![catch {channel_try $name $pins $split $apart} result]} {
+            return [channel_improve $name $pins $result $apart]
         }
         if {[lindex $::errorCode 0] ne "CYCLE"} {
             error $result $::errorInfo
@@ -407,7 +444,7 @@ proc layout::channel_assign {name pins} {
 # A dogleg costs a track but can break a long chain of constraints, so each
 # net with pins on both sides is tried in turn, and kept split when the
 # channel gets narrower.
-proc layout::channel_improve {name pins result} {
+proc layout::channel_improve {name pins result apart} {
     set sides [dict create]
     foreach pin $pins {
         dict lappend sides [dict get $pin net] [dict get $pin side]
@@ -419,7 +456,7 @@ proc layout::channel_improve {name pins result} {
             set split [dict get $result split]
             if {$net in $split} continue
             if {"top" ni [dict get $sides $net] || "bottom" ni [dict get $sides $net]} continue
-            if {[catch {channel_try $name $pins [concat $split [list $net]]} trial]} continue
+            if {[catch {channel_try $name $pins [concat $split [list $net]] $apart} trial]} continue
             if {[dict get $trial count] < [dict get $result count]} {
                 set result $trial
                 set better 1
@@ -446,7 +483,7 @@ proc layout::pin_node {pin split jogs} {
 }
 
 # Try one track assignment with the given nets split
-proc layout::channel_try {name pins split} {
+proc layout::channel_try {name pins split apart} {
     variable rule
     set reach [expr {$rule(via1) + $rule(m1_space)}]
     set margin [expr {$rule(via1) / 2 + $rule(m1_space)}]
@@ -554,10 +591,22 @@ proc layout::channel_try {name pins split} {
         set edge ""
         foreach entry [lsort -integer -index 1 $ready] {
             set node [lindex $entry 0]
-            if {$edge eq "" || $low($node) - $margin >= $edge + $margin + $rule(m1_space)} {
-                dict set placed $node $track
-                set edge $high($node)
+            if {$edge ne "" && $low($node) - $margin < $edge + $margin + $rule(m1_space)} continue
+
+            # keep apart pairs off the two tracks above
+            set near 0
+            foreach {other index} $placed {
+                if {$track - $index > 2} continue
+                if {$low($other) > $high($node) + $rule(pitch) || $high($other) < $low($node) - $rule(pitch)} continue
+                set pair [list [lindex [split $node /] 0] [lindex [split $other /] 0]]
+                if {$pair in $apart || [lreverse $pair] in $apart} {
+                    set near 1
+                    break
+                }
             }
+            if {$near} continue
+            dict set placed $node $track
+            set edge $high($node)
         }
         incr track
     }
@@ -618,7 +667,7 @@ proc layout::channel_draw {assignment top pins} {
         rect_at metal2 [expr {($x1 + $x2) / 2}] $y [expr {$x2 - $x1}] $rule(track)
     }
 
-    # straps and vias, a dogleg with a via on both its tracks
+    # straps, a dogleg landing on both its tracks
     foreach pin $pins {
         if {[dict get $pin side] eq "none"} continue
         set net [dict get $pin net]
@@ -631,26 +680,36 @@ proc layout::channel_draw {assignment top pins} {
             continue
         }
         rect metal1 [expr {$x - $halfstub}] $start [expr {$x + $halfstub}] $y
-        via1_at $x $y
         lappend landed [list $node $x $y]
         if {$node ne $net && [dict get $pin side] eq "top"} {
-            via1_at $x [dict get $places $net]
             lappend landed [list $net $x [dict get $places $net]]
         }
     }
 
-    # bridge the pads of one track that land closer than metal1 spacing
+    # vias, bridging the pads of one track that land closer than metal1 spacing
+    #
+    # A landing closer than the via pitch to the last via of its track gets
+    # a pad only, which the bridge joins to that via.
     set reach [expr {$rule(via1) + $rule(m1_space)}]
+    set pitch [expr {$rule(via1) + $rule(via1_space)}]
     foreach entry $landed {
         lappend bynode([lindex $entry 0]) $entry
     }
     foreach node [array names bynode] {
         set previous ""
+        set via ""
         foreach entry [lsort -index 1 -integer $bynode($node)] {
             lassign $entry node x y
-            if {$previous ne "" && $x - $previous < $reach} {
+            set shared [expr {$via ne "" && $x - $via < $pitch}]
+            if {$previous ne "" && ($shared || $x - $previous < $reach)} {
                 rect metal1 [expr {$previous - $halfstub}] [expr {$y - $rule(via1_pad) / 2}] \
                     [expr {$x + $halfstub}] [expr {$y + $rule(via1_pad) / 2}]
+            }
+            if {$shared} {
+                rect_at metal1 $x $y $rule(stub) $rule(via1_pad)
+            } else {
+                via1_at $x $y
+                set via $x
             }
             set previous $x
         }

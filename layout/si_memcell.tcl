@@ -8,6 +8,11 @@ set u layout::u
 # Each row mirrors about the cell's centre line: the positive half sits on
 # the left and the negative half on the right. The memory pair is split into
 # two halves placed A B B A, with dummies beside it and at every row end.
+#
+# The clocked devices of the lower nMOS row take their gate contacts on the
+# rail side, so that PHI, PHIB and RST run in a channel of their own under
+# that row and share none with the memory gates. One femtofarad from a clock
+# edge onto C_H shifts the stored current by about 0.5 uA.
 set ntop [list \
     [layout::role_dummy $sizes sink DNT1 n VSS left] \
     [layout::part $sizes sink XSNKP n IBN {VSS sinkp} left] \
@@ -52,11 +57,11 @@ set nbottom [list \
     [layout::part $sizes regload XRLP n IBN {VSS regp} left] \
     [layout::part $sizes sinkcas XSKCP n vcasn {sinkp drainp} left] \
     [layout::part $sizes fold XCASP n regp {drainp INP} left] \
-    [layout::part $sizes switch XSWP n PHI {gatep INP} left] \
-    [layout::part $sizes dummy XDUMP n PHIB {gatep gatep} left] \
-    [layout::part $sizes reset XRST n RST {gatep gaten} left] \
-    [layout::part $sizes dummy XDUMN n PHIB {gaten gaten} right] \
-    [layout::part $sizes switch XSWN n PHI {gaten INN} right] \
+    [layout::part $sizes switch XSWP n PHI {gatep INP} right 1 far] \
+    [layout::part $sizes dummy XDUMP n PHIB {gatep gatep} left 1 far] \
+    [layout::part $sizes reset XRST n RST {gatep gaten} left 1 far] \
+    [layout::part $sizes dummy XDUMN n PHIB {gaten gaten} right 1 far] \
+    [layout::part $sizes switch XSWN n PHI {INN gaten} left 1 far] \
     [layout::part $sizes fold XCASN n regn {drainn INN} right] \
     [layout::part $sizes sinkcas XSKCN n vcasn {sinkn drainn} right] \
     [layout::part $sizes regload XRLN n IBN {VSS regn} right] \
@@ -142,6 +147,7 @@ foreach row {ntop pupper plower nbottom} {
 # Assign feed-through columns, outermost first
 set fixed(A) {}
 set fixed(B) {}
+set fixed(C) {}
 foreach side {left right} {
     set index 0
     foreach net [dict get $feeds $side] {
@@ -154,7 +160,7 @@ foreach side {left right} {
 }
 
 # Ports that leave on a track, and the gate islands
-set edge_ports {IBN left A IBP right A INP left B INN right B PHI left B PHIB right B RST left B}
+set edge_ports {IBN left A IBP right A INP left B INN right B PHI left C PHIB right C RST left C}
 foreach {net side channel} $edge_ports {
     set x [expr {$side eq "left" ? 0 : $width}]
     lappend fixed($channel) [dict create net $net x $x kind port inst port index 0 side none hold 0]
@@ -165,7 +171,10 @@ lappend fixed(B) [dict create net gaten x $islandn kind island inst island index
 # Route the channels, sliding each n row by up to 0.4 um
 #
 # Straps that meet across a channel add constraints between tracks, so the
-# n row is moved sideways to the offset that needs the fewest tracks.
+# n row is moved sideways to the offset that needs the fewest tracks. The
+# memory gates keep two tracks between them and INP or INN, because the step
+# of the folded nodes at the start of the hold phase couples onto C_H too.
+set apart {{gatep INP} {gatep INN} {gaten INP} {gaten INN}}
 foreach {channel shifted kept} {A ntop pupper B nbottom plower} {
     set best ""
     foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8} {
@@ -173,7 +182,7 @@ foreach {channel shifted kept} {A ntop pupper B nbottom plower} {
         set trial [concat $fixed($channel) \
             [layout::row_channel_pins $plan($kept) $origin($kept)] \
             [layout::row_channel_pins $plan($shifted) [expr {$origin($shifted) + $offset}]]]
-        if {[catch {layout::channel_assign $channel $trial} result]} continue
+        if {[catch {layout::channel_assign $channel $trial $apart} result]} continue
         if {$best eq "" || [dict get $result count] < [dict get $best count]} {
             set best $result
             set best_offset $offset
@@ -188,11 +197,19 @@ foreach {channel shifted kept} {A ntop pupper B nbottom plower} {
     puts "layout: channel $channel holds $tracks($channel) tracks, $shifted moved by [layout::um $best_offset] um"
 }
 
+# Route the clock channel under the lower nMOS row
+set route(C) [layout::channel_assign C [concat $fixed(C) \
+    [layout::row_channel_pins $plan(nbottom) $origin(nbottom) far]]]
+set tracks(C) [expr {max(2, [dict get $route(C) count])}]
+puts "layout: channel C holds $tracks(C) tracks"
+
 # Stack the rows from the bottom
 set space $layout::rule(m1_space)
 set gapr $layout::rule(rail_gap)
 set bottom_rail [$u 0.2]
-set edge(nbottom) [expr {$bottom_rail + $rail + $gapr + [dict get $plan(nbottom) height]}]
+set lowC [expr {$bottom_rail + $rail + $space}]
+set topC [expr {$lowC + [layout::channel_height $tracks(C)]}]
+set edge(nbottom) [expr {$topC + $space + [layout::row_depth $plan(nbottom)]}]
 set lowB [expr {$edge(nbottom) + [layout::row_reach $plan(nbottom)] + $space}]
 set topB [expr {$lowB + [layout::channel_height $tracks(B)]}]
 set edge(plower) [expr {$topB + $space + [layout::row_reach $plan(plower)]}]
@@ -229,7 +246,8 @@ foreach {row rail_edge} [list \
 }
 
 # Channels, with feed-throughs joined across the p rows
-foreach {channel top rows} [list A $topA {ntop pupper} B $topB {plower nbottom}] {
+foreach {channel top rows to} [list A $topA {ntop pupper} channel B $topB {plower nbottom} channel \
+        C $topC nbottom far] {
     set channel_pins {}
     foreach pin $fixed($channel) {
         if {[dict get $pin kind] eq "feed"} {
@@ -238,7 +256,9 @@ foreach {channel top rows} [list A $topA {ntop pupper} B $topB {plower nbottom}]
         lappend channel_pins $pin
     }
     foreach row $rows {
-        lappend channel_pins {*}$drawn($row)
+        foreach pin $drawn($row) {
+            if {[dict get $pin to] eq $to} {lappend channel_pins $pin}
+        }
     }
     set trackof($channel) [layout::channel_draw $route($channel) $top $channel_pins]
 }

@@ -6,6 +6,7 @@ mkdir -p build/tests
 passed=0
 failed=0
 failures=()
+misses=()
 
 # Count a suite by its closing "N passed, M failed" line
 suite() {
@@ -51,6 +52,41 @@ step() {
     fi
 }
 
+# Count a step that may fail only as a miss listed in signoff/pending
+#   miss_step NAME ROW COMMAND ...
+miss_step() {
+    local name=$1 row=$2; shift 2
+    local log=build/tests/$name.log
+    local listed=0
+    grep -q "^$row[[:space:]]" signoff/pending && listed=1
+    echo "== $name"
+    local start=$SECONDS
+    if "$@" > "$log" 2>&1; then
+        echo "   ($((SECONDS - start)) s)"
+        if [ $listed -eq 1 ]; then
+            failed=$((failed + 1)); failures+=("$name: passes, so the row $row must leave signoff/pending")
+        else
+            passed=$((passed + 1))
+        fi
+        tail -n 2 "$log" | sed 's/^/   /'
+    else
+        echo "   ($((SECONDS - start)) s)"
+        grep -E '^FAIL|^check:' "$log" | sed 's/^/   /'
+        if [ $listed -eq 1 ]; then
+            misses+=("$name (listed as $row)")
+            echo "   listed miss: $row"
+        else
+            failed=$((failed + 1)); failures+=("$name")
+        fi
+    fi
+}
+
+# Run the review decks on the extracted netlist, then judge them
+extracted_check() {
+    doc/review/v2/run.sh extracted > build/tests/extracted_run.log 2>&1 || return 1
+    tclsh tests/extracted/check.tcl build/tests/extracted_run.log build/spec.json
+}
+
 # Judge signoff by its last line: PASS, or OPEN with every failure pending
 signoff_whole() {
     signoff run signoff/si_bpdsm.toml
@@ -67,11 +103,13 @@ signoff_whole() {
 suite params tclsh tests/xschem/params_test.tcl
 suite optable tclsh tests/optable/optable.test
 suite guard_ring tests/guard_ring/run.sh
+suite extracted_check tclsh tests/extracted/check.test
 step netlist make netlist
 step layout make layout
 step optable-check make optable-check
 suite handcheck tclsh tests/optable/handcheck.tcl xschem/si_memcell.params build/op/tt.result
 step guard-ring make guard-ring
+miss_step extracted ossizer:miss:extracted_memcell extracted_check
 step signoff signoff_whole
 
 echo "== signoff verdict"
@@ -79,6 +117,10 @@ tail -n 1 build/tests/signoff.log 2>/dev/null | sed 's/^/   /'
 echo "== open items (signoff/pending)"
 grep -v '^#' signoff/pending | grep -v '^\s*$' | sed 's/^/   /'
 
+if [ ${#misses[@]} -gt 0 ]; then
+    echo "== listed misses (not counted as failures)"
+    printf '   %s\n' "${misses[@]}"
+fi
 if [ ${#failures[@]} -gt 0 ]; then
     echo "== failures"
     printf '   %s\n' "${failures[@]}"

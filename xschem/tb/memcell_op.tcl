@@ -120,7 +120,8 @@ proc memcell_op::deck {netlist corner devices} {
         lappend lines "xsteer$side in$side steer load$side vss sky130_fd_pr__nfet_01v8 W=[dict get $hold steer_w] L=0.15"
     }
 
-    lappend lines ".control" "set width=400"
+    # ngspice runs two threads unless told otherwise, whatever OMP_NUM_THREADS says
+    lappend lines ".control" "set num_threads=1" "set width=400"
     set saves {}
     foreach {name model} $devices {
         foreach quantity {vds vdsat id} {

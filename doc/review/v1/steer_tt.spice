@@ -25,6 +25,7 @@ XS1 inpa ctl inpb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 XS2 inna ctl innb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 .save all @m.xa.xmemp.msky130_fd_pr__pfet_01v8[id] @m.xa.xmemn.msky130_fd_pr__pfet_01v8[id] @m.xa.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xa.xcasn.msky130_fd_pr__nfet_01v8[id] @m.xa.xsrccp.msky130_fd_pr__pfet_01v8[id] @m.xa.xsrccn.msky130_fd_pr__pfet_01v8[id] @m.xb.xmemp.msky130_fd_pr__pfet_01v8[id] @m.xb.xmemn.msky130_fd_pr__pfet_01v8[id] @m.xb.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xb.xcasn.msky130_fd_pr__nfet_01v8[id] @m.xb.xsrccp.msky130_fd_pr__pfet_01v8[id] @m.xb.xsrccn.msky130_fd_pr__pfet_01v8[id]
 .control
+set num_threads=1
 tran 0.5n 1.6u
 let imA = @m.xa.xmemp.msky130_fd_pr__pfet_01v8[id] - @m.xa.xmemn.msky130_fd_pr__pfet_01v8[id]
 let imB = @m.xb.xmemp.msky130_fd_pr__pfet_01v8[id] - @m.xb.xmemn.msky130_fd_pr__pfet_01v8[id]

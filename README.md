@@ -24,6 +24,8 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | python3 3.11 or later | converts the TOML specification to JSON (tomllib) | Debian `python3` |
 | make, patch, rsync | flows and fault patches | Debian |
 
+A failing test case is never removed. When it cannot be mended at once, it stays in the run and its row `ossizer:miss:NAME` in `signoff/pending` lists it, and `make test` prints it as a listed miss instead of a failure. A listed case that passes fails the run until its row is removed.
+
 `signoff` is a tool the project needs, not a part of it. Its last line is the verdict. Only a last line of `SIGNOFF PASS` means that a design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. No release is cut while that list holds a row.
 
 ## Specification
@@ -40,7 +42,7 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `optable` | operating points of si_memcell at every corner, spliced into `doc/memcell.md` |
 | `optable-check` | fails when the tables in `doc/memcell.md` differ from a fresh run |
 | `guard-ring` | the guard-ring check on every laid-out cell of the configuration |
-| `test` | the tests of the parameter reader, the operating-point tables and the guard-ring check, then the builds, `optable-check`, the supply hand check, `guard-ring` and `signoff`, the verdict and the pending list |
+| `test` | the tests of the parameter reader, the operating-point tables, the guard-ring check and the extracted-netlist check, then the builds, `optable-check`, the supply hand check, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
 
 ## Cells
 

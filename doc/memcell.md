@@ -112,6 +112,16 @@ The second design review's decks are kept in doc/review/v2 and run with `doc/rev
 | tt mismatch seed 15, drain swing while sampling (oscillation_seed15) | 1.39 V peak to peak | none |
 | largest eps_q magnitude over seeds 1 to 30 at tt (`run.sh current mismatch`) | not run | 0.071 % |
 
+The same decks also run on the netlist that signoff extracts from the layout, with its wiring capacitance (`run.sh extracted`), and `make test` judges them against the limits of the specification with `tests/extracted/check.tcl`. The deck common_mode_tt probes devices by their schematic names and is left out there.
+
+| Case (deck) | Extracted |
+|---|---|
+| eps_q at ff, 0.3 ns clock edges (eps_q_ff) | -0.131 % (+J/2), -0.135 % (-J/2) |
+| eps_q at ff, 0.6 ns clock edges (eps_q_ff_slow_edges) | -0.056 %, -0.060 % |
+| eps_s at ss with R and C high, 50 ns window (eps_s_ss) | +0.006 % |
+| 30 fF more on each memory drain at ff (drain_cap_ff) | settled |
+| tt mismatch seeds 15 and 24 (oscillation_seed15, oscillation_seed24) | no swing |
+
 With a half-size dummy the injection grew with slower clock edges at ff, so the half-size dummy cancelled too little there. In scratch runs of the same decks a 0.9 um dummy doubled the error and a 1.2 um dummy reversed its sign. The 1.1 um dummy keeps the figure within 0.16 % at every corner up to 0.6 ns edges. Edges slower than 0.6 ns were not run, so si_clkgen must keep PHI and PHIB at 0.6 ns or faster.
 
 ## Operating points
@@ -215,11 +225,13 @@ Every judged device keeps at least 100 mV of V_DS above V_DSAT.
 
 layout/si_memcell.tcl draws the cell from the same parameter file with the shared procedures of layout/lib.tcl, and `make layout` writes build/mag/si_memcell.mag and build/gds/si_memcell.gds.
 
-The cell is built of four device rows, from the bottom: the lower nMOS row (switches, reset, dummies, fold cascodes, sink cascodes, regulator loads, trims), the lower pMOS row (regulators, sense devices, source cascodes and the memory pair), the upper pMOS row (sources and the pMOS bias devices) and the upper nMOS row (sinks and the nMOS bias devices). Two routing channels on metal1 and metal2 lie between them. Every row is mirrored about the cell's centre line, with the positive half on the left, and ends in dummies tied to its rail. The memory pair is split into halves placed A B B A, with a dummy on each side. A p-tap ring on VSS surrounds the whole cell, and an n-tap ring on VDD surrounds both pMOS rows in their n-well. The two MIM capacitors lie over the middle of the cell, their bottom plates tied to the VSS ring through via2, and their top plates brought down to the memory gates through metal4 and metal3 islands. Every port is labelled on metal2 in the top cell, in the order of the schematic. The wire from each memory drain to its regulator's gate is drawn by a block of its own, which the fault regfb_open_lvs removes.
+The cell is built of four device rows, from the bottom: the lower nMOS row (switches, reset, dummies, fold cascodes, sink cascodes, regulator loads, trims), the lower pMOS row (regulators, sense devices, source cascodes and the memory pair), the upper pMOS row (sources and the pMOS bias devices) and the upper nMOS row (sinks and the nMOS bias devices). Two routing channels on metal1 and metal2 lie between the rows. PHI, PHIB and RST run in a third channel of their own, between the lower nMOS row and the bottom VSS rail, and the clocked devices take their gate contacts on that side, so no clock track runs beside or across a memory-gate track. The router also keeps two tracks between each memory-gate net and its folded node. Every row is mirrored about the cell's centre line, with the positive half on the left, and ends in dummies tied to its rail. The memory pair is split into halves placed A B B A, with a dummy on each side. A p-tap ring on VSS surrounds the whole cell, and an n-tap ring on VDD surrounds both pMOS rows in their n-well. The two MIM capacitors lie over the middle of the cell, their bottom plates tied to the VSS ring through via2, and their top plates brought down to the memory gates through metal4 and metal3 islands. Every port is labelled on metal2 in the top cell, in the order of the schematic. The wire from each memory drain to its regulator's gate is drawn by a block of its own, which the fault regfb_open_lvs removes.
+
+The clock channel was added after extraction showed eps_q at ff of -1.56 %. With PHI and PHIB routed in the same channel as the gate nets, PHIB coupled 1.52 fF onto gatep and PHI 0.63 fF. Their opposite edges at the start of the hold phase left a step of about 1.4 mV on C_H, which g_m turns into a signal-dependent current error, because g_m follows the stored current. The couplings from PHI, PHIB and RST to both gates are now 0.04 fF to 0.08 fF.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 2234 um2 | `signoff run signoff/si_bpdsm.toml` (si_memcell.area_um2) |
+| size | 55.4 x 39.6 um, 2208 um2 | `signoff run signoff/si_bpdsm.toml` (si_memcell.area_um2) |
 | drc, lvs, pex | pass | the same run |
 | guard ring | pass | `make guard-ring` |
 
