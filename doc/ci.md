@@ -6,11 +6,11 @@ The measured column comes from one run of `.ci/run` on a fresh clone of main, wi
 
 | Step on the critical path | Plan (wall-minutes, 2 cores) | Measured (2 cores) |
 |---|---|---|
-| install, netlists, layouts, LEF | 6 | 2 s (install 0 s, netlist 0 s, layout 2 s, no LEF yet) |
-| drc, lvs, pex | 10 | 17 s, si_memcell only (drc 12 s, lvs 3 s, pex 2 s) |
+| install, netlists, layouts, LEF | 6 | 4 s (install 0 s, netlist 1 s, layout 3 s, no LEF yet) |
+| drc, lvs, pex | 10 | about 15 s of the signoff run's 25 s, si_memcell only |
 | modulator 1024-cycle transient at tt (started first) | 35 | not built |
-| remaining testbenches and faults, beside it on the second core | (35) | faults 11 s, no testbench yet |
-| project tests (parameter reader, tables, guard-ring cases, op points) | not in the plan | 94 s (guard-ring cases 55 s, op points and transfer at three corners 37 s) |
-| total | 51 | 124 s |
+| remaining testbenches and faults, beside it on the second core | (35) | faults about 10 s of the same run, no testbench yet |
+| project tests (parameter reader, tables, guard-ring cases, op points, extracted check) | not in the plan | 332 s (review decks on the extracted netlist 193 s, guard-ring cases 67 s, op points and transfer at three corners 64 s) |
+| total | 51 | 361 s |
 
-An earlier run of the same kind on 8 cores, before the second review's changes, took 142 s. Under `make test` the op points of the three corners run one after the other.
+Every ngspice run uses one thread. Under `make test` the op points of the three corners run one after the other, and the review decks two at a time. The signoff run's 25 s include drc, lvs, pex and both faults.
