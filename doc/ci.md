@@ -7,9 +7,9 @@ The measured column comes from one run of `.ci/run` on a fresh clone of main, wi
 | Step on the critical path | Plan (wall-minutes, 2 cores) | Measured (2 cores) |
 |---|---|---|
 | install, netlists, layouts, LEF | 6 | 4 s (install 0 s, netlist 1 s, layout 3 s, no LEF yet) |
-| drc, lvs, pex | 10 | about 15 s of the signoff run's 25 s, si_memcell only |
+| drc, lvs, pex | 10 | 18 s, si_memcell only (drc 13 s, lvs 3 s, pex 2 s) |
 | modulator 1024-cycle transient at tt (started first) | 35 | not built |
-| remaining testbenches and faults, beside it on the second core | (35) | faults about 10 s of the same run, no testbench yet |
+| remaining testbenches and faults, beside it on the second core | (35) | faults 12 s, no testbench yet |
 | project tests (parameter reader, tables, guard-ring cases, op points, extracted check) | not in the plan | 332 s (review decks on the extracted netlist 193 s, guard-ring cases 67 s, op points and transfer at three corners 64 s) |
 | total | 51 | 361 s |
 
