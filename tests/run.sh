@@ -72,7 +72,11 @@ miss_step() {
     else
         echo "   ($((SECONDS - start)) s)"
         grep -E '^FAIL|^check:' "$log" | sed 's/^/   /'
-        if [ $listed -eq 1 ]; then
+
+        # Only a check that ran to its verdict can be a miss; a crash always fails
+        local verdict
+        verdict=$(grep -E '^[0-9]+ passed, [1-9][0-9]* failed' "$log" | tail -n 1)
+        if [ $listed -eq 1 ] && [ -n "$verdict" ] && ! grep -q '^check:' "$log"; then
             misses+=("$name (listed as $row)")
             echo "   listed miss: $row"
         else
