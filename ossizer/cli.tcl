@@ -1,0 +1,511 @@
+# Command-line subcommands
+
+namespace eval ::ossizer::cli {
+    variable paper {eps_s 0.0025 eps_g 0.0035 eps_q 0.0035 eps_F 0.005 eps_FB 0.005 eps_gF 0.01 eps_gFB 0.01}
+}
+
+# Read an error as a fraction, a percentage (0.25%) or ppm (28ppm)
+proc ::ossizer::cli::error_value {option text} {
+    set scale 1.0
+    set number $text
+    if {[regexp {^(.*)%$} $text -> number]} {
+        set scale 0.01
+    } elseif {[regexp {^(.*)ppm$} $text -> number]} {
+        set scale 1e-6
+    }
+    if {![string is double -strict $number]} {
+        error "$option wants a fraction, a percentage (0.25%) or ppm (28ppm), got '$text'"
+    }
+    return [expr {$number * $scale}]
+}
+
+# Check one option value by its kind
+proc ::ossizer::cli::value {option kind text} {
+    switch -glob -- $kind {
+        positive {
+            if {![string is double -strict $text] || $text <= 0} {
+                error "$option wants a positive number, got '$text'"
+            }
+        }
+        number {
+            if {![string is double -strict $text]} {
+                error "$option wants a number, got '$text'"
+            }
+        }
+        count {
+            if {![string is integer -strict $text] || $text < 1} {
+                error "$option wants a whole number of 1 or more, got '$text'"
+            }
+        }
+        seed {
+            if {![string is integer -strict $text] || $text < 0} {
+                error "$option wants a whole number of 0 or more, got '$text'"
+            }
+        }
+        error {
+            return [error_value $option $text]
+        }
+        positives - numbers {
+            set single [string range $kind 0 end-1]
+            set values {}
+            foreach item [split $text ,] {
+                lappend values [value $option $single $item]
+            }
+            if {[llength $values] == 0} {
+                error "$option wants one or more numbers, got '$text'"
+            }
+            return $values
+        }
+        choice:* {
+            set choices [split [string range $kind 7 end] |]
+            if {$text ni $choices} {
+                error "$option is one of [join $choices {, }], not '$text'"
+            }
+        }
+        text {}
+    }
+    return $text
+}
+
+# Parse --name value pairs against a table of {name kind default}
+proc ::ossizer::cli::parse {command arguments table {positional {}}} {
+    set options {}
+    set kinds {}
+    foreach entry $table {
+        lassign $entry name kind default
+        dict set kinds $name $kind
+        if {$default ne ""} {
+            dict set options $name $default
+        }
+    }
+    set words {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[string match --* $word]} {
+            set name [string range $word 2 end]
+            if {![dict exists $kinds $name]} {
+                set known [lmap entry $table {string cat -- [lindex $entry 0]}]
+                error "unknown option $word for $command (known: [join $known {, }])"
+            }
+            if {[llength $arguments] == 0} {
+                error "option $word needs a value"
+            }
+            set arguments [lassign $arguments text]
+            dict set options $name [value $word [dict get $kinds $name] $text]
+        } else {
+            lappend words $word
+        }
+    }
+    if {[llength $words] != [llength $positional]} {
+        if {[llength $positional] == 0} {
+            error "$command takes no argument '[lindex $words 0]'"
+        }
+        error "$command wants [join $positional { }], got [llength $words] argument(s)"
+    }
+    foreach name $positional word $words {
+        dict set options $name $word
+    }
+    return $options
+}
+
+# Options shared by the commands that take an error set
+proc ::ossizer::cli::error_options {} {
+    lmap name $::ossizer::error_names {list $name error 0.0}
+}
+
+proc ::ossizer::cli::error_set {options} {
+    set errors {}
+    foreach name $::ossizer::error_names {
+        dict set errors $name [dict get $options $name]
+    }
+    ::ossizer::check_errors $errors
+    return $errors
+}
+
+# The specification, and the conditions of its row dr_eq7
+proc ::ossizer::cli::specification {options} {
+    if {[dict exists $options spec]} {
+        set path [dict get $options spec]
+    } else {
+        set path [file join $::ossizer::root signoff si_bpdsm.limits.toml]
+    }
+    set spec [::ossizer::spec::read $path]
+    set row [::ossizer::spec::row $spec dr_eq7]
+    return [dict create path $path spec $spec \
+        dr [::ossizer::spec::number $row min] \
+        fs [::ossizer::spec::number $row at fs] \
+        bw [::ossizer::spec::number $row at bw]]
+}
+
+# Fill fs and bw (and dr) from the specification where not given
+proc ::ossizer::cli::conditions {options names} {
+    set missing 0
+    foreach name $names {
+        if {![dict exists $options $name]} {
+            set missing 1
+        }
+    }
+    if {$missing || [dict exists $options spec]} {
+        set from [specification $options]
+        foreach name $names {
+            if {![dict exists $options $name]} {
+                dict set options $name [dict get $from $name]
+            }
+        }
+        dict set options source [string map [list $::ossizer::root/ ""] [dict get $from path]]
+        dict set options specification [dict get $from spec]
+    }
+    return $options
+}
+
+# Numbers for the tables
+proc ::ossizer::cli::percent {value} {
+    format "%.3f %%" [expr {100.0 * $value}]
+}
+
+proc ::ossizer::cli::hertz {value} {
+    foreach {scale unit} {1e6 MHz 1e3 kHz 1 Hz} {
+        if {abs($value) >= $scale} {
+            return "[format %.6g [expr {$value / $scale}]] $unit"
+        }
+    }
+    return "[format %g $value] Hz"
+}
+
+proc ::ossizer::cli::table {header rows} {
+    set lines [list "| [join $header { | }] |"]
+    lappend lines "|[join [lmap column $header {string repeat - [expr {[string length $column] + 2}]}] |]|"
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    join $lines \n
+}
+
+# ossizer budget
+proc ::ossizer::cli::budget {args} {
+    variable paper
+    set options [parse budget $args {
+        {spec text ""} {dr positive ""} {fs positive ""} {fs-max positive ""}
+        {bw positive ""} {margin number 6}
+    }]
+    set options [conditions $options {dr fs bw}]
+    set fs_max [expr {[dict exists $options fs-max] ? [dict get $options fs-max] : [dict get $options fs]}]
+    set result [::ossizer::budget [dict get $options dr] [dict get $options fs] $fs_max \
+        [dict get $options bw] [dict get $options margin]]
+
+    # Limits of the memory-cell rows, where a specification was read
+    set limits {}
+    if {[dict exists $options specification]} {
+        foreach name {eps_s eps_g eps_q} {
+            set row [::ossizer::spec::row [dict get $options specification] $name]
+            set limit [::ossizer::spec::number $row max]
+            if {[dict get $row unit] ne "%"} {
+                error "the specification row $name is not in %"
+            }
+            dict set limits $name [expr {$limit / 100.0}]
+        }
+    }
+
+    set errors [dict get $result errors]
+    set rows {}
+    foreach name $::ossizer::error_names {
+        set value [dict get $errors $name]
+        set row [list $name [percent $value] [percent [dict get $paper $name]] \
+            [format "%+.1f %%" [expr {100.0 * ($value / [dict get $paper $name] - 1.0)}]]]
+        if {[dict size $limits] > 0} {
+            lappend row [expr {[dict exists $limits $name] ? [percent [dict get $limits $name]] : ""}]
+        }
+        lappend rows $row
+    }
+    set header {error budget paper "budget/paper - 1"}
+    if {[dict size $limits] > 0} {
+        lappend header "spec limit"
+    }
+
+    set worst [dict get $result worst]
+    set M [expr {[dict get $options fs] / (2.0 * [dict get $options bw])}]
+    set lines [list "Error budget from (7) and (8)"]
+    lappend lines "DR target [format %g [dict get $options dr]] dB with a margin of [format %g [dict get $options margin]] dB, so (7) must give [format %g [dict get $result goal]] dB"
+    if {$fs_max != [dict get $options fs]} {
+        lappend lines "fs [hertz [dict get $options fs]] to [hertz $fs_max], BW [hertz [dict get $options bw]], M = [format %g $M] at the lowest fs"
+    } else {
+        lappend lines "fs [hertz [dict get $options fs]], BW [hertz [dict get $options bw]], M = [format %g $M]"
+    }
+    if {[dict exists $options source]} {
+        lappend lines "conditions read from [dict get $options source]"
+    }
+    lappend lines "" [table $header $rows] ""
+    lappend lines "xi1 = [format %.5f [dict get $result xi1]], xi2 = [format %.5f [dict get $result xi2]]"
+    lappend lines "(7) at the budget: [format %.2f [dict get $worst dr_db]] dB, least at fs = [hertz [dict get $worst fs]]"
+
+    # DR with the memory-cell limits of the specification in place of their budget
+    if {[dict size $limits] > 0} {
+        set mixed [dict merge $errors $limits]
+        set point [::ossizer::dr_worst $mixed [list [dict get $options fs] $fs_max] [dict get $options bw]]
+        lappend lines "(7) with the spec limits of eps_s, eps_g and eps_q and the budget for the rest: [format %.2f [dict get $point dr_db]] dB"
+    }
+    join $lines \n
+}
+
+# ossizer dr
+proc ::ossizer::cli::dr {args} {
+    set table [concat {{spec text ""} {fs positives ""} {bw positive ""}} [error_options]]
+    set options [conditions [parse dr $args $table] {fs bw}]
+    set errors [error_set $options]
+    set rows {}
+    foreach fs [dict get $options fs] {
+        set point [::ossizer::dr_eq7 $errors $fs [dict get $options bw]]
+        lappend rows [list [hertz $fs] [format %g [dict get $point M]] \
+            [format %.5f [dict get $point xi1]] [format %.5f [dict get $point xi2]] \
+            [format "%.2f dB" [dict get $point ideal_db]] [format "%.2f dB" [dict get $point dr_db]]]
+    }
+    set worst [::ossizer::dr_worst $errors [dict get $options fs] [dict get $options bw]]
+    set lines [list "DR from (7) with xi1 and xi2 from (8), BW [hertz [dict get $options bw]]" ""]
+    lappend lines [table {fs M xi1 xi2 "(5), no errors" "(7)"} $rows] ""
+    lappend lines "least DR from (7): [format %.2f [dict get $worst dr_db]] dB at fs = [hertz [dict get $worst fs]]"
+    join $lines \n
+}
+
+# ossizer epsg
+proc ::ossizer::cli::epsg {args} {
+    set options [parse epsg $args {{r-in positive ""} {r-out positive ""}}]
+    foreach name {r-in r-out} {
+        if {![dict exists $options $name]} {
+            error "epsg needs --$name (ohm)"
+        }
+    }
+    set value [::ossizer::eps_g_table [dict get $options r-in] [dict get $options r-out]]
+    return "eps_g = 2 r_in/r_out = [format %.1f [expr {$value * 1e6}]] ppm ([format %.4f [expr {$value * 100.0}]] %)"
+}
+
+# Bit files: '#' lines, then 0 and 1 characters, 64 to a line
+proc ::ossizer::cli::read_bits {path} {
+    if {![file isfile $path]} {
+        error "no bit file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set bits {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^[01]+$} $line]} {
+            error "$path line $number holds characters other than 0 and 1"
+        }
+        foreach bit [split $line ""] {
+            lappend bits [expr {$bit eq "1" ? 1.0 : -1.0}]
+        }
+    }
+    if {[llength $bits] == 0} {
+        error "$path holds no bits"
+    }
+    return $bits
+}
+
+# Write a bit file whole, or not at all
+proc ::ossizer::cli::write_bits {path bits header} {
+    set lines [lmap line $header {string cat "# " $line}]
+    set row ""
+    foreach bit $bits {
+        append row [expr {$bit > 0 ? 1 : 0}]
+        if {[string length $row] == 64} {
+            lappend lines $row
+            set row ""
+        }
+    }
+    if {$row ne ""} {
+        lappend lines $row
+    }
+    set partial $path.partial
+    if {[catch {
+        set channel [open $partial w]
+        puts $channel [join $lines \n]
+        close $channel
+        file rename -force $partial $path
+    } message]} {
+        catch {file delete $partial}
+        error "cannot write $path: $message"
+    }
+}
+
+# Default signal frequency: three bins above fs/4
+proc ::ossizer::cli::signal_frequency {options samples} {
+    if {[dict exists $options fsig]} {
+        return [dict get $options fsig]
+    }
+    expr {[dict get $options fs] / 4.0 + 3.0 * [dict get $options fs] / $samples}
+}
+
+# ossizer loop
+proc ::ossizer::cli::loop {args} {
+    set table [concat {
+        {spec text ""} {samples count 65536} {level numbers -20} {fs positive ""}
+        {bw positive ""} {fsig positive ""} {seed seed 1} {runs count 1}
+        {a1 positive 1} {k2 positive 1} {window choice:kaiser|hann|rectangular kaiser}
+        {beta positive 20} {bits text ""}
+    } [error_options]]
+    set options [conditions [parse loop $args $table] {fs bw}]
+    set errors [error_set $options]
+    set samples [dict get $options samples]
+    if {$samples < 16 || ($samples & ($samples - 1)) != 0} {
+        error "--samples must be a power of 2 of 16 or more, got $samples"
+    }
+    foreach level [dict get $options level] {
+        if {$level > 0} {
+            error "--level $level dBFS lies above full scale"
+        }
+    }
+    set fs [dict get $options fs]
+    set bw [dict get $options bw]
+    set fsig [signal_frequency $options $samples]
+    set runs [dict get $options runs]
+    set seed [dict get $options seed]
+    set window [dict get $options window]
+    set beta [dict get $options beta]
+    set M [::ossizer::ratio $fs $bw]
+
+    set summary {}
+    set peak_columns {}
+    set kept_bits {}
+    foreach level [dict get $options level] {
+        set signal 0.0
+        set noise 0.0
+        foreach cell $::ossizer::loop::cells {
+            set peak($cell) 0.0
+            set step($cell) 0.0
+        }
+        for {set run 0} {$run < $runs} {incr run} {
+            puts stderr "loop: $level dBFS, run [expr {$run + 1}] of $runs"
+            set input [::ossizer::loop::sine $samples $level $fsig $fs [expr {$seed + $run}]]
+            set result [::ossizer::loop::run $errors $input -a1 [dict get $options a1] \
+                -k2 [dict get $options k2] -progress 1]
+            set bits [dict get $result bits]
+            if {$kept_bits eq ""} {
+                set kept_bits $bits
+            }
+            set figures [::ossizer::dft::inband $bits $fs $bw $fsig $window $beta]
+            set signal [expr {$signal + [dict get $figures signal] / $runs}]
+            set noise [expr {$noise + [dict get $figures noise] / $runs}]
+            foreach {cell value} [dict get $result peaks] {
+                set peak($cell) [expr {max($peak($cell), $value)}]
+            }
+            foreach {cell value} [dict get $result steps] {
+                set step($cell) [expr {max($step($cell), $value)}]
+            }
+        }
+        lappend summary [list "$level dBFS" \
+            [format "%.2f dBFS" [expr {10.0 * log10($signal / 0.5)}]] \
+            [format "%.2f dBFS" [expr {10.0 * log10($noise / 0.5)}]] \
+            [format "%.2f dB" [expr {10.0 * log10($signal / $noise)}]] \
+            [format "%.2f dB" [expr {10.0 * log10(0.5 / $noise)}]]]
+        set column {}
+        foreach cell $::ossizer::loop::cells {
+            lappend column [format %.2f $peak($cell)] [format %.2f $step($cell)]
+        }
+        lappend peak_columns $column
+    }
+
+    # Bits of the first run, written once every figure is in hand
+    if {[dict get $options bits] ne ""} {
+        write_bits [dict get $options bits] $kept_bits [list \
+            "bits of bin/ossizer loop, first run of the first level, written by" \
+            "bin/ossizer loop $args" \
+            "fs = $fs, fsig = $fsig, level = [lindex [dict get $options level] 0] dBFS, seed = $seed"]
+    }
+
+    set named [lmap name $::ossizer::error_names {
+        expr {[dict get $errors $name] != 0 ? "$name [percent [dict get $errors $name]]" : [continue]}
+    }]
+    set lines [list "Behavioural SI loop, 1-bit quantizer, $samples samples, fs [hertz $fs], BW [hertz $bw], M = [format %g $M]"]
+    lappend lines "errors: [expr {[llength $named] ? [join $named {, }] : {none}}]"
+    if {[dict get $options a1] != 1 || [dict get $options k2] != 1} {
+        lappend lines "scaled: a1 = [dict get $options a1], k2 = [dict get $options k2]"
+    }
+    lappend lines "input: sine at fs/4 + [format %.1f [expr {$fsig - $fs / 4.0}]] Hz, $runs run(s) with seeds $seed to [expr {$seed + $runs - 1}], powers averaged over the runs"
+    set lobe [::ossizer::dft::lobe $window $beta]
+    lappend lines "window: $window[expr {$window eq {kaiser} ? " (beta $beta)" : {}}], tone bins within $lobe of the tone left out, noise scaled to the whole band"
+    lappend lines "in-band noise is the quantization noise shaped by the SI errors; the loop carries no thermal noise"
+    lappend lines "" [table {input signal "in-band noise" SNR DR} $summary] ""
+    lappend lines "Peak held current and largest step between samples of each cell, in I_ref"
+    set header {cell}
+    foreach level [dict get $options level] {
+        lappend header "peak at $level dBFS" "step at $level dBFS"
+    }
+    set rows {}
+    set index 0
+    foreach cell $::ossizer::loop::cells {
+        set row [list $cell]
+        foreach column $peak_columns {
+            lappend row {*}[lrange $column [expr {2 * $index}] [expr {2 * $index + 1}]]
+        }
+        lappend rows $row
+        incr index
+    }
+    lappend lines "" [table $header $rows]
+    join $lines \n
+}
+
+# ossizer ntf
+proc ::ossizer::cli::ntf {args} {
+    set table [concat {{spec text ""} {fs positive ""} {bw positive ""} {a1 positive 1} {k2 positive 1} {length count 8}} [error_options]]
+    set options [conditions [parse ntf $args $table] {fs bw}]
+    set errors [error_set $options]
+    set fs [dict get $options fs]
+    set gain [expr {2.0 / [dict get $options k2]}]
+    set scaling [list -a1 [dict get $options a1] -k2 [dict get $options k2] -gain $gain]
+    set length [dict get $options length]
+
+    set lines [list "Linear loop, quantizer gain [format %g $gain], a1 = [dict get $options a1], k2 = [dict get $options k2]"]
+    foreach kind {ntf stf} {
+        set h [::ossizer::loop::impulse $errors $kind [expr {max($length, 5)}] {*}$scaling]
+        lappend lines "[string toupper $kind] impulse response: [lmap value [lrange $h 0 [expr {$length - 1}]] {format %.6g $value}]"
+    }
+
+    # Zeros against the first-order prediction of (8)
+    set two_pi [expr {2.0 * acos(-1)}]
+    lassign [::ossizer::loop::predicted_zero $errors] pr pi
+    set shift_p [expr {hypot($pr, $pi - 1.0)}]
+    set rows {}
+    set index 0
+    foreach zero [::ossizer::loop::zeros $errors {*}$scaling] {
+        lassign $zero zr zi
+        incr index
+        set off [expr {hypot($zr - $pr, $zi - $pi)}]
+        set relative [expr {$shift_p > 0 ? [format "%.2f %%" [expr {100.0 * $off / $shift_p}]] : "n/a (no errors)"}]
+        lappend rows [list $index [format %.6f [expr {hypot($zr, $zi)}]] \
+            [hertz [expr {atan2($zi, $zr) / $two_pi * $fs}]] \
+            [format %.6f [expr {hypot($pr, $pi)}]] [hertz [expr {atan2($pi, $pr) / $two_pi * $fs}]] $relative]
+    }
+    lassign [::ossizer::xi $errors] xi1 xi2
+    lappend lines "" "NTF zeros near fs/4 (their conjugates are not listed); (8) gives xi1 = [format %.5f [expr {$xi1 + 0.0}]], xi2 = [format %.5f [expr {$xi2 + 0.0}]]" ""
+    lappend lines [table {zero radius frequency "radius from (8)" "frequency from (8)" "off (8)"} $rows]
+    join $lines \n
+}
+
+# ossizer inband
+proc ::ossizer::cli::inband {args} {
+    set options [parse inband $args {
+        {spec text ""} {fs positive ""} {bw positive ""} {fsig positive ""}
+        {window choice:kaiser|hann|rectangular kaiser} {beta positive 20}
+    } {file}]
+    set options [conditions $options {fs bw}]
+    set bits [read_bits [dict get $options file]]
+    set fsig [signal_frequency $options [llength $bits]]
+    set figures [::ossizer::dft::inband $bits [dict get $options fs] [dict get $options bw] \
+        $fsig [dict get $options window] [dict get $options beta]]
+    set lines {}
+    foreach name {samples window beta band_bins signal_bins signal_dbfs noise_dbfs snr_db dr_db} {
+        set value [dict get $figures $name]
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [format %.4f $value]
+        }
+        lappend lines "$name = $value"
+    }
+    lappend lines "fsig = [format %.6f $fsig]"
+    join $lines \n
+}

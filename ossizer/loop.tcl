@@ -1,0 +1,231 @@
+# Behavioural SI loop
+
+namespace eval ::ossizer::loop {
+    variable cells {A1a A1b B1a B1b A2a A2b B2a B2b}
+}
+
+# Sine input in units of I_ref, with its start phase drawn from the seed
+proc ::ossizer::loop::sine {samples level_db fsig fs seed} {
+    expr {srand($seed)}
+    set phase [expr {2.0 * acos(-1) * rand()}]
+    set amplitude [expr {10.0 ** ($level_db / 20.0)}]
+    set omega [expr {2.0 * acos(-1) * $fsig / $fs}]
+    set input {}
+    for {set n 0} {$n < $samples} {incr n} {
+        lappend input [expr {$amplitude * sin($omega * $n + $phase)}]
+    }
+    return $input
+}
+
+# Run the loop on a list of input samples
+#
+# Each integrator is two memory cells: cell a samples the integrator's input
+# plus the held output of cell b, and cell b copies cell a half a period
+# later. Integrator A of each resonator delays, B does not, and B's output is
+# fed back to A's input with a factor of 2. A cell that samples stores its
+# target less eps_s of its step, a held output is short by eps_q, every
+# transfer between cells loses eps_g, the forward (F) and feedback (FB)
+# mirrors lose eps_F + eps_gF and eps_FB + eps_gFB, and their output
+# conductances shunt the node that they drive, so the integrator fed by F
+# leaks eps_gF and the one fed by FB leaks eps_gFB.
+proc ::ossizer::loop::run {errors input args} {
+    variable cells
+    ::ossizer::check_errors $errors
+    set options [dict merge {-quantizer bit -gain 2.0 -a1 1.0 -k2 1.0 -kick 0 -progress 0} $args]
+    dict with options {}
+    foreach {name value} [list a1 ${-a1} k2 ${-k2} gain ${-gain}] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name must be a positive number, got '$value'"
+        }
+    }
+    if {${-quantizer} ni {bit linear}} {
+        error "the quantizer is bit or linear, not '${-quantizer}'"
+    }
+    set linear [expr {${-quantizer} eq "linear"}]
+    set a1 [expr {double(${-a1})}]
+    set k2 [expr {double(${-k2})}]
+    set gain [expr {double(${-gain})}]
+
+    # Cell and mirror factors
+    set es [dict get $errors eps_s]
+    set held [expr {1.0 - [dict get $errors eps_q]}]
+    set transfer [expr {1.0 - [dict get $errors eps_g]}]
+    set forward [expr {1.0 - [dict get $errors eps_F] - [dict get $errors eps_gF]}]
+    set feedback [expr {1.0 - [dict get $errors eps_FB] - [dict get $errors eps_gFB]}]
+    set shunt_f [expr {1.0 - [dict get $errors eps_gF]}]
+    set shunt_fb [expr {1.0 - [dict get $errors eps_gFB]}]
+
+    foreach cell $cells {
+        set $cell 0.0
+        set last($cell) 0.0
+        set peak($cell) 0.0
+        set step($cell) 0.0
+    }
+    set y1 0.0
+    set y2 0.0
+    set bits {}
+    set samples [llength $input]
+    set n 0
+    foreach x $input {
+        # phi1: A.b copies A.a, B.a takes A.a through F plus B.b
+        foreach r {1 2} scale_b [list [expr {1.0 / $a1}] 1.0] {
+            set out_a [expr {[set A${r}a] * $held * $transfer}]
+            set target [expr {$out_a}]
+            set old [set A${r}b]
+            set A${r}b [expr {$target - $es * ($target - $old)}]
+            set target [expr {$out_a * $forward * $scale_b + [set B${r}b] * $held * $transfer * $shunt_f}]
+            set old [set B${r}a]
+            set B${r}a [expr {$target - $es * ($target - $old)}]
+        }
+
+        # Quantizer on the held output of B2.a
+        set v [expr {$B2a * $held}]
+        if {$linear} {
+            set y [expr {$gain * $v}]
+            if {$n == 0} {
+                set y [expr {$y + ${-kick}}]
+            }
+        } else {
+            set y [expr {$v >= 0.0 ? 1.0 : -1.0}]
+        }
+        lappend bits $y
+
+        # phi2: A.a takes the resonator input plus A.b, B.b copies B.a
+        set r1 [expr {$B1a * $held * $transfer}]
+        set r2 [expr {$B2a * $held * $transfer}]
+        set u1 [expr {$a1 * ($x - $y2) - 2.0 * $a1 * $r1 * $feedback}]
+        set u2 [expr {$k2 * (0.5 * $r1 + $y1) - 2.0 * $r2 * $feedback}]
+        foreach r {1 2} u [list $u1 $u2] {
+            set target [expr {$u + [set A${r}b] * $held * $transfer * $shunt_fb}]
+            set old [set A${r}a]
+            set A${r}a [expr {$target - $es * ($target - $old)}]
+            set target [expr {[set B${r}a] * $held * $transfer}]
+            set old [set B${r}b]
+            set B${r}b [expr {$target - $es * ($target - $old)}]
+        }
+        set y2 $y1
+        set y1 $y
+
+        # Peaks and steps of the stored currents
+        foreach cell $cells {
+            set value [set $cell]
+            set magnitude [expr {abs($value)}]
+            if {$magnitude > $peak($cell)} {
+                set peak($cell) $magnitude
+            }
+            set change [expr {abs($value - $last($cell))}]
+            if {$change > $step($cell)} {
+                set step($cell) $change
+            }
+            set last($cell) $value
+        }
+        incr n
+        if {${-progress} && $n % 16384 == 0} {
+            puts stderr "loop: $n of $samples samples"
+        }
+    }
+    return [dict create bits $bits peaks [array get peak] steps [array get step]]
+}
+
+# Impulse response of the linear loop: ntf from the quantizer error, stf from the input
+proc ::ossizer::loop::impulse {errors kind length args} {
+    if {![string is integer -strict $length] || $length < 5} {
+        error "the impulse response needs 5 or more samples, not '$length'"
+    }
+    set input [lrepeat $length 0.0]
+    switch -- $kind {
+        ntf {
+            set result [run $errors $input -quantizer linear -kick 1.0 {*}$args]
+        }
+        stf {
+            lset input 0 1.0
+            set result [run $errors $input -quantizer linear {*}$args]
+        }
+        default {
+            error "the impulse response is ntf or stf, not '$kind'"
+        }
+    }
+    return [dict get $result bits]
+}
+
+# NTF(z) and its first two derivatives from the impulse response h, at z = zr + j zi
+proc ::ossizer::loop::evaluate {h zr zi} {
+    # w = 1/z; f = sum h w^n, f' = -sum n h w^(n+1), f'' = sum n (n+1) h w^(n+2)
+    set m [expr {$zr * $zr + $zi * $zi}]
+    set wr [expr {$zr / $m}]
+    set wi [expr {-$zi / $m}]
+    set pr 1.0
+    set pi 0.0
+    foreach part {f d s} {
+        set ${part}r 0.0
+        set ${part}i 0.0
+    }
+    set n 0
+    foreach value $h {
+        set fr [expr {$fr + $value * $pr}]
+        set fi [expr {$fi + $value * $pi}]
+        set qr [expr {$pr * $wr - $pi * $wi}]
+        set qi [expr {$pr * $wi + $pi * $wr}]
+        set dr [expr {$dr - $n * $value * $qr}]
+        set di [expr {$di - $n * $value * $qi}]
+        set tr [expr {$qr * $wr - $qi * $wi}]
+        set ti [expr {$qr * $wi + $qi * $wr}]
+        set sr [expr {$sr + $n * ($n + 1) * $value * $tr}]
+        set si [expr {$si + $n * ($n + 1) * $value * $ti}]
+        set pr $qr
+        set pi $qi
+        incr n
+    }
+    return [list $fr $fi $dr $di $sr $si]
+}
+
+# The two NTF zeros nearest j
+#
+# The zeros are double when both resonators carry the same errors, where
+# Newton's method stalls, so the NTF is expanded to second order about the
+# midpoint of the two zeros, the quadratic is solved, and the midpoint moves
+# until it stands still.
+proc ::ossizer::loop::zeros {errors args} {
+    set h [impulse $errors ntf 400 {*}$args]
+    set zr 0.0
+    set zi 1.0
+    for {set step 0} {$step < 100} {incr step} {
+        lassign [evaluate $h $zr $zi] fr fi dr di sr si
+
+        # Roots of f + d u + s u^2/2 = 0: u = (-d +- sqrt(d^2 - 2 f s))/s
+        set sm [expr {$sr * $sr + $si * $si}]
+        if {$sm == 0.0} {
+            error "the NTF has no curvature near j, so its zeros cannot be found"
+        }
+        set qr [expr {$dr * $dr - $di * $di - 2.0 * ($fr * $sr - $fi * $si)}]
+        set qi [expr {2.0 * $dr * $di - 2.0 * ($fr * $si + $fi * $sr)}]
+        set root_m [expr {sqrt(hypot($qr, $qi))}]
+        set root_a [expr {atan2($qi, $qr) / 2.0}]
+        set rr [expr {$root_m * cos($root_a)}]
+        set ri [expr {$root_m * sin($root_a)}]
+        set zeros {}
+        foreach sign {1.0 -1.0} {
+            set nr [expr {-$dr + $sign * $rr}]
+            set ni [expr {-$di + $sign * $ri}]
+            set ur [expr {($nr * $sr + $ni * $si) / $sm}]
+            set ui [expr {($ni * $sr - $nr * $si) / $sm}]
+            lappend zeros [list [expr {$zr + $ur}] [expr {$zi + $ui}]]
+        }
+        lassign $zeros first second
+        set mr [expr {([lindex $first 0] + [lindex $second 0]) / 2.0}]
+        set mi [expr {([lindex $first 1] + [lindex $second 1]) / 2.0}]
+        set moved [expr {hypot($mr - $zr, $mi - $zi)}]
+        set zr $mr
+        set zi $mi
+        if {$moved < 1e-14} {
+            return [lsort -real -index 0 $zeros]
+        }
+    }
+    error "the NTF zeros near j did not settle in 100 steps"
+}
+
+# First-order NTF zero near j from (8): z = j (1 - (xi2 - j xi1)/2)
+proc ::ossizer::loop::predicted_zero {errors} {
+    lassign [::ossizer::xi $errors] xi1 xi2
+    return [list [expr {-$xi1 / 2.0}] [expr {1.0 - $xi2 / 2.0}]]
+}
