@@ -12,7 +12,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
 
-.PHONY: all netlist layout signoff optable optable-check guard-ring test clean
+OSSIZER := tclsh bin/ossizer
+OSSIZER_SOURCES := bin/ossizer $(wildcard ossizer/*.tcl)
+PAPER_ERRORS := --eps_s 0.25% --eps_g 0.35% --eps_q 0.35% --eps_F 0.5% --eps_FB 0.5% --eps_gF 1% --eps_gFB 1%
+
+.PHONY: all netlist layout signoff optable optable-check guard-ring budget budget-doc budget-check \
+	dft-cases acceptance test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -47,6 +52,41 @@ optable: build/op/table.md
 
 optable-check: build/op/table.md
 	tclsh doc/splice.tcl --check doc/memcell.md op-table $<
+
+# Use case 1: error budget at the specification and at the paper's conditions
+build/ossizer/budget_spec.txt: signoff/si_bpdsm.limits.toml $(OSSIZER_SOURCES)
+	@mkdir -p build/ossizer
+	$(OSSIZER) budget > $@
+
+build/ossizer/budget_paper.txt: $(OSSIZER_SOURCES)
+	@mkdir -p build/ossizer
+	$(OSSIZER) budget --dr 60 --fs 2.16e6 --fs-max 6.4e6 --bw 1e4 > $@
+
+budget: build/ossizer/budget_spec.txt build/ossizer/budget_paper.txt
+	@cat $^
+
+# Study tables of doc/budget.md; the loop runs take a few minutes
+STUDY_BLOCKS := attempts error-sets peaks speed
+build/ossizer/%.md: doc/budget_tables.tcl $(OSSIZER_SOURCES)
+	@mkdir -p build/ossizer
+	tclsh doc/budget_tables.tcl $* > $@
+
+budget-doc: budget $(STUDY_BLOCKS:%=build/ossizer/%.md)
+	tclsh doc/splice.tcl doc/budget.md budget-spec build/ossizer/budget_spec.txt
+	tclsh doc/splice.tcl doc/budget.md budget-paper build/ossizer/budget_paper.txt
+	for block in $(STUDY_BLOCKS); do tclsh doc/splice.tcl doc/budget.md $$block build/ossizer/$$block.md || exit 1; done
+
+budget-check: budget
+	tclsh doc/splice.tcl --check doc/budget.md budget-spec build/ossizer/budget_spec.txt
+	tclsh doc/splice.tcl --check doc/budget.md budget-paper build/ossizer/budget_paper.txt
+
+# Bitstreams of the numpy cross-check, committed in tests/cases/dft
+dft-cases:
+	$(OSSIZER) loop --level -6 --bits tests/cases/dft/ideal_m6.bits
+	$(OSSIZER) loop --level -20 $(PAPER_ERRORS) --bits tests/cases/dft/paper_m20.bits
+
+acceptance:
+	tclsh tests/ossizer/acceptance.tcl
 
 # Project checks
 guard-ring: $(LAYOUTS)

@@ -19,7 +19,7 @@ Ordinary operation
      - With A_RES = 1/2 and abs(A_DAC) = 1, a linear loop of gain 1 gives an NTF impulse response of 1, 0, 1, 0, -0.5.
      - high
      - Every linear test uses a quantizer gain of 2. The resonators are z^-1/(1 + z^-2) with the extra delays in the DAC paths.
-     - Use case 1: impulse-response test, NTF = 1, 0, 2, 0, 1 and STF = 0, 0, 1.
+     - ``tests/ossizer/loop.test``: ntf-impulse and stf-impulse (exactly 1, 0, 2, 0, 1 and 0, 0, 1 with gain 2), scaled-impulse (a1 = 0.6, k2 = 0.5, gain 2/k2), and gain-one, which shows the failing case 1, 0, 1, 0, -0.5.
    * - O2
      - Leaving out eps_F, eps_FB, eps_gF and eps_gFB makes (7) read 83.9 dB instead of 72.4 dB at M = 400.
      - high
@@ -29,12 +29,12 @@ Ordinary operation
      - eps_g taken as g_o/g_in is half the paper's figure, so a cell at 0.6 % would print 0.30 % and pass.
      - high
      - eps_g is the error of a cell-to-cell transfer, 2 g_o/g_in for matched cells.
-     - Use case 1: unit test of 28 ppm from Table I. Use case 2: memory-cell testbench measuring one cell into the next.
+     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). Use case 2: memory-cell testbench measuring one cell into the next.
    * - O4
      - A change of the 4 eps_s term of xi1 to 3 eps_s moves (7) by only 2.0 dB, inside the 3 dB acceptance.
      - high
      - The acceptance test also compares the NTF zeros of the linear loop with those from (8), within 5 %.
-     - Use case 1: faults xi1_eps_s with 4 -> 3 and 4 -> 2 patches.
+     - ``tests/ossizer/acceptance.tcl`` part 2, and the faults xi1_eps_s_3 and xi1_eps_s_2 of ``signoff/si_bpdsm.toml``. The 4 -> 3 patch puts the zeros of the eps_s set 18.8 % off (8) while the loop still agrees with (7) within 3 dB, and the 4 -> 2 patch 41.4 % off.
    * - O5
      - A reset count set from a prediction that is three times wrong still prints the predicted time.
      - medium
@@ -67,7 +67,7 @@ Limits, errors and mode changes
      - A negative charge-injection error meets a lone maximum only by its sign.
      - medium
      - Rows print magnitudes. Signed values print under their own names and feed the 30 % comparison.
-     - Use case 1: ossizer dr refuses a negative error. Use case 2: post-processing test with a negative input.
+     - ``tests/ossizer/eq7.test`` negative-error and ``tests/ossizer/cli.test`` negative-error (``bin/ossizer dr --eps_q -0.1%`` gives one line saying that (7) takes magnitudes, and exit status 1). Use case 2: post-processing test with a negative input.
    * - L4
      - A crash is no catch, and eps_g grows only by (1 + A_reg) when the regulating loop opens.
      - medium
@@ -243,7 +243,7 @@ The checks named below are in ``doc/review/loop_cases.tcl``, which runs the loop
      - At -3 dBFS the first resonator's outputs are 0, 0.5, 0.5, -2, -2, 1.5 I_ref, so an integrator that holds the difference of successive outputs reaches 3.5 I_ref = 17.5 uA = 0.875 J, against a planned 0.5 J. The case holds: ``tclsh doc/review/loop_cases.tcl`` prints these outputs and a largest step of 3.5 I_ref. si_memcell is sized and tabulated at plus or minus J/2 only.
      - high
      - ossizer loop reports the peak current of all eight memory cells up to the largest rated input. The sizing takes I_ref, J and the internal scaling from those peaks, then prices supply current and thermal DR again.
-     - Not built yet. The rule stands in the rows ossizer:usecase:budget and ossizer:usecase:sizing.
+     - ``bin/ossizer loop --level -20,-6,-3,-2`` prints the peak and the largest step of all eight cells, and doc/budget.md tabulates them for the plan's coefficients and the scaled loop (``make budget-doc``). ``tests/ossizer/loop.test`` peaks-hand holds the peaks to a hand calculation. The sizing part stands in the row ossizer:usecase:sizing.
    * - R3
      - EN is asynchronous to CLK. With a count of 16 edges, VALID comes at 1.875 us when EN rises just before an edge and at 2.0 us plus the logic delay when it rises just after, which misses the 2 us limit. No single phase is worst for both en_to_valid and valid_margin. The case holds by this arithmetic.
      - high

@@ -43,7 +43,7 @@ set old [join [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] \n]
 
 if {$check} {
     if {$old ne $block} {
-        fail "the $name block of $document differs from $source (run make optable)"
+        fail "the $name block of $document differs from $source (run make optable or make budget-doc)"
     }
     puts "splice: $name block of $document is current"
     exit 0

@@ -13,7 +13,7 @@ proc ::ossizer::cli::error_value {option text} {
     } elseif {[regexp {^(.*)ppm$} $text -> number]} {
         set scale 1e-6
     }
-    if {![string is double -strict $number]} {
+    if {![::ossizer::is_number $number]} {
         error "$option wants a fraction, a percentage (0.25%) or ppm (28ppm), got '$text'"
     }
     return [expr {$number * $scale}]
@@ -23,12 +23,12 @@ proc ::ossizer::cli::error_value {option text} {
 proc ::ossizer::cli::value {option kind text} {
     switch -glob -- $kind {
         positive {
-            if {![string is double -strict $text] || $text <= 0} {
+            if {![::ossizer::is_number $text] || $text <= 0} {
                 error "$option wants a positive number, got '$text'"
             }
         }
         number {
-            if {![string is double -strict $text]} {
+            if {![::ossizer::is_number $text]} {
                 error "$option wants a number, got '$text'"
             }
         }
@@ -307,6 +307,17 @@ proc ::ossizer::cli::read_bits {path} {
     return $bits
 }
 
+# Refuse an output path that cannot be written, before any run
+proc ::ossizer::cli::check_writable {path} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path: it is a folder"
+    }
+    set folder [file dirname [file normalize $path]]
+    if {![file isdirectory $folder] || ![file writable $folder]} {
+        error "cannot write $path: no writable folder [file dirname $path]"
+    }
+}
+
 # Write a bit file whole, or not at all
 proc ::ossizer::cli::write_bits {path bits header} {
     set lines [lmap line $header {string cat "# " $line}]
@@ -321,6 +332,7 @@ proc ::ossizer::cli::write_bits {path bits header} {
     if {$row ne ""} {
         lappend lines $row
     }
+    check_writable $path
     set partial $path.partial
     if {[catch {
         set channel [open $partial w]
@@ -368,6 +380,10 @@ proc ::ossizer::cli::loop {args} {
     set window [dict get $options window]
     set beta [dict get $options beta]
     set M [::ossizer::ratio $fs $bw]
+    ::ossizer::dft::check_band $samples $fs $bw $fsig $window $beta
+    if {[dict exists $options bits]} {
+        check_writable [dict get $options bits]
+    }
 
     set summary {}
     set peak_columns {}
@@ -411,7 +427,7 @@ proc ::ossizer::cli::loop {args} {
     }
 
     # Bits of the first run, written once every figure is in hand
-    if {[dict get $options bits] ne ""} {
+    if {[dict exists $options bits]} {
         write_bits [dict get $options bits] $kept_bits [list \
             "bits of bin/ossizer loop, first run of the first level, written by" \
             "bin/ossizer loop $args" \

@@ -110,20 +110,14 @@ proc ::ossizer::dft::fft {re im} {
     return [list $re $im]
 }
 
-# Signal and noise power within fs/4 +- bw/2, in units of I_ref squared
-#
-# Powers are one-sided and normalised to the window's power, so a sine of
-# amplitude A gives A^2/2 and white noise its variance. The bins of the tone's
-# main lobe are left out, and the noise of the other bins is scaled up to the
-# whole band.
-proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
+# Check a record length, band, tone and window before any work
+proc ::ossizer::dft::check_band {n fs bw fsig window beta} {
     variable windows
-    set n [llength $samples]
     if {$n < 16 || ($n & ($n - 1)) != 0} {
         error "the record must hold a power of 2 samples (16 or more), not $n"
     }
     foreach {name value} [list fs $fs bw $bw "signal frequency" $fsig beta $beta] {
-        if {![string is double -strict $value]} {
+        if {![::ossizer::is_number $value]} {
             error "the $name is not a number: '$value'"
         }
     }
@@ -131,13 +125,36 @@ proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
         error "the band of $bw Hz does not fit at fs/4 of fs = $fs Hz"
     }
     if {abs($fsig - $fs / 4.0) > $bw / 2.0} {
-        error "the signal at $fsig Hz lies outside fs/4 +- bw/2"
+        error "the signal at $fsig Hz lies outside fs/4 +- bw/2 ([expr {$n}] samples, fs = $fs Hz, bw = $bw Hz)"
     }
     if {$window ni $windows} {
         error "unknown window '$window' (kaiser, hann or rectangular)"
     }
+    set reach [expr {int(floor($bw / 2.0 * $n / $fs))}]
+    set tone [expr {int(round($fsig * $n / $fs))}]
+    set lobe [lobe $window $beta]
+    set noise_bins 0
+    for {set k [expr {$n / 4 - $reach}]} {$k <= $n / 4 + $reach} {incr k} {
+        if {abs($k - $tone) > $lobe} {
+            incr noise_bins
+        }
+    }
+    if {$noise_bins == 0} {
+        error "the tone's main lobe ($lobe bins each side) covers the whole band of [expr {2 * $reach + 1}] bins, so no noise bin is left; use more samples"
+    }
+}
+
+# Signal and noise power within fs/4 +- bw/2, in units of I_ref squared
+#
+# Powers are one-sided and normalised to the window's power, so a sine of
+# amplitude A gives A^2/2 and white noise its variance. The bins of the tone's
+# main lobe are left out, and the noise of the other bins is scaled up to the
+# whole band.
+proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
+    set n [llength $samples]
+    check_band $n $fs $bw $fsig $window $beta
     foreach value $samples {
-        if {![string is double -strict $value]} {
+        if {![::ossizer::is_number $value]} {
             error "the record holds a sample that is not a number: '$value'"
         }
     }

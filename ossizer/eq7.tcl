@@ -2,6 +2,17 @@
 
 namespace eval ::ossizer {}
 
+# A finite number: Tcl takes nan and inf for doubles
+proc ::ossizer::is_number {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
 # Check an error set: every kind present, a number, not negative
 proc ::ossizer::check_errors {errors} {
     variable error_names
@@ -10,7 +21,7 @@ proc ::ossizer::check_errors {errors} {
             error "the error set has no $name"
         }
         set value [dict get $errors $name]
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "$name is not a number: '$value'"
         }
         if {$value < 0} {
@@ -49,7 +60,7 @@ proc ::ossizer::xi {errors} {
 # Oversampling ratio, checked
 proc ::ossizer::ratio {fs bw} {
     foreach {name value} [list fs $fs bw $bw] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "$name is not a number: '$value'"
         }
         if {$value <= 0} {
@@ -103,7 +114,7 @@ proc ::ossizer::dr_worst {errors fs_list bw} {
 # Table I: conductance error of a cell-to-cell transfer, 2 g_o/g_in
 proc ::ossizer::eps_g_table {r_in r_out} {
     foreach {name value} [list "input resistance" $r_in "output resistance" $r_out] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "the $name is not a number: '$value'"
         }
         if {$value <= 0} {
@@ -147,7 +158,7 @@ proc ::ossizer::balance {x1 M} {
 # Error budget for a DR target over an fs range
 proc ::ossizer::budget {dr fs_min fs_max bw margin} {
     foreach {name value} [list "DR target" $dr "margin" $margin] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "the $name is not a number: '$value'"
         }
     }
@@ -157,7 +168,7 @@ proc ::ossizer::budget {dr fs_min fs_max bw margin} {
     set M_min [ratio $fs_min $bw]
     ratio $fs_max $bw
     if {$fs_max < $fs_min} {
-        error "the fs range runs backwards: $fs_min Hz to $fs_max Hz"
+        error "the fs range runs backwards: [format %g $fs_min] Hz to [format %g $fs_max] Hz"
     }
     set goal [expr {$dr + $margin}]
     if {10.0 * log10([dr_ideal $M_min]) <= $goal} {

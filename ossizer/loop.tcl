@@ -34,7 +34,7 @@ proc ::ossizer::loop::run {errors input args} {
     set options [dict merge {-quantizer bit -gain 2.0 -a1 1.0 -k2 1.0 -kick 0 -progress 0} $args]
     dict with options {}
     foreach {name value} [list a1 ${-a1} k2 ${-k2} gain ${-gain}] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![::ossizer::is_number $value] || $value <= 0} {
             error "$name must be a positive number, got '$value'"
         }
     }

@@ -14,7 +14,7 @@ foreach part {spec eq7 loop dft cli} {
 
 namespace eval ::ossizer {
     namespace export budget dr epsg loop ntf inband
-    namespace ensemble create -map {
+    namespace ensemble create -prefixes 0 -map {
         budget ::ossizer::cli::budget
         dr     ::ossizer::cli::dr
         epsg   ::ossizer::cli::epsg

@@ -12,8 +12,8 @@ proc ::ossizer::spec::read {path} {
     if {[file extension $path] eq ".toml"} {
         set convert {import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), sys.stdout)}
         if {[catch {exec python3 -c $convert $path 2>@1} text]} {
-            set first [lindex [split [string trim $text] \n] end]
-            error "cannot read the specification $path: $first"
+            set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] "child process exited abnormally"]
+            error "cannot read the specification $path: [string trim [lindex $lines end]]"
         }
     } else {
         set channel [open $path]
@@ -46,7 +46,7 @@ proc ::ossizer::spec::number {row args} {
         error "the specification row $name has no [join $args .]"
     }
     set value [dict get $row {*}$args]
-    if {![string is double -strict $value]} {
+    if {![::ossizer::is_number $value]} {
         error "the specification row $name has a garbled [join $args .]: $value"
     }
     return $value

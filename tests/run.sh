@@ -104,6 +104,13 @@ signoff_whole() {
     esac
 }
 
+suite ossizer_eq7 tclsh tests/ossizer/eq7.test
+suite ossizer_loop tclsh tests/ossizer/loop.test
+suite ossizer_judge tclsh tests/ossizer/judge.test
+suite ossizer_cli tclsh tests/ossizer/cli.test
+step budget-check make budget-check
+step dft_numpy /usr/bin/python3 -m pytest -q -p no:cacheprovider tests/dft
+suite acceptance tclsh tests/ossizer/acceptance.tcl
 suite params tclsh tests/xschem/params_test.tcl
 suite optable tclsh tests/optable/optable.test
 suite guard_ring tests/guard_ring/run.sh

@@ -1,0 +1,26 @@
+# Limits without the row dr_eq7
+
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "eps_s"
+figure = "memcell.eps_s"
+cell = "si_memcell"
+max = 0.25
+unit = "%"
+at = {fs = 8e6}
+
+[[spec]]
+name = "eps_g"
+figure = "memcell.eps_g"
+cell = "si_memcell"
+max = 0.35
+unit = "%"
+
+[[spec]]
+name = "eps_q"
+figure = "memcell.eps_q"
+cell = "si_memcell"
+max = 0.35
+unit = "%"

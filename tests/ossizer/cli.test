@@ -1,0 +1,205 @@
+# ossizer command-line tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass body error}
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set cases $root/tests/cases/ossizer
+set ossizer $root/bin/ossizer
+set scratch [file join $root build tests ossizer_cli]
+file delete -force $scratch
+file mkdir $scratch
+
+# Run bin/ossizer from its own empty folder under the scratch folder
+proc run {folder args} {
+    global ossizer scratch
+    set here [file join $scratch $folder]
+    file mkdir $here
+    lassign [chan pipe] from_child to_parent
+    set previous [pwd]
+    cd $here
+    set status [catch {exec tclsh $ossizer {*}$args 2>@ $to_parent} output options]
+    cd $previous
+    close $to_parent
+    set messages [read $from_child]
+    close $from_child
+
+    # Keep the child's exit status; anything else is a failure to start
+    if {$status} {
+        lassign [dict get $options -errorcode] kind - code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : "not run: $output"}]
+    }
+
+    set left {}
+    foreach name [glob -nocomplain -tails -directory $here * .*] {
+        if {$name ni {. ..}} {
+            lappend left $name
+        }
+    }
+    return [dict create status $status output $output messages $messages left $left]
+}
+
+proc line_count {text} {
+    if {$text eq ""} {
+        return 0
+    }
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    llength [split $text \n]
+}
+
+# Judge a refused call: exit status, stderr lines, files written, message
+proc refused {call pattern {bits ""}} {
+    set written [dict get $call left]
+    if {$bits ne ""} {
+        foreach path [list $bits $bits.partial] {
+            if {[file exists $path]} {
+                lappend written $path
+            }
+        }
+    }
+    set messages [dict get $call messages]
+    list exit [dict get $call status] lines [line_count $messages] \
+        written $written message [regexp -- $pattern $messages]
+}
+
+set refusal {exit 1 lines 1 written {} message 1}
+
+# Options and their values
+test missing-value {--fs at the end wants a value} -body {
+    refused [run missing-value budget --fs] {option --fs needs a value}
+} -result $refusal
+
+test negative-error {a negative error is refused, since (7) takes magnitudes} -body {
+    refused [run negative-error dr --eps_q -0.1%] {eps_q is negative.*\(7\) takes the magnitude}
+} -result $refusal
+
+test garbled-number {8MHz is not a number} -body {
+    refused [run garbled-number dr --fs 8MHz] {--fs wants a positive number, got '8MHz'}
+} -result $refusal
+
+test garbled-error {abc is not an error} -body {
+    refused [run garbled-error dr --eps_s abc] {--eps_s wants a fraction.*got 'abc'}
+} -result $refusal
+
+test zero-band {a band of 0 Hz is refused} -body {
+    refused [run zero-band budget --bw 0] {--bw wants a positive number, got '0'}
+} -result $refusal
+
+test unknown-subcommand {an unknown subcommand is refused} -body {
+    refused [run unknown-subcommand size --fs 8e6] {unknown subcommand "size": must be budget}
+} -result $refusal
+
+test unknown-option {an unknown option is refused with the known ones} -body {
+    refused [run unknown-option budget --dr-min 60] {unknown option --dr-min for budget \(known: --spec,}
+} -result $refusal
+
+test no-subcommand {no subcommand gives the usage} -body {
+    refused [run no-subcommand] {^usage: ossizer budget\|dr\|epsg\|loop\|ntf\|inband}
+} -result $refusal
+
+test backwards-range {an fs range that runs backwards is refused} -body {
+    refused [run backwards-range budget --fs 8e6 --fs-max 2e6] {the fs range runs backwards}
+} -result $refusal
+
+test missing-resistance {epsg wants both resistances} -body {
+    refused [run missing-resistance epsg --r-in 2.9] {epsg needs --r-out}
+} -result $refusal
+
+# Limits files
+test missing-limits {a missing limits file is refused} -body {
+    file delete $scratch/none.toml
+    refused [run missing-limits budget --spec $scratch/none.toml] {no specification file .*/none\.toml}
+} -result $refusal
+
+test garbled-limits {a limits file that is not TOML is refused} -body {
+    refused [run garbled-limits budget --spec $cases/garbled.limits.toml] \
+        {cannot read the specification .*/garbled\.limits\.toml}
+} -result $refusal
+
+test limits-without-dr-eq7 {a limits file without the row dr_eq7 is refused} -body {
+    refused [run limits-without-dr-eq7 budget --spec $cases/no_dr_eq7.limits.toml] \
+        {the specification has no row dr_eq7}
+} -result $refusal
+
+# Bit files
+test missing-bits {inband of a missing bit file is refused} -body {
+    refused [run missing-bits inband $scratch/none.bits] {no bit file .*/none\.bits}
+} -result $refusal
+
+test garbled-bits {a bit file holding a 2 is refused at its line} -body {
+    refused [run garbled-bits inband $cases/garbled.bits] \
+        {garbled\.bits line 3 holds characters other than 0 and 1}
+} -result $refusal
+
+test no-bit-file {inband wants a file} -body {
+    refused [run no-bit-file inband] {inband wants file, got 0 argument}
+} -result $refusal
+
+# Loop runs refused before they start
+test samples-not-power-of-2 {1000 samples is not a power of 2} -body {
+    refused [run samples-not-power-of-2 loop --samples 1000] \
+        {--samples must be a power of 2 of 16 or more, got 1000}
+} -result $refusal
+
+test level-above-full-scale {+3 dBFS is refused and no bits are written} -body {
+    set bits $scratch/level-above-full-scale/out.bits
+    refused [run level-above-full-scale loop --samples 64 --level 3 --bits $bits] \
+        {--level 3 dBFS lies above full scale} $bits
+} -result $refusal
+
+test later-level-above-full-scale {every level is checked before the first run} -body {
+    set bits $scratch/later-level-above-full-scale/out.bits
+    refused [run later-level-above-full-scale loop --samples 64 --level -6,3 --bits $bits] \
+        {--level 3 dBFS lies above full scale} $bits
+} -result $refusal
+
+test tone-outside-band {a tone outside the band is refused before the run} -body {
+    set bits $scratch/tone-outside-band/out.bits
+    refused [run tone-outside-band loop --samples 64 --fsig 3e6 --bits $bits] \
+        {the signal at 3e6 Hz lies outside fs/4 \+- bw/2} $bits
+} -result $refusal
+
+test lobe-covers-band {a band that the tone's lobe fills is refused} -body {
+    refused [run lobe-covers-band loop --samples 64 --bw 1e6] {no noise bin is left}
+} -result $refusal
+
+test bits-into-folder {--bits naming a folder is refused before the run} -body {
+    set folder $scratch/bits-into-folder/out
+    file mkdir $folder
+    set call [run bits-into-folder loop --samples 256 --bw 2e6 --bits $folder]
+    list [dict get $call status] [line_count [dict get $call messages]] \
+        [regexp {cannot write .*/out: it is a folder} [dict get $call messages]] \
+        [glob -nocomplain -directory $folder *]
+} -result {1 1 1 {}}
+
+test bits-into-missing-folder {--bits in a missing folder is refused before the run} -body {
+    set bits $scratch/bits-into-missing-folder/nothere/out.bits
+    refused [run bits-into-missing-folder loop --samples 256 --bw 2e6 --bits $bits] \
+        {cannot write .*out\.bits: no writable folder} $bits
+} -result $refusal
+
+test prefix-subcommand {a prefix of a subcommand is not taken for it} -body {
+    refused [run prefix-subcommand e --r-in 2.9 --r-out 204e3] {unknown subcommand "e"}
+} -result $refusal
+
+# Calls that succeed
+test budget-defaults {budget with no arguments gives the eps_s row} -body {
+    set call [run budget-defaults budget]
+    list [dict get $call status] [regexp -line {^\| eps_s \| } [dict get $call output]] \
+        [dict get $call messages] [dict get $call left]
+} -result {0 1 {} {}}
+
+test epsg-table {eps_g of 2.9 ohm into 204 kohm is 28.4 ppm} -body {
+    set call [run epsg-table epsg --r-in 2.9 --r-out 204e3]
+    list [dict get $call status] [regexp {= 28\.4 ppm} [dict get $call output]] \
+        [dict get $call messages] [dict get $call left]
+} -result {0 1 {} {}}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

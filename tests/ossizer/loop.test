@@ -1,0 +1,158 @@
+# Behavioural loop and in-band DFT tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root ossizer]
+package require ossizer
+
+set none [ossizer::errors]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Impulse responses of the linear loop
+test ntf-impulse {with gain 2 the NTF is 1, 0, 2, 0, 1 exactly} -body {
+    ossizer::loop::impulse $none ntf 8
+} -result {1.0 0.0 2.0 0.0 1.0 0.0 0.0 0.0}
+
+test stf-impulse {with gain 2 the STF is 0, 0, 1 exactly} -body {
+    ossizer::loop::impulse $none stf 8
+} -result {0.0 0.0 1.0 0.0 0.0 0.0 0.0 0.0}
+
+test gain-one {with gain 1 the NTF is 1, 0, 1, 0, -0.5 as the first review found} -body {
+    lrange [ossizer::loop::impulse $none ntf 8 -gain 1.0] 0 4
+} -result {1.0 0.0 1.0 0.0 -0.5}
+
+test scaled-impulse {the loop scaled by a1 = 0.6 and k2 = 0.5 keeps NTF and STF} -body {
+    set scaling {-a1 0.6 -k2 0.5 -gain 4.0}
+    set ntf [ossizer::loop::impulse $none ntf 8 {*}$scaling]
+    set stf [ossizer::loop::impulse $none stf 8 {*}$scaling]
+    list [lmap value $ntf {expr {round($value * 1e12) / 1e12}}] \
+        [lmap value $stf {expr {round($value * 1e12) / 1e12}}]
+} -result {{1.0 0.0 2.0 0.0 1.0 0.0 0.0 0.0} {0.0 0.0 1.0 0.0 0.0 0.0 0.0 0.0}}
+
+# NTF zeros
+test zeros-ideal {with no errors both zeros sit on j} -body {
+    lmap zero [ossizer::loop::zeros $none] {
+        list [near [lindex $zero 0] 0.0 1e-9] [near [lindex $zero 1] 1.0 1e-9]
+    }
+} -result {{1 1} {1 1}}
+
+test zeros-eps-g {eps_g of 1 % pulls the zeros in by 2 % and leaves their frequency} -body {
+    lmap zero [ossizer::loop::zeros [ossizer::errors eps_g 0.01]] {
+        list [near [lindex $zero 0] 0.0 1e-6] [format %.3f [lindex $zero 1]]
+    }
+} -result {{1 0.980} {1 0.980}}
+
+test zeros-eps-f {eps_F of 1 % moves the zeros along the unit circle by 0.01 rad} -body {
+    lmap zero [ossizer::loop::zeros [ossizer::errors eps_F 0.01]] {
+        list [format %.4f [lindex $zero 0]] [format %.6f [expr {hypot([lindex $zero 0], [lindex $zero 1])}]]
+    }
+} -result {{0.0100 1.000000} {0.0100 1.000000}}
+
+# Peaks against a hand calculation: at fs/4 the linear loop holds
+# B1 = z^-1 (1 - z^-2) X, so |B1| = 2 A, and A1 = (1 - z^-1) B1, so |A1| = 2 sqrt(2) A
+test peaks-hand {peaks of B1 and A1 are 2 A and 2 sqrt(2) A at fs/4} -body {
+    set input [ossizer::loop::sine 8192 -20 [expr {2e6 + 8e6 / 8192.0}] 8e6 1]
+    set peaks [dict get [ossizer::loop::run $none $input -quantizer linear] peaks]
+    list [format %.3f [dict get $peaks B1a]] [format %.3f [dict get $peaks B1b]] \
+        [format %.3f [dict get $peaks A1a]] [format %.3f [dict get $peaks A1b]]
+} -result {0.200 0.200 0.283 0.283}
+
+test steps-hand {B1 steps by A1 each period, so its largest step is A1's peak} -body {
+    set input [ossizer::loop::sine 8192 -20 [expr {2e6 + 8e6 / 8192.0}] 8e6 1]
+    set result [ossizer::loop::run $none $input -quantizer linear]
+    near [dict get $result steps B1a] [dict get $result peaks A1a] 1e-12
+} -result 1
+
+test peaks-greatest {a peak is the greatest magnitude, for a positive or a negative crest} -body {
+    set up [dict get [ossizer::loop::run $none {0.5 0 0 0 0 0 0 0} -quantizer linear] peaks B1a]
+    set down [dict get [ossizer::loop::run $none {-0.5 0 0 0 0 0 0 0} -quantizer linear] peaks B1a]
+    list $up $down
+} -result {0.5 0.5}
+
+test seeds-fixed {the same seed gives the same input, another seed another} -body {
+    set first [ossizer::loop::sine 16 -6 2.0003e6 8e6 3]
+    list [expr {$first eq [ossizer::loop::sine 16 -6 2.0003e6 8e6 3]}] \
+        [expr {$first eq [ossizer::loop::sine 16 -6 2.0003e6 8e6 4]}]
+} -result {1 0}
+
+test loop-ideal-dr {the 1-bit loop without errors against 15 M^5/(2 pi^4) at M = 400} -body {
+    set fsig [expr {2e6 + 3 * 8e6 / 65536.0}]
+    set input [ossizer::loop::sine 65536 -20 $fsig 8e6 1]
+    set bits [dict get [ossizer::loop::run $none $input] bits]
+    set loop_db [dict get [ossizer::dft::inband $bits 8e6 1e4 $fsig kaiser 20] dr_db]
+    set ideal_db [expr {10.0 * log10([ossizer::dr_ideal 400])}]
+    puts [format "    loop %.2f dB, (5) %.2f dB, difference %+.2f dB" $loop_db $ideal_db [expr {$loop_db - $ideal_db}]]
+    expr {abs($loop_db - $ideal_db) < 6.0}
+} -result 1
+
+# In-band figures against a hand calculation: a tone of 0.5 is -6.02 dBFS,
+# and a second tone of 1e-3 in the band is -60 dBFS, which the noise estimate
+# scales up by the band's 81 bins over the 66 left for noise.
+test inband-hand {a tone and an in-band spur give their powers} -body {
+    set n 16384
+    set fsig [expr {2e6 + 5 * 8e6 / $n}]
+    set fspur [expr {2e6 - 20 * 8e6 / $n}]
+    set samples {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend samples [expr {0.5 * sin(2 * acos(-1) * $fsig / 8e6 * $i + 0.3) \
+            + 1e-3 * sin(2 * acos(-1) * $fspur / 8e6 * $i)}]
+    }
+    set figures [ossizer::dft::inband $samples 8e6 4e4 $fsig kaiser 20]
+    list [dict get $figures band_bins] [dict get $figures signal_bins] \
+        [format %.2f [dict get $figures signal_dbfs]] [format %.2f [dict get $figures noise_dbfs]]
+} -result [list 81 15 -6.02 [format %.2f [expr {-60.0 + 10.0 * log10(81.0 / 66.0)}]]]
+
+test fft-direct {the FFT equals a direct DFT of 16 points} -body {
+    set re {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend re [expr {cos(0.7 * $i) + 0.2 * $i}]
+    }
+    lassign [ossizer::dft::fft $re [lrepeat 16 0.0]] fr fi
+    set worst 0.0
+    for {set k 0} {$k < 16} {incr k} {
+        set dr 0.0
+        set di 0.0
+        for {set i 0} {$i < 16} {incr i} {
+            set dr [expr {$dr + [lindex $re $i] * cos(2 * acos(-1) * $k * $i / 16)}]
+            set di [expr {$di - [lindex $re $i] * sin(2 * acos(-1) * $k * $i / 16)}]
+        }
+        set worst [expr {max($worst, hypot($dr - [lindex $fr $k], $di - [lindex $fi $k]))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test bessel {I0(1) from its series} -body {
+    format %.12f [ossizer::dft::bessel_i0 1.0]
+} -result 1.266065877752
+
+test inband-not-power-of-2 {a record of 1000 samples is refused} -body {
+    catch {ossizer::dft::inband [lrepeat 1000 1.0] 8e6 1e4 2e6 kaiser 20} message
+    set message
+} -result {the record must hold a power of 2 samples (16 or more), not 1000}
+
+test inband-tone-outside {a tone outside the band is refused} -body {
+    catch {ossizer::dft::inband [lrepeat 1024 1.0] 8e6 1e4 2.1e6 kaiser 20} message
+    string match {the signal at 2.1e6 Hz lies outside*} $message
+} -result 1
+
+test inband-garbled {a sample that is not a number is refused} -body {
+    set samples [lreplace [lrepeat 4096 1.0] 7 7 x]
+    catch {ossizer::dft::inband $samples 8e6 1e5 2e6 kaiser 20} message
+    set message
+} -result {the record holds a sample that is not a number: 'x'}
+
+test inband-no-noise {a record of zeros gives no DR} -body {
+    catch {ossizer::dft::inband [lrepeat 4096 0.0] 8e6 1e5 2e6 kaiser 20} message
+    set message
+} -result {the band holds no noise power, so no SNR or DR can be given}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -4,6 +4,14 @@ ossizer is a Tcl sizing tool for switched-current (SI) sigma-delta modulators on
 
 The design is built for a sensor node that wakes the converter for short bursts, so the time from EN to a valid output and the supply current are held as tightly as the accuracy.
 
+## Error budget
+
+The main job of ossizer is the error budget for the specification:
+
+    bin/ossizer budget
+
+It reads the DR target, fs and band of the row dr_eq7 from `signoff/si_bpdsm.limits.toml` and prints the largest eps_s, eps_g, eps_q, eps_F, eps_FB, eps_gF and eps_gFB that equations (7) and (8) of the paper allow with a margin of 6 dB, beside the paper's budget and the specification's memory-cell limits. The same tool evaluates (7) for given errors (`dr`), turns Table I's resistances into eps_g (`epsg`), runs the behavioural SI loop with its errors injected cell by cell (`loop`, with the peak current of every memory cell), finds the NTF zeros of the linear loop (`ntf`) and measures the in-band power of a bitstream (`inband`). doc/budget.md gives the allocation rule, the loop and every figure with the run that made it.
+
 ## Set-up
 
 You need a machine with the tools below on PATH and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Then, from the repository's root:
@@ -22,6 +30,7 @@ You need a machine with the tools below on PATH and the sky130A kit under `$PDK_
 | ngspice 45 | operating points and testbenches | comes with the machine |
 | tcl 8.6, tcllib | scripts, tests, JSON | Debian `tcl`, `tcllib` |
 | python3 3.11 or later | converts the TOML specification to JSON (tomllib) | Debian `python3` |
+| numpy, pytest | the numpy cross-check of the in-band power, run by Debian's /usr/bin/python3 | Debian `python3-numpy`, `python3-pytest` |
 | make, patch, rsync | flows and fault patches | Debian |
 
 A failing test case is never removed. When it cannot be mended at once, it stays in the run and its row `ossizer:miss:NAME` in `signoff/pending` lists it, and `make test` prints it as a listed miss instead of a failure. A listed case that passes fails the run until its row is removed.
@@ -42,7 +51,12 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `optable` | operating points of si_memcell at every corner, spliced into `doc/memcell.md` |
 | `optable-check` | fails when the tables in `doc/memcell.md` differ from a fresh run |
 | `guard-ring` | the guard-ring check on every laid-out cell of the configuration |
-| `test` | the tests of the parameter reader, the operating-point tables, the guard-ring check and the extracted-netlist check, then the builds, `optable-check`, the supply hand check, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
+| `budget` | `bin/ossizer budget` for the specification and for the paper's conditions, in `build/ossizer/` |
+| `budget-check` | fails when the budget tables in `doc/budget.md` differ from a fresh `make budget` |
+| `budget-doc` | the budget tables and the study tables of the loop (attempts, error sets, peaks, speed), spliced into `doc/budget.md` (a few minutes) |
+| `acceptance` | the use case 1 acceptance test: NTF zeros against (8) within 5 %, loop DR against (7) within 3 dB |
+| `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check and the acceptance test, then the tests of the parameter reader, the operating-point tables, the guard-ring check and the extracted-netlist check, the builds, `optable-check`, the supply hand check, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
 
 ## Cells
 
@@ -75,17 +89,19 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | regfb_open_lvs | removes the wire from INP to the regulating stage's gate in layout/si_memcell.tcl | lvs |
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
+| xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |
+| xi1_eps_s_2 | changes the same term to 2 eps_s | the use case 1 acceptance test |
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `README.md`, `Makefile`, `.ci/run` | set-up, flows and CI |
-| `bin/`, `ossizer/` | the tool (use case 1 onwards) |
+| `bin/ossizer`, `ossizer/` | the tool: one command ensemble, `package require ossizer` |
 | `xschem/`, `xschem/tb/` | cells, symbols, parameter files, testbenches |
 | `layout/` | one Magic Tcl generator a cell, and their shared procedures |
 | `checks/` | the project's own checks (guard ring) |
 | `signoff/` | `si_bpdsm.toml`, the locked copy of the limits, `pending` |
-| `doc/` | design notes (`memcell.md`), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing (`ci.md`) |
+| `doc/` | design notes (`memcell.md`, `budget.md` with its table script), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing (`ci.md`) |
 | `tests/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests, our own inputs, files from elsewhere, deliberate test-bug patches |
 | `build/` | everything built, never committed |
