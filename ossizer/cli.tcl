@@ -13,34 +13,41 @@ proc ::ossizer::cli::error_value {option text} {
     } elseif {[regexp {^(.*)ppm$} $text -> number]} {
         set scale 1e-6
     }
-    if {![::ossizer::is_number $number]} {
+    set value [::ossizer::decimal $number]
+    if {$value eq ""} {
         error "$option wants a fraction, a percentage (0.25%) or ppm (28ppm), got '$text'"
     }
-    return [expr {$number * $scale}]
+    return [expr {$value * $scale}]
 }
 
 # Check one option value by its kind
 proc ::ossizer::cli::value {option kind text} {
     switch -glob -- $kind {
         positive {
-            if {![::ossizer::is_number $text] || $text <= 0} {
+            set value [::ossizer::decimal $text]
+            if {$value eq "" || $value <= 0} {
                 error "$option wants a positive number, got '$text'"
             }
+            return $value
         }
         number {
-            if {![::ossizer::is_number $text]} {
+            set value [::ossizer::decimal $text]
+            if {$value eq ""} {
                 error "$option wants a number, got '$text'"
             }
+            return $value
         }
         count {
-            if {![string is integer -strict $text] || $text < 1} {
+            if {![regexp {^[0-9]{1,9}$} $text] || [scan $text %d] < 1} {
                 error "$option wants a whole number of 1 or more, got '$text'"
             }
+            return [scan $text %d]
         }
         seed {
-            if {![string is integer -strict $text] || $text < 0} {
+            if {![regexp {^[0-9]{1,9}$} $text]} {
                 error "$option wants a whole number of 0 or more, got '$text'"
             }
+            return [scan $text %d]
         }
         error {
             return [error_value $option $text]
@@ -131,10 +138,16 @@ proc ::ossizer::cli::specification {options} {
     }
     set spec [::ossizer::spec::read $path]
     set row [::ossizer::spec::row $spec dr_eq7]
-    return [dict create path $path spec $spec \
+    set values [dict create path $path spec $spec \
         dr [::ossizer::spec::number $row min] \
         fs [::ossizer::spec::number $row at fs] \
         bw [::ossizer::spec::number $row at bw]]
+    foreach name {dr fs bw} {
+        if {[dict get $values $name] <= 0} {
+            error "the specification row dr_eq7 of $path has a $name of [dict get $values $name], which must be positive"
+        }
+    }
+    return $values
 }
 
 # Fill fs and bw (and dr) from the specification where not given
@@ -199,8 +212,8 @@ proc ::ossizer::cli::budget {args} {
         foreach name {eps_s eps_g eps_q} {
             set row [::ossizer::spec::row [dict get $options specification] $name]
             set limit [::ossizer::spec::number $row max]
-            if {[dict get $row unit] ne "%"} {
-                error "the specification row $name is not in %"
+            if {![dict exists $row unit] || [dict get $row unit] ne "%"} {
+                error "the specification row $name of [dict get $options source] is not in %"
             }
             dict set limits $name [expr {$limit / 100.0}]
         }
@@ -256,7 +269,7 @@ proc ::ossizer::cli::dr {args} {
     foreach fs [dict get $options fs] {
         set point [::ossizer::dr_eq7 $errors $fs [dict get $options bw]]
         lappend rows [list [hertz $fs] [format %g [dict get $point M]] \
-            [format %.5f [dict get $point xi1]] [format %.5f [dict get $point xi2]] \
+            [format %.5f [expr {[dict get $point xi1] + 0.0}]] [format %.5f [expr {[dict get $point xi2] + 0.0}]] \
             [format "%.2f dB" [dict get $point ideal_db]] [format "%.2f dB" [dict get $point dr_db]]]
     }
     set worst [::ossizer::dr_worst $errors [dict get $options fs] [dict get $options bw]]
@@ -356,7 +369,7 @@ proc ::ossizer::cli::signal_frequency {options samples} {
 # ossizer loop
 proc ::ossizer::cli::loop {args} {
     set table [concat {
-        {spec text ""} {samples count 65536} {level numbers -20} {fs positive ""}
+        {spec text ""} {samples count 65536} {level numbers {-20 -6 -3 -2}} {fs positive ""}
         {bw positive ""} {fsig positive ""} {seed seed 1} {runs count 1}
         {a1 positive 1} {k2 positive 1} {window choice:kaiser|hann|rectangular kaiser}
         {beta positive 20} {bits text ""}
@@ -369,7 +382,7 @@ proc ::ossizer::cli::loop {args} {
     }
     foreach level [dict get $options level] {
         if {$level > 0} {
-            error "--level $level dBFS lies above full scale"
+            error "--level [format %g $level] dBFS lies above full scale"
         }
     }
     set fs [dict get $options fs]
@@ -396,7 +409,7 @@ proc ::ossizer::cli::loop {args} {
             set step($cell) 0.0
         }
         for {set run 0} {$run < $runs} {incr run} {
-            puts stderr "loop: $level dBFS, run [expr {$run + 1}] of $runs"
+            puts stderr "loop: [format %g $level] dBFS, run [expr {$run + 1}] of $runs"
             set input [::ossizer::loop::sine $samples $level $fsig $fs [expr {$seed + $run}]]
             set result [::ossizer::loop::run $errors $input -a1 [dict get $options a1] \
                 -k2 [dict get $options k2] -progress 1]
@@ -414,7 +427,7 @@ proc ::ossizer::cli::loop {args} {
                 set step($cell) [expr {max($step($cell), $value)}]
             }
         }
-        lappend summary [list "$level dBFS" \
+        lappend summary [list "[format %g $level] dBFS" \
             [format "%.2f dBFS" [expr {10.0 * log10($signal / 0.5)}]] \
             [format "%.2f dBFS" [expr {10.0 * log10($noise / 0.5)}]] \
             [format "%.2f dB" [expr {10.0 * log10($signal / $noise)}]] \
@@ -424,14 +437,6 @@ proc ::ossizer::cli::loop {args} {
             lappend column [format %.2f $peak($cell)] [format %.2f $step($cell)]
         }
         lappend peak_columns $column
-    }
-
-    # Bits of the first run, written once every figure is in hand
-    if {[dict exists $options bits]} {
-        write_bits [dict get $options bits] $kept_bits [list \
-            "bits of bin/ossizer loop, first run of the first level, written by" \
-            "bin/ossizer loop $args" \
-            "fs = $fs, fsig = $fsig, level = [lindex [dict get $options level] 0] dBFS, seed = $seed"]
     }
 
     set named [lmap name $::ossizer::error_names {
@@ -444,25 +449,40 @@ proc ::ossizer::cli::loop {args} {
     }
     lappend lines "input: sine at fs/4 + [format %.1f [expr {$fsig - $fs / 4.0}]] Hz, $runs run(s) with seeds $seed to [expr {$seed + $runs - 1}], powers averaged over the runs"
     set lobe [::ossizer::dft::lobe $window $beta]
-    lappend lines "window: $window[expr {$window eq {kaiser} ? " (beta $beta)" : {}}], tone bins within $lobe of the tone left out, noise scaled to the whole band"
+    lappend lines "window: $window[expr {$window eq {kaiser} ? " (beta $beta)" : {}}], the bins within $lobe of the tone left out of the in-band noise"
     lappend lines "in-band noise is the quantization noise shaped by the SI errors; the loop carries no thermal noise"
     lappend lines "" [table {input signal "in-band noise" SNR DR} $summary] ""
     lappend lines "Peak held current and largest step between samples of each cell, in I_ref"
     set header {cell}
     foreach level [dict get $options level] {
-        lappend header "peak at $level dBFS" "step at $level dBFS"
+        lappend header "peak at [format %g $level] dBFS" "step at [format %g $level] dBFS"
     }
+    lappend header "greatest peak" "greatest step"
     set rows {}
     set index 0
     foreach cell $::ossizer::loop::cells {
         set row [list $cell]
+        set greatest_peak 0.0
+        set greatest_step 0.0
         foreach column $peak_columns {
-            lappend row {*}[lrange $column [expr {2 * $index}] [expr {2 * $index + 1}]]
+            lassign [lrange $column [expr {2 * $index}] [expr {2 * $index + 1}]] level_peak level_step
+            lappend row $level_peak $level_step
+            set greatest_peak [expr {max($greatest_peak, $level_peak)}]
+            set greatest_step [expr {max($greatest_step, $level_step)}]
         }
+        lappend row [format %.2f $greatest_peak] [format %.2f $greatest_step]
         lappend rows $row
         incr index
     }
     lappend lines "" [table $header $rows]
+
+    # Bits of the first run, written once every figure is in hand
+    if {[dict exists $options bits]} {
+        write_bits [dict get $options bits] $kept_bits [list \
+            "bits of bin/ossizer loop, first run of the first level, written by" \
+            "bin/ossizer loop $args" \
+            "fs = $fs, fsig = $fsig, level = [format %g [lindex [dict get $options level] 0]] dBFS, seed = $seed"]
+    }
     join $lines \n
 }
 
@@ -500,6 +520,11 @@ proc ::ossizer::cli::ntf {args} {
     lassign [::ossizer::xi $errors] xi1 xi2
     lappend lines "" "NTF zeros near fs/4 (their conjugates are not listed); (8) gives xi1 = [format %.5f [expr {$xi1 + 0.0}]], xi2 = [format %.5f [expr {$xi2 + 0.0}]]" ""
     lappend lines [table {zero radius frequency "radius from (8)" "frequency from (8)" "off (8)"} $rows]
+
+    # In-band NTF power against the denominator of (7)
+    set M [::ossizer::ratio $fs [dict get $options bw]]
+    set simulated [::ossizer::loop::band_power $errors $M {*}$scaling]
+    lappend lines "" "in-band NTF power over that of (1 + z^-2)^2 at M = [format %g $M]: [format %.2f [expr {10.0 * log10($simulated)}]] dB, (7) gives [format %.2f [expr {10.0 * log10([::ossizer::degradation $xi1 $xi2 $M])}]] dB"
     join $lines \n
 }
 

@@ -125,7 +125,7 @@ proc ::ossizer::dft::check_band {n fs bw fsig window beta} {
         error "the band of $bw Hz does not fit at fs/4 of fs = $fs Hz"
     }
     if {abs($fsig - $fs / 4.0) > $bw / 2.0} {
-        error "the signal at $fsig Hz lies outside fs/4 +- bw/2 ([expr {$n}] samples, fs = $fs Hz, bw = $bw Hz)"
+        error "the signal at [format %g $fsig] Hz lies outside fs/4 +- bw/2 ($n samples, fs = [format %g $fs] Hz, bw = [format %g $bw] Hz)"
     }
     if {$window ni $windows} {
         error "unknown window '$window' (kaiser, hann or rectangular)"
@@ -133,14 +133,11 @@ proc ::ossizer::dft::check_band {n fs bw fsig window beta} {
     set reach [expr {int(floor($bw / 2.0 * $n / $fs))}]
     set tone [expr {int(round($fsig * $n / $fs))}]
     set lobe [lobe $window $beta]
-    set noise_bins 0
-    for {set k [expr {$n / 4 - $reach}]} {$k <= $n / 4 + $reach} {incr k} {
-        if {abs($k - $tone) > $lobe} {
-            incr noise_bins
-        }
-    }
-    if {$noise_bins == 0} {
+    if {$reach <= $lobe} {
         error "the tone's main lobe ($lobe bins each side) covers the whole band of [expr {2 * $reach + 1}] bins, so no noise bin is left; use more samples"
+    }
+    if {$tone - $lobe < $n / 4 - $reach || $tone + $lobe > $n / 4 + $reach} {
+        error "the tone's main lobe ($lobe bins each side) crosses the band edge; move the tone towards fs/4 or use more samples"
     }
 }
 
@@ -148,8 +145,7 @@ proc ::ossizer::dft::check_band {n fs bw fsig window beta} {
 #
 # Powers are one-sided and normalised to the window's power, so a sine of
 # amplitude A gives A^2/2 and white noise its variance. The bins of the tone's
-# main lobe are left out, and the noise of the other bins is scaled up to the
-# whole band.
+# main lobe are left out of the noise.
 proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
     set n [llength $samples]
     check_band $n $fs $bw $fsig $window $beta
@@ -189,8 +185,7 @@ proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
             set noise [expr {$noise + $p}]
         }
     }
-    set noise_bins [expr {$band_bins - $signal_bins}]
-    set noise_band [expr {$noise * $band_bins / double($noise_bins)}]
+    set noise_band $noise
     if {$noise_band <= 0} {
         error "the band holds no noise power, so no SNR or DR can be given"
     }

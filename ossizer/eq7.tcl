@@ -2,15 +2,33 @@
 
 namespace eval ::ossizer {}
 
-# A finite number: Tcl takes nan and inf for doubles
+# A finite decimal number
+#
+# Tcl takes nan, inf, 0x10 and 0b1 for numbers and reads 010 as octal, so a
+# number must be written in decimal, and an integer must not start with 0.
 proc ::ossizer::is_number {value} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    if {[regexp {^[+-]?0[0-9]+$} $value]} {
         return 0
     }
     if {[catch {expr {abs($value) < Inf}} finite]} {
         return 0
     }
     return $finite
+}
+
+# A decimal number from the command line, leading zeros and all
+proc ::ossizer::decimal {text} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+        return ""
+    }
+    set value [scan $text %g]
+    if {![is_number $value]} {
+        return ""
+    }
+    return $value
 }
 
 # Check an error set: every kind present, a number, not negative
@@ -175,6 +193,9 @@ proc ::ossizer::budget {dr fs_min fs_max bw margin} {
         error "(5) allows only [format %.1f [expr {10.0 * log10([dr_ideal $M_min])}]] dB at fs = $fs_min Hz, so no error budget reaches $goal dB"
     }
     set limit [expr {[dr_ideal $M_min] / 10.0 ** ($goal / 10.0)}]
+    if {[degradation 1.0 [balance 1.0 $M_min] $M_min] <= $limit} {
+        error "(7) gives [format %g $goal] dB even with |xi1| of 1, so the target of [format %g $dr] dB sets no useful budget"
+    }
 
     # Scale X1 until (7) reaches the goal at the lowest fs
     set low 0.0

@@ -26,8 +26,8 @@ proc ::ossizer::loop::sine {samples level_db fsig fs seed} {
 # target less eps_s of its step, a held output is short by eps_q, every
 # transfer between cells loses eps_g, the forward (F) and feedback (FB)
 # mirrors lose eps_F + eps_gF and eps_FB + eps_gFB, and their output
-# conductances shunt the node that they drive, so the integrator fed by F
-# leaks eps_gF and the one fed by FB leaks eps_gFB.
+# conductances shunt the node that they drive, so every other current into
+# B's node loses eps_gF and every other current into A's node eps_gFB.
 proc ::ossizer::loop::run {errors input args} {
     variable cells
     ::ossizer::check_errors $errors
@@ -93,10 +93,12 @@ proc ::ossizer::loop::run {errors input args} {
         # phi2: A.a takes the resonator input plus A.b, B.b copies B.a
         set r1 [expr {$B1a * $held * $transfer}]
         set r2 [expr {$B2a * $held * $transfer}]
-        set u1 [expr {$a1 * ($x - $y2) - 2.0 * $a1 * $r1 * $feedback}]
-        set u2 [expr {$k2 * (0.5 * $r1 + $y1) - 2.0 * $r2 * $feedback}]
-        foreach r {1 2} u [list $u1 $u2] {
-            set target [expr {$u + [set A${r}b] * $held * $transfer * $shunt_fb}]
+        set outside1 [expr {$a1 * ($x - $y2)}]
+        set outside2 [expr {$k2 * (0.5 * $r1 + $y1)}]
+        set back1 [expr {-2.0 * $a1 * $r1 * $feedback}]
+        set back2 [expr {-2.0 * $r2 * $feedback}]
+        foreach r {1 2} outside [list $outside1 $outside2] back [list $back1 $back2] {
+            set target [expr {($outside + [set A${r}b] * $held * $transfer) * $shunt_fb + $back}]
             set old [set A${r}a]
             set A${r}a [expr {$target - $es * ($target - $old)}]
             set target [expr {[set B${r}a] * $held * $transfer}]
@@ -180,15 +182,21 @@ proc ::ossizer::loop::evaluate {h zr zi} {
 }
 
 # The two NTF zeros nearest j
+proc ::ossizer::loop::zeros {errors args} {
+    zeros_of [impulse $errors ntf 400 {*}$args]
+}
+
+# The two zeros nearest j of a response h
 #
 # The zeros are double when both resonators carry the same errors, where
-# Newton's method stalls, so the NTF is expanded to second order about the
-# midpoint of the two zeros, the quadratic is solved, and the midpoint moves
-# until it stands still.
-proc ::ossizer::loop::zeros {errors args} {
-    set h [impulse $errors ntf 400 {*}$args]
+# Newton's method stalls, so the response is expanded to second order about
+# the midpoint of the two zeros, the quadratic is solved, and the midpoint
+# moves until it stands still. Zeros that then lie apart are polished by
+# Newton's method on the response itself.
+proc ::ossizer::loop::zeros_of {h} {
     set zr 0.0
     set zi 1.0
+    set settled 0
     for {set step 0} {$step < 100} {incr step} {
         lassign [evaluate $h $zr $zi] fr fi dr di sr si
 
@@ -203,29 +211,99 @@ proc ::ossizer::loop::zeros {errors args} {
         set root_a [expr {atan2($qi, $qr) / 2.0}]
         set rr [expr {$root_m * cos($root_a)}]
         set ri [expr {$root_m * sin($root_a)}]
-        set zeros {}
+        set found {}
         foreach sign {1.0 -1.0} {
             set nr [expr {-$dr + $sign * $rr}]
             set ni [expr {-$di + $sign * $ri}]
             set ur [expr {($nr * $sr + $ni * $si) / $sm}]
             set ui [expr {($ni * $sr - $nr * $si) / $sm}]
-            lappend zeros [list [expr {$zr + $ur}] [expr {$zi + $ui}]]
+            lappend found [list [expr {$zr + $ur}] [expr {$zi + $ui}]]
         }
-        lassign $zeros first second
+        lassign $found first second
         set mr [expr {([lindex $first 0] + [lindex $second 0]) / 2.0}]
         set mi [expr {([lindex $first 1] + [lindex $second 1]) / 2.0}]
         set moved [expr {hypot($mr - $zr, $mi - $zi)}]
         set zr $mr
         set zi $mi
         if {$moved < 1e-14} {
-            return [lsort -real -index 0 $zeros]
+            set settled 1
+            break
         }
     }
-    error "the NTF zeros near j did not settle in 100 steps"
+    if {!$settled} {
+        error "the NTF zeros near j did not settle in 100 steps"
+    }
+
+    # Polish zeros that lie apart
+    set apart [expr {hypot([lindex $first 0] - [lindex $second 0], [lindex $first 1] - [lindex $second 1])}]
+    if {$apart > 1e-6} {
+        set found [lmap zero $found {polish $h $zero [expr {$apart / 2.0}]}]
+    }
+    lsort -real -index 0 $found
+}
+
+# Newton's method on h from a zero's estimate, kept within reach of it
+proc ::ossizer::loop::polish {h zero reach} {
+    lassign $zero zr zi
+    for {set step 0} {$step < 50} {incr step} {
+        lassign [evaluate $h $zr $zi] fr fi dr di
+        set dm [expr {$dr * $dr + $di * $di}]
+        if {$dm == 0.0} {
+            break
+        }
+        set ur [expr {($fr * $dr + $fi * $di) / $dm}]
+        set ui [expr {($fi * $dr - $fr * $di) / $dm}]
+        set zr [expr {$zr - $ur}]
+        set zi [expr {$zi - $ui}]
+        if {hypot($ur, $ui) < 1e-15} {
+            break
+        }
+    }
+    if {hypot($zr - [lindex $zero 0], $zi - [lindex $zero 1]) > $reach} {
+        error "Newton's method left the NTF zero near [format {%.6f%+.6fj} {*}$zero]"
+    }
+    list $zr $zi
 }
 
 # First-order NTF zero near j from (8): z = j (1 - (xi2 - j xi1)/2)
 proc ::ossizer::loop::predicted_zero {errors} {
     lassign [::ossizer::xi $errors] xi1 xi2
     return [list [expr {-$xi1 / 2.0}] [expr {1.0 - $xi2 / 2.0}]]
+}
+
+# In-band power of the linear loop's NTF over that of (1 + z^-2)^2, at an
+# oversampling ratio M, by Simpson's rule over fs/4 +- fs/(4 M)
+proc ::ossizer::loop::band_power {errors M args} {
+    if {![::ossizer::is_number $M] || $M < 2} {
+        error "the oversampling ratio must be a number of 2 or more, not '$M'"
+    }
+    set h [impulse $errors ntf 400 {*}$args]
+    set pi [expr {acos(-1)}]
+    set intervals 400
+    set low [expr {$pi / 2.0 - $pi / (2.0 * $M)}]
+    set width [expr {$pi / $M / $intervals}]
+    set actual 0.0
+    set ideal 0.0
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set omega [expr {$low + $i * $width}]
+        set weight [expr {$i == 0 || $i == $intervals ? 1.0 : ($i % 2 ? 4.0 : 2.0)}]
+
+        # H = sum h e^(-j omega n), turning a unit phasor once a tap
+        set cr [expr {cos($omega)}]
+        set ci [expr {-sin($omega)}]
+        set pr 1.0
+        set pi_ 0.0
+        set hr 0.0
+        set hi 0.0
+        foreach value $h {
+            set hr [expr {$hr + $value * $pr}]
+            set hi [expr {$hi + $value * $pi_}]
+            set next [expr {$pr * $cr - $pi_ * $ci}]
+            set pi_ [expr {$pr * $ci + $pi_ * $cr}]
+            set pr $next
+        }
+        set actual [expr {$actual + $weight * ($hr * $hr + $hi * $hi)}]
+        set ideal [expr {$ideal + $weight * 16.0 * cos($omega) ** 4}]
+    }
+    expr {$actual / $ideal}
 }

@@ -40,7 +40,7 @@ def kaiser_lobe(beta):
     return math.ceil(math.sqrt(1 + (beta / math.pi) ** 2))
 
 
-def inband_figures(x, fsig, window, lobe, leave_out_tone=True):
+def inband_figures(x, fsig, window, lobe, leave_out_tone=True, scale_up=False):
     n = len(x)
 
     # One-sided power per bin
@@ -54,7 +54,9 @@ def inband_figures(x, fsig, window, lobe, leave_out_tone=True):
     in_tone = np.abs(band - tone) <= lobe
     signal = power[band[in_tone]].sum()
     if leave_out_tone:
-        noise = power[band[~in_tone]].sum() * len(band) / (len(band) - in_tone.sum())
+        noise = power[band[~in_tone]].sum()
+        if scale_up:
+            noise *= len(band) / (len(band) - in_tone.sum())
     else:
         noise = power[band].sum()
 
@@ -68,14 +70,14 @@ def inband_figures(x, fsig, window, lobe, leave_out_tone=True):
     }
 
 
-def numpy_figures(name, kind="kaiser", leave_out_tone=True):
+def numpy_figures(name, kind="kaiser", leave_out_tone=True, scale_up=False):
     x = read_bits(CASES / name)
     n = len(x)
     if kind == "kaiser":
         window, lobe = np.kaiser(n, BETA), kaiser_lobe(BETA)
     else:
         window, lobe = np.hanning(n), 2
-    return inband_figures(x, signal_frequency(n), window, lobe, leave_out_tone)
+    return inband_figures(x, signal_frequency(n), window, lobe, leave_out_tone, scale_up)
 
 
 @functools.lru_cache(maxsize=None)
@@ -121,16 +123,16 @@ def test_tool_matches_numpy(name):
 
 
 @pytest.mark.parametrize(
-    "kind, leave_out_tone",
-    [("hann", True), ("kaiser", False)],
-    ids=["hann-window", "tone-in-noise"],
+    "kind, leave_out_tone, scale_up",
+    [("hann", True, False), ("kaiser", False, False), ("kaiser", True, True)],
+    ids=["hann-window", "tone-in-noise", "noise-scaled-up"],
 )
-def test_wrong_definition_is_caught(kind, leave_out_tone):
+def test_wrong_definition_is_caught(kind, leave_out_tone, scale_up):
     # Take the largest gap over both files and all dB figures
     largest = 0.0
     for name in BIT_FILES:
         tool = tool_figures(name)
-        wrong = numpy_figures(name, kind, leave_out_tone)
+        wrong = numpy_figures(name, kind, leave_out_tone, scale_up)
         for figure in DB_FIGURES:
             largest = max(largest, abs(float(tool[figure]) - wrong[figure]))
-    assert largest > TOLERANCE_DB, f"{kind}, leave_out_tone={leave_out_tone}: gap {largest:.4f} dB"
+    assert largest > TOLERANCE_DB, f"{kind}, leave_out_tone={leave_out_tone}, scale_up={scale_up}: gap {largest:.4f} dB"

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Use case 1 acceptance: loop against (7) and NTF zeros against (8)
+# Use case 1 acceptance: loop against (7), NTF zeros against (8)
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root ossizer]
@@ -31,13 +31,24 @@ proc verdict {ok text} {
     }
 }
 
+# Each error alone at 1 %, so that no weight of (8) hides behind another
+set singles {}
+foreach name $ossizer::error_names {
+    lappend singles "$name alone" [ossizer::errors $name 0.01]
+}
+
 # Compare the NTF zeros of the linear loop with those of (8)
-puts "== NTF zeros of the linear loop (gain 2) against (8), within 5 %"
-foreach {name errors} $sets {
+puts "== part 2: NTF zeros of the linear loop (gain 2) against (8), within 5 %"
+foreach {name errors} [concat $sets $singles] {
     set predicted [ossizer::loop::predicted_zero $errors]
     foreach zero [ossizer::loop::zeros $errors] {
+        # A prediction on j leaves no relative measure, and fails
+        if {[catch {judge::zero $zero $predicted} ok]} {
+            verdict 0 "$name set: NTF zero off the prediction of (8), which puts it on j: [format {%.6f %+.6fj} {*}$zero]"
+            continue
+        }
         set off [format %.2f [expr {100.0 * [judge::zero_off $zero $predicted]}]]
-        if {[judge::zero $zero $predicted]} {
+        if {$ok} {
             verdict 1 "$name set: NTF zero [format {%.6f %+.6fj} {*}$zero] is $off % off the prediction of (8)"
         } else {
             verdict 0 "$name set: NTF zero off the prediction of (8) by $off %: [format {%.6f %+.6fj} {*}$zero] against [format {%.6f %+.6fj} {*}$predicted]"
@@ -45,8 +56,24 @@ foreach {name errors} $sets {
     }
 }
 
+# Compare the denominator of (7) with the in-band power of the linear NTF
+puts "== part 3: (7) against the in-band power of the linear loop's NTF, within 1.5 dB"
+foreach {name errors} [concat $sets $singles] {
+    lassign [ossizer::xi $errors] xi1 xi2
+    foreach M {108 400} {
+        set simulated_db [expr {10.0 * log10([ossizer::loop::band_power $errors $M])}]
+        set eq7_db [expr {10.0 * log10([ossizer::degradation $xi1 $xi2 $M])}]
+        set text [format "%s set, M = %d: NTF power %.2f dB over the ideal, (7) %.2f dB" $name $M $simulated_db $eq7_db]
+        if {[judge::band $simulated_db $eq7_db]} {
+            verdict 1 $text
+        } else {
+            verdict 0 "$text, (7) off the linear loop by more than 1.5 dB"
+        }
+    }
+}
+
 # Compare the loop's DR with (7)
-puts "== DR of the 1-bit loop against (7), within 3 dB ($runs runs of $samples samples at $level dBFS)"
+puts "== part 1: DR of the 1-bit loop against (7), within 3 dB ($runs runs of $samples samples at $level dBFS)"
 foreach {name errors} $sets {
     set noise 0.0
     for {set run 0} {$run < $runs} {incr run} {

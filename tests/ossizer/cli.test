@@ -124,6 +124,35 @@ test limits-without-dr-eq7 {a limits file without the row dr_eq7 is refused} -bo
         {the specification has no row dr_eq7}
 } -result $refusal
 
+test negative-dr-in-limits {a limits file asking for a negative DR is refused} -body {
+    refused [run negative-dr-in-limits budget --spec $cases/negative_dr.limits.toml] \
+        {row dr_eq7 of .*negative_dr\.limits\.toml has a dr of -60, which must be positive}
+} -result $refusal
+
+test no-unit-in-limits {a limits row without its unit is refused by name} -body {
+    refused [run no-unit-in-limits budget --spec $cases/no_unit.limits.toml] \
+        {the specification row eps_g of .*no_unit\.limits\.toml is not in %}
+} -result $refusal
+
+# Number syntax
+test hex-error {an error written in hex is refused} -body {
+    refused [run hex-error dr --eps_s 0x10] {--eps_s wants a fraction, a percentage}
+} -result $refusal
+
+test binary-number {a number written in binary is refused} -body {
+    refused [run binary-number dr --fs 0b1] {--fs wants a positive number, got '0b1'}
+} -result $refusal
+
+test leading-zero {010% is ten percent, not octal eight} -body {
+    set call [run leading-zero dr --fs 8e6 --bw 1e4 --eps_s 010%]
+    list [dict get $call status] [regexp {\| -0\.40000 \| 0\.40000 \|} [dict get $call output]]
+} -result {0 1}
+
+test target-too-low {a DR target met by errors of 100 % is refused} -body {
+    refused [run target-too-low budget --dr 10 --fs 8e6 --bw 1e4] \
+        {\(7\) gives 16 dB even with \|xi1\| of 1}
+} -result $refusal
+
 # Bit files
 test missing-bits {inband of a missing bit file is refused} -body {
     refused [run missing-bits inband $scratch/none.bits] {no bit file .*/none\.bits}
@@ -159,7 +188,7 @@ test later-level-above-full-scale {every level is checked before the first run} 
 test tone-outside-band {a tone outside the band is refused before the run} -body {
     set bits $scratch/tone-outside-band/out.bits
     refused [run tone-outside-band loop --samples 64 --fsig 3e6 --bits $bits] \
-        {the signal at 3e6 Hz lies outside fs/4 \+- bw/2} $bits
+        {the signal at 3e\+06 Hz lies outside fs/4 \+- bw/2} $bits
 } -result $refusal
 
 test lobe-covers-band {a band that the tone's lobe fills is refused} -body {
@@ -197,6 +226,32 @@ test epsg-table {eps_g of 2.9 ohm into 204 kohm is 28.4 ppm} -body {
     list [dict get $call status] [regexp {= 28\.4 ppm} [dict get $call output]] \
         [dict get $call messages] [dict get $call left]
 } -result {0 1 {} {}}
+
+test loop-sweep {a short loop sweep prints every cell and writes its bits} -body {
+    set bits $scratch/loop-sweep/out.bits
+    set call [run loop-sweep loop --samples 256 --bw 2e6 --level -20,-6 --bits $bits]
+    set channel [open $bits]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set data [lsearch -all -inline -not -glob $lines #*]
+    list [dict get $call status] \
+        [regexp {\| cell \| peak at -20 dBFS \| step at -20 dBFS \| peak at -6 dBFS \| step at -6 dBFS \| greatest peak \| greatest step \|} [dict get $call output]] \
+        [llength [regexp -all -inline -line {^\| [AB][12][ab] \|} [dict get $call output]]] \
+        [string length [join $data ""]] [dict get $call left]
+} -result {0 1 8 256 out.bits}
+
+test ntf-ideal {ntf prints the impulse responses of the ideal loop} -body {
+    set call [run ntf-ideal ntf --fs 8e6 --bw 1e4]
+    list [dict get $call status] \
+        [regexp {NTF impulse response: 1 0 2 0 1 0 0 0} [dict get $call output]] \
+        [regexp {STF impulse response: 0 0 1 0 0 0 0 0} [dict get $call output]]
+} -result {0 1 1}
+
+test inband-file {inband reads a committed bitstream} -body {
+    set call [run inband-file inband $root/tests/cases/dft/ideal_m6.bits --fs 8e6 --bw 1e4]
+    list [dict get $call status] [regexp -line {^band_bins = 81$} [dict get $call output]] \
+        [regexp -line {^window = kaiser$} [dict get $call output]]
+} -result {0 1 1}
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

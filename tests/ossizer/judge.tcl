@@ -4,6 +4,7 @@ namespace eval ::judge {
     namespace path ::ossizer
     variable dr_limit_db 3.0
     variable zero_limit 0.05
+    variable band_limit_db 1.5
 }
 
 # Loop DR against (7): pass when they differ by no more than 3 dB
@@ -43,4 +44,16 @@ proc ::judge::zero_off {simulated predicted} {
     lassign $simulated sr si
     lassign $predicted pr pi
     expr {hypot($sr - $pr, $si - $pi) / hypot($pr, $pi - 1.0)}
+}
+
+# Denominator of (7) against the in-band power of the linear NTF: pass when
+# they differ by no more than 1.5 dB, since (7) is first order in the errors
+proc ::judge::band {simulated_db eq7_db} {
+    variable band_limit_db
+    foreach value [list $simulated_db $eq7_db] {
+        if {![is_number $value]} {
+            error "an in-band power that is not a number: '$value'"
+        }
+    }
+    expr {abs($simulated_db - $eq7_db) <= $band_limit_db}
 }

@@ -55,6 +55,20 @@ test zero-short {a zero of one number is an error} -body {
     set message
 } -result {a zero is a pair of real and imaginary parts}
 
+# In-band power within 1.5 dB
+test band-edge {1.50 dB either way passes} -body {
+    list [judge::band 21.5 20.0] [judge::band 20.0 21.5]
+} -result {1 1}
+
+test band-past {1.51 dB either way fails} -body {
+    list [judge::band 21.51 20.0] [judge::band 20.0 21.51]
+} -result {0 0}
+
+test band-garbled {an in-band power that is not a number is an error} -body {
+    catch {judge::band 20.0 {}} message
+    set message
+} -result {an in-band power that is not a number: ''}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -53,6 +53,24 @@ test zeros-eps-f {eps_F of 1 % moves the zeros along the unit circle by 0.01 rad
     }
 } -result {{0.0100 1.000000} {0.0100 1.000000}}
 
+test zeros-apart {zeros that lie apart are found each to 1e-9} -body {
+    # FIR response with zeros at j and at 0.02 + 0.98j, each with its conjugate
+    set response {1.0}
+    foreach {zr zi} {0.0 1.0 0.02 0.98} {
+        set factor [list 1.0 [expr {-2.0 * $zr}] [expr {$zr * $zr + $zi * $zi}]]
+        set product [lrepeat [expr {[llength $response] + 2}] 0.0]
+        foreach i [lsearch -all $response *] a $response {
+            foreach j {0 1 2} b $factor {
+                lset product [expr {$i + $j}] [expr {[lindex $product [expr {$i + $j}]] + $a * $b}]
+            }
+        }
+        set response $product
+    }
+    lassign [ossizer::loop::zeros_of $response] first second
+    list [near [lindex $first 0] 0.0 1e-9] [near [lindex $first 1] 1.0 1e-9] \
+        [near [lindex $second 0] 0.02 1e-9] [near [lindex $second 1] 0.98 1e-9]
+} -result {1 1 1 1}
+
 # Peaks against a hand calculation: at fs/4 the linear loop holds
 # B1 = z^-1 (1 - z^-2) X, so |B1| = 2 A, and A1 = (1 - z^-1) B1, so |A1| = 2 sqrt(2) A
 test peaks-hand {peaks of B1 and A1 are 2 A and 2 sqrt(2) A at fs/4} -body {
@@ -91,8 +109,7 @@ test loop-ideal-dr {the 1-bit loop without errors against 15 M^5/(2 pi^4) at M =
 } -result 1
 
 # In-band figures against a hand calculation: a tone of 0.5 is -6.02 dBFS,
-# and a second tone of 1e-3 in the band is -60 dBFS, which the noise estimate
-# scales up by the band's 81 bins over the 66 left for noise.
+# and a second tone of 1e-3 in the band is -60 dBFS of noise.
 test inband-hand {a tone and an in-band spur give their powers} -body {
     set n 16384
     set fsig [expr {2e6 + 5 * 8e6 / $n}]
@@ -105,7 +122,7 @@ test inband-hand {a tone and an in-band spur give their powers} -body {
     set figures [ossizer::dft::inband $samples 8e6 4e4 $fsig kaiser 20]
     list [dict get $figures band_bins] [dict get $figures signal_bins] \
         [format %.2f [dict get $figures signal_dbfs]] [format %.2f [dict get $figures noise_dbfs]]
-} -result [list 81 15 -6.02 [format %.2f [expr {-60.0 + 10.0 * log10(81.0 / 66.0)}]]]
+} -result {81 15 -6.02 -60.00}
 
 test fft-direct {the FFT equals a direct DFT of 16 points} -body {
     set re {}
@@ -130,6 +147,20 @@ test bessel {I0(1) from its series} -body {
     format %.12f [ossizer::dft::bessel_i0 1.0]
 } -result 1.266065877752
 
+test inband-lobe-edge {a tone whose lobe crosses the band edge is refused, one just inside is taken} -body {
+    set n 16384
+    set bin [expr {8e6 / $n}]
+    set inside [expr {2e6 + 74 * $bin}]
+    set across [expr {2e6 + 75 * $bin}]
+    set samples {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend samples [expr {0.5 * sin(2 * acos(-1) * $inside / 8e6 * $i) + 1e-3 * cos(acos(-1) / 2 * $i)}]
+    }
+    list [catch {ossizer::dft::inband $samples 8e6 8e4 $inside kaiser 20}] \
+        [catch {ossizer::dft::inband $samples 8e6 8e4 $across kaiser 20} message] \
+        [string match {*crosses the band edge*} $message]
+} -result {0 1 1}
+
 test inband-not-power-of-2 {a record of 1000 samples is refused} -body {
     catch {ossizer::dft::inband [lrepeat 1000 1.0] 8e6 1e4 2e6 kaiser 20} message
     set message
@@ -137,7 +168,7 @@ test inband-not-power-of-2 {a record of 1000 samples is refused} -body {
 
 test inband-tone-outside {a tone outside the band is refused} -body {
     catch {ossizer::dft::inband [lrepeat 1024 1.0] 8e6 1e4 2.1e6 kaiser 20} message
-    string match {the signal at 2.1e6 Hz lies outside*} $message
+    string match {the signal at 2.1e+06 Hz lies outside*} $message
 } -result 1
 
 test inband-garbled {a sample that is not a number is refused} -body {

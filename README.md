@@ -91,6 +91,10 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
 | xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |
 | xi1_eps_s_2 | changes the same term to 2 eps_s | the use case 1 acceptance test |
+| eq7_m4_doubled | doubles the M^4 term of (7) | the use case 1 acceptance test |
+| eq7_m2_swapped | swaps the weights of xi1 and xi2 in the M^2 term of (7) | the use case 1 acceptance test |
+| xi1_mirror_weights | writes xi1 as -(4 eps_F + 4 eps_FB + 4 eps_s) | the use case 1 acceptance test |
+| xi2_eps_g_as_eps_q | writes xi2 with 8 eps_q and no eps_g | the use case 1 acceptance test |
 
 ## Repository
 
