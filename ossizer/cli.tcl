@@ -322,6 +322,9 @@ proc ::ossizer::cli::read_bits {path} {
 
 # Refuse an output path that cannot be written, before any run
 proc ::ossizer::cli::check_writable {path} {
+    if {$path eq ""} {
+        error "cannot write a file of no name"
+    }
     if {[file isdirectory $path]} {
         error "cannot write $path: it is a folder"
     }

@@ -185,8 +185,7 @@ proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
             set noise [expr {$noise + $p}]
         }
     }
-    set noise_band $noise
-    if {$noise_band <= 0} {
+    if {$noise <= 0} {
         error "the band holds no noise power, so no SNR or DR can be given"
     }
     if {$signal <= 0} {
@@ -194,9 +193,9 @@ proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
     }
     return [dict create samples $n window $window beta $beta \
         band_bins $band_bins signal_bins $signal_bins \
-        signal $signal noise $noise_band \
+        signal $signal noise $noise \
         signal_dbfs [expr {10.0 * log10($signal / 0.5)}] \
-        noise_dbfs [expr {10.0 * log10($noise_band / 0.5)}] \
-        snr_db [expr {10.0 * log10($signal / $noise_band)}] \
-        dr_db [expr {10.0 * log10(0.5 / $noise_band)}]]
+        noise_dbfs [expr {10.0 * log10($noise / 0.5)}] \
+        snr_db [expr {10.0 * log10($signal / $noise)}] \
+        dr_db [expr {10.0 * log10(0.5 / $noise)}]]
 }

@@ -70,9 +70,8 @@ proc ::ossizer::loop::run {errors input args} {
         # phi1: A.b copies A.a, B.a takes A.a through F plus B.b
         foreach r {1 2} scale_b [list [expr {1.0 / $a1}] 1.0] {
             set out_a [expr {[set A${r}a] * $held * $transfer}]
-            set target [expr {$out_a}]
             set old [set A${r}b]
-            set A${r}b [expr {$target - $es * ($target - $old)}]
+            set A${r}b [expr {$out_a - $es * ($out_a - $old)}]
             set target [expr {$out_a * $forward * $scale_b + [set B${r}b] * $held * $transfer * $shunt_f}]
             set old [set B${r}a]
             set B${r}a [expr {$target - $es * ($target - $old)}]
@@ -288,20 +287,8 @@ proc ::ossizer::loop::band_power {errors M args} {
         set omega [expr {$low + $i * $width}]
         set weight [expr {$i == 0 || $i == $intervals ? 1.0 : ($i % 2 ? 4.0 : 2.0)}]
 
-        # H = sum h e^(-j omega n), turning a unit phasor once a tap
-        set cr [expr {cos($omega)}]
-        set ci [expr {-sin($omega)}]
-        set pr 1.0
-        set pi_ 0.0
-        set hr 0.0
-        set hi 0.0
-        foreach value $h {
-            set hr [expr {$hr + $value * $pr}]
-            set hi [expr {$hi + $value * $pi_}]
-            set next [expr {$pr * $cr - $pi_ * $ci}]
-            set pi_ [expr {$pr * $ci + $pi_ * $cr}]
-            set pr $next
-        }
+        # H on the unit circle, z = e^(j omega)
+        lassign [evaluate $h [expr {cos($omega)}] [expr {sin($omega)}]] hr hi
         set actual [expr {$actual + $weight * ($hr * $hr + $hi * $hi)}]
         set ideal [expr {$ideal + $weight * 16.0 * cos($omega) ** 4}]
     }

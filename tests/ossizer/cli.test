@@ -210,6 +210,10 @@ test bits-into-missing-folder {--bits in a missing folder is refused before the 
         {cannot write .*out\.bits: no writable folder} $bits
 } -result $refusal
 
+test bits-no-name {--bits with an empty name is refused before the run} -body {
+    refused [run bits-no-name loop --samples 256 --bw 2e6 --bits {}] {cannot write a file of no name}
+} -result $refusal
+
 test prefix-subcommand {a prefix of a subcommand is not taken for it} -body {
     refused [run prefix-subcommand e --r-in 2.9 --r-out 204e3] {unknown subcommand "e"}
 } -result $refusal
