@@ -4,11 +4,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+SIM_CORES ?= -j 2
 CONFIG := signoff/si_bpdsm.toml
 CELLS := si_memcell
 CORNERS := tt ss ff
 
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+TESTBENCHES := memcell_settle memcell_transfer memcell_noise
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
 
@@ -16,7 +18,7 @@ OSSIZER := tclsh bin/ossizer
 OSSIZER_SOURCES := bin/ossizer $(wildcard ossizer/*.tcl)
 PAPER_ERRORS := --eps_s 0.25% --eps_g 0.35% --eps_q 0.35% --eps_F 0.5% --eps_FB 0.5% --eps_gF 1% --eps_gFB 1%
 
-.PHONY: all netlist layout signoff optable optable-check guard-ring budget budget-doc budget-check \
+.PHONY: all netlist layout signoff optable optable-check memcell-doc guard-ring budget budget-doc budget-check \
 	dft-cases acceptance test clean
 .DELETE_ON_ERROR:
 
@@ -32,6 +34,11 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.params xschem/params.tcl xschem/xschemrc xschem/netlist.sh
 	xschem/netlist.sh $*
+
+# Testbench netlists, which carry the cell's schematic too
+build/xschem/tb/%.spice: xschem/tb/%.sch xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.params \
+		xschem/params.tcl xschem/xschemrc xschem/netlist.sh
+	xschem/netlist.sh tb/$*
 
 # Layouts from the Magic generators
 layout: $(LAYOUTS)
@@ -52,6 +59,16 @@ optable: build/op/table.md
 
 optable-check: build/op/table.md
 	tclsh doc/splice.tcl --check doc/memcell.md op-table $<
+
+# Measured errors of si_memcell on both netlists; signoff's sim runs take about 15 minutes on 2 cores
+memcell-doc: $(NETLISTS) $(LAYOUTS)
+	signoff sim $(CONFIG) memcell --schematic --out build/memcell/schematic $(SIM_CORES)
+	signoff sim $(CONFIG) memcell --out build/memcell/extracted $(SIM_CORES)
+	signoff sim $(CONFIG) noise --schematic --out build/memcell/noise_schematic $(SIM_CORES)
+	signoff sim $(CONFIG) noise --out build/memcell/noise_extracted $(SIM_CORES)
+	tclsh doc/memcell_tables.tcl build/memcell/schematic/spec/memcell build/memcell/extracted/spec/memcell \
+		build/memcell/noise_schematic/spec/noise build/memcell/noise_extracted/spec/noise > build/memcell/table.md
+	tclsh doc/splice.tcl doc/memcell.md memcell-table build/memcell/table.md
 
 # Use case 1: error budget at the specification and at the paper's conditions
 build/ossizer/budget_spec.txt: signoff/si_bpdsm.limits.toml $(OSSIZER_SOURCES)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, and M1 to M5 were found while the memory-cell benches of use case 2 were built.
 
 Ordinary operation
 ------------------
@@ -29,7 +29,7 @@ Ordinary operation
      - eps_g taken as g_o/g_in is half the paper's figure, so a cell at 0.6 % would print 0.30 % and pass.
      - high
      - eps_g is the error of a cell-to-cell transfer, 2 g_o/g_in for matched cells.
-     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). Use case 2: memory-cell testbench measuring one cell into the next.
+     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). The measuring part: the bench memcell measures eps_g from a holding cell through an 8/0.15 switch into a sampling copy (``xschem/tb/memcell_transfer.sch``), and the rows eps_g and eps_g_mc judge it on the extracted netlist at every corner and over 30 seeds (at most 0.158 %). ``tests/benches/memcell_handcheck.tcl`` holds the schematic's figure at tt to 2 g_o/g_in from an operating point.
    * - O4
      - A change of the 4 eps_s term of xi1 to 3 eps_s moves (7) by only 2.0 dB, inside the 3 dB acceptance.
      - high
@@ -67,12 +67,12 @@ Limits, errors and mode changes
      - A negative charge-injection error meets a lone maximum only by its sign.
      - medium
      - Rows print magnitudes. Signed values print under their own names and feed the 30 % comparison.
-     - ``tests/ossizer/eq7.test`` negative-error and ``tests/ossizer/cli.test`` negative-error (``bin/ossizer dr --eps_q -0.1%`` gives one line saying that (7) takes magnitudes, and exit status 1). Use case 2: post-processing test with a negative input.
+     - ``tests/ossizer/eq7.test`` negative-error and ``tests/ossizer/cli.test`` negative-error (``bin/ossizer dr --eps_q -0.1%`` gives one line saying that (7) takes magnitudes, and exit status 1). The bench memcell prints every error as a magnitude under its row's figure and signed under NAME_signed. All three errors come out negative on the extracted netlist at tt, so the rows would pass by their sign alone without this. ``tests/benches/memcell_figures.test`` feeds the arithmetic negative errors and holds the magnitude positive and the signed value negative.
    * - L4
      - A crash is no catch, and eps_g grows only by (1 + A_reg) when the regulating loop opens.
      - medium
      - ossizer predicts each faulted figure, each fault runs once on the schematic first, and an uncaught fault is listed.
-     - regfb_open_lvs is planted now (tests/faults/regfb_open_lvs.patch, fails = "lvs"). The eps_g half comes with the memory-cell testbenches of use case 2.
+     - regfb_open_lvs (fails = "lvs") and regfb_open_eps_g (the same patch, fails = "spec:eps_g") in ``signoff/si_bpdsm.toml``. The opened gate needs a DC path, so every simulation runs with rshunt = 1e12, which moves the clean figures by 0.0005 points or less. With it the fault gives eps_g of -2.20 % at ss against a prediction of -0.8 % to -1.5 %, and is caught. Predictions and runs are in doc/memcell.md, Planted faults.
    * - L5
      - A resonator that exists only as a schematic seemed impossible to list.
      - none
@@ -110,7 +110,7 @@ Budgets
      - At C_H = 1 pF eps_s is about 1e-7 at ss, so memw_halved could never be caught.
      - medium
      - C_H is the largest value that keeps eps_s at half its limit at ss.
-     - doc/memcell.md sets C_H = 23 x 23 um, the largest square that keeps tau within 7.5 ns at ss with the capacitors high (V5). The fault memw_halved comes with use case 2.
+     - doc/memcell.md sets C_H = 23 x 23 um, the largest square that keeps tau within 7.5 ns at ss with the capacitors high (V5). The fault memw_halved is planted (fails = "spec:eps_s") and is not caught: eps_s at ss is 0.2415 % on the extracted netlist against the limit of 0.25 %, although the single pole predicted about 0.6 % (M1). It stands as si_bpdsm:faults:memw_halved on ``signoff/pending``, and the sizing issue decides it when it sets C_H.
 
 Found while designing si_memcell
 --------------------------------
@@ -176,7 +176,7 @@ Review of the changed si_memcell plan
      - The C_H budget used nominal capacitance. At the ss corner of the specification the capacitors are high, and a 25 x 25 um MIM reached 1.42 pF and 0.184 % at 8 MHz, over the half-limit target of 0.125 %. The stored bias was also 18.8 uA instead of 20 uA at tt.
      - medium
      - C_H is 23 x 23 um (1.21 pF with the capacitors high). The CMFB reference is 3 x 3.2/1, which stores 19.6 uA to 20.5 uA over the corners.
-     - The eps_s testbench of use case 2 at the ss corner of the specification. The stored bias is in the operating-point results of ``make optable``.
+     - The row eps_s at the ss corner of the specification, with the capacitors high: +0.014 % on the extracted netlist against the half-limit target of 0.125 % (bench memcell). The stored bias is in the operating-point results of ``make optable``.
 
 
 Second review of the changed si_memcell plan
@@ -202,12 +202,12 @@ The decks are in ``doc/review/v2``. ``doc/review/v2/run.sh reviewed`` runs them 
      - eps_s at the ss corner of the specification (R and C high) rang to -0.549 % after a 50 ns window, against a limit of 0.25 %.
      - high
      - The same as F1.
-     - ``run.sh current``: eps_s_ss gives -0.009 %. The eps_s row of signoff once its testbench exists (use case 2).
+     - The row eps_s of signoff on the extracted netlist: +0.014 % at ss, with the input through an 8/0.15 steering switch and a 60 ns window (bench memcell, doc/memcell.md).
    * - F3
      - eps_q at ff was 0.318 % with 0.3 ns clock edges and 0.389 % with 0.6 ns edges, against a limit of 0.35 %.
      - medium
      - A 1.1 um dummy (55 % of the switch) instead of 1 um. PHI and PHIB edges of 0.6 ns or faster, a rule of si_clkgen.
-     - ``run.sh current``: 0.084 % and 0.152 %, and at most 0.071 % over seeds 1 to 30 at tt (``run.sh current mismatch``). The eps_q and eps_q_mc rows of signoff (use case 2).
+     - The rows eps_q and eps_q_mc of signoff on the extracted netlist, with 0.6 ns edges: at most 0.101 % at the corners and 0.141 % over 30 seeds (bench memcell). ``run.sh current`` still gives the review's cases on the schematic.
    * - F4
      - A common-mode input of 2 uA on each side comes back as 4.05 uA of output common mode at tt (common_mode_tt), so the cell passes the common mode with a gain of 1.01. This is the failing case of P3 at cell level.
      - medium
@@ -320,3 +320,44 @@ A reviewer that had only the requirements of use case 1, the paper and the first
      - low
      - A tone whose main lobe crosses the band edge is refused.
      - ``tests/ossizer/loop.test`` inband-lobe-edge.
+
+
+Found while building the memory-cell benches
+--------------------------------------------
+
+These came out of the benches of use case 2 and their hand checks. Each has its failing case as a run that can be repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ss the memory switch works below threshold while sampling (V_GS 0.80 V against V_T 0.82 V, about 17 kohm), so the cell settles as a ringing loop through the folded node and not as the single pole C_H/g_m. eps_s changes sign near 21 ns and again between 30 ns and 40 ns of window. The single pole predicts -0.053 % after 60 ns where the settle testbench gives -0.002 % on the schematic.
+     - medium
+     - None in the cell yet: the rows hold with a wide margin. The sizing issue needs a settling model that holds at ss before it predicts eps_s within 30 %.
+     - ``tests/benches/memcell_handcheck.tcl window``, the listed miss ossizer:miss:eps_s_single_pole. The gating hand check compares at an 8 ns window, where each half still settles as one pole.
+   * - M2
+     - At the crossing ss at -40 C the sink cascodes keep 31 mV of V_DS above V_DSAT, the source cascode bias XCPS 79 mV and the fold cascodes 98 mV, against the project's 100 mV, because the memory drain follows a pMOS V_SG and the sink's midpoint an nMOS diode. At ff, 125 C and 1.98 V the regulating stage keeps 90 mV.
+     - low
+     - None yet: every row holds at every crossing, and eps_g and eps_q are smallest at ss, -40 C. The sizing issue, which regenerates every size, must keep the margin at the crossings too.
+     - ``doc/crossings.sh`` and doc/crossings.md.
+   * - M3
+     - On the extracted netlist eps_g is 0.14 % to 0.16 % against 0.011 % on the schematic at tt. About 0.7 fF of wiring between the folded node and the held memory gate moves the gate by 40 uV when the output moves by 66 mV from the clamp voltage to the copy's input voltage.
+     - low
+     - None needed for the row (at most 0.158 % against 0.35 %). The effect scales with the output swing, so it is counted in eps_g, and the layout keeps the gate nets two tracks from their folded nodes.
+     - The rows eps_g and eps_g_mc on the extracted netlist (bench memcell).
+   * - M4
+     - At fs/4 the 1/f noise of the sink and trim devices is still about a quarter of the input-referred noise, and at 10 kHz it is 35 times the white level, so a white S_cell cannot be read at a low frequency. With the 1/f part taken out, dr_th is 72.7 dB to 73.2 dB on the extracted netlist against the stretch limit of 75 dB.
+     - medium for the stretch row
+     - The noise bench prints each generator's 1/f share and the post script takes it out before equation (9). The sink and trim sources, whose gamma in the kit's model is about 1.8, give most of the noise, which the sizing issue must lower.
+     - The stretch row dr_th (bench noise) and ``tests/benches/noise_handcheck.tcl``, which holds the white gate noise to each device's own noise within 40 %. The row stays on signoff/pending with its figure.
+   * - M5
+     - The bench's command took a temperature that was not a number, ran a whole deck, and ended in a Tcl traceback instead of one line.
+     - low
+     - The temperature is checked with the other settings before any run.
+     - ``tests/benches/memcell_figures.test`` runner-temp-garbled.

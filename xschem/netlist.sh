@@ -8,14 +8,20 @@ fail() {
 }
 
 if [ $# -ne 1 ] || [ -z "$1" ]; then
-    echo "usage: xschem/netlist.sh NAME   (netlists xschem/NAME.sch into build/xschem/NAME.spice)" >&2
+    echo "usage: xschem/netlist.sh NAME | tb/NAME   (netlists xschem/NAME.sch into build/xschem/NAME.spice)" >&2
     exit 1
 fi
 name=$(basename "$1" .sch)
+folder=$(dirname "$1")
+case $folder in
+    .) testbench=0; folder= ;;
+    tb) testbench=1 ;;
+    *) fail "a schematic lies in xschem/ or xschem/tb/, not in $folder" ;;
+esac
 root=$(cd "$(dirname "$0")/.." && pwd)
-schematic=$root/xschem/$name.sch
+schematic=$root/xschem/${folder:+$folder/}$name.sch
 rcfile=$root/xschem/xschemrc
-out_dir=$root/build/xschem
+out_dir=$root/build/xschem${folder:+/$folder}
 netlist=$out_dir/$name.spice
 log=$out_dir/$name.log
 
@@ -37,7 +43,7 @@ mkdir -p "$home/.xschem"
 # second collide on the disk undo files.
 echo "netlist.sh: netlisting $schematic"
 HOME=$home xschem -n -s -q -x -r --rcfile "$rcfile" -o "$out_dir" -N "$name.spice" \
-    --tcl 'set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}' \
+    --tcl "set undo_type memory; set top_is_subckt $((1 - testbench)); set bespice_listen_port {}" \
     "$schematic" < /dev/null > "$log" 2>&1
 status=$?
 [ $status -eq 0 ] || fail "xschem exited with status $status, see $log"
@@ -45,8 +51,12 @@ status=$?
 # Check the netlist
 [ -f "$netlist" ] || fail "xschem wrote no netlist, see $log"
 [ -s "$netlist" ] || fail "$netlist is empty"
-grep -qi "^\.subckt $name " "$netlist" || fail "$netlist has no .subckt $name line"
-grep -qi '^\.ends' "$netlist" || fail "$netlist has no .ends line"
+if [ $testbench -eq 0 ]; then
+    grep -qi "^\.subckt $name " "$netlist" || fail "$netlist has no .subckt $name line"
+    grep -qi '^\.ends' "$netlist" || fail "$netlist has no .ends line"
+else
+    grep -qi '^\.end$' "$netlist" || fail "$netlist has no .end line"
+fi
 if grep -q 'memcell_size error' "$log"; then
     grep 'memcell_size error' "$log" | sort -u >&2
     fail "size lookups failed, see $log"

@@ -1,0 +1,127 @@
+# si_memcell error benches
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here memcell_figures.tcl]
+
+proc fail {message} {
+    puts stderr "memcell: $message"
+    exit 1
+}
+
+proc setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq {}} {
+        fail "SIGNOFF_$name is not set; signoff runs this bench, or see doc/memcell.md for running it by hand"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# Read the bench netlist that xschem wrote, less its title, its own cells and .end
+proc body {path} {
+    if {[catch {open $path} channel]} {
+        fail "no bench netlist $path; run make netlist"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".subckt"} {
+            set inside 1
+        }
+        if {!$inside && $word ne ".end" && ![string match {\*\**} $line]} {
+            lappend kept $line
+        }
+        if {$word eq ".ends"} {
+            set inside 0
+        }
+    }
+    if {![regexp -line {^\.tran } [join $kept \n]]} {
+        fail "$path holds no .tran line"
+    }
+    join $kept \n
+}
+
+# Run one deck in its own folder and return its log
+proc simulate {name bench parameters} {
+    set folder [file join [setting DIR] $name]
+    file mkdir $folder
+    set deck [file join $folder deck.spice]
+    set channel [open $deck w]
+    puts $channel "* si_memcell $name"
+    puts $channel ".include \"[setting HEADER]\""
+    puts $channel ".param $parameters"
+    puts $channel ".include \"[setting NETLIST]\""
+    puts $channel [body $bench]
+    puts $channel ".end"
+    close $channel
+
+    puts stderr "memcell: running $name"
+    set log [file join $folder run.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
+        fail "ngspice failed on $name, see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    # Refuse a log that holds an error or ran at another temperature
+    foreach pattern {{(?i)^\s*error\b} {(?i)timestep too small} {(?i)failed!?\s*$} {(?i)singular matrix}} {
+        if {[regexp -line -- $pattern $text line]} {
+            fail "$name: ngspice printed '[string trim $line]', see $log"
+        }
+    }
+    if {![regexp {Doing analysis at TEMP = (\S+)} $text -> used]} {
+        fail "$name ran no analysis, see $log"
+    }
+    if {abs($used - [setting TEMP]) > 0.01} {
+        fail "$name ran at $used C, not [setting TEMP] C"
+    }
+    return $text
+}
+
+# Check the settings
+set vdd [setting VDD]
+set fs [setting FS]
+foreach value [list $vdd $fs] {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "not a positive number: $value"
+    }
+}
+if {![string is double -strict [setting TEMP]]} {
+    fail "SIGNOFF_TEMP is not a number: [setting TEMP]"
+}
+set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {}}]
+set build build/xschem/tb
+set step [expr {0.5 * 20e-6}]
+
+# Settle at half scale, and at 0.75 J and J at ss; no row draws mismatch samples of eps_s
+set levels {}
+if {$seed eq {}} {
+    set levels {0.5 050}
+    if {$corner eq "ss"} {
+        lappend levels 0.75 075 1.0 100
+    }
+}
+foreach {level suffix} $levels {
+    set text [simulate settle_$suffix $build/memcell_settle.spice "vdd=$vdd fs=$fs lvl=$level"]
+    if {[catch {::memcell_figures::measures $text {zero_plus plus_short plus_long zero_minus minus_short minus_long}} measured]} {
+        fail "settle_$suffix: $measured"
+    }
+    if {[catch {::memcell_figures::eps_s $measured} error]} {
+        fail "settle_$suffix: $error"
+    }
+    puts [::memcell_figures::report [expr {$suffix eq "050" ? "eps_s" : "eps_s_$suffix"}] $error]
+}
+
+# Transfer into an ideal clamp and into a sampling copy
+set text [simulate transfer $build/memcell_transfer.spice "vdd=$vdd fs=$fs"]
+if {[catch {::memcell_figures::measures $text {clamp_zero clamp_plus clamp_minus copy_zero copy_plus copy_minus}} measured]} {
+    fail "transfer: $measured"
+}
+if {[catch {::memcell_figures::transfer $measured $step} errors]} {
+    fail "transfer: $errors"
+}
+puts [::memcell_figures::report eps_g [dict get $errors eps_g]]
+puts [::memcell_figures::report eps_q [dict get $errors eps_q]]

@@ -1,0 +1,111 @@
+# si_memcell error figures
+
+namespace eval ::memcell_figures {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Read the named measures of an ngspice log; any missing or garbled one is an error
+proc ::memcell_figures::measures {text names} {
+    variable number
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names && ![dict exists $found $name]} {
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no measure $name in the log"
+        }
+        set value [dict get $found $name]
+        if {![regexp $number $value]} {
+            error "measure $name is not a number: $value"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    return $found
+}
+
+# Relative error of a short window against the settled one
+proc ::memcell_figures::settle_error {zero short long} {
+    set step [expr {$long - $zero}]
+    if {abs($step) < 1e-9} {
+        error "the settled step is [format %.3g $step] A, so the cell stored no step"
+    }
+    expr {($short - $long) / $step}
+}
+
+# The value of largest magnitude, with its sign
+proc ::memcell_figures::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to compare"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# eps_s from the settling bench: worst of the positive and negative step
+proc ::memcell_figures::eps_s {measured} {
+    set names {zero_plus plus_short plus_long zero_minus minus_short minus_long}
+    foreach name $names {
+        set $name [dict get $measured $name]
+    }
+    set plus [settle_error $zero_plus $plus_short $plus_long]
+    set minus [settle_error $zero_minus $minus_short $minus_long]
+    worst [list $plus $minus]
+}
+
+# Change of the held current over one half of the input range
+proc ::memcell_figures::slope {low high span} {
+    if {abs($span) < 1e-9} {
+        error "the input span is [format %.3g $span] A"
+    }
+    expr {($high - $low) / $span}
+}
+
+# eps_q and eps_g from the transfer bench
+#   The cell under test takes x into its input while sampling, so it then
+#   draws x from its output. The current out of it is therefore -x when ideal.
+proc ::memcell_figures::transfer {measured step} {
+    foreach name {clamp_zero clamp_plus clamp_minus copy_zero copy_plus copy_minus} {
+        set $name [dict get $measured $name]
+    }
+    set span [expr {-2.0 * $step}]
+
+    # Charge injection: the held current into an ideal clamp at the sampling voltage
+    set q_plus [expr {[slope $clamp_zero $clamp_plus $span] - 1}]
+    set q_minus [expr {[slope $clamp_minus $clamp_zero $span] - 1}]
+
+    # Conductance: the same held current into a sampling copy
+    set clamp_up [expr {$clamp_plus - $clamp_zero}]
+    set clamp_down [expr {$clamp_zero - $clamp_minus}]
+    set g_plus [expr {[slope $copy_zero $copy_plus $clamp_up] - 1}]
+    set g_minus [expr {[slope $copy_minus $copy_zero $clamp_down] - 1}]
+    dict create eps_q [worst [list $q_plus $q_minus]] eps_g [worst [list $g_plus $g_minus]]
+}
+
+# Lines "name = value" in percent, magnitude and sign
+proc ::memcell_figures::report {name fraction} {
+    set percent [expr {100.0 * $fraction}]
+    return [format "%s = %.5f\n%s_signed = %.5f" $name [expr {abs($percent)}] $name $percent]
+}
+
+# Ratio of a figure to its hand value, refused outside low to high
+proc ::memcell_figures::agrees {figure hand low high} {
+    if {$hand == 0} {
+        error "the hand value is zero"
+    }
+    set ratio [expr {double($figure) / $hand}]
+    if {$ratio < $low || $ratio > $high} {
+        error "ratio [format %.3f $ratio] is outside $low to $high"
+    }
+    return $ratio
+}

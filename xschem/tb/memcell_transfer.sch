@@ -1,0 +1,214 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {si_memcell.sym} 0 0 0 0 {name=XA}
+C {lab_pin.sym} 0 -160 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 160 0 0 {name=l2 sig_type=std_logic lab=0}
+C {lab_pin.sym} 180 -40 0 1 {name=l3 sig_type=std_logic lab=inpa}
+C {lab_pin.sym} 180 40 0 1 {name=l4 sig_type=std_logic lab=inna}
+C {lab_pin.sym} -180 -90 0 0 {name=l5 sig_type=std_logic lab=phi}
+C {lab_pin.sym} -180 -60 0 0 {name=l6 sig_type=std_logic lab=phib}
+C {lab_pin.sym} -180 60 0 0 {name=l7 sig_type=std_logic lab=ibna}
+C {lab_pin.sym} -180 90 0 0 {name=l8 sig_type=std_logic lab=ibpa}
+C {lab_pin.sym} -180 -30 0 0 {name=l9 sig_type=std_logic lab=rst}
+C {si_memcell.sym} 1000 0 0 0 {name=XB}
+C {lab_pin.sym} 1000 -160 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 160 0 0 {name=l11 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1180 -40 0 1 {name=l12 sig_type=std_logic lab=inpb}
+C {lab_pin.sym} 1180 40 0 1 {name=l13 sig_type=std_logic lab=innb}
+C {lab_pin.sym} 820 -90 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -60 0 0 {name=l15 sig_type=std_logic lab=0}
+C {lab_pin.sym} 820 60 0 0 {name=l16 sig_type=std_logic lab=ibnb}
+C {lab_pin.sym} 820 90 0 0 {name=l17 sig_type=std_logic lab=ibpb}
+C {lab_pin.sym} 820 -30 0 0 {name=l18 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=STEERP
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 -530 0 1 {name=l19 sig_type=std_logic lab=srcp}
+C {lab_pin.sym} -420 -500 0 0 {name=l20 sig_type=std_logic lab=steer}
+C {lab_pin.sym} -380 -470 0 1 {name=l21 sig_type=std_logic lab=inpa}
+C {lab_pin.sym} -380 -500 0 1 {name=l22 sig_type=std_logic lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -350 0 0 {name=STEERN
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -380 -380 0 1 {name=l23 sig_type=std_logic lab=srcn}
+C {lab_pin.sym} -420 -350 0 0 {name=l24 sig_type=std_logic lab=steer}
+C {lab_pin.sym} -380 -320 0 1 {name=l25 sig_type=std_logic lab=inna}
+C {lab_pin.sym} -380 -350 0 1 {name=l26 sig_type=std_logic lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=CLAMPP
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -530 0 1 {name=l27 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 380 -500 0 0 {name=l28 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 420 -470 0 1 {name=l29 sig_type=std_logic lab=clampp}
+C {lab_pin.sym} 420 -500 0 1 {name=l30 sig_type=std_logic lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=CLAMPN
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -380 0 1 {name=l31 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 380 -350 0 0 {name=l32 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 420 -320 0 1 {name=l33 sig_type=std_logic lab=clampn}
+C {lab_pin.sym} 420 -350 0 1 {name=l34 sig_type=std_logic lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 650 -500 0 0 {name=PASSP
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 670 -530 0 1 {name=l35 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 630 -500 0 0 {name=l36 sig_type=std_logic lab=pass}
+C {lab_pin.sym} 670 -470 0 1 {name=l37 sig_type=std_logic lab=inpb}
+C {lab_pin.sym} 670 -500 0 1 {name=l38 sig_type=std_logic lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 650 -350 0 0 {name=PASSN
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 670 -380 0 1 {name=l39 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 630 -350 0 0 {name=l40 sig_type=std_logic lab=pass}
+C {lab_pin.sym} 670 -320 0 1 {name=l41 sig_type=std_logic lab=innb}
+C {lab_pin.sym} 670 -350 0 1 {name=l42 sig_type=std_logic lab=0}
+C {vsource.sym} -900 -900 0 0 {name=VDD value="\{vdd\}"}
+C {lab_pin.sym} -900 -930 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -900 -870 0 0 {name=l44 sig_type=std_logic lab=0}
+C {isource.sym} -900 -760 0 0 {name=IBNA value="\{ibias\}"}
+C {lab_pin.sym} -900 -790 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -900 -730 0 0 {name=l46 sig_type=std_logic lab=ibna}
+C {isource.sym} -900 -620 0 0 {name=IBPA value="\{ibias\}"}
+C {lab_pin.sym} -900 -650 0 0 {name=l47 sig_type=std_logic lab=ibpa}
+C {lab_pin.sym} -900 -590 0 0 {name=l48 sig_type=std_logic lab=0}
+C {isource.sym} -900 -480 0 0 {name=IBNB value="\{ibias\}"}
+C {lab_pin.sym} -900 -510 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -900 -450 0 0 {name=l50 sig_type=std_logic lab=ibnb}
+C {isource.sym} -900 -340 0 0 {name=IBPB value="\{ibias\}"}
+C {lab_pin.sym} -900 -370 0 0 {name=l51 sig_type=std_logic lab=ibpb}
+C {lab_pin.sym} -900 -310 0 0 {name=l52 sig_type=std_logic lab=0}
+C {vsource.sym} -900 -200 0 0 {name=VRST value="0"}
+C {lab_pin.sym} -900 -230 0 0 {name=l53 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -900 -170 0 0 {name=l54 sig_type=std_logic lab=0}
+C {vsource.sym} -900 -60 0 0 {name=VPHI value="pulse(\{vdd\} 0 \{a1\} \{edge\} \{edge\} \{tcyc-tsamp-2*edge\} \{tcyc\})"}
+C {lab_pin.sym} -900 -90 0 0 {name=l55 sig_type=std_logic lab=phi}
+C {lab_pin.sym} -900 -30 0 0 {name=l56 sig_type=std_logic lab=0}
+C {vcvs.sym} -900 80 0 0 {name=EPHIB value="1"}
+C {lab_pin.sym} -900 50 0 0 {name=l57 sig_type=std_logic lab=phib}
+C {lab_pin.sym} -900 110 0 0 {name=l58 sig_type=std_logic lab=0}
+C {lab_pin.sym} -940 60 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -940 100 0 0 {name=l60 sig_type=std_logic lab=phi}
+C {vsource.sym} -900 220 0 0 {name=VSTEER value="pulse(\{vdd\} 0 \{a1+d\} \{edge\} \{edge\} \{tcyc-tsamp-d-2*edge\} \{tcyc\})"}
+C {lab_pin.sym} -900 190 0 0 {name=l61 sig_type=std_logic lab=steer}
+C {lab_pin.sym} -900 250 0 0 {name=l62 sig_type=std_logic lab=0}
+C {vsource.sym} -900 360 0 0 {name=VCLAMP value="pulse(0 \{vdd\} \{a1+gap\} \{edge\} \{edge\} \{tclamp+d-gap-edge\} \{tcyc\})"}
+C {lab_pin.sym} -900 330 0 0 {name=l63 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} -900 390 0 0 {name=l64 sig_type=std_logic lab=0}
+C {vsource.sym} -900 500 0 0 {name=VPASS value="pulse(0 \{vdd\} \{c1\} \{edge\} \{edge\} \{ttran+d-edge\} \{tcyc\})"}
+C {lab_pin.sym} -900 470 0 0 {name=l65 sig_type=std_logic lab=pass}
+C {lab_pin.sym} -900 530 0 0 {name=l66 sig_type=std_logic lab=0}
+C {vsource.sym} -900 640 0 0 {name=VSIG value="pwl(0 \{x0\} \{a1+d\} \{x0\} \{a1+d+edge\} 0 \{tcyc\} 0 \{tcyc+edge\} \{x1\} \{tcyc+a1+d\} \{x1\} \{tcyc+a1+d+edge\} 0
++ \{2*tcyc\} 0 \{2*tcyc+edge\} \{x2\} \{2*tcyc+a1+d\} \{x2\} \{2*tcyc+a1+d+edge\} 0)"}
+C {lab_pin.sym} -900 610 0 0 {name=l67 sig_type=std_logic lab=sig}
+C {lab_pin.sym} -900 670 0 0 {name=l68 sig_type=std_logic lab=0}
+C {vccs.sym} -900 780 0 0 {name=GINP value="1"}
+C {lab_pin.sym} -900 750 0 0 {name=l69 sig_type=std_logic lab=0}
+C {lab_pin.sym} -900 810 0 0 {name=l70 sig_type=std_logic lab=srcp}
+C {lab_pin.sym} -940 760 0 0 {name=l71 sig_type=std_logic lab=sig}
+C {lab_pin.sym} -940 800 0 0 {name=l72 sig_type=std_logic lab=0}
+C {vccs.sym} -900 920 0 0 {name=GINN value="1"}
+C {lab_pin.sym} -900 890 0 0 {name=l73 sig_type=std_logic lab=srcn}
+C {lab_pin.sym} -900 950 0 0 {name=l74 sig_type=std_logic lab=0}
+C {lab_pin.sym} -940 900 0 0 {name=l75 sig_type=std_logic lab=sig}
+C {lab_pin.sym} -940 940 0 0 {name=l76 sig_type=std_logic lab=0}
+C {code_shown.sym} 1400 -900 0 0 {name=bench only_toplevel=false value="* timing of one input: sample, hold into the clamp, hold into the copy
+.param j=20u ibias=5u edge=0.6n gap=2.5n overlap=1n
+.param tsamp=120n tclamp=100n ttran=120n d=\{gap+overlap\}
+.param a1=\{tsamp\} c1=\{tsamp+tclamp\} b1=\{tsamp+tclamp+ttran\} tcyc=\{b1+gap\}
+.param x0=0 x1=\{j/2\} x2=\{-j/2\}
+
+* ammeters at the outputs of the cell under test
+VMP inpa outp 0
+VMN inna outn 0
+
+* clamp at the voltage of the folded node at the end of sampling
+ETP trackp 0 inpa 0 1
+ETN trackn 0 inna 0 1
+STP trackp heldp phi 0 swtrack
+STN trackn heldn phi 0 swtrack
+CHP heldp 0 1p
+CHN heldn 0 1p
+ECP clampp 0 heldp 0 1
+ECN clampn 0 heldn 0 1
+.model swtrack sw vt=\{vdd/2\} vh=0.05 ron=1 roff=1e15
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.tran 0.1n \{3*tcyc\}
+
+* current out of the cell under test, into the clamp and into the copy
+.meas tran clamp_zero avg par('i(vmp)-i(vmn)') from=\{c1-40n\} to=\{c1-5n\}
+.meas tran copy_zero avg par('i(vmp)-i(vmn)') from=\{b1-40n\} to=\{b1-5n\}
+.meas tran clamp_plus avg par('i(vmp)-i(vmn)') from=\{tcyc+c1-40n\} to=\{tcyc+c1-5n\}
+.meas tran copy_plus avg par('i(vmp)-i(vmn)') from=\{tcyc+b1-40n\} to=\{tcyc+b1-5n\}
+.meas tran clamp_minus avg par('i(vmp)-i(vmn)') from=\{2*tcyc+c1-40n\} to=\{2*tcyc+c1-5n\}
+.meas tran copy_minus avg par('i(vmp)-i(vmn)') from=\{2*tcyc+b1-40n\} to=\{2*tcyc+b1-5n\}"}

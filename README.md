@@ -45,24 +45,25 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 
 | Target | Result |
 |---|---|
-| `netlist` | `build/xschem/CELL.spice` from each xschem schematic, with sizes read from `xschem/CELL.params` |
+| `netlist` | `build/xschem/CELL.spice` from each xschem schematic, with sizes read from `xschem/CELL.params`, and the testbench netlists `build/xschem/tb/NAME.spice` |
 | `layout` | `build/mag/CELL.mag` and `build/gds/CELL.gds` from each Magic generator in `layout/` |
 | `signoff` | `signoff run signoff/si_bpdsm.toml`, whole |
 | `optable` | operating points of si_memcell at every corner, spliced into `doc/memcell.md` |
 | `optable-check` | fails when the tables in `doc/memcell.md` differ from a fresh run |
+| `memcell-doc` | the error benches of si_memcell through `signoff sim`, on the schematic and on the extracted netlist, at every corner and over 30 seeds, spliced into `doc/memcell.md` (about 15 minutes on 2 cores; `SIM_CORES="-j 4"` uses more) |
 | `guard-ring` | the guard-ring check on every laid-out cell of the configuration |
 | `budget` | `bin/ossizer budget` for the specification and for the paper's conditions, in `build/ossizer/` |
 | `budget-check` | fails when the budget tables in `doc/budget.md` differ from a fresh `make budget` |
 | `budget-doc` | the budget tables and the study tables of the loop (attempts, error sets, peaks, speed), spliced into `doc/budget.md` (a few minutes) |
 | `acceptance` | the use case 1 acceptance test: NTF zeros against (8) within 5 %, loop DR against (7) within 3 dB |
 | `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
-| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check and the acceptance test, then the tests of the parameter reader, the operating-point tables, the guard-ring check and the extracted-netlist check, the builds, `optable-check`, the supply hand check, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check and the acceptance test, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check and the arithmetic of the memory-cell benches, the builds, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g and eps_q, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
 
 ## Cells
 
 | Cell | State | Notes |
 |---|---|---|
-| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner | doc/memcell.md |
+| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds | doc/memcell.md |
 | si_bias, si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
 
 ## Guard-ring check
@@ -88,6 +89,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Patch | Must fail |
 |---|---|---|
 | regfb_open_lvs | removes the wire from INP to the regulating stage's gate in layout/si_memcell.tcl | lvs |
+| regfb_open_eps_g | the same patch | the row eps_g (2.20 % at ss) |
+| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s at ss; not caught (0.2415 % against 0.25 %), listed in `signoff/pending` |
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
 | xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |
 | xi1_eps_s_2 | changes the same term to 2 eps_s | the use case 1 acceptance test |
@@ -106,6 +109,6 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `layout/` | one Magic Tcl generator a cell, and their shared procedures |
 | `checks/` | the project's own checks (guard ring) |
 | `signoff/` | `si_bpdsm.toml`, the locked copy of the limits, `pending` |
-| `doc/` | design notes (`memcell.md`, `budget.md` with its table script), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing (`ci.md`) |
+| `doc/` | design notes (`memcell.md` and `budget.md`, each with its table script), the crossings of the memory cell (`crossings.md`, `crossings.sh`), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing (`ci.md`) |
 | `tests/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests, our own inputs, files from elsewhere, deliberate test-bug patches |
 | `build/` | everything built, never committed |

@@ -91,7 +91,7 @@ At the ss corner of the specification the capacitors are high, and a 25 x 25 um 
 
 In the same scratch step simulation a 0.84 um memory switch slewed at ss. The folded node rose to 1.5 V while the gate, seen through the nearly-off switch, crept up at about 1.3 mV/ns. A 2 um switch removed the slewing, and a 4 um switch gave no further gain. A 1.2 um switch, which the second review proposed for charge injection, left the transfer at ss 9.3 % off in a trial of `make optable` (1.6 um left 0.26 %), so the switch stays at 2 um.
 
-eps_s itself is defined on the stored current at the end of the sampling phase and is measured by the memory-cell testbenches of use case 2, at the corners of the specification.
+eps_s itself is defined on the stored current at the end of the sampling window and is measured by the error benches below, at the corners of the specification.
 
 ## Cell-to-cell transfer
 
@@ -123,6 +123,112 @@ The same decks also run on the netlist that signoff extracts from the layout, wi
 | tt mismatch seeds 15 and 24 (oscillation_seed15, oscillation_seed24) | no swing |
 
 With a half-size dummy the injection grew with slower clock edges at ff, so the half-size dummy cancelled too little there. In scratch runs of the same decks a 0.9 um dummy doubled the error and a 1.2 um dummy reversed its sign. The 1.1 um dummy keeps the figure within 0.16 % at every corner up to 0.6 ns edges. Edges slower than 0.6 ns were not run, so si_clkgen must keep PHI and PHIB at 0.6 ns or faster.
+
+## Error benches
+
+The rows eps_s, eps_g and eps_q and their 30-seed rows are measured by the bench memcell of `signoff/si_bpdsm.toml`. Its command, `xschem/tb/memcell.tcl`, runs two testbench schematics on the netlist that signoff hands it (the extracted one for the rows), each in its own folder with one ngspice thread, and prints each error in percent as a magnitude under the row's figure and with its sign under NAME_signed. The arithmetic is in `xschem/tb/memcell_figures.tcl`. The bench noise runs the third testbench as a plain deck, and `xschem/tb/noise_post.tcl` turns its output into the stretch row's figure dr_th. `make netlist` writes the testbench netlists to `build/xschem/tb/`.
+
+| Testbench | Cells | Prints |
+|---|---|---|
+| `xschem/tb/memcell_settle.sch` | the cell under test, its two input steering switches | eps_s at every corner, and eps_s_075 and eps_s_100 at ss |
+| `xschem/tb/memcell_transfer.sch` | the cell under test, a sampling copy, six steering switches | eps_g, eps_q |
+| `xschem/tb/memcell_noise.sch` (bench noise) | the cell held sampling | dr_th and its parts |
+
+Mismatch samples run the transfer testbench only, because no row draws samples of eps_s.
+
+### Clock
+
+Both testbenches use the clock that si_clkgen must deliver at 8 MHz. The memory switch of a cell closes for the sampling window, which is half the period less the non-overlap gap. The gap is taken as 2.5 ns, its value at ss, because the gap is widest there and the window is then shortest. si_clkgen must therefore keep its non-overlap gap within 2.5 ns at ss.
+
+| Quantity | Value |
+|---|---|
+| half period | 62.5 ns |
+| non-overlap gap at ss | 2.5 ns |
+| sampling window t_win (PHI high, from the start of its rising ramp to the start of its falling ramp) | 60 ns |
+| PHI and PHIB edges, linear ramps from rail to rail | 0.6 ns |
+| input steering phase | rises with PHI, falls 3.5 ns after PHI falls |
+| output steering phase | rises 2.5 ns after PHI falls |
+| steering switches | nMOS 8/0.15, drawn in the testbench |
+
+An input steering phase outlasts its memory phase by 1 ns beyond the gap, so the input switch is still closed when the output switch closes, and no output is ever left open (design review, V4). In memcell_transfer the switch into the copy closes 3.5 ns before the switch into the clamp opens, for the same reason. memcell_settle reads the held current through an ideal bench switch that closes as PHI falls and opens as PHI rises again. The input currents are ideal sources behind the input steering switches, switched to zero while their switch is open, and each cell takes 5 uA into IBN and out of IBP from ideal sources. These are bench elements only. si_bias will feed the cells in a later testbench.
+
+### Definitions
+
+| Figure | Definition | Testbench |
+|---|---|---|
+| eps_s | Each half's input steps by J/2 (10 uA) in opposite senses, from a settled zero, and is sampled for t_win. The held differential current is then read into an ideal clamp at the folded nodes' voltage at the end of sampling. The reference is the same cell after a further window of 150 ns on the same input, and eps_s = (I(t_win) - I(150 ns)) / (I(150 ns) - I(zero)). The worse of the positive and the negative step is printed. | memcell_settle |
+| eps_s_075, eps_s_100 | The same with steps of 0.75 J and J on each half, at ss only | memcell_settle |
+| eps_q | The inputs 0, +J/2 and -J/2 are sampled for 120 ns, so the cell settles fully. The held current is read through an 8/0.15 steering switch into an ideal clamp that holds the cell's own folded-node voltage from the end of sampling, so neither settling nor the output conductance enters. eps_q is the slope of the held current over its ideal value, less 1, on each half of the input range, with the offset at zero input removed. The worse half is printed. | memcell_transfer |
+| eps_g | 100 ns later in the same hold, the held current passes through a second 8/0.15 switch into a sampling copy of the cell for 120 ns. eps_g is the slope of the current into the copy over the slope into the clamp, less 1, on each half range, and the worse half is printed. | memcell_transfer |
+| dr_th | Delta^2/(8 P_Th), with P_Th from equation (9) of the paper over fs/4 plus or minus BW/2, tau = t_win, BW_n and the white part of S_cell from a .noise run of the cell held sampling, and Delta = 2 I_ref with I_ref = 5 uA. S_cell is the noise of the input current referred from the differential memory-gate voltage, and BW_n is the integrated white gate noise over its density. The 1/f part of each device's noise is taken out first, because at 2 MHz it is still about a quarter of the total. dr_th_sampled spreads the sampled white noise S_cell BW_n evenly over 0 to fs/2 instead. | memcell_noise (bench noise, `xschem/tb/noise_post.tcl`) |
+
+eps_g is separated from the other errors as follows. Settling is removed by the 120 ns windows, which are more than 15 time constants at ss. The charge injection of the cell under test is common to both reads, because both are taken in the same hold with the memory switch already open. The drop across the steering switch is common too, because both reads pass the same current through equal switches. The difference between the two reads is therefore the change of the held current when the folded node moves from the cell's own sampling voltage to the copy's input voltage, which is 2 g_o/g_in for matched cells, as in Table I of the paper. On the extracted netlist the same move also shifts the held memory gate through the wiring between the folded node and the gate, and that error is proportional to the output swing in the same way, so it is counted in eps_g.
+
+### Measured errors
+
+<!-- memcell-table begin: generated by make memcell-doc (doc/memcell_tables.tcl), do not edit -->
+Errors by corner, signed, in % (magnitudes are judged against the rows):
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---:|---:|---:|---:|---:|---:|
+| eps_s, step of J/2 (row eps_s, at most 0.25) | -0.0004 | -0.0006 | -0.0021 | +0.0142 | -0.0001 | -0.0005 |
+| eps_s, step of 0.75 J (no row) | | | +1.8131 | -1.0691 | | |
+| eps_s, step of J (no row) | | | -8.6356 | -8.9792 | | |
+| eps_g (row eps_g, at most 0.35) | -0.0107 | -0.1447 | -0.0096 | -0.1403 | -0.0096 | -0.1582 |
+| eps_q (row eps_q, at most 0.35) | -0.0394 | -0.1010 | -0.0513 | -0.0956 | +0.0654 | -0.0389 |
+
+Mismatch at tt over the fixed seeds 1 to 30, signed, in %:
+
+| Figure | Netlist | Worst | Seed of the worst | Mean | Sigma |
+|---|---|---:|---:|---:|---:|
+| eps_g | schematic | -0.0161 | 1 | -0.0113 | 0.0015 |
+| eps_g | extracted | -0.1565 | 5 | -0.1431 | 0.0077 |
+| eps_q | schematic | -0.0886 | 1 | -0.0448 | 0.0222 |
+| eps_q | extracted | -0.1406 | 27 | -0.1019 | 0.0172 |
+
+Thermal noise while sampling, with Delta = 2 I_ref = 10 uA:
+
+| Corner | Netlist | S_cell (A^2/Hz) | BW_n (MHz) | P_Th (A^2) | dr_th (dB), (9) | dr_th_sampled (dB) |
+|---|---|---:|---:|---:|---:|---:|
+| tt | schematic | 1.363e-23 | 77.6 | 6.464e-19 | 72.86 | 66.75 |
+| tt | extracted | 1.366e-23 | 74.1 | 6.213e-19 | 73.04 | 66.94 |
+| ss | schematic | 1.611e-23 | 60.8 | 6.154e-19 | 73.08 | 67.08 |
+| ss | extracted | 1.612e-23 | 58.5 | 5.954e-19 | 73.22 | 67.24 |
+| ff | schematic | 1.136e-23 | 103.8 | 7.021e-19 | 72.50 | 66.27 |
+| ff | extracted | 1.142e-23 | 98.8 | 6.744e-19 | 72.68 | 66.47 |
+<!-- memcell-table end -->
+
+The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
+
+Every row holds on both netlists at every corner and in every seed, the closest being eps_g at ff on the extracted netlist, 0.158 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves 1 % to 2 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 9 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. dr_th misses its stretch limit of 75 dB by about 2 dB at every corner (design review, M4).
+
+### Hand checks
+
+`make test` holds each kind of figure to a hand calculation on the netlist of the schematic, with `tests/benches/memcell_handcheck.tcl` and `tests/benches/noise_handcheck.tcl`. Each band rejects half and twice the figure and the opposite sign.
+
+| Check | Figure | Hand | Ratio | Band | Hand calculation |
+|---|---:|---:|---:|---|---|
+| eps_s at ss, 8 ns window | -21.41 % | -27.56 % | 0.78 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.205 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
+| eps_s at ss, 60 ns window | -0.002 % | -0.053 % | 0.04 | 0.5 to 2.0 | the same at the bench's own window: fails, listed as ossizer:miss:eps_s_single_pole (design review, M1) |
+| eps_g at tt | -0.0112 % | -0.0112 % | 1.00 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.4 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 293 uS |
+| eps_q at tt | -0.0397 % | -0.0396 % | 1.00 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (50 uV at zero input), times g_m of its half |
+| white gate noise at tt | 4.20e-8 V^2 | 4.07e-8 V^2 | 1.03 | 1/1.4 to 1.4 | 2 n kT/C_H with n = 5.27 from each device's own drain noise |
+| dr_th at tt | 72.86 dB | 72.95 dB | -0.09 dB | within 1.46 dB | equation (9) with S_cell and BW_n = g_m/(4 C_H) by hand |
+
+The estimate of eps_q from the sizes alone, W L C_ox (V_GS - V_T)/2 of the switch less the dummy's with the overlaps, gives -0.157 % and is printed without gating. The long-channel noise factor of 2/3 gives a white gate noise 2.1 times too low, because the kit's model gives the sink and trim devices a factor of about 1.8, so it is printed without gating too.
+
+### Planted faults
+
+Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. Each was predicted by hand and run once on a patched copy before its entry was added.
+
+| Fault | Patch | Prediction | Measured | Caught |
+|---|---|---|---|---|
+| memw_halved | memory pair at 3 um fingers instead of 6 um | eps_s about -0.6 % at ss (0.3 % to 1.0 %), from a single pole C/g_m with the stored current falling to about 13.8 uA | eps_s -0.030 %, -0.185 %, -0.001 % at tt, ss, ff on the schematic, and -0.050 %, -0.242 %, -0.006 % on the extracted netlist | no, 0.2415 % against 0.25 % at ss |
+| regfb_open_eps_g | the regulator feedback of XREGP removed from the layout (the patch of regfb_open_lvs) | eps_g -0.8 % to -1.5 %: the open gate sits at 0 V, XREGP is fully on, and the fold cascode no longer regulates the memory drain | eps_g -2.14 %, -2.20 %, -2.17 % at tt, ss, ff on the extracted netlist | yes |
+
+With the memory pair at half width the sense devices, which keep their 6 um finger, see a quarter of each memory current instead of an eighth, so the CMFB stores 15.0 uA instead of 20 uA at ss. The half that samples J/2 below that ends near 5 uA with 71 uS of g_m against 152 uS, yet the error after 60 ns is still 0.24 %, because the settling at ss is not a single pole (design review, M1). The fault stays on `signoff/pending` as si_bpdsm:faults:memw_halved, and the design is not weakened to catch it. Whether it is caught is decided by the sizing of C_H.
+
+signoff extracts the layout of regfb_open_eps_g although it fails LVS. The gate of XREGP then has no DC path, and without help ngspice finds no operating point at any corner. Every simulation of the configuration therefore runs with `rshunt=1e12` in its `[spice]` options, which puts 1 Tohm from every node to ground. The shunt changes the clean figures by 0.0005 points or less (eps_g at ss on the extracted netlist from -0.1407 % to -0.1403 %, the 30-seed eps_g_mc from 0.1573 % to 0.1565 %) and leaves dr_th unchanged. A shunt of 1e15 stopped the transfer testbench at ff with a time step too small. With the regulating loop open, eps_q at ss rises to 0.30 %, still under its limit.
 
 ## Operating points
 

@@ -1,0 +1,60 @@
+# si_memcell crossings
+
+The specification pairs each transistor corner with one supply, one temperature and one passive corner: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C with R and C high, and ff at 1.98 V and -40 C with R and C low. Its ranges also allow the other pairings, which signoff never runs. A crossing is one of those pairings. si_memcell runs the shortest form of its error bench once at each of the crossings below before its corners count as closed.
+
+| Crossing | Transistors | R and C | VDD (V) | Temperature (C) |
+|---|---|---|---:|---:|
+| ss_cold | ss | high | 1.62 | -40 |
+| ff_hot_1v62 | ff | low | 1.62 | 125 |
+| tt_rc_high | tt | high | 1.8 | 27 |
+| tt_rc_low | tt | low | 1.8 | 27 |
+| ff_hot_1v98 | ff | low | 1.98 | 125 |
+
+## Running
+
+From the project's root, run:
+
+    doc/crossings.sh
+
+The script builds the netlists and the layout, extracts si_memcell with signoff, and runs `xschem/tb/memcell.tcl` on `build/extracted/si_memcell.spice` at each crossing and at tt, ss and ff as signoff defines them. It writes the header of each run into `build/crossings/NAME/header.spice` in the same form as signoff's: the kit's section of the transistor corner from `sky130.lib.spice`, with `parameters_res_nom.spice` and `parameters_cap_nom.spice` replaced by the crossing's passive corner, then `.option seed=1`, `.temp` and `.param vdd`. At tt the header matches signoff's apart from its title line.
+
+Two runs go at a time, each ngspice on one thread through the `.spiceinit` in `build/crossings/spiceinit`. SIGNOFF_CORNER carries the crossing's name, so every crossing runs the J/2 settle deck and the transfer deck only. The ss reference also runs the 0.75 J and J settle decks, as signoff does. The script then checks the saturation margins with `xschem/tb/memcell_op.tcl` at the three crossings that move VDD or temperature off the corners. The tt crossings share the tt operating point of doc/memcell.md, because the cell holds no resistor and C_H carries no DC current.
+
+You find the eps table in `build/crossings/table.md`, the margin tables in `build/crossings/margins.md`, and the decks and logs of each run in `build/crossings/NAME/`. When a run fails, the script still prints the table, names the crossing and exits 1. The whole script takes about 4.7 minutes on two cores.
+
+## Results
+
+The signed errors below come from one run of `doc/crossings.sh` on the extracted netlist, made with the bench files of the commit that added this note, with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it.
+
+| Crossing | Transistors | R and C | VDD (V) | Temperature (C) | eps_s (%) | eps_g (%) | eps_q (%) | Time (s) | Verdict |
+|---|---|---|---:|---:|---:|---:|---:|---:|---|
+| tt | tt | nom | 1.8 | 27 | -0.00055 | -0.14465 | -0.10104 | 46 | meets |
+| ss | ss | high | 1.62 | 125 | 0.01416 | -0.14033 | -0.09557 | 82 | meets |
+| ff | ff | low | 1.98 | -40 | -0.00050 | -0.15815 | -0.03886 | 44 | meets |
+| ss_cold | ss | high | 1.62 | -40 | -0.00060 | -0.13238 | -0.01906 | 47 | meets |
+| ff_hot_1v62 | ff | low | 1.62 | 125 | 0.00305 | -0.16064 | -0.11114 | 45 | meets |
+| tt_rc_high | tt | high | 1.8 | 27 | -0.00110 | -0.13236 | -0.09123 | 60 | meets |
+| tt_rc_low | tt | low | 1.8 | 27 | -0.00035 | -0.15938 | -0.11190 | 54 | meets |
+| ff_hot_1v98 | ff | low | 1.98 | 125 | 0.00300 | -0.16836 | -0.14474 | 54 | meets |
+
+Every crossing meets all three rows, and the cell works at each of them. The closest figure is eps_g at ff_hot_1v98, -0.168 % against 0.35 %. eps_q grows with temperature at ff, from -0.039 % at -40 C to -0.145 % at 125 C and 1.98 V, and eps_s stays below 0.015 % everywhere. The ss run also prints eps_s_075 = -1.069 % and eps_s_100 = -8.979 %, which no row judges.
+
+## Saturation margins
+
+The crossings keep the rows, but two of them break the project's rule of 100 mV of V_DS above V_DSAT. The margins come from the netlisted schematic, as in `make optable`. The table lists the least margin of each device that comes within 150 mV at a crossing, over the inputs 0, +J/2 and -J/2 and both phases, with the ss corner of doc/memcell.md for comparison. Each pair of halves gives the same figure.
+
+| Device | Role | ss_cold | ff_hot_1v62 | ff_hot_1v98 | ss |
+|---|---|---:|---:|---:|---:|
+| XSKCP, XSKCN | sink cascode | **31** | 194 | 544 | 103 |
+| XCPS | source cascode bias (caspgen) | **79** | 223 | 570 | 161 |
+| XCASP, XCASN | fold cascode, holding | **98** | 136 | 137 | 130 |
+| XREGP, XREGN | regulating stage | 349 | 149 | **90** | 145 |
+| XSRCP, XSRCN | folded-node source | 106 | 158 | 168 | 176 |
+| XTRMP, XTRMN | trim | 140 | 134 | 137 | 188 |
+| XSNKP, XSNKN | sink | 143 | 140 | 145 | 194 |
+
+At ss_cold the pMOS thresholds are at their highest, so every pMOS V_SG grows. The memory gate falls to 0.48 V (0.77 V at ss) and the regulator pulls the memory drain down to 0.30 V (0.505 V at ss). The sink's midpoint, set by the nMOS diode XCND, stays at 0.206 V, so the sink cascodes keep 94 mV of V_DS against 63 mV of V_DSAT. The drain is set by a pMOS V_SG and the sink's midpoint by an nMOS diode, and the two do not track over temperature. The same cold V_SG of the pMOS diode XCPD (1.47 V) drops vcasp to 0.142 V, which is all the V_DS that XCPS has. The fold cascode keeps 154 mV of V_DS while holding -J/2, against 57 mV of V_DSAT.
+
+At ff_hot_1v98 the pMOS V_SG falls with temperature, so the memory drain rises to 0.89 V and the fold cascode gate to 1.625 V while holding -J/2. The regulating stage is left 0.353 V of V_SD against 0.263 V of V_DSAT, which rises at 125 C. ff_hot_1v62 keeps at least 134 mV on every judged device.
+
+Neither shortfall moves the rows: eps_g and eps_q at ss_cold are the smallest of the table. The sink cascodes at ss_cold stand furthest from the rule. The cell is left unchanged, because every row holds, and the case is listed as finding M2 of doc/design_review.rst for the sizing issue, which regenerates every size and must keep the margin at the crossings too.
