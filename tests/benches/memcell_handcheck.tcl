@@ -62,23 +62,9 @@ proc scaled {text} {
     expr {$mantissa * $scale}
 }
 
-# Read a bench netlist less its title, its own cells and .end, as the runner does
+# Read a bench netlist as the runner does
 proc body {path} {
-    set kept {}
-    set inside 0
-    foreach line [lrange [split [slurp $path] \n] 1 end] {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$word eq ".subckt"} {
-            set inside 1
-        }
-        if {!$inside && $word ne ".end" && ![string match {\*\**} $line]} {
-            lappend kept $line
-        }
-        if {$word eq ".ends"} {
-            set inside 0
-        }
-    }
-    join $kept \n
+    ::memcell_figures::bench_lines [slurp $path]
 }
 
 # Find the kit device behind each instance of the cell

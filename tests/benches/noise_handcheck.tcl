@@ -278,7 +278,7 @@ set drPost [value $post dr_th]
 puts [format "noise_handcheck: hand S_cell %.4g A^2/Hz, BW_n %.4g Hz; post S_cell %.4g A^2/Hz, BW_n %.4g Hz" \
     $s_cell $bw_n [value $post s_cell] [value $post bw_n]]
 check dr-th [expr {![catch {::memcell_figures::agrees [expr {$drPost - $drHand}] 1.0 [expr {-10 * log10(1.4)}] [expr {10 * log10(1.4)}]}]}] \
-    [format "dr_th %.2f dB from noise_post.tcl, %.2f dB by hand, %+.2f dB" $drPost $drHand [expr {$drPost - $drHand}]]
+    [format "dr_th %.2f dB from noise_post.tcl, %.2f dB from the hand formula, %+.2f dB" $drPost $drHand [expr {$drPost - $drHand}]]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

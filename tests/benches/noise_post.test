@@ -56,7 +56,7 @@ onoise_total.m.xa.xtrmp.msky130_fd_pr__nfet_01v8.1overf = 3.0e-09
 }
 set good "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n${sweep}o_total = 5.0e-08\n${spot}s_band = 2.0e-23\no_band = 8.0e-16\n"
 
-# Equation (9) by hand: 1e-23 * 1e4 * (0.48 + 0.48^2 * sinc^2(0.12) * 2 * 5e7 / 8e6), sinc^2(0.12) = 0.953515
+# Equation (9) worked out: 1e-23 * 1e4 * (0.48 + 0.48^2 * sinc^2(0.12) * 2 * 5e7 / 8e6), sinc^2(0.12) = 0.953515
 test eq9-hand {(9) against a hand calculation at the band centre, within 0.01 %} -body {
     set power [::noise_post::p_th 1e-23 5e7 8e6 1e4 60e-9]
     list [close_to $power 3.226122e-19 1e-4] [format %.6e $power]

@@ -10,7 +10,7 @@ proc fail {message} {
 
 proc setting {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq {}} {
-        fail "SIGNOFF_$name is not set; signoff runs this bench, or see doc/memcell.md for running it by hand"
+        fail "SIGNOFF_$name is not set; run this bench through signoff, for example signoff sim signoff/si_bpdsm.toml memcell"
     }
     return $::env(SIGNOFF_$name)
 }
@@ -20,26 +20,12 @@ proc body {path} {
     if {[catch {open $path} channel]} {
         fail "no bench netlist $path; run make netlist"
     }
-    set lines [split [read $channel] \n]
+    set text [::memcell_figures::bench_lines [read $channel]]
     close $channel
-    set kept {}
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$word eq ".subckt"} {
-            set inside 1
-        }
-        if {!$inside && $word ne ".end" && ![string match {\*\**} $line]} {
-            lappend kept $line
-        }
-        if {$word eq ".ends"} {
-            set inside 0
-        }
-    }
-    if {![regexp -line {^\.tran } [join $kept \n]]} {
+    if {![regexp -line {^\.tran } $text]} {
         fail "$path holds no .tran line"
     }
-    join $kept \n
+    return $text
 }
 
 # Run one deck in its own folder and return its log

@@ -4,6 +4,25 @@ namespace eval ::memcell_figures {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# Lines of a testbench netlist less its title, its own cells and .end
+proc ::memcell_figures::bench_lines {text} {
+    set kept {}
+    set inside 0
+    foreach line [lrange [split $text \n] 1 end] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".subckt"} {
+            set inside 1
+        }
+        if {!$inside && $word ne ".end" && ![string match {\*\**} $line]} {
+            lappend kept $line
+        }
+        if {$word eq ".ends"} {
+            set inside 0
+        }
+    }
+    join $kept \n
+}
+
 # Read the named measures of an ngspice log; any missing or garbled one is an error
 proc ::memcell_figures::measures {text names} {
     variable number

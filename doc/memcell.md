@@ -213,13 +213,13 @@ Every row holds on both netlists at every corner and in every seed, the closest 
 | eps_g at tt | -0.0112 % | -0.0112 % | 1.00 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.4 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 293 uS |
 | eps_q at tt | -0.0397 % | -0.0396 % | 1.00 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (50 uV at zero input), times g_m of its half |
 | white gate noise at tt | 4.20e-8 V^2 | 4.07e-8 V^2 | 1.03 | 1/1.4 to 1.4 | 2 n kT/C_H with n = 5.27 from each device's own drain noise |
-| dr_th at tt | 72.86 dB | 72.95 dB | -0.09 dB | within 1.46 dB | equation (9) with S_cell and BW_n = g_m/(4 C_H) by hand |
+| dr_th at tt | 72.86 dB | 72.95 dB | -0.09 dB | within 1.46 dB | equation (9) with S_cell from each device's own noise and BW_n = g_m/(4 C_H) from the operating point |
 
 The estimate of eps_q from the sizes alone, W L C_ox (V_GS - V_T)/2 of the switch less the dummy's with the overlaps, gives -0.157 % and is printed without gating. The long-channel noise factor of 2/3 gives a white gate noise 2.1 times too low, because the kit's model gives the sink and trim devices a factor of about 1.8, so it is printed without gating too.
 
 ### Planted faults
 
-Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. Each was predicted by hand and run once on a patched copy before its entry was added.
+Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. The figure of each was predicted from the operating point first, and then the fault was run once on a patched copy before its entry was added.
 
 | Fault | Patch | Prediction | Measured | Caught |
 |---|---|---|---|---|
