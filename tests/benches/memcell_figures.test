@@ -132,6 +132,23 @@ test agrees-zero-hand {a hand value of zero is an error} -body {
     refusal {::memcell_figures::agrees 0.001 0 0.5 2.0}
 } -result {the hand value is zero}
 
+# Testbench parameters
+test spice-number-suffix {20u is 2e-5 and 2.5meg is 2.5e6} -body {
+    list [fixed [expr {[::memcell_figures::spice_number 20u] / 1e-5}]] [fixed [expr {[::memcell_figures::spice_number 2.5MEG] / 1e6}]]
+} -result {2.000000 2.500000}
+
+test spice-number-garbled {a number with two points is an error} -body {
+    refusal {::memcell_figures::spice_number 1.2.3u}
+} -result {not a SPICE number: '1.2.3u'}
+
+test bench-parameter {j is read from the .param line, not from an expression} -body {
+    fixed [expr {[::memcell_figures::bench_parameter ".param j=20u ibias=5u\n.param x1=\{j/2\}" j] / 1e-6}]
+} -result 20.000000
+
+test bench-parameter-missing {a parameter that no .param line sets is an error} -body {
+    refusal {::memcell_figures::bench_parameter "VJ j 0 1\n.param ibias=5u" j}
+} -result {no parameter j in the testbench}
+
 # Measures
 test measures-read {measures read ngspice lines as numbers} -body {
     set log "zero_plus           =  -8.430060e-18 from=  1.6e-07 to=  1.95e-07\nPLUS_SHORT = 1.5e-5"

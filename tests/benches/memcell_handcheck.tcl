@@ -52,15 +52,6 @@ proc write {path text} {
     close $channel
 }
 
-# Read a SPICE number with its scale suffix
-proc scaled {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mantissa suffix]} {
-        error "not a SPICE number: '$text'"
-    }
-    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-    expr {$mantissa * $scale}
-}
 
 # Read a bench netlist as the runner does
 proc body {path} {
@@ -106,7 +97,7 @@ if {[catch {::memcell::parse [slurp xschem/si_memcell.params] xschem/si_memcell.
 }
 set bench [slurp [dict get $benches settle]]
 foreach name {j ibias edge gap} {
-    if {![regexp "\\m$name=(\\S+)" $bench -> value] || [catch {scaled $value} $name]} {
+    if {[catch {::memcell_figures::bench_parameter $bench $name} $name]} {
         give_up "no parameter $name in [dict get $benches settle]"
     }
 }

@@ -80,7 +80,6 @@ if {![string is double -strict [setting TEMP]]} {
 set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {}}]
 set build build/xschem/tb
-set step [expr {0.5 * 20e-6}]
 
 # Settle at half scale, and at 0.75 J and J at ss; no row draws mismatch samples of eps_s
 set levels {}
@@ -101,7 +100,11 @@ foreach {level suffix} $levels {
     puts [::memcell_figures::report [expr {$suffix eq "050" ? "eps_s" : "eps_s_$suffix"}] $error]
 }
 
-# Transfer into an ideal clamp and into a sampling copy
+# Transfer into an ideal clamp and into a sampling copy, with steps of J/2
+if {[catch {::memcell_figures::bench_parameter [body $build/memcell_transfer.spice] j} j]} {
+    fail "$build/memcell_transfer.spice: $j"
+}
+set step [expr {0.5 * $j}]
 set text [simulate transfer $build/memcell_transfer.spice "vdd=$vdd fs=$fs"]
 if {[catch {::memcell_figures::measures $text {clamp_zero clamp_plus clamp_minus copy_zero copy_plus copy_minus}} measured]} {
     fail "transfer: $measured"

@@ -48,6 +48,24 @@ proc ::memcell_figures::measures {text names} {
     return $found
 }
 
+# A SPICE number with its scale suffix
+proc ::memcell_figures::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mantissa suffix]} {
+        error "not a SPICE number: '$text'"
+    }
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    expr {$mantissa * $scale}
+}
+
+# A parameter of a testbench netlist, as NAME=VALUE on a .param line
+proc ::memcell_figures::bench_parameter {text name} {
+    if {![regexp -line "^\\.param .*\\m$name=(\\S+)" $text -> value]} {
+        error "no parameter $name in the testbench"
+    }
+    spice_number $value
+}
+
 # Relative error of a short window against the settled one
 proc ::memcell_figures::settle_error {zero short long} {
     set step [expr {$long - $zero}]
