@@ -9,7 +9,7 @@ CONFIG := signoff/si_bpdsm.toml
 CELLS := si_memcell
 CORNERS := tt ss ff
 
-TESTBENCHES := memcell_settle memcell_transfer memcell_noise
+TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, and M1 to M5 were found while the memory-cell benches of use case 2 were built.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, and C1 to C5 come from the review of the common-mode change.
 
 Ordinary operation
 ------------------
@@ -29,7 +29,7 @@ Ordinary operation
      - eps_g taken as g_o/g_in is half the paper's figure, so a cell at 0.6 % would print 0.30 % and pass.
      - high
      - eps_g is the error of a cell-to-cell transfer, 2 g_o/g_in for matched cells.
-     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). The measuring part: the bench memcell measures eps_g from a holding cell through an 8/0.15 switch into a sampling copy (``xschem/tb/memcell_transfer.sch``), and the rows eps_g and eps_g_mc judge it on the extracted netlist at every corner and over 30 seeds (at most 0.158 %). ``tests/benches/memcell_handcheck.tcl`` holds the schematic's figure at tt to 2 g_o/g_in from an operating point.
+     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). The measuring part: the bench memcell measures eps_g from a holding cell through an 8/0.15 switch into a sampling copy (``xschem/tb/memcell_transfer.sch``), and the rows eps_g and eps_g_mc judge it on the extracted netlist at every corner and over 30 seeds (at most 0.194 %). ``tests/benches/memcell_handcheck.tcl`` holds the schematic's figure at tt to 2 g_o/g_in from an operating point.
    * - O4
      - A change of the 4 eps_s term of xi1 to 3 eps_s moves (7) by only 2.0 dB, inside the 3 dB acceptance.
      - high
@@ -72,7 +72,7 @@ Limits, errors and mode changes
      - A crash is no catch, and eps_g grows only by (1 + A_reg) when the regulating loop opens.
      - medium
      - ossizer predicts each faulted figure, each fault runs once on the schematic first, and an uncaught fault is listed.
-     - regfb_open_lvs (fails = "lvs") and regfb_open_eps_g (the same patch, fails = "spec:eps_g") in ``signoff/si_bpdsm.toml``. The opened gate needs a DC path, so every simulation runs with rshunt = 1e12, which moves the clean figures by 0.0005 points or less. With it the fault gives eps_g of -2.20 % at ss against a prediction of -0.8 % to -1.5 %, and is caught. Predictions and runs are in doc/memcell.md, Planted faults.
+     - regfb_open_lvs (fails = "lvs") and regfb_open_eps_g (the same patch, fails = "spec:eps_g") in ``signoff/si_bpdsm.toml``. The opened gate needs a DC path, so every simulation runs with rshunt = 1e12, which moves the clean figures by 0.0005 points or less. With it the fault gives eps_g of -2.04 % at ss against a prediction of -0.8 % to -1.5 %, and is caught (-2.20 % before the trims were held at the bias). Predictions and runs are in doc/memcell.md, Planted faults.
    * - L5
      - A resonator that exists only as a schematic seemed impossible to list.
      - none
@@ -110,7 +110,7 @@ Budgets
      - At C_H = 1 pF eps_s is about 1e-7 at ss, so memw_halved could never be caught.
      - medium
      - C_H is the largest value that keeps eps_s at half its limit at ss.
-     - doc/memcell.md sets C_H = 23 x 23 um, the largest square that keeps tau within 7.5 ns at ss with the capacitors high (V5). The fault memw_halved is planted (fails = "spec:eps_s") and is not caught: eps_s at ss is 0.2415 % on the extracted netlist against the limit of 0.25 %, although the single pole predicted about 0.6 % (M1). It stands as si_bpdsm:faults:memw_halved on ``signoff/pending``, and the sizing issue decides it when it sets C_H.
+     - doc/memcell.md sets C_H = 23 x 23 um, the largest square that keeps tau within 7.5 ns at ss with the capacitors high (V5). The fault memw_halved is planted (fails = "spec:eps_s"). With the first cell it was not caught (eps_s at ss 0.2415 % on the extracted netlist against 0.25 %, against a single-pole prediction of about 0.6 %, M1). With the trims held at the bias while the cell holds (M6) it is caught: eps_s is -0.326 % at tt and +2.22 % at ss on the extracted netlist.
 
 Found while designing si_memcell
 --------------------------------
@@ -137,8 +137,8 @@ Found while designing si_memcell
    * - P3
      - A memory cell returns in its hold phase exactly the common-mode current it absorbed while sampling, whatever its CMFB does, because the CMFB acts on the stored state. A sign that the resonator makes by crossing the differential wires is no sign for the common mode. With the feedback of 2 crossed, the common-mode loop of the resonator has poles at 2 plus or minus the square root of 3.
      - high
-     - To be designed with si_resonator: common-mode damping, for example a feedforward of the held common mode at each cell output. The cell's CMFB sets only its DC common mode.
-     - A common-mode impulse run of si_resonator, required before its layout (row ossizer:cell:si_resonator).
+     - The cell's part is done (M6): the trims return to their bias while the cell holds, so each cell passes about 0.48 of its common mode, and a resonator's common-mode loop gains shrink by that factor at every cell. Whether the resonator's loop, with its crossed feedback of 2, is then damped is still to be shown with si_resonator.
+     - For the cell, the rows cm_gain and cm_settle (M6). For the resonator, a common-mode impulse run of si_resonator, required before its layout (row ossizer:cell:si_resonator).
 
 Review of the changed si_memcell plan
 -------------------------------------
@@ -211,8 +211,8 @@ The decks are in ``doc/review/v2``. ``doc/review/v2/run.sh reviewed`` runs them 
    * - F4
      - A common-mode input of 2 uA on each side comes back as 4.05 uA of output common mode at tt (common_mode_tt), so the cell passes the common mode with a gain of 1.01. This is the failing case of P3 at cell level.
      - medium
-     - Damped at resonator level, as P3 requires. One way is to return the trim sinks to their zero-common-mode bias while the cell holds.
-     - The common-mode impulse run of si_resonator (row ossizer:cell:si_resonator).
+     - Done in the cell (M6): the trims return to the IBN bias while the cell holds, and the gain is 0.465 to 0.482 at tt, ss and ff on the extracted netlist.
+     - The row cm_gain of bench integrator. The resonator's own common-mode run stays with ossizer:cell:si_resonator.
    * - F5
      - The same decks on the extracted netlist gave eps_q at ff of -1.56 %, against 0.084 % on the schematic. PHI and PHIB ran in the channel of the memory-gate nets and coupled 1.52 fF (PHIB) and 0.63 fF (PHI) onto gatep, which left a 1.4 mV step on C_H at the start of every hold.
      - high
@@ -337,22 +337,22 @@ These came out of the benches of use case 2 and their hand checks. Each has its 
      - Fix
      - Covered by
    * - M1
-     - At ss the memory switch works below threshold while sampling (V_GS 0.80 V against V_T 0.82 V, about 17 kohm), so the cell settles as a ringing loop through the folded node and not as the single pole C_H/g_m. eps_s changes sign near 21 ns and again between 30 ns and 40 ns of window. The single pole predicts -0.053 % after 60 ns where the settle testbench gives -0.002 % on the schematic.
+     - At ss the memory switch works below threshold while sampling (V_GS 0.80 V against V_T 0.82 V, about 17 kohm), so the cell settles as a ringing loop through the folded node and not as the single pole C_H/g_m. eps_s changes sign near 21 ns and again between 30 ns and 40 ns of window. The single pole predicts -0.054 % after 60 ns where the settle testbench gives +0.033 % on the schematic of the cell with held trims (-0.053 % against -0.002 % before).
      - medium
      - None in the cell yet: the rows hold with a wide margin. The sizing issue needs a settling model that holds at ss before it predicts eps_s within 30 %.
      - ``tests/benches/memcell_handcheck.tcl window``, the listed miss ossizer:miss:eps_s_single_pole. The gating hand check compares at an 8 ns window, where each half still settles as one pole.
    * - M2
-     - At the crossing ss at -40 C the sink cascodes keep 31 mV of V_DS above V_DSAT, the source cascode bias XCPS 79 mV and the fold cascodes 98 mV, against the project's 100 mV, because the memory drain follows a pMOS V_SG and the sink's midpoint an nMOS diode. At ff, 125 C and 1.98 V the regulating stage keeps 90 mV.
+     - At the crossing ss at -40 C the sink cascodes keep 31 mV of V_DS above V_DSAT, the source cascode bias XCPS 79 mV and the fold cascodes 96 mV, against the project's 100 mV, because the memory drain follows a pMOS V_SG and the sink's midpoint an nMOS diode. At ff, 125 C and 1.98 V the regulating stage keeps 90 mV.
      - low
      - None yet: every row holds at every crossing, and eps_g and eps_q are smallest at ss, -40 C. The sizing issue, which regenerates every size, must keep the margin at the crossings too.
      - ``doc/crossings.sh`` and doc/crossings.md.
    * - M3
-     - On the extracted netlist eps_g is 0.14 % to 0.16 % against 0.011 % on the schematic at tt. About 0.7 fF of wiring between the folded node and the held memory gate moves the gate by 40 uV when the output moves by 66 mV from the clamp voltage to the copy's input voltage.
+     - On the extracted netlist eps_g is 0.17 % to 0.19 % against 0.011 % on the schematic at tt (0.14 % to 0.16 % before the trims were held at the bias). About 0.7 fF of wiring between the folded node and the held memory gate moves the gate by 40 uV when the output moves by 66 mV from the clamp voltage to the copy's input voltage.
      - low
-     - None needed for the row (at most 0.158 % against 0.35 %). The effect scales with the output swing, so it is counted in eps_g, and the layout keeps the gate nets two tracks from their folded nodes.
+     - None needed for the row (at most 0.194 % against 0.35 %). The effect scales with the output swing, so it is counted in eps_g, and the layout keeps the gate nets two tracks from their folded nodes.
      - The rows eps_g and eps_g_mc on the extracted netlist (bench memcell).
    * - M4
-     - At fs/4 the 1/f noise of the sink and trim devices is still about a quarter of the input-referred noise, and at 10 kHz it is 35 times the white level, so a white S_cell cannot be read at a low frequency. With the 1/f part taken out, dr_th is 72.7 dB to 73.2 dB on the extracted netlist against the stretch limit of 75 dB.
+     - At fs/4 the 1/f noise of the sink and trim devices is still about a quarter of the input-referred noise, and at 10 kHz it is 35 times the white level, so a white S_cell cannot be read at a low frequency. With the 1/f part taken out, dr_th is 72.6 dB to 73.2 dB on the extracted netlist against the stretch limit of 75 dB (72.7 dB to 73.2 dB before the fifth trim unit).
      - medium for the stretch row
      - The noise bench prints each generator's 1/f share and the post script takes it out before equation (9). The sink and trim sources, whose gamma in the kit's model is about 1.8, give most of the noise, which the sizing issue must lower.
      - The stretch row dr_th (bench noise) and ``tests/benches/noise_handcheck.tcl``, which holds the white gate noise to each device's own noise within 40 %. The row stays on signoff/pending with its figure.
@@ -361,3 +361,54 @@ These came out of the benches of use case 2 and their hand checks. Each has its 
      - low
      - The temperature is checked with the other settings before any run.
      - ``tests/benches/memcell_figures.test`` runner-temp-garbled.
+   * - M6
+     - In the run that opened this finding, two extracted cells were joined as an integrator (A samples on phi1, B samples A on phi2, B returns to A through 8/0.15 steering switches), at ss with the capacitors high, bias stepped from 0 to 5 uA at 10 ns, 1 uA differential at fs/4. With the loop closed, the CMFB output of A moved by 17 mV (3 %) between cycles 12 and 228 and was still moving, a time constant of about 20 us, while A alone settled within 12 cycles. Each cell returned the common mode it absorbed, so the integrator's common-mode pole sat at z = 1, and cmfb_settle could not come within the 2 us of EN-to-valid. The bench integrator repeats it on the schematic of that cell: gain 1.002 at ss, no settling within 230 cycles, and a creep of about 36 us at ss and 53 us at tt, with the clock starting at t = 0.
+     - high
+     - The trims return to the IBN bias while the cell holds (XTRS and XTRH), so the cell passes 1/(1 + T) of its common mode, with five trim units and XCMR at three plain units (doc/memcell.md, Common-mode rejection). cm_gain is 0.465 to 0.482, and the integrator's common mode settles in 4 or 5 cycles (at most 737.5 ns) on the extracted netlist at tt, ss and ff.
+     - The rows cm_gain and cm_settle of bench integrator, the fault trim_hold_cmfb (fails = "spec:cm_settle"), ``tests/benches/cm_handcheck.tcl``, and ``doc/review/cm_candidates.sh`` for the choice.
+   * - M7
+     - ``doc/review/v2/run.sh current mismatch`` printed its largest eps_q magnitude from the +J/2 column alone, because its awk read the field that holds the label "(+J/2)," in place of the -J/2 figure. On the cell with held trims it printed 0.0676 % (seed 10, +J/2) where the -J/2 half of the same seed gives 0.0686 %.
+     - low
+     - The summary reads both figures of every seed.
+     - A run of ``run.sh current mismatch`` (0.0686 % at seed 10), and two made-up lines with the larger figure in either column, run through the same awk when the fix was made. The bench memcell's eps_q_mc row, which judges both halves, is unaffected.
+
+
+Review of the common-mode change
+--------------------------------
+
+A reviewer that had only the requirements, the changed design note and the netlist of the cell with held trims ran the decks in ``doc/review/v3`` on the schematic (``doc/review/v3/run.sh`` runs them all, two at a time). The resonator decks are the reviewer's own guess at si_resonator, with real cells and ideal current copies for the forward path and the crossed feedback of 2. Every other case the reviewer ran passed, among them the common-mode gain at the three corners (0.472 to 0.478) and over 10 mismatch seeds (0.450 to 0.480), the trim switching 1 ns early or late against the memory switch, eps_s, eps_g and eps_q at the corners and over 30 seeds, the margins, and the integrator waking from zero bias in 4 to 6 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A resonator of four cells with the crossed feedback of 2 latches in its common mode after the bias steps up from zero: at tt four cells hold 4.5 uA to 37.5 uA of common mode for all of 6 us (about 20.4 uA when settled), also with RST high, and at ss the common mode is still moving at 6 us. The crossed feedback returns the common mode with a gain of +2, the memory gates start near 0 V, and the cell keeps its gain of about 0.47 only for common-mode inputs of -12 uA to +16 uA. With the crossed feedback closed 1.6 us after the bias step nothing latches, and the common mode settles by 2.25 us (ff) to 3.13 us (ss). Small-signal, the loop's common-mode poles are g^2 (2 +- sqrt 3), 0.86 for g = 0.48, so a resonator stays stable only for g below 0.52 and settles slowly near it.
+     - high
+     - In si_resonator and si_wake: the crossed feedback stays open while RST is high and until the CMFB outputs have settled, and the resonator damps its own common-mode loop (P3), for example with a feedback mirror that passes only the differential current. A cell gain of 0.32 (XCMN at one unit) was tried and left the latch in place (doc/memcell.md, Common-mode rejection).
+     - ``resonator_wake_tt``, ``resonator_wake_ss``, ``resonator_wake_ff``, ``resonator_wake_rst_tt``, ``resonator_feedback_late_*`` and ``cm_range_*`` in ``doc/review/v3``. Rows ossizer:cell:si_resonator and ossizer:cell:si_wake on ``signoff/pending``.
+   * - C2
+     - RST stores a zero only if it stays high through most of a hold. With plus and minus 10 uA applied while RST is high and RST released 2 ns into the hold, 13.3 uA (ss) and 4.47 uA (tt) of the 20 uA differential remain, and 2.25 uA at ss when released 30 ns into the hold. After a whole hold with RST high, 0.45 uA (ss). The change of the trims plays no part.
+     - medium
+     - A timing rule for si_wake and si_clkgen: RST is released only after a whole hold, and the input steering stays open while RST is high. Widening XRST is the alternative if the rule cannot be met.
+     - ``rst_release_early_ss``, ``rst_release_early_tt`` and ``rst_ss`` in ``doc/review/v3``. Row ossizer:cell:si_wake.
+   * - C3
+     - The held common-mode offset at zero input was -0.73 uA at ss in the reviewer's deck against -0.47 uA in ``doc/review/cm_candidates.sh``, and spread from -1.30 uA (seed 7) to +1.00 uA (seed 10) over 10 mismatch seeds at tt, where the note said 0.5 uA.
+     - low
+     - The note now gives both figures and the spread. The offset depends on the voltage at which the output is held, and the next cell absorbs it like any common-mode input.
+     - ``cm_gain_ss``, ``cm_gain_mc_seed7`` and ``cm_gain_mc_seed10`` in ``doc/review/v3``.
+   * - C4
+     - The currents table of the note still gave four trim units and XCMR at 4.3/1 (8.1 uA), where the netlist has five units and 3 units of 4/1 (7.56 uA).
+     - low
+     - The table is updated.
+     - ``op_currents_tt`` in ``doc/review/v3``, and ``tests/optable/handcheck.tcl`` for the supply current (107.5 uA by hand, 107.3 uA simulated).
+   * - C5
+     - At ss a step of 0.75 J leaves 0.49 % after the window and a step of J 5.77 %, because the memory switch has no overdrive there (V_GS 0.81 V against V_T 0.82 V). The change of the trims plays no part.
+     - low
+     - None in the cell. The signal scale of the sizing issue keeps every cell's steps near J/2 (M1).
+     - The figures eps_s_075 and eps_s_100 of bench memcell at ss, and ``eps_s_075_ss``, ``eps_s_100_ss`` in ``doc/review/v3``.

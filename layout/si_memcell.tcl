@@ -13,6 +13,10 @@ set u layout::u
 # rail side, so that PHI, PHIB and RST run in a channel of their own under
 # that row and share none with the memory gates. One femtofarad from a clock
 # edge onto C_H shifts the stored current by about 0.5 uA.
+#
+# The trim switches XTRH and XTRS sit outside the dummies at the ends of that
+# row, XTRS on the right beside the cmfb feed-through, so that the cmfb strap
+# stays short and the trimg track runs below the memory-gate tracks.
 set ntop [list \
     [layout::role_dummy $sizes sink DNT1 n VSS left] \
     [layout::part $sizes sink XSNKP n IBN {VSS sinkp} left] \
@@ -52,8 +56,9 @@ set plower [list \
     [layout::role_dummy $sizes regulator DPL4 p VDD right]]
 
 set nbottom [list \
+    [layout::part $sizes trimswitch XTRH n PHIB {IBN trimg} left 1 far] \
     [layout::role_dummy $sizes trim DNB1 n VSS left] \
-    [layout::part $sizes trim XTRMP n cmfb {VSS sinkp} left] \
+    [layout::part $sizes trim XTRMP n trimg {VSS sinkp} left] \
     [layout::part $sizes regload XRLP n IBN {VSS regp} left] \
     [layout::part $sizes sinkcas XSKCP n vcasn {sinkp drainp} left] \
     [layout::part $sizes fold XCASP n regp {drainp INP} left] \
@@ -65,8 +70,9 @@ set nbottom [list \
     [layout::part $sizes fold XCASN n regn {drainn INN} right] \
     [layout::part $sizes sinkcas XSKCN n vcasn {sinkn drainn} right] \
     [layout::part $sizes regload XRLN n IBN {VSS regn} right] \
-    [layout::part $sizes trim XTRMN n cmfb {VSS sinkn} right] \
-    [layout::role_dummy $sizes trim DNB2 n VSS right]]
+    [layout::part $sizes trim XTRMN n trimg {sinkn VSS} right] \
+    [layout::role_dummy $sizes trim DNB2 n VSS right] \
+    [layout::part $sizes trimswitch XTRS n PHI {trimg cmfb} right 1 far]]
 
 # Plan the rows
 set plan(ntop) [layout::row_plan n down VSS $ntop]
@@ -174,7 +180,11 @@ lappend fixed(B) [dict create net gaten x $islandn kind island inst island index
 # n row is moved sideways to the offset that needs the fewest tracks. The
 # memory gates keep two tracks between them and INP or INN, because the step
 # of the folded nodes at the start of the hold phase couples onto C_H too.
-set apart {{gatep INP} {gatep INN} {gaten INP} {gaten INN}}
+# The same holds for trimg and cmfb, which XTRS and XTRH switch over at that edge.
+set apart {
+    {gatep INP} {gatep INN} {gaten INP} {gaten INN}
+    {gatep trimg} {gaten trimg} {gatep cmfb} {gaten cmfb}
+}
 foreach {channel shifted kept} {A ntop pupper B nbottom plower} {
     set best ""
     foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8} {

@@ -117,6 +117,7 @@ suite guard_ring tests/guard_ring/run.sh
 suite extracted_check tclsh tests/extracted/check.test
 suite noise_post tclsh tests/benches/noise_post.test
 suite memcell_figures tclsh tests/benches/memcell_figures.test
+suite integrator_figures tclsh tests/benches/integrator_figures.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
 step netlist make netlist
 step layout make layout
@@ -124,6 +125,7 @@ step optable-check make optable-check
 suite handcheck tclsh tests/optable/handcheck.tcl xschem/si_memcell.params build/op/tt.result
 suite noise_handcheck tclsh tests/benches/noise_handcheck.tcl
 suite memcell_handcheck tclsh tests/benches/memcell_handcheck.tcl
+suite cm_handcheck tclsh tests/benches/cm_handcheck.tcl
 miss_step memcell_eps_s_window ossizer:miss:eps_s_single_pole tclsh tests/benches/memcell_handcheck.tcl window
 step guard-ring make guard-ring
 miss_step extracted ossizer:miss:extracted_memcell extracted_check

@@ -106,7 +106,7 @@ N 20 230 60 230 {lab=VSS}
 N -40 350 -20 350 {lab=IBN}
 N 20 350 60 350 {lab=VSS}
 N 20 380 20 400 {lab=VSS}
-N 180 350 200 350 {lab=cmfb}
+N 180 350 200 350 {lab=trimg}
 N 240 350 280 350 {lab=VSS}
 N 240 380 240 400 {lab=VSS}
 N 20 260 20 320 {lab=sinkp}
@@ -152,7 +152,7 @@ N 940 230 980 230 {lab=VSS}
 N 880 350 900 350 {lab=IBN}
 N 940 350 980 350 {lab=VSS}
 N 940 380 940 400 {lab=VSS}
-N 1100 350 1120 350 {lab=cmfb}
+N 1100 350 1120 350 {lab=trimg}
 N 1160 350 1200 350 {lab=VSS}
 N 1160 380 1160 400 {lab=VSS}
 N 940 260 940 320 {lab=sinkn}
@@ -590,7 +590,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 350 0 0 {name=l71 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 180 350 0 0 {name=l71 sig_type=std_logic lab=trimg}
 C {lab_pin.sym} 280 350 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 400 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 130 320 0 1 {name=l74 sig_type=std_logic lab=sinkp}
@@ -789,7 +789,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 350 0 0 {name=l105 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1100 350 0 0 {name=l105 sig_type=std_logic lab=trimg}
 C {lab_pin.sym} 1200 350 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 400 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1050 320 0 1 {name=l108 sig_type=std_logic lab=sinkn}
@@ -798,3 +798,40 @@ P 4 5 600 -420 600 460 1500 460 1500 -420 600 -420 {dash=4}
 T {Negative half (p to n, INP to INN)} 620 -410 0 0 0.6 0.6 {}
 T {Every W, L, nf and m is read from si_memcell.params by xschem/params.tcl at netlist time.} -1580 540 0 0 0.35 0.35 {}
 T {W is the total width (w * nf of the params row).} -1580 580 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 600 0 0 {name=TRS
+W="tcleval([memcell_size trimswitch W])"
+L="tcleval([memcell_size trimswitch L])"
+nf="tcleval([memcell_size trimswitch nf])"
+mult="tcleval([memcell_size trimswitch m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -300 600 0 0 {name=TRH
+W="tcleval([memcell_size trimswitch W])"
+L="tcleval([memcell_size trimswitch L])"
+nf="tcleval([memcell_size trimswitch nf])"
+mult="tcleval([memcell_size trimswitch m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -480 570 0 1 {name=l200 sig_type=std_logic lab=trimg}
+C {lab_pin.sym} -520 600 0 0 {name=l201 sig_type=std_logic lab=PHI}
+C {lab_pin.sym} -480 630 0 1 {name=l202 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} -480 600 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 570 0 1 {name=l204 sig_type=std_logic lab=trimg}
+C {lab_pin.sym} -320 600 0 0 {name=l205 sig_type=std_logic lab=PHIB}
+C {lab_pin.sym} -280 630 0 1 {name=l206 sig_type=std_logic lab=IBN}
+C {lab_pin.sym} -280 600 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {XTRS passes cmfb to the trims while sampling, XTRH holds them at the IBN bias} -640 680 0 0 0.25 0.25 {}

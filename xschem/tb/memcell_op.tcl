@@ -44,7 +44,7 @@ namespace eval memcell_op {
         cmfb    "CMFB output (cmfb)"
     }
     # Switches work in triode on purpose.
-    variable switches {xswp xswn xdump xdumn xrst}
+    variable switches {xswp xswn xdump xdumn xrst xtrs xtrh}
 }
 
 proc memcell_op::fail {message} {

@@ -50,7 +50,7 @@ if [ "$mode" = mismatch ]; then
         fi
         awk -v s=$seed '/^qp = /{p=$3} /^qn = /{n=$3} END{printf "seed %d: eps_q %+.4f %% (+J/2), %+.4f %% (-J/2)\n", s, p, n}' "$log"
     done | tee "$out/seeds.txt"
-    awk '{for (i = 4; i <= 6; i += 2) {v = $i + 0; if (v < 0) v = -v; if (v > w) {w = v; s = $2; sub(":", "", s)}}} END{printf "largest magnitude: %.4f %% at %s\n", w, s}' "$out/seeds.txt"
+    awk '{for (i = 4; i <= 7; i += 3) {v = $i + 0; if (v < 0) v = -v; if (v > w) {w = v; s = $2; sub(":", "", s)}}} END{printf "largest magnitude: %.4f %% at %s\n", w, s}' "$out/seeds.txt"
     exit 0
 fi
 

@@ -39,7 +39,7 @@ A failing test case is never removed. When it cannot be mended at once, it stays
 
 ## Specification
 
-The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own row valid_margin. The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
+The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own rows valid_margin, cm_gain and cm_settle (doc/memcell.md, Common mode in an integrator). The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
 
 ## Make targets
 
@@ -57,13 +57,13 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `budget-doc` | the budget tables and the study tables of the loop (attempts, error sets, peaks, speed), spliced into `doc/budget.md` (a few minutes) |
 | `acceptance` | the use case 1 acceptance test: NTF zeros against (8) within 5 %, loop DR against (7) within 3 dB |
 | `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
-| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check and the acceptance test, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check and the arithmetic of the memory-cell benches, the builds, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g and eps_q, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check and the acceptance test, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check and the arithmetic of the memory-cell and integrator benches, the builds, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q and the common-mode gain, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
 
 ## Cells
 
 | Cell | State | Notes |
 |---|---|---|
-| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds | doc/memcell.md |
+| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds, common-mode gain and settling of two cells as an integrator judged by the project rows cm_gain and cm_settle | doc/memcell.md |
 | si_bias, si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
 
 ## Guard-ring check
@@ -89,8 +89,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Patch | Must fail |
 |---|---|---|
 | regfb_open_lvs | removes the wire from INP to the regulating stage's gate in layout/si_memcell.tcl | lvs |
-| regfb_open_eps_g | the same patch | the row eps_g (2.20 % at ss) |
-| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s at ss; not caught (0.2415 % against 0.25 %), listed in `signoff/pending` |
+| regfb_open_eps_g | the same patch | the row eps_g (2.04 % at ss) |
+| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s (0.326 % at tt, 2.22 % at ss) |
+| trim_hold_cmfb | ties the trim gates to cmfb instead of IBN while the cell holds, in xschem/si_memcell.sch and layout/si_memcell.tcl | the row cm_settle (3737.5 ns at ff, 6237.5 ns at tt and ss) |
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
 | xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |
 | xi1_eps_s_2 | changes the same term to 2 eps_s | the use case 1 acceptance test |

@@ -24,20 +24,20 @@ You find the eps table in `build/crossings/table.md`, the margin tables in `buil
 
 ## Results
 
-The signed errors below come from one run of `doc/crossings.sh` on the extracted netlist, made with the bench files of the commit that added this note, with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it.
+The signed errors below come from one run of `doc/crossings.sh` on the extracted netlist, made with the cell and bench files of the commit that held the trims at the bias while the cell holds (doc/memcell.md, Common-mode rejection), with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it.
 
 | Crossing | Transistors | R and C | VDD (V) | Temperature (C) | eps_s (%) | eps_g (%) | eps_q (%) | Time (s) | Verdict |
 |---|---|---|---:|---:|---:|---:|---:|---:|---|
-| tt | tt | nom | 1.8 | 27 | -0.00055 | -0.14465 | -0.10104 | 46 | meets |
-| ss | ss | high | 1.62 | 125 | 0.01416 | -0.14033 | -0.09557 | 82 | meets |
-| ff | ff | low | 1.98 | -40 | -0.00050 | -0.15815 | -0.03886 | 44 | meets |
-| ss_cold | ss | high | 1.62 | -40 | -0.00060 | -0.13238 | -0.01906 | 47 | meets |
-| ff_hot_1v62 | ff | low | 1.62 | 125 | 0.00305 | -0.16064 | -0.11114 | 45 | meets |
-| tt_rc_high | tt | high | 1.8 | 27 | -0.00110 | -0.13236 | -0.09123 | 60 | meets |
-| tt_rc_low | tt | low | 1.8 | 27 | -0.00035 | -0.15938 | -0.11190 | 54 | meets |
-| ff_hot_1v98 | ff | low | 1.98 | 125 | 0.00300 | -0.16836 | -0.14474 | 54 | meets |
+| tt | tt | nom | 1.8 | 27 | 0.01056 | -0.16980 | -0.09245 | 59 | meets |
+| ss | ss | high | 1.62 | 125 | 0.03567 | -0.16587 | -0.09701 | 104 | meets |
+| ff | ff | low | 1.98 | -40 | 0.00125 | -0.18848 | -0.01940 | 57 | meets |
+| ss_cold | ss | high | 1.62 | -40 | -0.01620 | -0.15241 | -0.01118 | 41 | meets |
+| ff_hot_1v62 | ff | low | 1.62 | 125 | 0.02397 | -0.18887 | -0.10865 | 40 | meets |
+| tt_rc_high | tt | high | 1.8 | 27 | 0.01266 | -0.15479 | -0.08382 | 37 | meets |
+| tt_rc_low | tt | low | 1.8 | 27 | 0.00630 | -0.18727 | -0.10280 | 40 | meets |
+| ff_hot_1v98 | ff | low | 1.98 | 125 | 0.02002 | -0.20366 | -0.14033 | 44 | meets |
 
-Every crossing meets all three rows, and the cell works at each of them. The closest figure is eps_g at ff_hot_1v98, -0.168 % against 0.35 %. eps_q grows with temperature at ff, from -0.039 % at -40 C to -0.145 % at 125 C and 1.98 V, and eps_s stays below 0.015 % everywhere. The ss run also prints eps_s_075 = -1.069 % and eps_s_100 = -8.979 %, which no row judges.
+Every crossing meets all three rows, and the cell works at each of them. The closest figure is eps_g at ff_hot_1v98, -0.204 % against 0.35 %. eps_q grows with temperature at ff, from -0.019 % at -40 C to -0.140 % at 125 C and 1.98 V, and eps_s stays below 0.036 % everywhere. The ss run also prints eps_s_075 = +0.864 % and eps_s_100 = -6.204 %, which no row judges.
 
 ## Saturation margins
 
@@ -47,13 +47,13 @@ The crossings keep the rows, but two of them break the project's rule of 100 mV 
 |---|---|---:|---:|---:|---:|
 | XSKCP, XSKCN | sink cascode | **31** | 194 | 544 | 103 |
 | XCPS | source cascode bias (caspgen) | **79** | 223 | 570 | 161 |
-| XCASP, XCASN | fold cascode, holding | **98** | 136 | 137 | 130 |
-| XREGP, XREGN | regulating stage | 349 | 149 | **90** | 145 |
+| XCASP, XCASN | fold cascode, holding | **96** | 135 | 138 | 128 |
+| XREGP, XREGN | regulating stage | 348 | 148 | **90** | 144 |
 | XSRCP, XSRCN | folded-node source | 106 | 158 | 168 | 176 |
-| XTRMP, XTRMN | trim | 140 | 134 | 137 | 188 |
-| XSNKP, XSNKN | sink | 143 | 140 | 145 | 194 |
+| XTRMP, XTRMN | trim | 142 | 139 | 145 | 193 |
+| XSNKP, XSNKN | sink | 142 | 139 | 145 | 193 |
 
-At ss_cold the pMOS thresholds are at their highest, so every pMOS V_SG grows. The memory gate falls to 0.48 V (0.77 V at ss) and the regulator pulls the memory drain down to 0.30 V (0.505 V at ss). The sink's midpoint, set by the nMOS diode XCND, stays at 0.206 V, so the sink cascodes keep 94 mV of V_DS against 63 mV of V_DSAT. The drain is set by a pMOS V_SG and the sink's midpoint by an nMOS diode, and the two do not track over temperature. The same cold V_SG of the pMOS diode XCPD (1.47 V) drops vcasp to 0.142 V, which is all the V_DS that XCPS has. The fold cascode keeps 154 mV of V_DS while holding -J/2, against 57 mV of V_DSAT.
+At ss_cold the pMOS thresholds are at their highest, so every pMOS V_SG grows. The memory gate falls to 0.48 V (0.77 V at ss) and the regulator pulls the memory drain down to 0.30 V (0.505 V at ss). The sink's midpoint, set by the nMOS diode XCND, stays at 0.206 V, so the sink cascodes keep 94 mV of V_DS against 63 mV of V_DSAT. The drain is set by a pMOS V_SG and the sink's midpoint by an nMOS diode, and the two do not track over temperature. The same cold V_SG of the pMOS diode XCPD (1.47 V) drops vcasp to 0.142 V, which is all the V_DS that XCPS has. The fold cascode keeps 96 mV above V_DSAT while holding -J/2.
 
 At ff_hot_1v98 the pMOS V_SG falls with temperature, so the memory drain rises to 0.89 V and the fold cascode gate to 1.625 V while holding -J/2. The regulating stage is left 0.353 V of V_SD against 0.263 V of V_DSAT, which rises at 125 C. ff_hot_1v62 keeps at least 134 mV on every judged device.
 

@@ -43,21 +43,40 @@ Every bias current is a multiple of a 2.5 uA unit, mirrored from IBN (nMOS) or I
 |---|---|---|---|
 | memory transistor, each half | XMEMP, XMEMN | | J = 20 uA |
 | folded-node source, each half | XSRCP, XSRCN | 7 pMOS | J_f = 17.5 uA |
-| memory-drain sink, each half | XSNKP, XSNKN + XTRMP, XTRMN | 11 + 4 nMOS | 27.5 + 10 = 37.5 uA |
+| memory-drain sink, each half | XSNKP, XSNKN + XTRMP, XTRMN | 11 + 5 nMOS | 27.5 + 12.5 = 40 uA |
 | regulating stage, each half | XRLP, XRLN | 2 nMOS | I_reg = 5 uA |
-| CMFB reference | XCMR | 3 nMOS of 4.3/1 | 8.1 uA |
+| trim gate switches | XTRS (PHI), XTRH (PHIB) | 1/0.15 nMOS | none |
+| CMFB reference | XCMR | 3 nMOS | 7.5 uA |
 | CMFB sense | XSENP, XSENN | 1/8 of the memory transistor | 2.5 uA each |
-| CMFB mirror | XCMD to XCMM to XCMN | 1 : 2 pMOS, 2 nMOS | 3.1 uA, 6.1 uA |
+| CMFB mirror | XCMD to XCMM to XCMN | 1 : 2 pMOS, 2 nMOS | 2.5 uA, 5 uA |
 | cascode bias | XCNS into XCND, XCPS into XCPD | 1 unit each | 2.5 uA each |
 | bias inputs | XBN, XBP | 2 units each | 5 uA each |
 
-The CMFB compares the sum of the two sense currents, (I_MP + I_MN)/8, with the reference. The difference flows in the pMOS diode XCMD, is doubled by XCMM into the nMOS diode XCMN, and is doubled again by the trim devices XTRMP and XTRMN, which set part of each sink. When the common-mode memory current rises, the sense current rises, the trim current falls and the sinks draw less. The loop gain is (2/8) x 2 x 2 = 1, so the loop halves any error of the sink and source mirrors in the stored common-mode current. With the unit reference of 7.5 uA the loop stored 18.8 uA at tt, because the sense devices' V_DS differs from the memory transistor's. XCMR is therefore 4.3/1 against the 4/1 units, and the cell stores 19.8 uA (tt), 20.7 uA (ss) and 20.2 uA (ff). The CMFB only sets the cell's DC common mode. A cell returns in its hold phase exactly the common-mode current it absorbed while sampling, so the common-mode loop of a resonator must be damped there (design review, P3).
+The CMFB compares the sum of the two sense currents, (I_MP + I_MN)/8, with the reference XCMR. The difference flows in the pMOS diode XCMD and is doubled by XCMM into the nMOS diode XCMN (node cmfb). While the cell samples, XTRS connects cmfb to the trim gates (node trimg), and the trims XTRMP and XTRMN copy XCMN at 5 : 2 into part of each sink. When the common-mode memory current rises, the sense current rises, the trim current falls and the sinks draw less. The loop gain T is (2/8) x 2 x 2.5 = 1.25 from the unit ratios, and 1.17 from the devices' g_m at tt, because the trims work at a lower V_DS than XCMN. While the cell holds, XTRS is open and XTRH ties trimg to IBN, so each trim draws five units of the bias whatever the cell absorbed. XCMR is three plain units. The sinks and trims work at 0.23 V of V_DS, about 0.4 V below IBN's diode, so at tt each of their units draws 2.34 uA instead of 2.5 uA, and J_f is 16.8 uA. The CMFB then settles the stored current at 20.5 uA at tt, with the trims at 11.6 uA (`tests/benches/cm_handcheck.tcl`). The trims then draw nearly the same current in both phases, so the held output carries a common-mode offset of only -0.09 uA (tt), -0.47 uA (ss) and +0.49 uA (ff) on each half in the candidates' deck below. The offset depends on the voltage that the output is held at, and over 10 mismatch seeds at tt it spread from -1.30 uA to +1.00 uA (design review, C3). A common-mode current of that size is absorbed by the next cell like any other common-mode input.
+
+### Common-mode rejection
+
+A common-mode input current i_cm on each half changes the stored memory current by -i_cm/(1 + T) while the cell samples, because the trims take up the rest. If the trims kept their sampling bias while the cell holds, the held output would return all of i_cm, whatever T is, because the trim current follows the held memory gates. The first cell did this and passed its common mode with a gain of 1.00 (design review F4). In an integrator, whose two cells pass the common mode round the loop in every cycle, that put the common-mode pole at z = 1, and the common mode crept with a time constant of about 20 us (design review M6). With the trims held at a fixed bias, only the stored part returns, so the cell's common-mode gain is 1/(1 + T), and the integrator's common-mode pole moves to about 0.23.
+
+The candidates below were compared with `doc/review/cm_candidates.sh`, which samples 0 and 2 uA of common mode on each half of the schematic netlist for 300 ns and reads the held output into clamps. The offset is the held common-mode output at zero input.
+
+| Candidate | CM gain tt | CM gain ss | CM gain ff | offset tt (uA) | offset ss (uA) | offset ff (uA) | stored at zero, tt (uA) | supply with IBN, tt (uA) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| first | 1.000 | 1.000 | 1.002 | -0.01 | -0.02 | +0.05 | 20.38 | 114.3 |
+| loop_gain_doubled | 1.000 | 1.000 | 1.002 | -0.02 | -0.03 | +0.07 | 19.56 | 107.5 |
+| held_4_units | 0.532 | 0.529 | 0.537 | +2.07 | +1.93 | +2.48 | 20.38 | 114.3 |
+| held_5_units_wide_reference | 0.478 | 0.475 | 0.482 | +0.31 | -0.01 | +0.86 | 20.93 | 114.0 |
+| held_5_units | 0.478 | 0.475 | 0.482 | -0.09 | -0.47 | +0.49 | 20.53 | 112.9 |
+| held_6_units | 0.432 | 0.430 | 0.437 | -0.10 | -0.51 | +0.53 | 20.53 | 112.9 |
+| held_5_units_load_1 | 0.319 | 0.317 | 0.322 | -0.23 | -1.18 | +0.69 | 20.39 | 108.8 |
+
+The raised loop gain alone changes nothing, because the held trims still return the stored common mode. Trims held at the bias with four units reject the common mode as well, but they draw about 6 % less than the CMFB asked for while sampling, because the sinks' V_DS is lower than IBN's, and so leave about 2 uA of common-mode offset in every held output. Five units with XCMR at three plain units bring the offset within 0.5 uA at the three corners and save 1.4 uA a cell. A reference 2.5 % wider moves the offset by about +0.4 uA. Six units with a sink of ten lower the gain to 0.43 at the same current, but raise the CMFB's gain inside the sampling loop for little gain in the integrator (a common-mode pole of 0.19 instead of 0.23), so the sink was left as it was signed off. Halving XCMN to one unit doubles the trims' share and lowers the gain to 0.32, which a resonator's crossed feedback of 2 would welcome (design review, C1). It was run through the error benches and the integrator bench on the schematic, with cmload at one unit and cmref at 3.3 um in the parameter file, and not kept. The offset spread grew to 1.9 uA, eps_s at tt rose from 0.0001 % to 0.042 % and eps_q at ss from 0.050 % to 0.101 %, and in the integrator the gain read 0.24 at ss against 0.32 with a 300 ns window, which suggests that the CMFB, whose diodes then carry about half their current, no longer settles within the 60 ns window. It also left the resonator's start-up latch of C1 in place. A common-mode feedforward at the input was not built, because the folded node offers no copy of the input current, and a sensing device there would add its own conductance to the input. The noise at the memory gate changes only through the fifth trim unit, because the trim gate's own noise and the switches' noise are common to both halves. dr_th fell by 0.09 dB or less (the noise table below, against 72.68 dB to 73.22 dB before).
 
 ### Hand check of the supply current
 
-At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 17.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (8.1 uA), the CMFB mirror (2 x (8.1 - 5) = 6.1 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 109.2 uA. The operating point at tt gives 108.8 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
+At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 17.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (7.5 uA), the CMFB mirror (2 x (7.5 - 5) = 5 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 107.5 uA. The operating point at tt gives 107.3 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
 
-The first plan allotted 85 uA a cell. The cell draws 113 uA to 115 uA with its IBN input, so eight cells take 0.92 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
+The first plan allotted 85 uA a cell. The cell draws 112 uA to 113 uA with its IBN input, so eight cells take 0.90 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
 
 ## Sizes
 
@@ -70,10 +89,11 @@ The sizes are the rows of xschem/si_memcell.params. w is the width of one finger
 | switch | XSWP, XSWN | 2 | 0.15 | 1 | 1 | slews the memory gate at ss (see C_H below) |
 | dummy | XDUMP, XDUMN | 1.1 | 0.15 | 1 | 1 | 55 % of the switch, which cancels the injection over the edge rates and corners (see below) |
 | reset | XRST | 0.84 | 0.15 | 1 | 1 | |
+| trimswitch | XTRS, XTRH | 1 | 0.15 | 1 | 1 | switches only a gate node, so the least size serves |
 | fold | XCASP, XCASN | 8 | 0.5 | 4 | 1 | low V_DSAT, so INP - drainp leaves 100 mV while holding at ff |
 | regulator | XREGP, XREGN | 2.65 | 1 | 1 | 1 | sets drainp about 0.2 V below the memory gate |
-| sink, trim, regload, cmload, biasn, caspgen | | 4 | 1 | 1 | 11, 4, 2, 2, 2, 1 | nMOS unit, low density for a small V_DSAT at ff |
-| cmref | XCMR | 4.3 | 1 | 1 | 3 | sets J = 20 uA within 3.6 % |
+| sink, trim, regload, cmload, biasn, caspgen | | 4 | 1 | 1 | 11, 5, 2, 2, 2, 1 | nMOS unit, low density for a small V_DSAT at ff |
+| cmref | XCMR | 4 | 1 | 1 | 3 | the nMOS unit, which keeps the held common-mode offset within 0.5 uA with five trim units |
 | source, biasp, casngen, cmdiode, cmmirror | | 4 | 1 | 1 | 7, 2, 1, 1, 2 | pMOS unit |
 | sinkcas | XSKCP, XSKCN | 8 | 0.5 | 4 | 1 | |
 | sourcecas | XSRCCP, XSRCCN | 8 | 0.5 | 2 | 1 | |
@@ -105,20 +125,20 @@ The second design review's decks are kept in doc/review/v2 and run with `doc/rev
 
 | Case (deck) | Reviewed sizes | Current sizes |
 |---|---|---|
-| eps_q at ff, 0.3 ns clock edges (eps_q_ff) | 0.318 % | 0.084 % |
-| eps_q at ff, 0.6 ns clock edges (eps_q_ff_slow_edges) | 0.389 % | 0.152 % |
-| eps_s at ss with R and C high, 50 ns window (eps_s_ss) | -0.549 % | -0.009 % |
+| eps_q at ff, 0.3 ns clock edges (eps_q_ff) | 0.318 % | 0.082 % |
+| eps_q at ff, 0.6 ns clock edges (eps_q_ff_slow_edges) | 0.389 % | 0.150 % |
+| eps_s at ss with R and C high, 50 ns window (eps_s_ss) | -0.549 % | -0.015 % |
 | 30 fF on each memory drain at ff, error after 900 ns (drain_cap_ff) | 58 % (oscillates) | 0.0000 % |
 | tt mismatch seed 15, drain swing while sampling (oscillation_seed15) | 1.39 V peak to peak | none |
-| largest eps_q magnitude over seeds 1 to 30 at tt (`run.sh current mismatch`) | not run | 0.071 % |
+| largest eps_q magnitude over seeds 1 to 30 at tt (`run.sh current mismatch`) | not run | 0.069 % |
 
 The same decks also run on the netlist that signoff extracts from the layout, with its wiring capacitance (`run.sh extracted`), and `make test` judges them against the limits of the specification with `tests/extracted/check.tcl`. The deck common_mode_tt probes devices by their schematic names and is left out there.
 
 | Case (deck) | Extracted |
 |---|---|
-| eps_q at ff, 0.3 ns clock edges (eps_q_ff) | -0.131 % (+J/2), -0.135 % (-J/2) |
-| eps_q at ff, 0.6 ns clock edges (eps_q_ff_slow_edges) | -0.056 %, -0.060 % |
-| eps_s at ss with R and C high, 50 ns window (eps_s_ss) | +0.006 % |
+| eps_q at ff, 0.3 ns clock edges (eps_q_ff) | -0.131 % (+J/2), -0.126 % (-J/2) |
+| eps_q at ff, 0.6 ns clock edges (eps_q_ff_slow_edges) | -0.053 %, -0.048 % |
+| eps_s at ss with R and C high, 50 ns window (eps_s_ss) | -0.084 % |
 | 30 fF more on each memory drain at ff (drain_cap_ff) | settled |
 | tt mismatch seeds 15 and 24 (oscillation_seed15, oscillation_seed24) | no swing |
 
@@ -133,6 +153,7 @@ The rows eps_s, eps_g and eps_q and their 30-seed rows are measured by the bench
 | `xschem/tb/memcell_settle.sch` | the cell under test, its two input steering switches | eps_s at every corner, and eps_s_075 and eps_s_100 at ss |
 | `xschem/tb/memcell_transfer.sch` | the cell under test, a sampling copy, six steering switches | eps_g, eps_q |
 | `xschem/tb/memcell_noise.sch` (bench noise) | the cell held sampling | dr_th and its parts |
+| `xschem/tb/memcell_integrator.sch` (bench integrator) | two cells joined as an integrator, six steering switches | cm_gain, cm_settle_ns (see Common mode in an integrator) |
 
 Mismatch samples run the transfer testbench only, because no row draws samples of eps_s.
 
@@ -171,36 +192,36 @@ Errors by corner, signed, in % (magnitudes are judged against the rows):
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---:|---:|---:|---:|---:|---:|
-| eps_s, step of J/2 (row eps_s, at most 0.25) | -0.0004 | -0.0006 | -0.0021 | +0.0142 | -0.0001 | -0.0005 |
-| eps_s, step of 0.75 J (no row) | | | +1.8131 | -1.0691 | | |
-| eps_s, step of J (no row) | | | -8.6356 | -8.9792 | | |
-| eps_g (row eps_g, at most 0.35) | -0.0107 | -0.1447 | -0.0096 | -0.1403 | -0.0096 | -0.1582 |
-| eps_q (row eps_q, at most 0.35) | -0.0394 | -0.1010 | -0.0513 | -0.0956 | +0.0654 | -0.0389 |
+| eps_s, step of J/2 (row eps_s, at most 0.25) | -0.0001 | +0.0106 | +0.0332 | +0.0357 | +0.0006 | +0.0013 |
+| eps_s, step of 0.75 J (no row) | | | +1.2787 | +0.8643 | | |
+| eps_s, step of J (no row) | | | -6.0121 | -6.2040 | | |
+| eps_g (row eps_g, at most 0.35) | -0.0106 | -0.1698 | -0.0083 | -0.1659 | -0.0095 | -0.1885 |
+| eps_q (row eps_q, at most 0.35) | -0.0389 | -0.0925 | -0.0502 | -0.0970 | +0.0646 | -0.0194 |
 
 Mismatch at tt over the fixed seeds 1 to 30, signed, in %:
 
 | Figure | Netlist | Worst | Seed of the worst | Mean | Sigma |
 |---|---|---:|---:|---:|---:|
-| eps_g | schematic | -0.0161 | 1 | -0.0113 | 0.0015 |
-| eps_g | extracted | -0.1565 | 5 | -0.1431 | 0.0077 |
-| eps_q | schematic | -0.0886 | 1 | -0.0448 | 0.0222 |
-| eps_q | extracted | -0.1406 | 27 | -0.1019 | 0.0172 |
+| eps_g | schematic | -0.0160 | 1 | -0.0113 | 0.0015 |
+| eps_g | extracted | -0.1944 | 13 | -0.1720 | 0.0099 |
+| eps_q | schematic | -0.0990 | 10 | -0.0483 | 0.0269 |
+| eps_q | extracted | -0.1314 | 13 | -0.0848 | 0.0275 |
 
 Thermal noise while sampling, with Delta = 2 I_ref = 10 uA:
 
 | Corner | Netlist | S_cell (A^2/Hz) | BW_n (MHz) | P_Th (A^2) | dr_th (dB), (9) | dr_th_sampled (dB) |
 |---|---|---:|---:|---:|---:|---:|
-| tt | schematic | 1.363e-23 | 77.6 | 6.464e-19 | 72.86 | 66.75 |
-| tt | extracted | 1.366e-23 | 74.1 | 6.213e-19 | 73.04 | 66.94 |
-| ss | schematic | 1.611e-23 | 60.8 | 6.154e-19 | 73.08 | 67.08 |
-| ss | extracted | 1.612e-23 | 58.5 | 5.954e-19 | 73.22 | 67.24 |
-| ff | schematic | 1.136e-23 | 103.8 | 7.021e-19 | 72.50 | 66.27 |
-| ff | extracted | 1.142e-23 | 98.8 | 6.744e-19 | 72.68 | 66.47 |
+| tt | schematic | 1.373e-23 | 78.1 | 6.552e-19 | 72.81 | 66.68 |
+| tt | extracted | 1.376e-23 | 74.6 | 6.297e-19 | 72.98 | 66.88 |
+| ss | schematic | 1.613e-23 | 60.7 | 6.153e-19 | 73.08 | 67.08 |
+| ss | extracted | 1.612e-23 | 58.5 | 5.951e-19 | 73.22 | 67.25 |
+| ff | schematic | 1.148e-23 | 104.9 | 7.165e-19 | 72.42 | 66.18 |
+| ff | extracted | 1.154e-23 | 99.9 | 6.887e-19 | 72.59 | 66.37 |
 <!-- memcell-table end -->
 
 The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
 
-Every row holds on both netlists at every corner and in every seed, the closest being eps_g at ff on the extracted netlist, 0.158 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves 1 % to 2 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 9 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. dr_th misses its stretch limit of 75 dB by about 2 dB at every corner (design review, M4).
+Every row holds on both netlists at every corner and in every seed, the closest being eps_g over the 30 seeds on the extracted netlist, 0.194 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves about 1 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 6 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. dr_th misses its stretch limit of 75 dB by about 2 dB at every corner (design review, M4).
 
 ### Hand checks
 
@@ -208,27 +229,57 @@ Every row holds on both netlists at every corner and in every seed, the closest 
 
 | Check | Figure | Hand | Ratio | Band | Hand calculation |
 |---|---:|---:|---:|---|---|
-| eps_s at ss, 8 ns window | -21.41 % | -27.56 % | 0.78 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.205 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
-| eps_s at ss, 60 ns window | -0.002 % | -0.053 % | 0.04 | 0.5 to 2.0 | the same at the bench's own window: fails, listed as ossizer:miss:eps_s_single_pole (design review, M1) |
-| eps_g at tt | -0.0112 % | -0.0112 % | 1.00 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.4 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 293 uS |
-| eps_q at tt | -0.0397 % | -0.0396 % | 1.00 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (50 uV at zero input), times g_m of its half |
-| white gate noise at tt | 4.20e-8 V^2 | 4.07e-8 V^2 | 1.03 | 1/1.4 to 1.4 | 2 n kT/C_H with n = 5.27 from each device's own drain noise |
-| dr_th at tt | 72.86 dB | 72.95 dB | -0.09 dB | within 1.46 dB | equation (9) with S_cell from each device's own noise and BW_n = g_m/(4 C_H) from the operating point |
+| eps_s at ss, 8 ns window | -21.51 % | -27.61 % | 0.78 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.205 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
+| eps_s at ss, 60 ns window | +0.033 % | -0.054 % | -0.61 | 0.5 to 2.0 | the same at the bench's own window: fails, listed as ossizer:miss:eps_s_single_pole (design review, M1) |
+| eps_g at tt | -0.0111 % | -0.0111 % | 1.00 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.5 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 296 uS |
+| eps_q at tt | -0.0393 % | -0.0392 % | 1.00 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (50 uV at zero input), times g_m of its half |
+| white gate noise at tt | 4.21e-8 V^2 | 4.08e-8 V^2 | 1.03 | 1/1.4 to 1.4 | 2 n kT/C_H with n = 5.27 from each device's own drain noise |
+| dr_th at tt | 72.81 dB | 72.90 dB | -0.09 dB | within 1.46 dB | equation (9) with S_cell from each device's own noise and BW_n = g_m/(4 C_H) from the operating point |
 
 The estimate of eps_q from the sizes alone, W L C_ox (V_GS - V_T)/2 of the switch less the dummy's with the overlaps, gives -0.157 % and is printed without gating. The long-channel noise factor of 2/3 gives a white gate noise 2.1 times too low, because the kit's model gives the sink and trim devices a factor of about 1.8, so it is printed without gating too.
 
 ### Planted faults
 
-Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. The figure of each was predicted from the operating point first, and then the fault was run once on a patched copy before its entry was added.
+Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. The figure of each was predicted from the operating point first, and then the fault was run once on a patched copy before its entry was added. The measured figures below come from `signoff run signoff/si_bpdsm.toml` on the cell with held trims. The first cell's figures are given after the table.
 
-| Fault | Patch | Prediction | Measured | Caught |
+| Fault | Patch | Prediction | Measured, extracted | Caught |
 |---|---|---|---|---|
-| memw_halved | memory pair at 3 um fingers instead of 6 um | eps_s about -0.6 % at ss (0.3 % to 1.0 %), from a single pole C/g_m with the stored current falling to about 13.8 uA | eps_s -0.030 %, -0.185 %, -0.001 % at tt, ss, ff on the schematic, and -0.050 %, -0.242 %, -0.006 % on the extracted netlist | no, 0.2415 % against 0.25 % at ss |
-| regfb_open_eps_g | the regulator feedback of XREGP removed from the layout (the patch of regfb_open_lvs) | eps_g -0.8 % to -1.5 %: the open gate sits at 0 V, XREGP is fully on, and the fold cascode no longer regulates the memory drain | eps_g -2.14 %, -2.20 %, -2.17 % at tt, ss, ff on the extracted netlist | yes |
+| memw_halved | memory pair at 3 um fingers instead of 6 um | eps_s about -0.6 % at ss (0.3 % to 1.0 %), from a single pole C/g_m with the stored current falling to about 13.8 uA | eps_s -0.326 %, +2.218 %, +0.042 % at tt, ss, ff | yes |
+| regfb_open_eps_g | the regulator feedback of XREGP removed from the layout (the patch of regfb_open_lvs) | eps_g -0.8 % to -1.5 %: the open gate sits at 0 V, XREGP is fully on, and the fold cascode no longer regulates the memory drain | eps_g -2.05 %, -2.04 %, -2.11 % at tt, ss, ff | yes |
 
-With the memory pair at half width the sense devices, which keep their 6 um finger, see a quarter of each memory current instead of an eighth, so the CMFB stores 15.0 uA instead of 20 uA at ss. The half that samples J/2 below that ends near 5 uA with 71 uS of g_m against 152 uS, yet the error after 60 ns is still 0.24 %, because the settling at ss is not a single pole (design review, M1). The fault stays on `signoff/pending` as si_bpdsm:faults:memw_halved, and the design is not weakened to catch it. Whether it is caught is decided by the sizing of C_H.
+With the memory pair at half width the sense devices, which keep their 6 um finger, see a quarter of each memory current instead of an eighth. The first cell then stored 15.0 uA instead of 20 uA at ss, and memw_halved was not caught (eps_s -0.050 %, -0.242 %, -0.006 % at tt, ss, ff on the extracted netlist), because the settling at ss is not a single pole (design review, M1). With five trim units the CMFB pulls the halved pair further down, and its trims draw much less than their IBN bias while sampling. While the cell holds, the trims return to that bias, so the held output steps by several microamperes of common mode at the start of every hold, where the clean cell steps by less than 0.5 uA. The fault is now caught at tt and ss. Which part of the larger error comes from that step and which from the lower current was not separated. The design was not weakened to catch it.
 
-signoff extracts the layout of regfb_open_eps_g although it fails LVS. The gate of XREGP then has no DC path, and without help ngspice finds no operating point at any corner. Every simulation of the configuration therefore runs with `rshunt=1e12` in its `[spice]` options, which puts 1 Tohm from every node to ground. The shunt changes the clean figures by 0.0005 points or less (eps_g at ss on the extracted netlist from -0.1407 % to -0.1403 %, the 30-seed eps_g_mc from 0.1573 % to 0.1565 %) and leaves dr_th unchanged. A shunt of 1e15 stopped the transfer testbench at ff with a time step too small. With the regulating loop open, eps_q at ss rises to 0.30 %, still under its limit.
+signoff extracts the layout of regfb_open_eps_g although it fails LVS. The gate of XREGP then has no DC path, and without help ngspice finds no operating point at any corner. Every simulation of the configuration therefore runs with `rshunt=1e12` in its `[spice]` options, which puts 1 Tohm from every node to ground. The shunt changes the clean figures by 0.0005 points or less (eps_g at ss on the extracted netlist from -0.1407 % to -0.1403 %, the 30-seed eps_g_mc from 0.1573 % to 0.1565 %) and leaves dr_th unchanged. A shunt of 1e15 stopped the transfer testbench at ff with a time step too small. With the regulating loop open, eps_q at ss rises to 0.277 %, still under its limit.
+
+## Common mode in an integrator
+
+The bench integrator joins two cells as the SI integrator of a resonator. Cell A samples on phi1, B samples A on phi2, and B returns its held current to A through nMOS 8/0.15 steering switches on phi1d. The clock is that of the error benches, with A's first window opening at t = 0. Each cell takes its own IBN and IBP from sources that step from 0 to 5 uA at 10 ns, as when EN wakes the modulator. The input is a differential cosine of 1 uA at fs/4 into A, and at cycle 50 a common-mode step of 2 uA is added on each side. Zero-volt sources measure the currents from the input, from B into A, and from A into B. `xschem/tb/integrator.tcl` runs the testbench and prints these figures. The arithmetic is in `xschem/tb/integrator_figures.tcl`.
+
+| Figure | Definition |
+|---|---|
+| cm_gain | the change of the common-mode current that A delivers to B at the end of phi2, over the change of the common-mode current into A at the end of phi1, cycle 50 against cycle 49. A cell that returns all of its common mode reads 1. |
+| cm_settle_ns | the time from the bias step to the last sample, taken once per cycle at the end of phi2, that lies outside 0.5 % of its final value, the latest over four quantities: the CMFB outputs (node cmfb) of A and B and the held common-mode memory currents (I_MP + I_MN)/2 of A and B. The final value is the mean of cycles 40 to 47, as the plan's Wake-up section defines settling. cm_settle_cycles is the same sample's cycle. |
+
+The memory currents are read from the memory transistors themselves. On the extracted netlist, whose devices are renumbered, the runner finds them by their connections (a pMOS with its gate on gatep or gaten, one terminal on drainp or drainn and the other on VDD). The rows cm_gain (at most 0.6) and cm_settle (at most 1000 ns) of `signoff/si_bpdsm.toml` hold them at every corner on the extracted netlist. 1000 ns is half the 2 us of EN-to-valid, which leaves the other half for si_bias and the reset count.
+
+| Corner | Netlist | cm_gain | cm_settle_cycles | cm_settle_ns | cmfb of A, final (V) | memory A, B, final (uA) |
+|---|---|---:|---:|---:|---:|---:|
+| tt | schematic | 0.478 | 2 | 362.5 | 0.6294 | 20.55, 20.57 |
+| tt | extracted | 0.479 | 5 | 737.5 | 0.6295 | 20.54, 20.57 |
+| ss | schematic | 0.478 | 4 | 612.5 | 0.5908 | 21.07, 21.10 |
+| ss | extracted | 0.465 | 4 | 612.5 | 0.5902 | 21.02, 21.04 |
+| ff | schematic | 0.483 | 4 | 612.5 | 0.6571 | 20.03, 20.05 |
+| ff | extracted | 0.482 | 4 | 612.5 | 0.6576 | 20.08, 20.12 |
+
+The figures come from `signoff sim signoff/si_bpdsm.toml integrator --corner C --at fs=8e6`, with `--schematic` for the schematic rows. Each extracted run takes about 3 minutes on one core. The same testbench on the cell before the trims were held (trims on cmfb in both phases) gave a gain of 1.002 at ss and 1.000 at tt, and its common mode had not settled after 230 cycles. Its CMFB output still crept with a time constant of about 36 us at ss and 53 us at tt over cycles 48 to 228 (design review, M6).
+
+`tests/benches/cm_handcheck.tcl` holds cm_gain at tt on the schematic to 1/(1 + T), with T from the g_m of each device of the CMFB loop at an operating point of a sampling cell. It accepts a ratio of 0.8 to 1.25, so it rejects half, twice and the opposite sign.
+
+| Check | Figure | Hand | Ratio | Hand calculation |
+|---|---:|---:|---:|---|
+| cm_gain at tt | 0.4781 | 0.4612 | 1.037 | 1/(1 + T), T = 2 (g_m,sense / g_m,memory)(g_m,XCMM / g_m,XCMD)(g_m,trim / g_m,XCMN) = 1.168 |
+
+The fault trim_hold_cmfb of `signoff/si_bpdsm.toml` ties XTRH to cmfb instead of IBN, in the schematic and the layout alike, so the trims follow the held gates as before the change. It is aimed at the row cm_settle. The prediction was a gain near 1 and a common mode still moving after 3 us to 5 us, as in the first cell. `signoff run` measured cm_gain of 0.936, 0.963 and 0.889 and cm_settle_ns of 6237.5, 6237.5 and 3737.5 at tt, ss and ff, so the common mode was still moving at the last sample at tt and ss, and the fault is caught.
 
 ## Operating points
 
@@ -239,50 +290,50 @@ Node voltages while sampling (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| input and output, folded node (INP) | 0.794 | 0.767 | 0.836 | 0.773 | 0.741 | 0.822 | 0.869 | 0.847 | 0.904 |
-| memory gate (gatep) | 0.794 | 0.767 | 0.836 | 0.773 | 0.741 | 0.822 | 0.869 | 0.847 | 0.904 |
+| input and output, folded node (INP) | 0.793 | 0.767 | 0.835 | 0.773 | 0.741 | 0.823 | 0.868 | 0.846 | 0.903 |
+| memory gate (gatep) | 0.793 | 0.767 | 0.835 | 0.773 | 0.741 | 0.823 | 0.868 | 0.846 | 0.903 |
 | memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.506 | 0.504 | 0.685 | 0.685 | 0.684 |
 | regulating-stage output, fold cascode gate (regp) | 1.303 | 1.264 | 1.324 | 1.181 | 1.133 | 1.206 | 1.462 | 1.428 | 1.480 |
 | sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.172 | 0.172 | 0.172 |
 | source cascode source (srcp) | 1.526 | 1.526 | 1.527 | 1.281 | 1.281 | 1.282 | 1.755 | 1.755 | 1.755 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
 | source cascode gate (vcasp) | 0.384 | 0.384 | 0.384 | 0.264 | 0.264 | 0.264 | 0.533 | 0.533 | 0.533 |
-| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.622 | 0.622 | 0.622 | 0.769 | 0.769 | 0.769 |
-| CMFB output (cmfb) | 0.640 | 0.640 | 0.640 | 0.605 | 0.605 | 0.605 | 0.665 | 0.665 | 0.665 |
+| common-mode sense (cmsense) | 0.690 | 0.690 | 0.690 | 0.645 | 0.645 | 0.645 | 0.783 | 0.783 | 0.783 |
+| CMFB output (cmfb) | 0.628 | 0.628 | 0.628 | 0.590 | 0.590 | 0.590 | 0.655 | 0.655 | 0.655 |
 
 Node voltages while holding and driving a sampling cell (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| input and output, folded node (INP) | 0.794 | 0.841 | 0.764 | 0.773 | 0.855 | 0.731 | 0.869 | 0.906 | 0.845 |
-| memory gate (gatep) | 0.794 | 0.767 | 0.836 | 0.773 | 0.741 | 0.822 | 0.869 | 0.847 | 0.904 |
+| input and output, folded node (INP) | 0.793 | 0.839 | 0.763 | 0.771 | 0.850 | 0.729 | 0.869 | 0.905 | 0.845 |
+| memory gate (gatep) | 0.793 | 0.767 | 0.835 | 0.773 | 0.741 | 0.823 | 0.868 | 0.846 | 0.903 |
 | memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.506 | 0.504 | 0.685 | 0.685 | 0.684 |
-| regulating-stage output, fold cascode gate (regp) | 1.303 | 1.263 | 1.326 | 1.181 | 1.131 | 1.208 | 1.462 | 1.427 | 1.481 |
-| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.172 | 0.172 | 0.172 |
+| regulating-stage output, fold cascode gate (regp) | 1.304 | 1.265 | 1.326 | 1.183 | 1.136 | 1.210 | 1.461 | 1.425 | 1.481 |
+| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.295 | 0.295 | 0.295 | 0.172 | 0.172 | 0.172 |
 | source cascode source (srcp) | 1.526 | 1.527 | 1.526 | 1.281 | 1.282 | 1.281 | 1.755 | 1.755 | 1.755 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
 | source cascode gate (vcasp) | 0.384 | 0.384 | 0.384 | 0.264 | 0.264 | 0.264 | 0.533 | 0.533 | 0.533 |
-| common-mode sense (cmsense) | 0.673 | 0.673 | 0.673 | 0.622 | 0.622 | 0.622 | 0.769 | 0.769 | 0.769 |
-| CMFB output (cmfb) | 0.640 | 0.640 | 0.640 | 0.605 | 0.605 | 0.605 | 0.665 | 0.665 | 0.665 |
+| common-mode sense (cmsense) | 0.690 | 0.690 | 0.690 | 0.645 | 0.645 | 0.645 | 0.783 | 0.783 | 0.783 |
+| CMFB output (cmfb) | 0.629 | 0.629 | 0.629 | 0.590 | 0.590 | 0.590 | 0.655 | 0.656 | 0.656 |
 
 Supply current at zero signal (uA):
 
 | Corner | VDD, temperature | I(VDD) | into IBN | total |
 |---|---|---:|---:|---:|
-| tt | 1.8 V, 27 C | 108.8 | 5.0 | 113.8 |
-| ss | 1.62 V, 125 C | 109.9 | 5.0 | 114.9 |
-| ff | 1.98 V, -40 C | 108.2 | 5.0 | 113.2 |
+| tt | 1.8 V, 27 C | 107.3 | 5.0 | 112.3 |
+| ss | 1.62 V, 125 C | 108.0 | 5.0 | 113.0 |
+| ff | 1.98 V, -40 C | 107.0 | 5.0 | 112.0 |
 
 Transfer of the stored differential current into the sampling copy:
 
 | Corner | input | stored | passed on | error |
 |---|---|---:|---:|---:|
-| tt | +J/2 | 19.999 uA | 19.987 uA | -0.059 % |
-| tt | -J/2 | -19.999 uA | -19.987 uA | -0.059 % |
-| ss | +J/2 | 19.999 uA | 19.991 uA | -0.040 % |
-| ss | -J/2 | -19.999 uA | -19.991 uA | -0.040 % |
-| ff | +J/2 | 19.999 uA | 20.007 uA | +0.039 % |
-| ff | -J/2 | -19.999 uA | -20.007 uA | +0.039 % |
+| tt | +J/2 | 19.999 uA | 19.989 uA | -0.050 % |
+| tt | -J/2 | -19.999 uA | -19.989 uA | -0.050 % |
+| ss | +J/2 | 19.999 uA | 19.972 uA | -0.136 % |
+| ss | -J/2 | -19.999 uA | -19.972 uA | -0.136 % |
+| ff | +J/2 | 19.999 uA | 20.006 uA | +0.033 % |
+| ff | -J/2 | -19.999 uA | -20.006 uA | +0.033 % |
 
 Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are not judged:
 
@@ -294,35 +345,37 @@ Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are 
 | xcnd | 604 | 604 | 554 | 554 | 634 | 634 | yes |
 | xcpd | 991 | 991 | 850 | 850 | 1086 | 1086 | yes |
 | xcps | 305 | 305 | 161 | 161 | 471 | 471 | yes |
-| xsenp | 1022 | 1022 | 872 | 873 | 1121 | 1121 | yes |
-| xsenn | 1022 | 1022 | 872 | 873 | 1121 | 1121 | yes |
-| xcmd | 980 | 980 | 824 | 824 | 1083 | 1083 | yes |
-| xcmr | 594 | 594 | 520 | 520 | 707 | 707 | yes |
-| xcmm | 1013 | 1012 | 841 | 841 | 1187 | 1187 | yes |
-| xcmn | 556 | 556 | 497 | 497 | 598 | 598 | yes |
+| xsenp | 1004 | 1004 | 850 | 850 | 1107 | 1107 | yes |
+| xsenn | 1004 | 1004 | 850 | 850 | 1107 | 1107 | yes |
+| xcmd | 974 | 975 | 817 | 817 | 1079 | 1079 | yes |
+| xcmr | 611 | 611 | 543 | 542 | 721 | 720 | yes |
+| xcmm | 1036 | 1036 | 871 | 871 | 1207 | 1207 | yes |
+| xcmn | 550 | 550 | 490 | 490 | 593 | 593 | yes |
 | xrst | -46 | -46 | -61 | -61 | -35 | -35 | switch |
 | xsrcp | 137 | 137 | 176 | 176 | 108 | 108 | yes |
-| xsrccp | 560 | 555 | 304 | 271 | 739 | 738 | yes |
-| xcasp | 139 | 118 | 164 | 130 | 120 | 105 | yes |
-| xregp | 243 | 242 | 147 | 145 | 293 | 292 | yes |
-| xrlp | 1185 | 1184 | 1030 | 1029 | 1365 | 1364 | yes |
-| xswp | -152 | -44 | -116 | -60 | -153 | -34 | switch |
-| xdump | -45 | -145 | -61 | -110 | -34 | -148 | switch |
+| xsrccp | 561 | 557 | 303 | 276 | 741 | 738 | yes |
+| xcasp | 139 | 117 | 164 | 128 | 120 | 104 | yes |
+| xregp | 243 | 241 | 147 | 144 | 293 | 292 | yes |
+| xrlp | 1185 | 1186 | 1030 | 1034 | 1365 | 1363 | yes |
+| xswp | -152 | -44 | -116 | -58 | -153 | -34 | switch |
+| xdump | -45 | -145 | -61 | -110 | -34 | -149 | switch |
 | xmemp | 1121 | 1121 | 989 | 989 | 1206 | 1206 | yes |
 | xskcp | 271 | 271 | 103 | 103 | 453 | 453 | yes |
-| xsnkp | 146 | 146 | 194 | 194 | 109 | 109 | yes |
-| xtrmp | 141 | 141 | 188 | 188 | 104 | 104 | yes |
+| xsnkp | 146 | 146 | 194 | 193 | 109 | 109 | yes |
+| xtrmp | 147 | 146 | 196 | 193 | 109 | 109 | yes |
 | xsrcn | 137 | 137 | 176 | 176 | 108 | 108 | yes |
-| xsrccn | 560 | 555 | 304 | 271 | 739 | 738 | yes |
-| xcasn | 139 | 118 | 164 | 130 | 120 | 105 | yes |
-| xregn | 243 | 242 | 147 | 145 | 293 | 292 | yes |
-| xrln | 1185 | 1184 | 1030 | 1029 | 1365 | 1364 | yes |
-| xswn | -152 | -44 | -116 | -60 | -153 | -34 | switch |
-| xdumn | -45 | -145 | -61 | -110 | -34 | -148 | switch |
+| xsrccn | 561 | 557 | 303 | 276 | 741 | 738 | yes |
+| xcasn | 139 | 117 | 164 | 128 | 120 | 104 | yes |
+| xregn | 243 | 241 | 147 | 144 | 293 | 292 | yes |
+| xrln | 1185 | 1186 | 1030 | 1034 | 1365 | 1363 | yes |
+| xswn | -152 | -44 | -116 | -58 | -153 | -34 | switch |
+| xdumn | -45 | -145 | -61 | -110 | -34 | -149 | switch |
 | xmemn | 1121 | 1121 | 989 | 989 | 1206 | 1206 | yes |
 | xskcn | 271 | 271 | 103 | 103 | 453 | 453 | yes |
-| xsnkn | 146 | 146 | 194 | 194 | 109 | 109 | yes |
-| xtrmn | 141 | 141 | 188 | 188 | 104 | 104 | yes |
+| xsnkn | 146 | 146 | 194 | 193 | 109 | 109 | yes |
+| xtrmn | 147 | 146 | 196 | 193 | 109 | 109 | yes |
+| xtrs | -204 | -44 | -196 | -56 | -191 | -33 | switch |
+| xtrh | -43 | -203 | -56 | -194 | -33 | -191 | switch |
 
 Every judged device keeps at least 100 mV of V_DS above V_DSAT.
 <!-- op-table end -->
@@ -331,14 +384,26 @@ Every judged device keeps at least 100 mV of V_DS above V_DSAT.
 
 layout/si_memcell.tcl draws the cell from the same parameter file with the shared procedures of layout/lib.tcl, and `make layout` writes build/mag/si_memcell.mag and build/gds/si_memcell.gds.
 
-The cell is built of four device rows, from the bottom: the lower nMOS row (switches, reset, dummies, fold cascodes, sink cascodes, regulator loads, trims), the lower pMOS row (regulators, sense devices, source cascodes and the memory pair), the upper pMOS row (sources and the pMOS bias devices) and the upper nMOS row (sinks and the nMOS bias devices). Two routing channels on metal1 and metal2 lie between the rows. PHI, PHIB and RST run in a third channel of their own, between the lower nMOS row and the bottom VSS rail, and the clocked devices take their gate contacts on that side, so no clock track runs beside or across a memory-gate track. The router also keeps two tracks between each memory-gate net and its folded node. Every row is mirrored about the cell's centre line, with the positive half on the left, and ends in dummies tied to its rail. The memory pair is split into halves placed A B B A, with a dummy on each side. A p-tap ring on VSS surrounds the whole cell, and an n-tap ring on VDD surrounds both pMOS rows in their n-well. The two MIM capacitors lie over the middle of the cell, their bottom plates tied to the VSS ring through via2, and their top plates brought down to the memory gates through metal4 and metal3 islands. Every port is labelled on metal2 in the top cell, in the order of the schematic. The wire from each memory drain to its regulator's gate is drawn by a block of its own, which the fault regfb_open_lvs removes.
+The cell is built of four device rows, from the bottom: the lower nMOS row (switches, reset, dummies, fold cascodes, sink cascodes, regulator loads, trims and trim switches), the lower pMOS row (regulators, sense devices, source cascodes and the memory pair), the upper pMOS row (sources and the pMOS bias devices) and the upper nMOS row (sinks and the nMOS bias devices). Two routing channels on metal1 and metal2 lie between the rows. PHI, PHIB and RST run in a third channel of their own, between the lower nMOS row and the bottom VSS rail, and the clocked devices take their gate contacts on that side, so no clock track runs beside or across a memory-gate track. The router also keeps two tracks between each memory-gate net and its folded node, trimg or cmfb. Every row is mirrored about the cell's centre line, with the positive half on the left, and ends in dummies tied to its rail. The trim switches are the exception: they sit outside the dummies at the two ends of the lower nMOS row, XTRH on the left and XTRS on the right next to the cmfb feed-through. The cmfb strap of the lower channel is therefore under 1 um long, and trimg takes the lowest track of that channel, six tracks below the memory-gate tracks. The memory pair is split into halves placed A B B A, with a dummy on each side. A p-tap ring on VSS surrounds the whole cell, and an n-tap ring on VDD surrounds both pMOS rows in their n-well. The two MIM capacitors lie over the middle of the cell, their bottom plates tied to the VSS ring through via2, and their top plates brought down to the memory gates through metal4 and metal3 islands. Every port is labelled on metal2 in the top cell, in the order of the schematic. The wire from each memory drain to its regulator's gate is drawn by a block of its own, which the fault regfb_open_lvs removes.
 
-The clock channel was added after extraction showed eps_q at ff of -1.56 %. With PHI and PHIB routed in the same channel as the gate nets, PHIB coupled 1.52 fF onto gatep and PHI 0.63 fF. Their opposite edges at the start of the hold phase left a step of about 1.4 mV on C_H, which g_m turns into a signal-dependent current error, because g_m follows the stored current. The couplings from PHI, PHIB and RST to both gates are now 0.04 fF to 0.08 fF.
+The clock channel was added after extraction showed eps_q at ff of -1.56 %. With PHI and PHIB routed in the same channel as the gate nets, PHIB coupled 1.52 fF onto gatep and PHI 0.63 fF. Their opposite edges at the start of the hold phase left a step of about 1.4 mV on C_H, which g_m turns into a signal-dependent current error, because g_m follows the stored current. The couplings from PHI, PHIB and RST to both gates are now 0.03 fF to 0.07 fF.
+
+Before the trim switches were added, the trim gates were on cmfb, whose track ran the full width of the lower channel beside gatep and coupled 2.50 fF onto gatep but only 0.29 fF onto gaten. Now trimg couples about equally onto both gates, where the gatep and gaten straps from the switches cross its track, and cmfb couples 0.08 fF onto gaten and nothing that extraction lists onto gatep. Couplings onto the memory gates, in the extracted netlist of `signoff run signoff/si_bpdsm.toml --only drc,lvs,pex` (fF):
+
+| From | gatep | gaten |
+|---|---:|---:|
+| trimg | 0.26 | 0.25 |
+| cmfb | 0.00 | 0.08 |
+| PHI | 0.04 | 0.05 |
+| PHIB | 0.07 | 0.07 |
+| RST | 0.07 | 0.03 |
+| IBN | 0.82 | 0.47 |
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 55.4 x 39.6 um, 2208 um2 | `signoff run signoff/si_bpdsm.toml` (si_memcell.area_um2) |
-| drc, lvs, pex | pass | the same run |
+| size | 55.46 x 39.77 um | `make layout` |
+| area | 2220 um2 | `signoff run signoff/si_bpdsm.toml --only drc,lvs,pex` (si_memcell.area_um2) |
+| drc, lvs, pex | pass, 39 devices and 9 ports match | the same run |
 | guard ring | pass | `make guard-ring` |
 
-The generator places each row from the parameter file, so new sizes need no edit of the generator. The memory pair must have an even nf x m, because it is split in two. A device with more than one finger must be at least 0.26 um long, and a capacitor side must lie between 2 um and 30 um. Note that a finger width of 3.25 um for XCMR made the kit's device generator draw contacts that failed licon.1 to licon.4 and several li and met1 rules, while 3.2 um and 3.3 um were clean. The cause was not found, so new widths must pass DRC before they are kept.
+The generator places each row from the parameter file, so new sizes need no edit of the generator. The memory pair must have an even nf x m, because it is split in two. A device with more than one finger must be at least 0.26 um long, and a capacitor side must lie between 2 um and 30 um. Note that a finger width of 3.25 um for XCMR made the kit's device generator draw contacts that failed licon.1 to licon.4 and several li and met1 rules, while 3.2 um, 3.3 um, 4.0 um and 4.1 um were clean. The cause was not found, so new widths must pass DRC before they are kept.
