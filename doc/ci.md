@@ -2,16 +2,16 @@
 
 CI runs `bash .ci/run` on a fresh clone and must end within 60 minutes on a machine that may have only 2 cores. signoff runs independent testbenches side by side, so the budget is set in wall-minutes along the critical path. The 1024-cycle transient of the whole modulator is the longest step of the plan and will be started first, with the other testbenches and faults beside it on the second core.
 
-The measured column comes from one run of `.ci/run` on a fresh clone of main (63685b5), with an empty HOME, restricted to 2 cores by `taskset -c 0,1`, while the other cores of the 8-core machine were idle. The test run prints the time of each step. The Debian packages were already installed on that machine, so the install step took 0 s there. On a new machine `apt-get update` and the install add their own time, which was not measured.
+The measured column comes from one run of `.ci/run` on a fresh clone of main (facfeec), with an empty HOME, restricted to 2 cores by `taskset -c 0,1`, while the other cores of the 8-core machine were idle. The test run prints the time of each step. The Debian packages were already installed on that machine, so the install step took 0 s there. On a new machine `apt-get update` and the install add their own time, which was not measured.
 
 | Step on the critical path | Plan (wall-minutes, 2 cores) | Measured (2 cores) |
 |---|---|---|
-| install, netlists, layouts, LEF | 6 | 3 s (install 0 s, netlists of the cell and its three testbenches 0 s, layout 3 s, no LEF yet) |
-| drc, lvs, pex | 10 | 12 s, si_memcell only (drc 8 s, lvs 2 s, pex 2 s) |
+| install, netlists, layouts, LEF | 6 | 2 s (install 0 s, netlists of the cell and its four testbenches 1 s, layout 1 s, no LEF yet) |
+| drc, lvs, pex | 10 | 10 s, si_memcell only (drc 6 s, lvs 2 s, pex 2 s) |
 | modulator 1024-cycle transient at tt (started first) | 35 | not built |
-| remaining testbenches and faults, beside it on the second core | (35) | spec 596 s (benches memcell and noise at three corners, and the transfer testbench over 30 seeds), faults 459 s (ten faults, six of them the use case 1 acceptance test in a copy, memw_halved and regfb_open_eps_g each a run of the bench memcell at three corners) |
-| ossizer tests (equations, loop, limits, bad input, budget tables, numpy cross-check, acceptance) | not in the plan | 76 s (acceptance 54 s) |
-| project tests (parameter reader, tables, guard-ring cases, bench arithmetic, op points, hand checks, extracted check) | not in the plan | 246 s (review decks on the extracted netlist 98 s, guard-ring cases 44 s, memory-cell hand checks 47 s, op points and transfer at three corners 38 s, noise hand check 13 s) |
-| total | 51 | 1383 s |
+| remaining testbenches and faults, beside it on the second core | (35) | spec 802 s (benches memcell, noise and integrator at three corners, and the transfer testbench over 30 seeds), faults 806 s (eleven faults, six of them the use case 1 acceptance test in a copy, memw_halved and regfb_open_eps_g each a run of the bench memcell at three corners, trim_hold_cmfb a run of the bench integrator at three corners) |
+| ossizer tests (equations, loop, limits, bad input, budget tables, numpy cross-check, acceptance) | not in the plan | 64 s (acceptance 44 s) |
+| project tests (parameter reader, tables, guard-ring cases, bench arithmetic, op points, hand checks, extracted check) | not in the plan | 256 s (review decks on the extracted netlist 92 s, common-mode hand check with the integrator bench at tt 52 s, guard-ring cases 32 s, memory-cell hand checks 34 s, op points and transfer at three corners 29 s, noise hand check 10 s) |
+| total | 51 | 1927 s |
 
-Every ngspice run uses one thread. signoff runs the spec and then the faults on the two cores, so the memory-cell benches now take most of the time. Under `make test` the op points of the three corners run one after the other, and the review decks and the hand checks two at a time.
+Every ngspice run uses one thread. signoff runs the spec and then the faults on the two cores, so the memory-cell and integrator benches now take most of the time. Each run of the integrator bench on the extracted netlist takes about 3 minutes of one core. Under `make test` the op points of the three corners run one after the other, and the review decks and the hand checks two at a time.
