@@ -406,7 +406,7 @@ A reviewer that had only the requirements, the changed design note and the netli
      - The currents table of the note still gave four trim units and XCMR at 4.3/1 (8.1 uA), where the netlist has five units and 3 units of 4/1 (7.56 uA).
      - low
      - The table is updated.
-     - ``op_currents_tt`` in ``doc/review/v3``, and ``tests/optable/handcheck.tcl`` for the supply current (107.5 uA by hand, 107.3 uA simulated).
+     - ``op_currents_tt`` in ``doc/review/v3``, and ``tests/optable/handcheck.tcl`` for the supply current (107.5 uA from the sum of the branch currents, 107.3 uA simulated).
    * - C5
      - At ss a step of 0.75 J leaves 0.49 % after the window and a step of J 5.77 %, because the memory switch has no overdrive there (V_GS 0.81 V against V_T 0.82 V). The change of the trims plays no part.
      - low
