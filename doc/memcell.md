@@ -157,6 +157,16 @@ The rows eps_s, eps_g and eps_q and their 30-seed rows are measured by the bench
 
 Mismatch samples run the transfer testbench only, because no row draws samples of eps_s.
 
+### Time steps
+
+Each transient testbench keeps the time step and the simulator options below. `tests/benches/steps.test` compares them with the testbench netlists that `make netlist` writes and fails on any difference, so a change of step must come with a change of this table and of the study that backs it.
+
+| Testbench | .tran | .options |
+|---|---|---|
+| memcell_settle | `.tran 0.1n {tend}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_transfer | `.tran 0.1n {3*tcyc}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_integrator | `.tran 0.1n {(step_cycle+1)*tcyc}` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+
 ### Clock
 
 Both testbenches use the clock that si_clkgen must deliver at 8 MHz. The memory switch of a cell closes for the sampling window, which is half the period less the non-overlap gap. The gap is taken as 2.5 ns, its value at ss, because the gap is widest there and the window is then shortest. si_clkgen must therefore keep its non-overlap gap within 2.5 ns at ss.
