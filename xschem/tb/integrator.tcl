@@ -73,6 +73,11 @@ puts stderr "integrator: memory transistors [join [dict get $devices p]] and [jo
 
 # Read the testbench; --cycles moves the common-mode step
 set bench build/xschem/tb/memcell_integrator.spice
+
+# A step study runs the bench on a rewritten copy of its testbench netlist
+if {[info exists ::env(SI_TESTBENCHES)]} {
+    set bench [file join $::env(SI_TESTBENCHES) memcell_integrator.spice]
+}
 if {![file isfile $bench]} {
     fail "no bench netlist $bench; run make netlist"
 }

@@ -81,6 +81,11 @@ set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {}}]
 set build build/xschem/tb
 
+# A step study runs the bench on rewritten copies of its testbench netlists
+if {[info exists ::env(SI_TESTBENCHES)]} {
+    set build $::env(SI_TESTBENCHES)
+}
+
 # Settle at half scale, and at 0.75 J and J at ss; no row draws mismatch samples of eps_s
 set levels {}
 if {$seed eq {}} {

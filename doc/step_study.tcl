@@ -1,0 +1,241 @@
+# Time-step study of a testbench
+#
+#   tclsh doc/step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL
+#   tclsh doc/step_study.tcl table BENCH OUT REFERENCE NAME ...
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set config signoff/si_bpdsm.toml
+
+proc fail {message} {
+    puts stderr "step_study: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum])?$} $text -> mantissa suffix]} {
+        fail "not a positive SPICE number: $text"
+    }
+    set value [expr {$mantissa * ($suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]])}]
+    if {$value <= 0} {
+        fail "not a positive SPICE number: $text"
+    }
+    return $value
+}
+
+# Rewrite the step and reltol of a testbench netlist
+proc restep {text tstep tmax reltol} {
+    set lines {}
+    set trans 0
+    set options 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.tran\s+\S+\s+(\S+)} $line -> stop]} {
+            set line ".tran $tstep $stop 0 $tmax"
+            incr trans
+        } elseif {[regexp -nocase {^\.options\s} $line]} {
+            if {![regsub -nocase {\mreltol=\S+} $line "reltol=$reltol" line]} {
+                append line " reltol=$reltol"
+            }
+            incr options
+        }
+        lappend lines $line
+    }
+    if {$trans != 1} {
+        error "$trans .tran lines"
+    }
+    if {$options > 1} {
+        error "$options .options lines"
+    }
+    if {$options == 0} {
+        lappend lines ".options reltol=$reltol"
+    }
+    join $lines \n
+}
+
+# Every printed figure of every run folder of a signoff sim
+proc figures {folder} {
+    set found [dict create]
+    set logs [glob -nocomplain -directory $folder */command.log]
+    if {[llength $logs] != 1} {
+        fail "$folder holds [llength $logs] command logs, not one"
+    }
+    set run [file dirname [lindex $logs 0]]
+    foreach line [split [slurp [lindex $logs 0]] \n] {
+        if {[regexp {^([A-Za-z_]\w*) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "$name is not a number in $run: $value"
+            }
+            dict set found $name $value
+        }
+    }
+    if {[dict size $found] == 0} {
+        fail "no figure in $run/command.log"
+    }
+
+    # Time points and seconds of each ngspice run
+    set points 0
+    set seconds 0.0
+    set logs [glob -nocomplain -directory $run */run.log]
+    if {[llength $logs] == 0} {
+        fail "no ngspice log under $run"
+    }
+    foreach log $logs {
+        set text [slurp $log]
+        if {![regexp {No\. of Data Rows : (\d+)} $text -> rows] || ![regexp {Total elapsed time \(seconds\) = (\S+)} $text -> elapsed]} {
+            fail "$log gives no data rows or elapsed time"
+        }
+        incr points $rows
+        set seconds [expr {$seconds + $elapsed}]
+    }
+    list $found $points $seconds
+}
+
+# Limits of the bench's figures, from the configuration and the locked rows
+proc limits {bench} {
+    set script {import sys, tomllib
+for path in sys.argv[1:]:
+    for row in tomllib.load(open(path, "rb")).get("spec", []):
+        print(row["figure"], row.get("max", "-"), row.get("min", "-"))}
+    if {[catch {exec python3 -c $script $::config signoff/si_bpdsm.limits.toml} text]} {
+        fail "cannot read the rows: $text"
+    }
+    set limits [dict create]
+    foreach line [split $text \n] {
+        lassign $line figure max min
+        if {[string match "$bench.*" $figure]} {
+            set bounds {}
+            foreach value [list $max $min] {
+                lappend bounds [expr {$value eq "-" ? {} : $value}]
+            }
+            dict set limits [string range $figure [string length $bench]+1 end] $bounds
+        }
+    }
+    return $limits
+}
+
+# Move allowed to a figure: a tenth of its margin and 3 % of itself
+proc allowed {name reference limits} {
+    set base [regsub {_signed$} $name {}]
+    set bound [expr {0.03 * abs($reference)}]
+    set why "3 %"
+    if {[dict exists $limits $base]} {
+        lassign [dict get $limits $base] max min
+        set margin {}
+        if {$max ne {}} {
+            set margin [expr {$max - abs($reference)}]
+        }
+        if {$min ne {}} {
+            set margin [expr {abs($reference) - $min}]
+        }
+        if {$margin ne {} && 0.1 * $margin < $bound} {
+            set bound [expr {0.1 * $margin}]
+            set why "a tenth of the margin"
+        }
+    }
+    list $bound $why
+}
+
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+cd $root
+set command [lindex $argv 0]
+if {$command eq "run" && [llength $argv] == 8} {
+    lassign [lrange $argv 1 end] bench corner out name tstep tmax reltol
+    foreach value [list $tstep $tmax $reltol] {
+        spice_number $value
+    }
+
+    # Testbench netlists with the new step
+    set folder [file join $out $name]
+    file delete -force $folder
+    file mkdir [file join $folder tb]
+    foreach netlist [glob -nocomplain build/xschem/tb/*.spice] {
+        set text [slurp $netlist]
+        if {[regexp -line -nocase {^\.tran\s} $text]} {
+            if {[catch {restep $text $tstep $tmax $reltol} text]} {
+                fail "$netlist: $text"
+            }
+        }
+        spit [file join $folder tb [file tail $netlist]] $text
+    }
+
+    # One sample at one corner, through signoff
+    puts stderr "step_study: $bench at $corner, tstep $tstep, tmax $tmax, reltol $reltol"
+    set ::env(SI_TESTBENCHES) [file join $folder tb]
+    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out [file join $folder sim] > [file join $folder sim.log] 2>@1}]} {
+        fail "signoff sim failed, see [file join $folder sim.log]"
+    }
+    spit [file join $folder setting.txt] "$tstep $tmax $reltol\n"
+    lassign [figures [file join $folder sim spec $bench]] found points seconds
+    dict for {figure value} $found {
+        puts "$figure = $value"
+    }
+    puts [format "points = %d\nseconds = %.1f" $points $seconds]
+} elseif {$command eq "table" && [llength $argv] >= 5} {
+    lassign [lrange $argv 1 end] bench out reference
+    set names [lrange $argv 3 end]
+    set limits [limits $bench]
+    foreach name $names {
+        lassign [figures [file join $out $name sim spec $bench]] found($name) points($name) seconds($name)
+        set setting($name) [string trim [slurp [file join $out $name setting.txt]]]
+    }
+
+    # One column a setting, the reference first
+    set header "| Figure | Bound |"
+    set rule "|---|---:|"
+    foreach name $names {
+        lassign $setting($name) tstep tmax reltol
+        append header " $tstep/$tmax, $reltol |"
+        append rule "---:|"
+    }
+    puts "Step study of the bench $bench (columns: tstep/tmax, reltol)\n"
+    puts $header
+    puts $rule
+    set kept [dict create]
+    dict for {figure value} $found($reference) {
+        lassign [allowed $figure $value $limits] bound why
+        set row "| $figure | [format %.3g $bound] ($why) |"
+        foreach name $names {
+            if {![dict exists $found($name) $figure]} {
+                fail "$name prints no $figure"
+            }
+            set moved [expr {abs([dict get $found($name) $figure] - $value)}]
+            set mark [expr {$moved < $bound || $name eq $reference ? {} : { (too far)}}]
+            if {$mark ne {}} {
+                dict set kept $name 0
+            }
+            append row " [dict get $found($name) $figure]$mark |"
+        }
+        puts $row
+    }
+    foreach {label array} {"time points" points "seconds" seconds} {
+        set row "| $label | |"
+        foreach name $names {
+            append row " [expr {$array eq "seconds" ? [format %.1f $seconds($name)] : $points($name)}] |"
+        }
+        puts $row
+    }
+    set row "| within every bound | |"
+    foreach name $names {
+        append row " [expr {[dict exists $kept $name] ? {no} : {yes}}] |"
+    }
+    puts $row
+} else {
+    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL, or table BENCH OUT REFERENCE NAME ..."
+}
