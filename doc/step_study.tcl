@@ -1,7 +1,7 @@
 # Time-step study of a testbench
 #
 #   tclsh doc/step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL
-#   tclsh doc/step_study.tcl table BENCH OUT REFERENCE NAME ...
+#   tclsh doc/step_study.tcl table BENCH OUT REFERENCE [NAME ...]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config signoff/si_bpdsm.toml
@@ -187,9 +187,12 @@ if {$command eq "run" && [llength $argv] == 8} {
         puts "$figure = $value"
     }
     puts [format "points = %d\nseconds = %.1f" $points $seconds]
-} elseif {$command eq "table" && [llength $argv] >= 5} {
+} elseif {$command eq "table" && [llength $argv] >= 4} {
     lassign [lrange $argv 1 end] bench out reference
     set names [lrange $argv 3 end]
+    if {$reference in [lrange $names 1 end]} {
+        fail "the reference $reference is given twice"
+    }
     set limits [limits $bench]
     foreach name $names {
         lassign [figures [file join $out $name sim spec $bench]] found($name) points($name) seconds($name)
@@ -237,5 +240,5 @@ if {$command eq "run" && [llength $argv] == 8} {
     }
     puts $row
 } else {
-    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL, or table BENCH OUT REFERENCE NAME ..."
+    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL, or table BENCH OUT REFERENCE [NAME ...]"
 }
