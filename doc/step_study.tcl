@@ -240,5 +240,5 @@ if {$command eq "run" && [llength $argv] == 8} {
     }
     puts $row
 } else {
-    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL, or table BENCH OUT REFERENCE [NAME ...]"
+    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL, or table BENCH OUT REFERENCE \[NAME ...\]"
 }
