@@ -120,6 +120,7 @@ suite memcell_figures tclsh tests/benches/memcell_figures.test
 suite integrator_figures tclsh tests/benches/integrator_figures.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
 step netlist make netlist
+suite steps tclsh tests/benches/steps.test
 step layout make layout
 step optable-check make optable-check
 suite handcheck tclsh tests/optable/handcheck.tcl xschem/si_memcell.params build/op/tt.result

@@ -1,0 +1,6 @@
+# no rows
+
+| Testbench | .tran | .options |
+|---|---|---|
+
+The table above holds no row.

@@ -1,0 +1,15 @@
+# settle
+
+The settle testbench steps a current into an RC load.
+
+### Time steps
+
+| Testbench | .tran | .options |
+|---|---|---|
+| settle | `.tran 0.1n {tend}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+
+### Results
+
+| Figure | Value |
+|---|---:|
+| final | 1 mV |
