@@ -119,6 +119,7 @@ suite noise_post tclsh tests/benches/noise_post.test
 suite memcell_figures tclsh tests/benches/memcell_figures.test
 suite integrator_figures tclsh tests/benches/integrator_figures.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
+suite step_study tclsh tests/benches/step_study.test
 step netlist make netlist
 suite steps tclsh tests/benches/steps.test
 step layout make layout
