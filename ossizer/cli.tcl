@@ -2,6 +2,96 @@
 
 namespace eval ::ossizer::cli {
     variable paper {eps_s 0.0025 eps_g 0.0035 eps_q 0.0035 eps_F 0.005 eps_FB 0.005 eps_gF 0.01 eps_gFB 0.01}
+
+    # Subcommands and their options, read by the parser and the help alike
+    #
+    # An option is {name kind default unit meaning absent}. The default is
+    # what the parser fills in. An option whose default is empty says in
+    # absent what happens when it is not given.
+    variable commands {
+        budget {
+            summary "largest error of each kind that (7) and (8) allow for a DR target"
+            options {
+                {spec path "" - "limits file read for dr, fs and bw" signoff/si_bpdsm.limits.toml}
+                {dr positive "" dB "DR target" "row dr_eq7 of --spec"}
+                {fs positive "" Hz "sampling frequency, the lowest of a range" "row dr_eq7 of --spec"}
+                {fs-max positive "" Hz "highest sampling frequency of a range" "same as --fs"}
+                {bw positive "" Hz "signal band around fs/4" "row dr_eq7 of --spec"}
+                {margin number 6 dB "margin of (7) above the DR target" ""}
+            }
+        }
+        dr {
+            summary "DR from (5) and (7) for an error set at one or more fs"
+            errors 1
+            options {
+                {spec path "" - "limits file read for fs and bw" signoff/si_bpdsm.limits.toml}
+                {fs positives "" Hz "sampling frequencies" "row dr_eq7 of --spec"}
+                {bw positive "" Hz "signal band around fs/4" "row dr_eq7 of --spec"}
+            }
+        }
+        epsg {
+            summary "eps_g = 2 r_in/r_out from the resistances of Table I"
+            options {
+                {r-in positive "" ohm "input resistance of the cell" required}
+                {r-out positive "" ohm "output resistance of the cell" required}
+            }
+        }
+        loop {
+            summary "behavioural SI loop with an error set: SNR, DR and peak cell currents"
+            errors 1
+            options {
+                {spec path "" - "limits file read for fs and bw" signoff/si_bpdsm.limits.toml}
+                {samples count 65536 - "samples in each run, a power of 2 of 16 or more" ""}
+                {level numbers {-20 -6 -3 -2} dBFS "input levels, each 0 or less" ""}
+                {fs positive "" Hz "sampling frequency" "row dr_eq7 of --spec"}
+                {bw positive "" Hz "signal band around fs/4" "row dr_eq7 of --spec"}
+                {fsig positive "" Hz "sine frequency" "three bins above fs/4"}
+                {seed seed 1 - "seed of the first run, which sets the sine's phase" ""}
+                {runs count 1 - "runs at each level, one seed each, with powers averaged" ""}
+                {a1 positive 1 - "input scaling of the first resonator" ""}
+                {k2 positive 1 - "input scaling of the second resonator" ""}
+                {window choice:kaiser|hann|rectangular kaiser - "DFT window" ""}
+                {beta positive 20 - "beta of the Kaiser window" ""}
+                {bits path "" - "bit file of the first run of the first level" "not written"}
+            }
+        }
+        ntf {
+            summary "impulse responses and NTF zeros of the linear loop beside (7) and (8)"
+            errors 1
+            options {
+                {spec path "" - "limits file read for fs and bw" signoff/si_bpdsm.limits.toml}
+                {fs positive "" Hz "sampling frequency" "row dr_eq7 of --spec"}
+                {bw positive "" Hz "signal band around fs/4" "row dr_eq7 of --spec"}
+                {a1 positive 1 - "input scaling of the first resonator" ""}
+                {k2 positive 1 - "input scaling of the second resonator" ""}
+                {length count 8 - "samples of each impulse response printed" ""}
+            }
+        }
+        inband {
+            summary "signal, in-band noise, SNR and DR of a bit file"
+            arguments {
+                {file "bit file: '#' lines, then lines of 0 and 1"}
+            }
+            options {
+                {spec path "" - "limits file read for fs and bw" signoff/si_bpdsm.limits.toml}
+                {fs positive "" Hz "sampling frequency" "row dr_eq7 of --spec"}
+                {bw positive "" Hz "signal band around fs/4" "row dr_eq7 of --spec"}
+                {fsig positive "" Hz "sine frequency" "three bins above fs/4"}
+                {window choice:kaiser|hann|rectangular kaiser - "DFT window" ""}
+                {beta positive 20 - "beta of the Kaiser window" ""}
+            }
+        }
+    }
+
+    variable error_meanings {
+        eps_s "settling error of a sampling cell"
+        eps_g "transfer loss between cells"
+        eps_q "loss of a held output"
+        eps_F "gain error of the forward mirror"
+        eps_FB "gain error of the feedback mirror"
+        eps_gF "output-conductance loss of the forward mirror"
+        eps_gFB "output-conductance loss of the feedback mirror"
+    }
 }
 
 # Read an error as a fraction, a percentage (0.25%) or ppm (28ppm)
@@ -69,13 +159,89 @@ proc ::ossizer::cli::value {option kind text} {
                 error "$option is one of [join $choices {, }], not '$text'"
             }
         }
-        text {}
+        text - path {}
     }
     return $text
 }
 
-# Parse --name value pairs against a table of {name kind default}
-proc ::ossizer::cli::parse {command arguments table {positional {}}} {
+# Describe the accepted form of a kind
+proc ::ossizer::cli::form {kind} {
+    switch -glob -- $kind {
+        positive {return "positive number"}
+        number {return "number"}
+        count {return "whole number, 1 or more"}
+        seed {return "whole number, 0 or more"}
+        error {return "fraction, 0.25% or 28ppm"}
+        positives {return "positive numbers, comma-separated"}
+        numbers {return "numbers, comma-separated"}
+        choice:* {
+            set choices [split [string range $kind 7 end] |]
+            return "[join [lrange $choices 0 end-1] {, }] or [lindex $choices end]"
+        }
+        path {return "file name"}
+        text {return "text"}
+    }
+    error "unknown option kind '$kind'"
+}
+
+# Refuse a table entry that the help could not describe
+proc ::ossizer::cli::check_entry {command entry} {
+    if {[llength $entry] != 6} {
+        error "the option table of $command has an entry of [llength $entry] fields, not 6: $entry"
+    }
+    lassign $entry name kind default unit meaning absent
+    if {![regexp {^[A-Za-z][A-Za-z0-9_-]*$} $name]} {
+        error "the option table of $command has a bad option name '$name'"
+    }
+    if {[catch {form $kind} message]} {
+        error "--$name of $command: $message"
+    }
+    if {$unit eq "" || $meaning eq ""} {
+        error "--$name of $command has no unit or no meaning in its table"
+    }
+    if {$default eq "" && $absent eq ""} {
+        error "--$name of $command has neither a default nor a rule for its absence"
+    }
+    if {$default ne "" && $kind in {positives numbers}} {
+        value --$name $kind [join $default ,]
+    } elseif {$default ne ""} {
+        value --$name $kind $default
+    }
+    return
+}
+
+# The option table of a subcommand, with the error set where it takes one
+proc ::ossizer::cli::options_of {command} {
+    variable commands
+    variable error_meanings
+    if {![dict exists $commands $command]} {
+        error "unknown subcommand \"$command\": must be [join [dict keys $commands] {, }]"
+    }
+    set table [dict get $commands $command options]
+    if {[dict exists $commands $command errors]} {
+        foreach name $::ossizer::error_names {
+            set meaning [expr {[dict exists $error_meanings $name] ? [dict get $error_meanings $name] : ""}]
+            lappend table [list $name error 0.0 - $meaning ""]
+        }
+    }
+    foreach entry $table {
+        check_entry $command $entry
+    }
+    return $table
+}
+
+proc ::ossizer::cli::arguments_of {command} {
+    variable commands
+    if {[dict exists $commands $command arguments]} {
+        return [dict get $commands $command arguments]
+    }
+    return {}
+}
+
+# Parse --name value pairs and the arguments of a subcommand
+proc ::ossizer::cli::parse {command arguments} {
+    set table [options_of $command]
+    set positional [lmap entry [arguments_of $command] {lindex $entry 0}]
     set options {}
     set kinds {}
     foreach entry $table {
@@ -115,9 +281,94 @@ proc ::ossizer::cli::parse {command arguments table {positional {}}} {
     return $options
 }
 
-# Options shared by the commands that take an error set
-proc ::ossizer::cli::error_options {} {
-    lmap name $::ossizer::error_names {list $name error 0.0}
+# Lay rows out in columns two spaces apart
+proc ::ossizer::cli::columns {rows} {
+    set widths {}
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            set width [string length $cell]
+            if {$index >= [llength $widths]} {
+                lappend widths $width
+            } elseif {$width > [lindex $widths $index]} {
+                lset widths $index $width
+            }
+            incr index
+        }
+    }
+    set lines {}
+    foreach row $rows {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        lappend lines [string trimright "  [join $cells {  }]"]
+    }
+    join $lines \n
+}
+
+proc ::ossizer::cli::usage {} {
+    variable commands
+    return "usage: ossizer [join [dict keys $commands] |] ?--option value ...?, or ossizer help"
+}
+
+# ossizer help ?subcommand?
+proc ::ossizer::cli::help {args} {
+    variable commands
+    set args [lmap word $args {expr {$word in {--help -h} ? [continue] : $word}}]
+    if {[llength $args] > 1} {
+        error "help takes one subcommand at most, got [llength $args]"
+    }
+
+    # List the subcommands
+    if {[llength $args] == 0} {
+        set rows {}
+        dict for {command entry} $commands {
+            lappend rows [list $command [dict get $entry summary]]
+        }
+        lappend rows [list help "this list, or with a subcommand its options"]
+        set lines [list [usage] "" "Subcommands:" [columns $rows] ""]
+        lappend lines "ossizer SUBCOMMAND --help lists the options of one subcommand."
+        return [join $lines \n]
+    }
+
+    # List the arguments and options of one subcommand
+    set command [lindex $args 0]
+    set table [options_of $command]
+    set arguments [arguments_of $command]
+    set words [lmap entry $arguments {string toupper [lindex $entry 0]}]
+    set lines [list "usage: ossizer [join [concat $command $words] { }] ?--option value ...?" ""]
+    lappend lines "$command: [dict get $commands $command summary]" ""
+    if {[llength $arguments] > 0} {
+        set rows [lmap entry $arguments {list [string toupper [lindex $entry 0]] [lindex $entry 1]}]
+        lappend lines "Arguments:" [columns $rows] ""
+    }
+    set rows [list {option unit default "accepted form" meaning}]
+    foreach entry $table {
+        lassign $entry name kind default unit meaning absent
+        if {$default eq ""} {
+            set shown $absent
+        } elseif {$kind in {positives numbers}} {
+            set shown [join $default ,]
+        } else {
+            set shown $default
+        }
+        lappend rows [list --$name $unit $shown [form $kind] $meaning]
+    }
+    lappend lines "Options:" [columns $rows]
+    if {[dict exists $commands $command errors]} {
+        lappend lines "" "Errors (--eps_s to --eps_gFB) are those of (8) and must not be negative."
+    }
+    lappend lines "" "--help or -h anywhere after the subcommand prints this text and runs nothing."
+    join $lines \n
+}
+
+# Run a subcommand, or print its help when --help or -h is among its words
+proc ::ossizer::cli::run {command args} {
+    if {"--help" in $args || "-h" in $args} {
+        return [help $command]
+    }
+    $command {*}$args
 }
 
 proc ::ossizer::cli::error_set {options} {
@@ -197,10 +448,7 @@ proc ::ossizer::cli::table {header rows} {
 # ossizer budget
 proc ::ossizer::cli::budget {args} {
     variable paper
-    set options [parse budget $args {
-        {spec text ""} {dr positive ""} {fs positive ""} {fs-max positive ""}
-        {bw positive ""} {margin number 6}
-    }]
+    set options [parse budget $args]
     set options [conditions $options {dr fs bw}]
     set fs_max [expr {[dict exists $options fs-max] ? [dict get $options fs-max] : [dict get $options fs]}]
     set result [::ossizer::budget [dict get $options dr] [dict get $options fs] $fs_max \
@@ -262,8 +510,7 @@ proc ::ossizer::cli::budget {args} {
 
 # ossizer dr
 proc ::ossizer::cli::dr {args} {
-    set table [concat {{spec text ""} {fs positives ""} {bw positive ""}} [error_options]]
-    set options [conditions [parse dr $args $table] {fs bw}]
+    set options [conditions [parse dr $args] {fs bw}]
     set errors [error_set $options]
     set rows {}
     foreach fs [dict get $options fs] {
@@ -281,7 +528,7 @@ proc ::ossizer::cli::dr {args} {
 
 # ossizer epsg
 proc ::ossizer::cli::epsg {args} {
-    set options [parse epsg $args {{r-in positive ""} {r-out positive ""}}]
+    set options [parse epsg $args]
     foreach name {r-in r-out} {
         if {![dict exists $options $name]} {
             error "epsg needs --$name (ohm)"
@@ -371,13 +618,7 @@ proc ::ossizer::cli::signal_frequency {options samples} {
 
 # ossizer loop
 proc ::ossizer::cli::loop {args} {
-    set table [concat {
-        {spec text ""} {samples count 65536} {level numbers {-20 -6 -3 -2}} {fs positive ""}
-        {bw positive ""} {fsig positive ""} {seed seed 1} {runs count 1}
-        {a1 positive 1} {k2 positive 1} {window choice:kaiser|hann|rectangular kaiser}
-        {beta positive 20} {bits text ""}
-    } [error_options]]
-    set options [conditions [parse loop $args $table] {fs bw}]
+    set options [conditions [parse loop $args] {fs bw}]
     set errors [error_set $options]
     set samples [dict get $options samples]
     if {$samples < 16 || ($samples & ($samples - 1)) != 0} {
@@ -491,8 +732,7 @@ proc ::ossizer::cli::loop {args} {
 
 # ossizer ntf
 proc ::ossizer::cli::ntf {args} {
-    set table [concat {{spec text ""} {fs positive ""} {bw positive ""} {a1 positive 1} {k2 positive 1} {length count 8}} [error_options]]
-    set options [conditions [parse ntf $args $table] {fs bw}]
+    set options [conditions [parse ntf $args] {fs bw}]
     set errors [error_set $options]
     set fs [dict get $options fs]
     set gain [expr {2.0 / [dict get $options k2]}]
@@ -533,10 +773,7 @@ proc ::ossizer::cli::ntf {args} {
 
 # ossizer inband
 proc ::ossizer::cli::inband {args} {
-    set options [parse inband $args {
-        {spec text ""} {fs positive ""} {bw positive ""} {fsig positive ""}
-        {window choice:kaiser|hann|rectangular kaiser} {beta positive 20}
-    } {file}]
+    set options [parse inband $args]
     set options [conditions $options {fs bw}]
     set bits [read_bits [dict get $options file]]
     set fsig [signal_frequency $options [llength $bits]]

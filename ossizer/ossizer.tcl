@@ -12,16 +12,15 @@ foreach part {spec eq7 loop dft cli} {
     source [file join $::ossizer::home $part.tcl]
 }
 
+# Build the subcommands from the table of the command line
 namespace eval ::ossizer {
-    namespace export budget dr epsg loop ntf inband
-    namespace ensemble create -prefixes 0 -map {
-        budget ::ossizer::cli::budget
-        dr     ::ossizer::cli::dr
-        epsg   ::ossizer::cli::epsg
-        loop   ::ossizer::cli::loop
-        ntf    ::ossizer::cli::ntf
-        inband ::ossizer::cli::inband
+    namespace export budget dr epsg loop ntf inband help
+    set map [dict create help ::ossizer::cli::help]
+    foreach command [dict keys $::ossizer::cli::commands] {
+        dict set map $command [list ::ossizer::cli::run $command]
     }
+    namespace ensemble create -prefixes 0 -map $map
+    unset map command
 }
 
 package provide ossizer 0.1
