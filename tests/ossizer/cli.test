@@ -5,6 +5,8 @@ namespace import ::tcltest::*
 configure -verbose {pass body error}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root ossizer]
+package require ossizer
 set cases $root/tests/cases/ossizer
 set ossizer $root/bin/ossizer
 set scratch [file join $root build tests ossizer_cli]
@@ -217,6 +219,129 @@ test bits-no-name {--bits with an empty name is refused before the run} -body {
 test prefix-subcommand {a prefix of a subcommand is not taken for it} -body {
     refused [run prefix-subcommand e --r-in 2.9 --r-out 204e3] {unknown subcommand "e"}
 } -result $refusal
+
+# Help
+set commands [dict keys $::ossizer::cli::commands]
+
+# Judge a help call: exit status, stderr, files written
+proc quiet {call} {
+    list exit [dict get $call status] messages [dict get $call messages] written [dict get $call left]
+}
+
+set quiet {exit 0 messages {} written {}}
+
+# Split the option lines of a help text into their columns
+proc option_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^  --} $line]} {
+            lappend rows [regsub -all {\s{2,}} [string trim $line] \t]
+        }
+    }
+    lmap row $rows {split $row \t}
+}
+
+# Options that the parser knows, from its refusal of an unknown one
+proc parser_options {command} {
+    catch {::ossizer::cli::parse $command {--no-such-option 1}} message
+    if {![regexp {\(known: (.*)\)$} $message -> known]} {
+        return "no list of known options in: $message"
+    }
+    split [string map {", " " "} $known] " "
+}
+
+foreach form {--help help -h} {
+    test help-list$form "ossizer $form lists every subcommand on one line" -body {
+        set call [run help-list$form $form]
+        set lines [split [dict get $call output] \n]
+        set listed [lmap command [concat $commands help] {
+            llength [lsearch -all -regexp $lines "^  $command  +\\S"]
+        }]
+        list [quiet $call] $listed [regexp {^usage: ossizer budget\|} [dict get $call output]]
+    } -result [list $quiet [lrepeat [expr {[llength $commands] + 1}] 1] 1]
+}
+
+foreach command $commands {
+    test help-options-$command "$command --help gives unit, default, form and meaning of every option" -body {
+        set call [run help-options-$command $command --help]
+        set expected {}
+        foreach entry [::ossizer::cli::options_of $command] {
+            lassign $entry name kind default unit meaning absent
+            if {$default eq ""} {
+                set shown $absent
+            } elseif {$kind in {positives numbers}} {
+                set shown [join $default ,]
+            } else {
+                set shown $default
+            }
+            lappend expected [list --$name $unit $shown [::ossizer::cli::form $kind] $meaning]
+        }
+        set rows [option_rows [dict get $call output]]
+        list [quiet $call] [expr {$rows eq $expected ? "as the table" : $rows}] \
+            [expr {[lmap row $rows {lindex $row 0}] eq [parser_options $command] ? "as the parser" : [parser_options $command]}]
+    } -result [list $quiet "as the table" "as the parser"]
+
+    test help-command-$command "help $command prints the same as $command --help" -body {
+        set by_option [run help-command-$command-a $command --help]
+        set by_help [run help-command-$command-b help $command]
+        list [quiet $by_help] [expr {[dict get $by_help output] eq [dict get $by_option output]}]
+    } -result [list $quiet 1]
+}
+
+test help-arguments {inband --help names its bit file} -body {
+    set call [run help-arguments inband --help]
+    list [quiet $call] [regexp {usage: ossizer inband FILE } [dict get $call output]] \
+        [regexp -line {^  FILE  +bit file} [dict get $call output]]
+} -result [list $quiet 1 1]
+
+test help-wins-loop {--help after other options runs nothing and writes no bits} -body {
+    set call [run help-wins-loop loop --samples 64 --level -6 --bits out.bits --help]
+    list [quiet $call] [regexp {^usage: ossizer loop } [dict get $call output]]
+} -result [list $quiet 1]
+
+test help-wins-bad-option {-h beside an unknown option still gives the help} -body {
+    set call [run help-wins-bad-option budget --dr-min 60 -h]
+    list [quiet $call] [regexp {^usage: ossizer budget } [dict get $call output]]
+} -result [list $quiet 1]
+
+test help-wins-missing-value {--help as the value of --bits gives the help and writes nothing} -body {
+    set call [run help-wins-missing-value loop --bits --help]
+    list [quiet $call] [regexp {^usage: ossizer loop } [dict get $call output]]
+} -result [list $quiet 1]
+
+test help-unknown-subcommand {help of an unknown subcommand is refused} -body {
+    refused [run help-unknown-subcommand help size] {unknown subcommand "size": must be budget}
+} -result $refusal
+
+test help-two-subcommands {help of two subcommands is refused} -body {
+    refused [run help-two-subcommands help loop ntf] {help takes one subcommand at most, got 2}
+} -result $refusal
+
+test unknown-subcommand-help {--help after an unknown subcommand is refused} -body {
+    refused [run unknown-subcommand-help size --help] {unknown subcommand "size": must be budget}
+} -result $refusal
+
+# Option table entries
+set good {samples count 65536 - "samples in each run" ""}
+
+test entry-good {a complete entry is taken} -body {
+    ::ossizer::cli::check_entry loop $good
+} -result {}
+
+foreach {name entry pattern} {
+    entry-five-fields {samples count 65536 - "samples in each run"} {entry of 5 fields, not 6}
+    entry-no-meaning {samples count 65536 - "" ""} {--samples of loop has no unit or no meaning}
+    entry-no-unit {samples count 65536 "" "samples in each run" ""} {--samples of loop has no unit or no meaning}
+    entry-no-default {bits path "" - "bit file" ""} {--bits of loop has neither a default nor a rule}
+    entry-unknown-kind {samples counts 65536 - "samples in each run" ""} {--samples of loop: unknown option kind 'counts'}
+    entry-default-zero {samples count 0 - "samples in each run" ""} {--samples wants a whole number of 1 or more, got '0'}
+    entry-default-garbled {level numbers {-20 x} dBFS "input levels" ""} {--level wants a number, got 'x'}
+    entry-bad-name {{} count 1 - "samples in each run" ""} {bad option name ''}
+} {
+    test $name "a table entry the help cannot describe is refused ($name)" -body {
+        list [catch {::ossizer::cli::check_entry loop $entry} message] [regexp -- $pattern $message]
+    } -result {1 1}
+}
 
 # Calls that succeed
 test budget-defaults {budget with no arguments gives the eps_s row} -body {
