@@ -10,7 +10,7 @@ The main job of ossizer is the error budget for the specification:
 
     bin/ossizer budget
 
-It reads the DR target, fs and band of the row dr_eq7 from `signoff/si_bpdsm.limits.toml` and prints the largest eps_s, eps_g, eps_q, eps_F, eps_FB, eps_gF and eps_gFB that equations (7) and (8) of the paper allow with a margin of 6 dB, beside the paper's budget and the specification's memory-cell limits. The same tool evaluates (7) for given errors (`dr`), turns Table I's resistances into eps_g (`epsg`), runs the behavioural SI loop with its errors injected cell by cell (`loop`, with the peak current of every memory cell), finds the NTF zeros of the linear loop (`ntf`) and measures the in-band power of a bitstream (`inband`). doc/budget.md gives the allocation rule, the loop and every figure with the run that made it.
+It reads the DR target, fs and band of the row dr_eq7 from `signoff/si_bpdsm.limits.toml` and prints the largest eps_s, eps_g, eps_q, eps_F, eps_FB, eps_gF and eps_gFB that equations (7) and (8) of the paper allow with a margin of 6 dB, beside the paper's budget and the specification's memory-cell limits. The same tool evaluates (7) for given errors (`dr`), turns Table I's resistances into eps_g (`epsg`), runs the behavioural SI loop with its errors injected cell by cell (`loop`, with the peak current of every memory cell), finds the NTF zeros of the linear loop (`ntf`) and measures the in-band power of a bitstream (`inband`). doc/budget.md gives the allocation rule, the loop and every figure with the run that made it. `bin/ossizer help` lists the subcommands, and `bin/ossizer CMD --help` lists every option of one subcommand with its unit, default and accepted form.
 
 ## Set-up
 

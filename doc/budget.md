@@ -19,7 +19,7 @@ It reads the row dr_eq7 of `signoff/si_bpdsm.limits.toml` (DR of at least 60 dB 
 | `bin/ossizer ntf [--a1 X] [--k2 X] [errors]` | impulse responses of the linear loop, its NTF zeros beside those of (8), and its in-band NTF power beside the denominator of (7) |
 | `bin/ossizer inband FILE [--fsig HZ] [--window kaiser\|hann\|rectangular] [--beta B]` | signal, in-band noise, SNR and DR of a bit file |
 
-An error is given as a fraction (0.0025), a percentage (0.25%) or in ppm (28ppm). Numbers are read as decimals, so 010% is ten percent, and hexadecimal or binary forms are refused. (7) takes the magnitude of each error, so a negative error is refused. Compare a signed measurement with ossizer's prediction apart from the budget. Bad input gives one line on stderr and exit status 1, and no file is written.
+An error is given as a fraction (0.0025), a percentage (0.25%) or in ppm (28ppm). Numbers are read as decimals, so 010% is ten percent, and hexadecimal or binary forms are refused. (7) takes the magnitude of each error, so a negative error is refused. Compare a signed measurement with ossizer's prediction apart from the budget. Bad input gives one line on stderr and exit status 1, and no file is written. `--help` or `-h` after a subcommand prints its options with their units, defaults and accepted forms and runs nothing, even beside other options.
 
 ## Equations (7) and (8)
 
