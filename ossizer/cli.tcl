@@ -48,8 +48,8 @@ namespace eval ::ossizer::cli {
                 {fsig positive "" Hz "sine frequency" "three bins above fs/4"}
                 {seed seed 1 - "seed of the first run, which sets the sine's phase" ""}
                 {runs count 1 - "runs at each level, one seed each, with powers averaged" ""}
-                {a1 positive 1 - "input scaling of the first resonator" ""}
-                {k2 positive 1 - "input scaling of the second resonator" ""}
+                {a1 positive 1 - "scale of the first integrator A1 (input, DAC1, feedback)" ""}
+                {k2 positive 1 - "scale of the whole second resonator" ""}
                 {window choice:kaiser|hann|rectangular kaiser - "DFT window" ""}
                 {beta positive 20 - "beta of the Kaiser window" ""}
                 {bits path "" - "bit file of the first run of the first level" "not written"}
@@ -62,8 +62,8 @@ namespace eval ::ossizer::cli {
                 {spec path "" - "limits file read for fs and bw" signoff/si_bpdsm.limits.toml}
                 {fs positive "" Hz "sampling frequency" "row dr_eq7 of --spec"}
                 {bw positive "" Hz "signal band around fs/4" "row dr_eq7 of --spec"}
-                {a1 positive 1 - "input scaling of the first resonator" ""}
-                {k2 positive 1 - "input scaling of the second resonator" ""}
+                {a1 positive 1 - "scale of the first integrator A1 (input, DAC1, feedback)" ""}
+                {k2 positive 1 - "scale of the whole second resonator" ""}
                 {length count 8 - "samples of each impulse response printed" ""}
             }
         }
