@@ -120,6 +120,7 @@ suite memcell_figures tclsh tests/benches/memcell_figures.test
 suite integrator_figures tclsh tests/benches/integrator_figures.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
 suite step_study tclsh tests/benches/step_study.test
+suite compare_figures tclsh tests/benches/compare_figures.test
 step netlist make netlist
 suite steps tclsh tests/benches/steps.test
 step layout make layout
