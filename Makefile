@@ -19,7 +19,7 @@ OSSIZER_SOURCES := bin/ossizer $(wildcard ossizer/*.tcl)
 PAPER_ERRORS := --eps_s 0.25% --eps_g 0.35% --eps_q 0.35% --eps_F 0.5% --eps_FB 0.5% --eps_gF 1% --eps_gFB 1%
 
 .PHONY: all netlist layout signoff optable optable-check memcell-doc guard-ring budget budget-doc budget-check \
-	dft-cases acceptance test clean
+	dft-cases acceptance bench-loop test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -104,6 +104,11 @@ dft-cases:
 
 acceptance:
 	tclsh tests/ossizer/acceptance.tcl
+
+# Loop speed against a Python error-feedback loop; BENCH_PACKAGE=DIR times another copy of ossizer/
+BENCH_PACKAGE ?= ossizer
+bench-loop:
+	tclsh tests/ossizer/bench_loop.tcl --package $(BENCH_PACKAGE) --python /usr/bin/python3
 
 # Project checks
 guard-ring: $(LAYOUTS)
