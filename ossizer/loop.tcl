@@ -55,27 +55,32 @@ proc ::ossizer::loop::run {errors input args} {
     set shunt_f [expr {1.0 - [dict get $errors eps_gF]}]
     set shunt_fb [expr {1.0 - [dict get $errors eps_gFB]}]
 
+    # Start every cell from rest
     foreach cell $cells {
         set $cell 0.0
-        set last($cell) 0.0
-        set peak($cell) 0.0
-        set step($cell) 0.0
+        set trace($cell) {}
     }
+    set scale_b1 [expr {1.0 / $a1}]
     set y1 0.0
     set y2 0.0
     set bits {}
     set samples [llength $input]
     set n 0
+
+    # The two resonators are written out, not looped over by name, because a
+    # variable named at run time is looked up by hash on every access. Keep
+    # every product in the order written: one rounding changed flips later
+    # bits of the 1-bit loop and moves the DR figures of the acceptance test.
     foreach x $input {
         # phi1: A.b copies A.a, B.a takes A.a through F plus B.b
-        foreach r {1 2} scale_b [list [expr {1.0 / $a1}] 1.0] {
-            set out_a [expr {[set A${r}a] * $held * $transfer}]
-            set old [set A${r}b]
-            set A${r}b [expr {$out_a - $es * ($out_a - $old)}]
-            set target [expr {$out_a * $forward * $scale_b + [set B${r}b] * $held * $transfer * $shunt_f}]
-            set old [set B${r}a]
-            set B${r}a [expr {$target - $es * ($target - $old)}]
-        }
+        set out_a [expr {$A1a * $held * $transfer}]
+        set A1b [expr {$out_a - $es * ($out_a - $A1b)}]
+        set target [expr {$out_a * $forward * $scale_b1 + $B1b * $held * $transfer * $shunt_f}]
+        set B1a [expr {$target - $es * ($target - $B1a)}]
+        set out_a [expr {$A2a * $held * $transfer}]
+        set A2b [expr {$out_a - $es * ($out_a - $A2b)}]
+        set target [expr {$out_a * $forward + $B2b * $held * $transfer * $shunt_f}]
+        set B2a [expr {$target - $es * ($target - $B2a)}]
 
         # Quantizer on the held output of B2.a
         set v [expr {$B2a * $held}]
@@ -92,40 +97,57 @@ proc ::ossizer::loop::run {errors input args} {
         # phi2: A.a takes the resonator input plus A.b, B.b copies B.a
         set r1 [expr {$B1a * $held * $transfer}]
         set r2 [expr {$B2a * $held * $transfer}]
-        set outside1 [expr {$a1 * ($x - $y2)}]
-        set outside2 [expr {$k2 * (0.5 * $r1 + $y1)}]
-        set back1 [expr {-2.0 * $a1 * $r1 * $feedback}]
-        set back2 [expr {-2.0 * $r2 * $feedback}]
-        foreach r {1 2} outside [list $outside1 $outside2] back [list $back1 $back2] {
-            set target [expr {($outside + [set A${r}b] * $held * $transfer) * $shunt_fb + $back}]
-            set old [set A${r}a]
-            set A${r}a [expr {$target - $es * ($target - $old)}]
-            set target [expr {[set B${r}a] * $held * $transfer}]
-            set old [set B${r}b]
-            set B${r}b [expr {$target - $es * ($target - $old)}]
-        }
+        set target [expr {($a1 * ($x - $y2) + $A1b * $held * $transfer) * $shunt_fb - 2.0 * $a1 * $r1 * $feedback}]
+        set A1a [expr {$target - $es * ($target - $A1a)}]
+        set B1b [expr {$r1 - $es * ($r1 - $B1b)}]
+        set target [expr {($k2 * (0.5 * $r1 + $y1) + $A2b * $held * $transfer) * $shunt_fb - 2.0 * $r2 * $feedback}]
+        set A2a [expr {$target - $es * ($target - $A2a)}]
+        set B2b [expr {$r2 - $es * ($r2 - $B2b)}]
         set y2 $y1
         set y1 $y
 
-        # Peaks and steps of the stored currents
-        foreach cell $cells {
-            set value [set $cell]
-            set magnitude [expr {abs($value)}]
-            if {$magnitude > $peak($cell)} {
-                set peak($cell) $magnitude
-            }
-            set change [expr {abs($value - $last($cell))}]
-            if {$change > $step($cell)} {
-                set step($cell) $change
-            }
-            set last($cell) $value
-        }
+        # Record the stored currents
+        lappend trace(A1a) $A1a
+        lappend trace(A1b) $A1b
+        lappend trace(B1a) $B1a
+        lappend trace(B1b) $B1b
+        lappend trace(A2a) $A2a
+        lappend trace(A2b) $A2b
+        lappend trace(B2a) $B2a
+        lappend trace(B2b) $B2b
         incr n
         if {${-progress} && $n % 16384 == 0} {
             puts stderr "loop: $n of $samples samples"
         }
     }
-    return [dict create bits $bits peaks [array get peak] steps [array get step]]
+
+    # Peaks and steps of the stored currents, from rest
+    set peaks {}
+    set steps {}
+    foreach cell $cells {
+        set high 0.0
+        set low 0.0
+        set rise 0.0
+        set fall 0.0
+        set last 0.0
+        foreach value $trace($cell) {
+            if {$value > $high} {
+                set high $value
+            } elseif {$value < $low} {
+                set low $value
+            }
+            set change [expr {$value - $last}]
+            if {$change > $rise} {
+                set rise $change
+            } elseif {$change < $fall} {
+                set fall $change
+            }
+            set last $value
+        }
+        dict set peaks $cell [expr {max($high, -$low)}]
+        dict set steps $cell [expr {max($rise, -$fall)}]
+    }
+    return [dict create bits $bits peaks $peaks steps $steps]
 }
 
 # Impulse response of the linear loop: ntf from the quantizer error, stf from the input
@@ -178,6 +200,21 @@ proc ::ossizer::loop::evaluate {h zr zi} {
         incr n
     }
     return [list $fr $fi $dr $di $sr $si]
+}
+
+# NTF(z) alone from the impulse response h, by Horner's rule in w = 1/z
+proc ::ossizer::loop::value_at {h zr zi} {
+    set m [expr {$zr * $zr + $zi * $zi}]
+    set wr [expr {$zr / $m}]
+    set wi [expr {-$zi / $m}]
+    set fr 0.0
+    set fi 0.0
+    foreach value [lreverse $h] {
+        set next [expr {$fr * $wr - $fi * $wi + $value}]
+        set fi [expr {$fr * $wi + $fi * $wr}]
+        set fr $next
+    }
+    list $fr $fi
 }
 
 # The two NTF zeros nearest j
@@ -288,7 +325,7 @@ proc ::ossizer::loop::band_power {errors M args} {
         set weight [expr {$i == 0 || $i == $intervals ? 1.0 : ($i % 2 ? 4.0 : 2.0)}]
 
         # H on the unit circle, z = e^(j omega)
-        lassign [evaluate $h [expr {cos($omega)}] [expr {sin($omega)}]] hr hi
+        lassign [value_at $h [expr {cos($omega)}] [expr {sin($omega)}]] hr hi
         set actual [expr {$actual + $weight * ($hr * $hr + $hi * $hi)}]
         set ideal [expr {$ideal + $weight * 16.0 * cos($omega) ** 4}]
     }
