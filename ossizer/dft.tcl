@@ -2,6 +2,8 @@
 
 namespace eval ::ossizer::dft {
     variable windows {kaiser hann rectangular}
+    variable kept_windows
+    array set kept_windows {}
 }
 
 # Modified Bessel function I0 by its power series
@@ -20,29 +22,42 @@ proc ::ossizer::dft::bessel_i0 {x} {
 }
 
 # Symmetric window of n points
+#
+# A window is kept once made, because a run of several records of one length
+# needs the same window every time and the Kaiser window costs a Bessel series
+# per point.
 proc ::ossizer::dft::window {kind n beta} {
+    variable kept_windows
+    set key [list $kind $n $beta]
+    if {[info exists kept_windows($key)]} {
+        return $kept_windows($key)
+    }
+
+    # Make the first half and centre, then mirror it
     set w {}
+    set first [expr {($n + 1) / 2}]
     switch -- $kind {
         kaiser {
             set scale [bessel_i0 $beta]
-            for {set i 0} {$i < $n} {incr i} {
+            for {set i 0} {$i < $first} {incr i} {
                 set t [expr {2.0 * $i / ($n - 1) - 1.0}]
                 lappend w [expr {[bessel_i0 [expr {$beta * sqrt(max(0.0, 1.0 - $t * $t))}]] / $scale}]
             }
         }
         hann {
-            for {set i 0} {$i < $n} {incr i} {
+            for {set i 0} {$i < $first} {incr i} {
                 lappend w [expr {0.5 - 0.5 * cos(2.0 * acos(-1) * $i / ($n - 1))}]
             }
         }
         rectangular {
-            set w [lrepeat $n 1.0]
+            set w [lrepeat $first 1.0]
         }
         default {
             error "unknown window '$kind' (kaiser, hann or rectangular)"
         }
     }
-    return $w
+    lappend w {*}[lreverse [lrange $w 0 [expr {$n / 2 - 1}]]]
+    set kept_windows($key) $w
 }
 
 # Bins on each side of a tone's centre that hold its main lobe
@@ -62,8 +77,18 @@ proc ::ossizer::dft::lobe {kind beta} {
 }
 
 # Radix-2 complex FFT of two lists, the real and imaginary parts
-proc ::ossizer::dft::fft {re im} {
+#
+# Given a list of wanted bins, only the butterflies that lead to them are done
+# and every other bin is left unfinished. Stage by stage these are the indices
+# of the wanted bins modulo half the span, so a narrow band skips nearly all of
+# the later stages.
+proc ::ossizer::dft::fft {re im {wanted {}}} {
     set n [llength $re]
+    foreach bin $wanted {
+        if {![string is integer -strict $bin] || $bin < 0 || $bin >= $n} {
+            error "bin '$bin' lies outside an FFT of $n points"
+        }
+    }
 
     # Reorder by bit-reversed index
     set j 0
@@ -89,7 +114,15 @@ proc ::ossizer::dft::fft {re im} {
     for {set span 2} {$span <= $n} {set span [expr {$span * 2}]} {
         set half [expr {$span / 2}]
         set angle [expr {-2.0 * $pi / $span}]
-        for {set k 0} {$k < $half} {incr k} {
+        if {[llength $wanted]} {
+            set indices [lsort -integer -unique [lmap bin $wanted {expr {$bin % $half}}]]
+        } else {
+            set indices {}
+            for {set k 0} {$k < $half} {incr k} {
+                lappend indices $k
+            }
+        }
+        foreach k $indices {
             set wr [expr {cos($angle * $k)}]
             set wi [expr {sin($angle * $k)}]
             for {set i $k} {$i < $n} {incr i $span} {
@@ -106,6 +139,52 @@ proc ::ossizer::dft::fft {re im} {
                 lset im $i [expr {$ui + $ti}]
             }
         }
+    }
+    return [list $re $im]
+}
+
+# Bins first to last of the DFT of a real record of even length n
+#
+# The even samples go in as the real part and the odd ones as the imaginary
+# part of a complex FFT of n/2 points, whose bins Z[k] and Z[n/2 - k] are then
+# split into the transforms E and O of the two halves: X[k] = E[k] + W^k O[k],
+# with E = (Z[k] + Z*[n/2 - k])/2, O = -j (Z[k] - Z*[n/2 - k])/2 and
+# W = e^(-2 pi j/n).
+proc ::ossizer::dft::real_bins {x first last} {
+    set n [llength $x]
+    set half [expr {$n / 2}]
+    if {$n < 2 || $n % 2 || $first < 0 || $last > $half || $first > $last} {
+        error "bins $first to $last do not lie within 0 to $half of a real record of $n samples"
+    }
+    set zr {}
+    set zi {}
+    foreach {even odd} $x {
+        lappend zr $even
+        lappend zi $odd
+    }
+    set wanted {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend wanted [expr {$k % $half}] [expr {($half - $k) % $half}]
+    }
+    lassign [fft $zr $zi $wanted] zr zi
+
+    # Split the bins asked for, taking Z[n/2] as Z[0]
+    set pi [expr {acos(-1)}]
+    set re {}
+    set im {}
+    for {set k $first} {$k <= $last} {incr k} {
+        set ar [lindex $zr [expr {$k % $half}]]
+        set ai [lindex $zi [expr {$k % $half}]]
+        set br [lindex $zr [expr {($half - $k) % $half}]]
+        set bi [expr {-[lindex $zi [expr {($half - $k) % $half}]]}]
+        set er [expr {($ar + $br) / 2.0}]
+        set ei [expr {($ai + $bi) / 2.0}]
+        set or [expr {($ai - $bi) / 2.0}]
+        set oi [expr {($br - $ar) / 2.0}]
+        set wr [expr {cos(2.0 * $pi * $k / $n)}]
+        set wi [expr {-sin(2.0 * $pi * $k / $n)}]
+        lappend re [expr {$er + $wr * $or - $wi * $oi}]
+        lappend im [expr {$ei + $wr * $oi + $wi * $or}]
     }
     return [list $re $im]
 }
@@ -149,34 +228,38 @@ proc ::ossizer::dft::check_band {n fs bw fsig window beta} {
 proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
     set n [llength $samples]
     check_band $n $fs $bw $fsig $window $beta
-    foreach value $samples {
+
+    # Check each distinct sample once; a bit record holds only two
+    foreach value [lsort -unique $samples] {
         if {![::ossizer::is_number $value]} {
             error "the record holds a sample that is not a number: '$value'"
         }
     }
 
-    # Windowed transform
+    # Windowed transform of the band
     set w [window $window $n $beta]
     set power 0.0
-    set re {}
+    set windowed {}
     foreach x $samples weight $w {
-        lappend re [expr {$x * $weight}]
+        lappend windowed [expr {$x * $weight}]
         set power [expr {$power + $weight * $weight}]
     }
-    lassign [fft $re [lrepeat $n 0.0]] re im
     set scale [expr {2.0 / ($n * $power)}]
-
-    # Sum the bins of the band
     set centre [expr {$n / 4}]
     set reach [expr {int(floor($bw / 2.0 * $n / $fs))}]
+    set low [expr {$centre - $reach}]
+    lassign [real_bins $windowed $low [expr {$centre + $reach}]] re im
+
+    # Sum the bins of the band
     set tone [expr {int(round($fsig * $n / $fs))}]
     set lobe [lobe $window $beta]
     set signal 0.0
     set noise 0.0
     set band_bins 0
     set signal_bins 0
-    for {set k [expr {$centre - $reach}]} {$k <= $centre + $reach} {incr k} {
-        set p [expr {$scale * ([lindex $re $k] ** 2 + [lindex $im $k] ** 2)}]
+    set k $low
+    foreach bin_re $re bin_im $im {
+        set p [expr {$scale * ($bin_re ** 2 + $bin_im ** 2)}]
         incr band_bins
         if {abs($k - $tone) <= $lobe} {
             set signal [expr {$signal + $p}]
@@ -184,6 +267,7 @@ proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
         } else {
             set noise [expr {$noise + $p}]
         }
+        incr k
     }
     if {$noise <= 0} {
         error "the band holds no noise power, so no SNR or DR can be given"

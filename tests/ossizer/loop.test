@@ -71,6 +71,17 @@ test zeros-apart {zeros that lie apart are found each to 1e-9} -body {
         [near [lindex $second 0] 0.02 1e-9] [near [lindex $second 1] 0.98 1e-9]
 } -result {1 1 1 1}
 
+test value-at {Horner's rule gives the value of the series that the zero search uses} -body {
+    set h [ossizer::loop::impulse [ossizer::errors eps_s 0.01 eps_gF 0.02] ntf 400]
+    set worst 0.0
+    foreach {zr zi} {0.0 1.0 0.7071 0.7071 -0.3 0.95 1.2 -0.4} {
+        lassign [ossizer::loop::evaluate $h $zr $zi] fr fi
+        lassign [ossizer::loop::value_at $h $zr $zi] vr vi
+        set worst [expr {max($worst, hypot($fr - $vr, $fi - $vi) / hypot($fr, $fi))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
 # Peaks against a hand calculation: at fs/4 the linear loop holds
 # B1 = z^-1 (1 - z^-2) X, so |B1| = 2 A, and A1 = (1 - z^-1) B1, so |A1| = 2 sqrt(2) A
 test peaks-hand {peaks of B1 and A1 are 2 A and 2 sqrt(2) A at fs/4} -body {
@@ -142,6 +153,74 @@ test fft-direct {the FFT equals a direct DFT of 16 points} -body {
     }
     expr {$worst < 1e-12}
 } -result 1
+
+test fft-wanted {an FFT cut to a few bins gives those bins exactly as the whole FFT} -body {
+    set re {}
+    set im {}
+    for {set i 0} {$i < 64} {incr i} {
+        lappend re [expr {sin(0.3 * $i) + 0.01 * $i}]
+        lappend im [expr {cos(1.1 * $i)}]
+    }
+    lassign [ossizer::dft::fft $re $im] whole_re whole_im
+    lassign [ossizer::dft::fft $re $im {5 31 32 63}] cut_re cut_im
+    lmap k {5 31 32 63} {
+        expr {[lindex $cut_re $k] == [lindex $whole_re $k] && [lindex $cut_im $k] == [lindex $whole_im $k]}
+    }
+} -result {1 1 1 1}
+
+test fft-wanted-outside {a wanted bin past the last one or garbled is refused} -body {
+    set zeros [lrepeat 16 0.0]
+    list [catch {ossizer::dft::fft $zeros $zeros {15}}] \
+        [catch {ossizer::dft::fft $zeros $zeros {16}} message] $message \
+        [catch {ossizer::dft::fft $zeros $zeros {-1}}] \
+        [catch {ossizer::dft::fft $zeros $zeros {3x}}]
+} -result {0 1 {bin '16' lies outside an FFT of 16 points} 1 1}
+
+test real-bins-direct {the bins of a real record equal a direct DFT, in both halves of the band} -body {
+    set x {}
+    for {set i 0} {$i < 32} {incr i} {
+        lappend x [expr {cos(0.7 * $i) + 0.2 * $i - 0.01 * $i * $i}]
+    }
+    set worst 0.0
+    foreach {first last} {0 16 5 9 16 16} {
+        lassign [ossizer::dft::real_bins $x $first $last] fr fi
+        for {set k $first} {$k <= $last} {incr k} {
+            set dr 0.0
+            set di 0.0
+            for {set i 0} {$i < 32} {incr i} {
+                set dr [expr {$dr + [lindex $x $i] * cos(2 * acos(-1) * $k * $i / 32)}]
+                set di [expr {$di - [lindex $x $i] * sin(2 * acos(-1) * $k * $i / 32)}]
+            }
+            set got [expr {$k - $first}]
+            set worst [expr {max($worst, hypot($dr - [lindex $fr $got], $di - [lindex $fi $got]))}]
+        }
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test real-bins-range {bins past n/2, below 0 or reversed, and a record of odd length are refused} -body {
+    set x [lrepeat 16 1.0]
+    list [catch {ossizer::dft::real_bins $x 0 8}] [catch {ossizer::dft::real_bins $x 0 9}] \
+        [catch {ossizer::dft::real_bins $x -1 3}] [catch {ossizer::dft::real_bins $x 5 4}] \
+        [catch {ossizer::dft::real_bins [lrepeat 15 1.0] 0 3}]
+} -result {0 1 1 1 1}
+
+test window-mirror {windows made by halves equal the direct formula at odd and even lengths} -body {
+    set worst 0.0
+    foreach n {7 8} {
+        set kaiser [ossizer::dft::window kaiser $n 20]
+        set hann [ossizer::dft::window hann $n 0]
+        for {set i 0} {$i < $n} {incr i} {
+            set t [expr {2.0 * $i / ($n - 1) - 1.0}]
+            set direct [expr {[ossizer::dft::bessel_i0 [expr {20.0 * sqrt(max(0.0, 1.0 - $t * $t))}]] / [ossizer::dft::bessel_i0 20]}]
+            set worst [expr {max($worst, abs([lindex $kaiser $i] - $direct))}]
+            set direct [expr {0.5 - 0.5 * cos(2.0 * acos(-1) * $i / ($n - 1))}]
+            set worst [expr {max($worst, abs([lindex $hann $i] - $direct))}]
+        }
+    }
+    list [llength [ossizer::dft::window kaiser 7 20]] [llength [ossizer::dft::window rectangular 7 0]] \
+        [expr {$worst < 1e-15}] [expr {[ossizer::dft::window kaiser 8 20] eq $kaiser}]
+} -result {7 7 1 1}
 
 test bessel {I0(1) from its series} -body {
     format %.12f [ossizer::dft::bessel_i0 1.0]
