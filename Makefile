@@ -105,7 +105,7 @@ dft-cases:
 acceptance:
 	tclsh tests/ossizer/acceptance.tcl
 
-# Loop speed against a Python error-feedback loop; BENCH_PACKAGE=DIR times another copy of ossizer/
+# Loop speed against a Python error-feedback loop, of ossizer/ or of BENCH_PACKAGE=DIR
 BENCH_PACKAGE ?= ossizer
 bench-loop:
 	tclsh tests/ossizer/bench_loop.tcl --package $(BENCH_PACKAGE) --python /usr/bin/python3

@@ -229,7 +229,7 @@ proc ::ossizer::dft::inband {samples fs bw fsig window beta} {
     set n [llength $samples]
     check_band $n $fs $bw $fsig $window $beta
 
-    # Check each distinct sample once; a bit record holds only two
+    # Check each distinct sample once, as a bit record holds only two
     foreach value [lsort -unique $samples] {
         if {![::ossizer::is_number $value]} {
             error "the record holds a sample that is not a number: '$value'"

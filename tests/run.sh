@@ -91,6 +91,14 @@ extracted_check() {
     tclsh tests/extracted/check.tcl build/tests/extracted_run.log build/spec.json
 }
 
+# Run the loop benchmark to its ratio line, judging no speed
+bench_loop() {
+    make bench-loop > build/tests/bench_loop_run.log 2>&1
+    local status=$?
+    cat build/tests/bench_loop_run.log
+    [ "$status" -eq 0 ] && grep -q '^ratio of the Tcl loop to the Python loop: [0-9]' build/tests/bench_loop_run.log
+}
+
 # Judge signoff by its last line: PASS, or OPEN with every failure pending
 signoff_whole() {
     signoff run signoff/si_bpdsm.toml
@@ -111,6 +119,8 @@ suite ossizer_cli tclsh tests/ossizer/cli.test
 step budget-check make budget-check
 step dft_numpy /usr/bin/python3 -m pytest -q -p no:cacheprovider tests/dft
 suite acceptance tclsh tests/ossizer/acceptance.tcl
+suite bench_loop tclsh tests/ossizer/bench_loop.test
+step bench-loop bench_loop
 suite params tclsh tests/xschem/params_test.tcl
 suite optable tclsh tests/optable/optable.test
 suite guard_ring tests/guard_ring/run.sh

@@ -8,8 +8,8 @@ import time
 
 import numpy as np
 
-# Quantizer of 9 levels over +-1; with the NTF's taps of 2 and 1 the loop input
-# stays within 0.1 + 1.5 steps, so the quantizer never overloads
+# Quantizer of 9 levels over +-1. The NTF's taps of 2 and 1 keep the loop
+# input of a -20 dBFS sine within 0.1 plus three half steps, well inside them.
 STEP = 0.25
 
 
@@ -28,9 +28,15 @@ def error_feedback(x):
     return y, e[4:]
 
 
+def check_no_overload(e):
+    largest = float(np.max(np.abs(e)))
+    if largest > STEP / 2:
+        raise ValueError(f"quantization error {largest:.4f} exceeds half a step, the loop overloaded")
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: bench_loop.py SAMPLES RUNS")
+    if len(sys.argv) != 3 or not all(word.isdigit() and int(word) > 0 for word in sys.argv[1:]):
+        sys.exit("usage: bench_loop.py SAMPLES RUNS, both counts of 1 or more")
     samples = int(sys.argv[1])
     runs = int(sys.argv[2])
 
@@ -48,9 +54,10 @@ def main():
         seconds.append(time.process_time() - start)
 
     # Refuse a loop that overloaded its quantizer
-    largest = float(np.max(np.abs(e)))
-    if largest > STEP / 2 + 1e-12:
-        sys.exit(f"python: quantization error {largest:.3f} exceeds half a step, the loop overloaded")
+    try:
+        check_no_overload(e)
+    except ValueError as problem:
+        sys.exit(f"python: {problem}")
 
     median = statistics.median(seconds)
     print(f"python loop: {samples} samples, median of {runs} runs {median:.3f} s, {samples / median:.0f} samples per second")

@@ -57,7 +57,8 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `budget-doc` | the budget tables and the study tables of the loop (attempts, error sets, peaks, speed), spliced into `doc/budget.md` (a few minutes) |
 | `acceptance` | the use case 1 acceptance test: NTF zeros against (8) within 5 %, loop DR against (7) within 3 dB |
 | `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
-| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check and the acceptance test, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check and the arithmetic of the memory-cell and integrator benches, the builds, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q and the common-mode gain, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
+| `bench-loop` | samples per second of the behavioural loop (65536 samples, no errors) and of a Python error-feedback loop of (1 + z^-2)^2 run by `/usr/bin/python3`, and their ratio (doc/ci.md, Loop benchmark). `BENCH_PACKAGE=DIR` times another copy of `ossizer/` |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check and the arithmetic of the memory-cell and integrator benches, the builds, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q and the common-mode gain, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
 
 ## Cells
 
