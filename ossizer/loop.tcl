@@ -58,7 +58,11 @@ proc ::ossizer::loop::run {errors input args} {
     # Start every cell from rest
     foreach cell $cells {
         set $cell 0.0
-        set trace($cell) {}
+        set last_$cell 0.0
+        set high_$cell 0.0
+        set low_$cell 0.0
+        set rise_$cell 0.0
+        set fall_$cell 0.0
     }
     set scale_b1 [expr {1.0 / $a1}]
     set y1 0.0
@@ -67,10 +71,10 @@ proc ::ossizer::loop::run {errors input args} {
     set samples [llength $input]
     set n 0
 
-    # The two resonators are written out, not looped over by name, because a
-    # variable named at run time is looked up by hash on every access. Keep
-    # every product in the order written: one rounding changed flips later
-    # bits of the 1-bit loop and moves the DR figures of the acceptance test.
+    # The cells are written out, not looped over by name, because a variable
+    # named at run time is looked up by hash on every access. Keep every
+    # product in the order written: one rounding changed flips later bits of
+    # the 1-bit loop and moves the DR figures of the acceptance test.
     foreach x $input {
         # phi1: A.b copies A.a, B.a takes A.a through F plus B.b
         set out_a [expr {$A1a * $held * $transfer}]
@@ -106,15 +110,40 @@ proc ::ossizer::loop::run {errors input args} {
         set y2 $y1
         set y1 $y
 
-        # Record the stored currents
-        lappend trace(A1a) $A1a
-        lappend trace(A1b) $A1b
-        lappend trace(B1a) $B1a
-        lappend trace(B1b) $B1b
-        lappend trace(A2a) $A2a
-        lappend trace(A2b) $A2b
-        lappend trace(B2a) $B2a
-        lappend trace(B2b) $B2b
+        # Extremes of each stored current and of its step, compared signed
+        # because abs() and max() are command calls that would double the time
+        if {$A1a > $high_A1a} {set high_A1a $A1a} elseif {$A1a < $low_A1a} {set low_A1a $A1a}
+        set change [expr {$A1a - $last_A1a}]
+        if {$change > $rise_A1a} {set rise_A1a $change} elseif {$change < $fall_A1a} {set fall_A1a $change}
+        set last_A1a $A1a
+        if {$A1b > $high_A1b} {set high_A1b $A1b} elseif {$A1b < $low_A1b} {set low_A1b $A1b}
+        set change [expr {$A1b - $last_A1b}]
+        if {$change > $rise_A1b} {set rise_A1b $change} elseif {$change < $fall_A1b} {set fall_A1b $change}
+        set last_A1b $A1b
+        if {$B1a > $high_B1a} {set high_B1a $B1a} elseif {$B1a < $low_B1a} {set low_B1a $B1a}
+        set change [expr {$B1a - $last_B1a}]
+        if {$change > $rise_B1a} {set rise_B1a $change} elseif {$change < $fall_B1a} {set fall_B1a $change}
+        set last_B1a $B1a
+        if {$B1b > $high_B1b} {set high_B1b $B1b} elseif {$B1b < $low_B1b} {set low_B1b $B1b}
+        set change [expr {$B1b - $last_B1b}]
+        if {$change > $rise_B1b} {set rise_B1b $change} elseif {$change < $fall_B1b} {set fall_B1b $change}
+        set last_B1b $B1b
+        if {$A2a > $high_A2a} {set high_A2a $A2a} elseif {$A2a < $low_A2a} {set low_A2a $A2a}
+        set change [expr {$A2a - $last_A2a}]
+        if {$change > $rise_A2a} {set rise_A2a $change} elseif {$change < $fall_A2a} {set fall_A2a $change}
+        set last_A2a $A2a
+        if {$A2b > $high_A2b} {set high_A2b $A2b} elseif {$A2b < $low_A2b} {set low_A2b $A2b}
+        set change [expr {$A2b - $last_A2b}]
+        if {$change > $rise_A2b} {set rise_A2b $change} elseif {$change < $fall_A2b} {set fall_A2b $change}
+        set last_A2b $A2b
+        if {$B2a > $high_B2a} {set high_B2a $B2a} elseif {$B2a < $low_B2a} {set low_B2a $B2a}
+        set change [expr {$B2a - $last_B2a}]
+        if {$change > $rise_B2a} {set rise_B2a $change} elseif {$change < $fall_B2a} {set fall_B2a $change}
+        set last_B2a $B2a
+        if {$B2b > $high_B2b} {set high_B2b $B2b} elseif {$B2b < $low_B2b} {set low_B2b $B2b}
+        set change [expr {$B2b - $last_B2b}]
+        if {$change > $rise_B2b} {set rise_B2b $change} elseif {$change < $fall_B2b} {set fall_B2b $change}
+        set last_B2b $B2b
         incr n
         if {${-progress} && $n % 16384 == 0} {
             puts stderr "loop: $n of $samples samples"
@@ -125,27 +154,8 @@ proc ::ossizer::loop::run {errors input args} {
     set peaks {}
     set steps {}
     foreach cell $cells {
-        set high 0.0
-        set low 0.0
-        set rise 0.0
-        set fall 0.0
-        set last 0.0
-        foreach value $trace($cell) {
-            if {$value > $high} {
-                set high $value
-            } elseif {$value < $low} {
-                set low $value
-            }
-            set change [expr {$value - $last}]
-            if {$change > $rise} {
-                set rise $change
-            } elseif {$change < $fall} {
-                set fall $change
-            }
-            set last $value
-        }
-        dict set peaks $cell [expr {max($high, -$low)}]
-        dict set steps $cell [expr {max($rise, -$fall)}]
+        dict set peaks $cell [expr {max([set high_$cell], -[set low_$cell])}]
+        dict set steps $cell [expr {max([set rise_$cell], -[set fall_$cell])}]
     }
     return [dict create bits $bits peaks $peaks steps $steps]
 }
