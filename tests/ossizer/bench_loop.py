@@ -47,8 +47,7 @@ def main():
 
     # Time each run of the loop alone, in CPU seconds as on the Tcl side
     seconds = []
-    for run in range(runs):
-        print(f"python: run {run + 1} of {runs}", file=sys.stderr)
+    for _ in range(runs):
         start = time.process_time()
         y, e = error_feedback(x)
         seconds.append(time.process_time() - start)

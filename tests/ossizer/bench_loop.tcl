@@ -49,6 +49,7 @@ proc cpu_seconds {} {
     expr {$nanoseconds / 1e9}
 }
 
+# Median of a list of numbers
 proc median {values} {
     set sorted [lsort -real $values]
     set middle [expr {[llength $sorted] / 2}]
@@ -58,37 +59,43 @@ proc median {values} {
     expr {([lindex $sorted $middle - 1] + [lindex $sorted $middle]) / 2.0}
 }
 
-# Time the loop without errors and the in-band DFT of its bits
+# Time the Tcl loop without errors, the in-band DFT of its bits and the
+# Python loop run by run, so that each ratio pairs runs made close together
 set fs 8e6
 set bw 1e4
 set fsig [expr {$fs / 4.0 + 3.0 * $fs / $samples}]
 set input [ossizer::loop::sine $samples -20 $fsig $fs 1]
 set loop_times {}
 set dft_times {}
+set python_rates {}
+set ratios {}
 for {set run 1} {$run <= $runs} {incr run} {
-    puts stderr "tcl: run $run of $runs"
+    puts stderr "bench_loop: run $run of $runs"
     set start [cpu_seconds]
     set bits [dict get [ossizer::loop::run [ossizer::errors] $input] bits]
-    lappend loop_times [expr {[cpu_seconds] - $start}]
+    set seconds [expr {[cpu_seconds] - $start}]
+    lappend loop_times $seconds
     set start [cpu_seconds]
     ossizer::dft::inband $bits $fs $bw $fsig kaiser 20
     lappend dft_times [expr {[cpu_seconds] - $start}]
-}
-set loop_rate [expr {$samples / [median $loop_times]}]
-set dft_rate [expr {$samples / [median $dft_times]}]
-puts [format "tcl loop: %d samples, median of %d runs %.3f s, %.0f samples per second" \
-    $samples $runs [median $loop_times] $loop_rate]
-puts [format "tcl in-band DFT: %d samples, first run %.3f s, median of %d runs %.3f s, %.0f samples per second" \
-    $samples [lindex $dft_times 0] $runs [median $dft_times] $dft_rate]
 
-# Run the Python loop and read its rate
-if {[catch {exec $python [file join $root tests ossizer bench_loop.py] $samples $runs 2>@ stderr} text]} {
-    puts stderr "bench_loop: the Python loop failed: $text"
-    exit 1
+    # Python's median of three runs
+    if {[catch {exec $python [file join $root tests ossizer bench_loop.py] $samples 3 2>@ stderr} text]} {
+        puts stderr "bench_loop: the Python loop failed: $text"
+        exit 1
+    }
+    if {![regexp {python loop: .*, ([0-9.]+) samples per second} $text -> rate] || $rate <= 0} {
+        puts stderr "bench_loop: no rate in the output of the Python loop: $text"
+        exit 1
+    }
+    lappend python_rates $rate
+    lappend ratios [expr {$samples / $seconds / $rate}]
 }
-puts $text
-if {![regexp {python loop: .*, ([0-9.]+) samples per second} $text -> python_rate] || $python_rate <= 0} {
-    puts stderr "bench_loop: no rate in the output of the Python loop"
-    exit 1
-}
-puts [format "ratio of the Tcl loop to the Python loop: %.4f" [expr {$loop_rate / $python_rate}]]
+
+puts [format "tcl loop: %d samples, median of %d runs %.3f s, %.0f samples per second" \
+    $samples $runs [median $loop_times] [expr {$samples / [median $loop_times]}]]
+puts [format "tcl in-band DFT: %d samples, first run %.3f s, median of %d runs %.3f s, %.0f samples per second" \
+    $samples [lindex $dft_times 0] $runs [median $dft_times] [expr {$samples / [median $dft_times]}]]
+puts [format "python loop: %d samples, median of %d runs %.0f samples per second" \
+    $samples $runs [median $python_rates]]
+puts [format "ratio of the Tcl loop to the Python loop: %.4f, median of %d paired runs" [median $ratios] $runs]

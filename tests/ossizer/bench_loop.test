@@ -26,7 +26,7 @@ test one-run {a run prints the rate of each side and their ratio} -body {
     lassign [bench --runs 1] status output
     list $status [regexp {tcl loop: 65536 samples, .* [0-9]+ samples per second} $output] \
         [regexp {python loop: 65536 samples, .* [0-9]+ samples per second} $output] \
-        [regexp {\nratio of the Tcl loop to the Python loop: [0-9]+\.[0-9]{4}$} $output]
+        [regexp {\nratio of the Tcl loop to the Python loop: [0-9]+\.[0-9]{4}, median of 1 paired runs$} $output]
 } -result {0 1 1 1}
 
 test no-package {a folder without ossizer.tcl is refused} -body {
