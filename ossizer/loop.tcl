@@ -55,27 +55,36 @@ proc ::ossizer::loop::run {errors input args} {
     set shunt_f [expr {1.0 - [dict get $errors eps_gF]}]
     set shunt_fb [expr {1.0 - [dict get $errors eps_gFB]}]
 
+    # Start every cell from rest
     foreach cell $cells {
         set $cell 0.0
-        set last($cell) 0.0
-        set peak($cell) 0.0
-        set step($cell) 0.0
+        set last_$cell 0.0
+        set high_$cell 0.0
+        set low_$cell 0.0
+        set rise_$cell 0.0
+        set fall_$cell 0.0
     }
+    set scale_b1 [expr {1.0 / $a1}]
     set y1 0.0
     set y2 0.0
     set bits {}
     set samples [llength $input]
     set n 0
+
+    # The cells are written out, not looped over by name, because a variable
+    # named at run time is looked up by hash on every access. Keep every
+    # product in the order written: one rounding changed flips later bits of
+    # the 1-bit loop and moves the DR figures of the acceptance test.
     foreach x $input {
         # phi1: A.b copies A.a, B.a takes A.a through F plus B.b
-        foreach r {1 2} scale_b [list [expr {1.0 / $a1}] 1.0] {
-            set out_a [expr {[set A${r}a] * $held * $transfer}]
-            set old [set A${r}b]
-            set A${r}b [expr {$out_a - $es * ($out_a - $old)}]
-            set target [expr {$out_a * $forward * $scale_b + [set B${r}b] * $held * $transfer * $shunt_f}]
-            set old [set B${r}a]
-            set B${r}a [expr {$target - $es * ($target - $old)}]
-        }
+        set out_a [expr {$A1a * $held * $transfer}]
+        set A1b [expr {$out_a - $es * ($out_a - $A1b)}]
+        set target [expr {$out_a * $forward * $scale_b1 + $B1b * $held * $transfer * $shunt_f}]
+        set B1a [expr {$target - $es * ($target - $B1a)}]
+        set out_a [expr {$A2a * $held * $transfer}]
+        set A2b [expr {$out_a - $es * ($out_a - $A2b)}]
+        set target [expr {$out_a * $forward + $B2b * $held * $transfer * $shunt_f}]
+        set B2a [expr {$target - $es * ($target - $B2a)}]
 
         # Quantizer on the held output of B2.a
         set v [expr {$B2a * $held}]
@@ -92,40 +101,63 @@ proc ::ossizer::loop::run {errors input args} {
         # phi2: A.a takes the resonator input plus A.b, B.b copies B.a
         set r1 [expr {$B1a * $held * $transfer}]
         set r2 [expr {$B2a * $held * $transfer}]
-        set outside1 [expr {$a1 * ($x - $y2)}]
-        set outside2 [expr {$k2 * (0.5 * $r1 + $y1)}]
-        set back1 [expr {-2.0 * $a1 * $r1 * $feedback}]
-        set back2 [expr {-2.0 * $r2 * $feedback}]
-        foreach r {1 2} outside [list $outside1 $outside2] back [list $back1 $back2] {
-            set target [expr {($outside + [set A${r}b] * $held * $transfer) * $shunt_fb + $back}]
-            set old [set A${r}a]
-            set A${r}a [expr {$target - $es * ($target - $old)}]
-            set target [expr {[set B${r}a] * $held * $transfer}]
-            set old [set B${r}b]
-            set B${r}b [expr {$target - $es * ($target - $old)}]
-        }
+        set target [expr {($a1 * ($x - $y2) + $A1b * $held * $transfer) * $shunt_fb - 2.0 * $a1 * $r1 * $feedback}]
+        set A1a [expr {$target - $es * ($target - $A1a)}]
+        set B1b [expr {$r1 - $es * ($r1 - $B1b)}]
+        set target [expr {($k2 * (0.5 * $r1 + $y1) + $A2b * $held * $transfer) * $shunt_fb - 2.0 * $r2 * $feedback}]
+        set A2a [expr {$target - $es * ($target - $A2a)}]
+        set B2b [expr {$r2 - $es * ($r2 - $B2b)}]
         set y2 $y1
         set y1 $y
 
-        # Peaks and steps of the stored currents
-        foreach cell $cells {
-            set value [set $cell]
-            set magnitude [expr {abs($value)}]
-            if {$magnitude > $peak($cell)} {
-                set peak($cell) $magnitude
-            }
-            set change [expr {abs($value - $last($cell))}]
-            if {$change > $step($cell)} {
-                set step($cell) $change
-            }
-            set last($cell) $value
-        }
+        # Extremes of each stored current and of its step, compared signed
+        # because abs() and max() are command calls that would double the time
+        if {$A1a > $high_A1a} {set high_A1a $A1a} elseif {$A1a < $low_A1a} {set low_A1a $A1a}
+        set change [expr {$A1a - $last_A1a}]
+        if {$change > $rise_A1a} {set rise_A1a $change} elseif {$change < $fall_A1a} {set fall_A1a $change}
+        set last_A1a $A1a
+        if {$A1b > $high_A1b} {set high_A1b $A1b} elseif {$A1b < $low_A1b} {set low_A1b $A1b}
+        set change [expr {$A1b - $last_A1b}]
+        if {$change > $rise_A1b} {set rise_A1b $change} elseif {$change < $fall_A1b} {set fall_A1b $change}
+        set last_A1b $A1b
+        if {$B1a > $high_B1a} {set high_B1a $B1a} elseif {$B1a < $low_B1a} {set low_B1a $B1a}
+        set change [expr {$B1a - $last_B1a}]
+        if {$change > $rise_B1a} {set rise_B1a $change} elseif {$change < $fall_B1a} {set fall_B1a $change}
+        set last_B1a $B1a
+        if {$B1b > $high_B1b} {set high_B1b $B1b} elseif {$B1b < $low_B1b} {set low_B1b $B1b}
+        set change [expr {$B1b - $last_B1b}]
+        if {$change > $rise_B1b} {set rise_B1b $change} elseif {$change < $fall_B1b} {set fall_B1b $change}
+        set last_B1b $B1b
+        if {$A2a > $high_A2a} {set high_A2a $A2a} elseif {$A2a < $low_A2a} {set low_A2a $A2a}
+        set change [expr {$A2a - $last_A2a}]
+        if {$change > $rise_A2a} {set rise_A2a $change} elseif {$change < $fall_A2a} {set fall_A2a $change}
+        set last_A2a $A2a
+        if {$A2b > $high_A2b} {set high_A2b $A2b} elseif {$A2b < $low_A2b} {set low_A2b $A2b}
+        set change [expr {$A2b - $last_A2b}]
+        if {$change > $rise_A2b} {set rise_A2b $change} elseif {$change < $fall_A2b} {set fall_A2b $change}
+        set last_A2b $A2b
+        if {$B2a > $high_B2a} {set high_B2a $B2a} elseif {$B2a < $low_B2a} {set low_B2a $B2a}
+        set change [expr {$B2a - $last_B2a}]
+        if {$change > $rise_B2a} {set rise_B2a $change} elseif {$change < $fall_B2a} {set fall_B2a $change}
+        set last_B2a $B2a
+        if {$B2b > $high_B2b} {set high_B2b $B2b} elseif {$B2b < $low_B2b} {set low_B2b $B2b}
+        set change [expr {$B2b - $last_B2b}]
+        if {$change > $rise_B2b} {set rise_B2b $change} elseif {$change < $fall_B2b} {set fall_B2b $change}
+        set last_B2b $B2b
         incr n
         if {${-progress} && $n % 16384 == 0} {
             puts stderr "loop: $n of $samples samples"
         }
     }
-    return [dict create bits $bits peaks [array get peak] steps [array get step]]
+
+    # Peaks and steps of the stored currents, from rest
+    set peaks {}
+    set steps {}
+    foreach cell $cells {
+        dict set peaks $cell [expr {max([set high_$cell], -[set low_$cell])}]
+        dict set steps $cell [expr {max([set rise_$cell], -[set fall_$cell])}]
+    }
+    return [dict create bits $bits peaks $peaks steps $steps]
 }
 
 # Impulse response of the linear loop: ntf from the quantizer error, stf from the input
@@ -178,6 +210,21 @@ proc ::ossizer::loop::evaluate {h zr zi} {
         incr n
     }
     return [list $fr $fi $dr $di $sr $si]
+}
+
+# NTF(z) alone from the impulse response h, by Horner's rule in w = 1/z
+proc ::ossizer::loop::value_at {h zr zi} {
+    set m [expr {$zr * $zr + $zi * $zi}]
+    set wr [expr {$zr / $m}]
+    set wi [expr {-$zi / $m}]
+    set fr 0.0
+    set fi 0.0
+    foreach value [lreverse $h] {
+        set next [expr {$fr * $wr - $fi * $wi + $value}]
+        set fi [expr {$fr * $wi + $fi * $wr}]
+        set fr $next
+    }
+    list $fr $fi
 }
 
 # The two NTF zeros nearest j
@@ -288,7 +335,7 @@ proc ::ossizer::loop::band_power {errors M args} {
         set weight [expr {$i == 0 || $i == $intervals ? 1.0 : ($i % 2 ? 4.0 : 2.0)}]
 
         # H on the unit circle, z = e^(j omega)
-        lassign [evaluate $h [expr {cos($omega)}] [expr {sin($omega)}]] hr hi
+        lassign [value_at $h [expr {cos($omega)}] [expr {sin($omega)}]] hr hi
         set actual [expr {$actual + $weight * ($hr * $hr + $hi * $hi)}]
         set ideal [expr {$ideal + $weight * 16.0 * cos($omega) ** 4}]
     }
