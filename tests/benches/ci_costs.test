@@ -1,0 +1,215 @@
+# CI cost table
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+
+set top [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file join $top doc ci_costs.tcl]
+set cases [file join $top tests cases ci_costs]
+set scratch [file join $top build tests ci_costs]
+source $script
+
+# Copy the fake build folder, change it, and return its path
+proc variant {name change} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases build] $folder
+    set build [file join $folder build]
+    apply [list {build} $change] $build
+    return $build
+}
+
+proc spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc edit {path from to} {
+    set text [slurp $path]
+    if {[string first $from $text] < 0} {
+        error "$path holds no '$from'"
+    }
+    spit $path [string map [list $from $to] $text]
+}
+
+# Run the script on a build folder and return its exit status and output lines
+proc costs {build args} {
+    set status [catch {exec tclsh $::script $build {*}$args 2>@1} output]
+    set lines [split $output \n]
+    list $status $lines
+}
+
+proc message {result} {
+    lindex [lsearch -all -inline -glob [lindex $result 1] {ci_costs: *}] end
+}
+
+proc line {result pattern} {
+    lsearch -inline -glob [lindex $result 1] $pattern
+}
+
+set memcell signoff/si_bpdsm/spec/memcell
+set output [file join $cases ci_output.txt]
+
+# SPICE numbers and expressions
+test number-suffixes {scale suffixes in either case} -body {
+    lmap text {8meg 1.5k 2.5n 20u 0.6N 3p 7f 2m 1e-9 5. .5 1G} {format %.6g [spice_number $text]}
+} -result {8e+06 1500 2.5e-09 2e-05 6e-10 3e-12 7e-15 0.002 1e-09 5 0.5 1e+09}
+
+test expression-braces {a braced expression over other parameters} -body {
+    set parameters [deck_parameters ".param vdd=1.8 fs=8meg\n.param gap=2.5n tw={0.5/fs-gap} tend={ 2 * tw + gap }\n"]
+    lmap name {tw tend} {format %.6g [spice_value [dict get $parameters $name] $parameters]}
+} -result {6e-08 1.225e-07}
+
+test expression-integers {1/2 is a half, not an integer quotient} -body {
+    spice_value {{1/2}} {}
+} -result 0.5
+
+foreach {name text message} {
+    unknown  {{2*tcyc}}  {unknown name tcyc*}
+    garbled  {1.2.3}     {cannot evaluate 1.2.3}
+    suffix   {5x}        {not a number: 5x}
+    exponent {2e}        {not a number: 2e}
+    function {max(1,2)}  {unknown name max*}
+    empty    {{}}        {cannot evaluate*}
+    itself   {{a}}       {a is defined through itself}
+} {
+    test expression-$name "the expression $text is refused" -body {
+        list [catch {spice_value $text {a {a+1}}} result] [string match $message $result]
+    } -result {1 1}
+}
+
+# Decks and logs
+test deck-two-trans {a deck with two .tran lines is refused} -body {
+    set path [file join $scratch two.spice]
+    spit $path ".param fs=8meg\n.tran 0.1n 1u\n.tran 0.1n 2u\n"
+    list [catch {deck_cycles $path} result] [string match {*2 .tran lines, not one} $result]
+} -result {1 1}
+
+test deck-no-fs {a deck without fs is refused} -body {
+    set path [file join $scratch nofs.spice]
+    spit $path ".param tend=1u\n.tran 0.1n {tend}\n"
+    list [catch {deck_cycles $path} result] [string match {*unknown name fs*} $result]
+} -result {1 1}
+
+test rows-greatest-last {the greatest data rows when they come last} -body {
+    run_figures [file join $cases build $memcell tt_fs_8000000.0 settle_050 run.log] tran
+} -result {12000 20.000}
+
+test rows-greatest-first {the greatest data rows when they come first} -body {
+    run_figures [file join $cases build $memcell tt_fs_8000000.0 settle_100 run.log] tran
+} -result {14000 24.000}
+
+test noise-untimed {an AC noise log needs no elapsed time} -body {
+    run_figures [file join $cases build signoff/si_bpdsm/spec/noise/tt_bw_10000.0_fs_8000000.0 run.log] noise
+} -result {161 {}}
+
+foreach {name text message} {
+    no-rows     "Total elapsed time (seconds) = 20.000 \n"                           {*gives no data rows}
+    no-elapsed  "No. of Data Rows : 12000\n"                                         {*gives no elapsed time}
+    garbled     "No. of Data Rows : 12000\nTotal elapsed time (seconds) = 2o.0 \n"   {*not a number: 2o.0}
+} {
+    test log-$name "a transient log that is $name is refused" -body {
+        set path [file join $scratch $name.log]
+        spit $path $text
+        list [catch {run_figures $path tran} result] [string match $message $result]
+    } -result {1 1}
+}
+
+# Longest job, in both orders: (10 + 30) / 2 + 30 / 2 = 35
+test longest-second {the longer job second} -body {
+    phase_model {{a 10} {b 30}}
+} -result {40.0 20.0 30 b 35.0}
+
+test longest-first {the longer job first} -body {
+    phase_model {{b 30} {a 10}}
+} -result {40.0 20.0 30 b 35.0}
+
+# Whole run on the fake build folder. Settle at tt has two decks of 10 cycles
+# (tend 10/fs and 20 half periods): mean 22 s and 13000 rows, so 2.2 s and
+# 1300 points a cycle. Runner_tt runs settle_050, settle_100 and transfer, and
+# settle_ss adds one, so 3 hand-check runs. Core seconds 20 + 24 + 26 + 28 = 98.
+set whole [costs [variant whole {}] $output]
+
+test whole-status {the fake build folder is read} -body {
+    lindex $whole 0
+} -result 0
+
+test whole-settle {settle row} -body {
+    line $whole {| memcell_settle |*}
+} -result {| memcell_settle | 2 | 22.0 | 10.00 | 2.20 | 1300 | 3 | 0 | 1 | 3 | 98 |}
+
+# Integrator: 51 cycles of 1/fs in 153 s and 76500 rows, so 3 s and 1500 points a cycle
+test whole-integrator {integrator row} -body {
+    line $whole {| memcell_integrator |*}
+} -result {| memcell_integrator | 1 | 153.0 | 51.00 | 3.00 | 1500 | 1 | 0 | 0 | 1 | 153 |}
+
+# Spec jobs 74 + 26 + 32 + 153 + 0 = 285 s, longest 153: 285/2 + 153/2 = 219
+test whole-spec {spec on two cores} -body {
+    line $whole {| spec |*}
+} -result {| spec | 5 | 285.0 | 142.5 | integrator/tt_fs_8000000.0 | 153.0 | 219.0 | 250 |}
+
+# Fault jobs: clean acceptance 40, xi1_eps_s_3 40, memw_halved netlist 1 +
+# layout 3 + run 28, regfb_open_lvs layout 3 + lvs 2: 117 s, longest 40, so 78.5
+test whole-faults {faults on two cores} -body {
+    line $whole {| faults |*}
+} -result {| faults | 4 | 117.0 | 58.5 | clean (acceptance) | 40.0 | 78.5 | 120 |}
+
+# Install 5 + steps 174 + drc, lvs, pex 13 + 219 + 78.5 = 489.5 against 500
+test whole-total {model against the measured wall time} -body {
+    list [line $whole {| model |*}] [line $whole {| model without*}] [line $whole {| measured |*}]
+} -result {{| model | 490 | 0.979 |} {| model without the longest jobs (half the job-seconds) | 393 | 0.786 |} {| measured | 500 | 1.000 |}}
+
+# Without the output of .ci/run the install is left out: 489.5 - 5 = 484.5 against 500
+test wall-in-log {a wall time in ci-test.log needs no second argument} -body {
+    set build [variant wall {
+        set channel [open [file join $build ci-test.log] a]
+        puts $channel "== CI wall time: 500 s"
+        close $channel
+    }]
+    string match {| model | 48? | 0.969 |} [line [costs $build] {| model |*}]
+} -result 1
+
+# Missing and garbled inputs
+foreach {name change arguments expected} {
+    no-wall {} {} {*gives no CI wall time, so give the output of .ci/run as the second argument}
+    no-output {} {absent.txt} {*cannot read absent.txt}
+    no-ci-log {file delete [file join $build ci-test.log]} {$output} {*cannot read *ci-test.log}
+    step-time {edit [file join $build ci-test.log] "   (3 s)" "   (3s)"} {$output} {*step layout gives no time}
+    no-faults-line {edit [file join $build tests signoff.log] "PASS  faults       3 of 3 items passed, 120 s\n" ""} {$output} {*has no line with the seconds of faults}
+    unknown-run {spit [file join $build $::memcell tt_fs_8000000.0 hold run.log] "No. of Data Rows : 10\n"} {$output} {*run folder * (memcell/hold) is in no row of the testbench table*}
+    empty-corner {file mkdir [file join $build $::memcell ff_fs_8000000.0]} {$output} {*ff_fs_8000000.0 holds no run}
+    spec-no-rows {edit [file join $build $::memcell tt_fs_8000000.0 transfer run.log] "No. of Data Rows : 6000\n" ""} {$output} {*transfer/run.log gives no data rows}
+    spec-no-elapsed {edit [file join $build $::memcell tt_fs_8000000.0_sample_1 transfer run.log] "Total elapsed time (seconds) = 32.000 \n" ""} {$output} {*transfer/run.log gives no elapsed time}
+    deck-garbled {edit [file join $build $::memcell tt_fs_8000000.0 transfer deck.spice] "{4*tcyc}" "{4*tcyc)}"} {$output} {*deck.spice: cannot evaluate 4*tcyc)}
+    fault-command {edit [file join $build signoff/si_bpdsm/faults/xi1_eps_s_3/command.log.cmd] "acceptance.tcl" "other.tcl"} {$output} {*fault command 'tclsh tests/ossizer/other.tcl' has no make test step*}
+    fault-empty {file mkdir [file join $build signoff/si_bpdsm/faults/stray]} {$output} {*stray has neither a command.log.cmd nor a run.log.cmd}
+    hand-job {edit [file join $build tests memcell_handcheck.log] "running transfer_tt" "running hold_tt"} {$output} {*starts job hold_tt, which is in no row of the job table*}
+    hand-corner {edit [file join $build tests memcell_handcheck.log] "running runner_tt" "running runner_ff"} {$output} {*ran no memcell deck at ff}
+    no-hand-log {file delete [file join $build tests cm_handcheck.log]} {$output} {*cannot read *cm_handcheck.log}
+} {
+    test refuse-$name "the script refuses a build folder with $name" -body {
+        set result [costs [variant $name $change] {*}[subst $arguments]]
+        list [lindex $result 0] [string match "ci_costs: $expected" [message $result]]
+    } -result {1 1}
+}
+
+test output-no-make-test {an output of .ci/run without its make test section is refused} -body {
+    set path [file join $scratch ci_output_short.txt]
+    spit $path "== installing packages\n   (5 s)\n== CI wall time: 500 s\n"
+    set result [costs [variant short {}] $path]
+    list [lindex $result 0] [string match {ci_costs: *has no make test section} [message $result]]
+} -result {1 1}
+
+test usage {no argument is refused with the usage} -body {
+    list [catch {exec tclsh $script 2>@1} output] [string match {ci_costs: usage:*} $output]
+} -result {1 1}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
