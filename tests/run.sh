@@ -131,6 +131,7 @@ suite integrator_figures tclsh tests/benches/integrator_figures.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
 suite step_study tclsh tests/benches/step_study.test
 suite compare_figures tclsh tests/benches/compare_figures.test
+suite ci_costs tclsh tests/benches/ci_costs.test
 step netlist make netlist
 suite steps tclsh tests/benches/steps.test
 step layout make layout
