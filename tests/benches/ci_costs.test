@@ -15,8 +15,8 @@ proc variant {name change} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $::cases build] $folder
-    set build [file join $folder build]
+    file copy [file join $::cases ci_build] $folder
+    set build [file join $folder ci_build]
     apply [list {build} $change] $build
     return $build
 }
@@ -96,15 +96,15 @@ test deck-no-fs {a deck without fs is refused} -body {
 } -result {1 1}
 
 test rows-greatest-last {the greatest data rows when they come last} -body {
-    run_figures [file join $cases build $memcell tt_fs_8000000.0 settle_050 run.log] tran
+    run_figures [file join $cases ci_build $memcell tt_fs_8000000.0 settle_050 run.log] tran
 } -result {12000 20.000}
 
 test rows-greatest-first {the greatest data rows when they come first} -body {
-    run_figures [file join $cases build $memcell tt_fs_8000000.0 settle_100 run.log] tran
+    run_figures [file join $cases ci_build $memcell tt_fs_8000000.0 settle_100 run.log] tran
 } -result {14000 24.000}
 
 test noise-untimed {an AC noise log needs no elapsed time} -body {
-    run_figures [file join $cases build signoff/si_bpdsm/spec/noise/tt_bw_10000.0_fs_8000000.0 run.log] noise
+    run_figures [file join $cases ci_build signoff/si_bpdsm/spec/noise/tt_bw_10000.0_fs_8000000.0 run.log] noise
 } -result {161 {}}
 
 foreach {name text message} {

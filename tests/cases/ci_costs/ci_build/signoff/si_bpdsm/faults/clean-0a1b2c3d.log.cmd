@@ -1,0 +1,1 @@
+cd work/base && bash -eo pipefail -c 'tclsh tests/ossizer/acceptance.tcl'
