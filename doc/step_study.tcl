@@ -1,7 +1,8 @@
 # Time-step study of a testbench
 #
-#   tclsh doc/step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL
-#   tclsh doc/step_study.tcl table BENCH OUT REFERENCE [NAME ...]
+#   tclsh doc/step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL [SAMPLES]
+#   tclsh doc/step_study.tcl run BENCH CORNER OUT NAME - - - [SAMPLES]     (netlists as built)
+#   tclsh doc/step_study.tcl table BENCH OUT REFERENCE [NAME ...] [--figures GLOB,GLOB]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config signoff/si_bpdsm.toml
@@ -68,39 +69,56 @@ proc restep {text tstep tmax reltol} {
 }
 
 # Every printed figure of every run folder of a signoff sim
+#   A mismatch sample's figures are named NAME@SEED.
 proc figures {folder} {
     set found [dict create]
     set logs [glob -nocomplain -directory $folder */command.log]
-    if {[llength $logs] != 1} {
-        fail "$folder holds [llength $logs] command logs, not one"
+    if {[llength $logs] == 0} {
+        fail "$folder holds no command log"
     }
-    set run [file dirname [lindex $logs 0]]
-    foreach line [split [slurp [lindex $logs 0]] \n] {
-        if {[regexp {^([A-Za-z_]\w*) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "$name is not a number in $run: $value"
-            }
-            dict set found $name $value
-        }
+    set runs {}
+    foreach log $logs {
+        set run [file dirname $log]
+        set seed {}
+        regexp {_sample_(\d+)$} [file tail $run] -> seed
+        lappend runs [list [expr {$seed eq {} ? 0 : $seed}] $run]
     }
-    if {[dict size $found] == 0} {
-        fail "no figure in $run/command.log"
+    set plain [llength [lsearch -all -index 0 $runs 0]]
+    if {$plain > 1} {
+        fail "$folder holds $plain runs without a sample, not one"
     }
 
     # Time points and seconds of each ngspice run
     set points 0
     set seconds 0.0
-    set logs [glob -nocomplain -directory $run */run.log]
-    if {[llength $logs] == 0} {
-        fail "no ngspice log under $run"
-    }
-    foreach log $logs {
-        set text [slurp $log]
-        if {![regexp {No\. of Data Rows : (\d+)} $text -> rows] || ![regexp {Total elapsed time \(seconds\) = (\S+)} $text -> elapsed]} {
-            fail "$log gives no data rows or elapsed time"
+    foreach pair [lsort -integer -index 0 $runs] {
+        lassign $pair seed run
+        set suffix [expr {$seed == 0 ? {} : "@$seed"}]
+        set count 0
+        foreach line [split [slurp [file join $run command.log]] \n] {
+            if {[regexp {^([A-Za-z_]\w*) = (\S+)$} $line -> name value]} {
+                if {![string is double -strict $value]} {
+                    fail "$name is not a number in $run: $value"
+                }
+                dict set found $name$suffix $value
+                incr count
+            }
         }
-        incr points $rows
-        set seconds [expr {$seconds + $elapsed}]
+        if {$count == 0} {
+            fail "no figure in $run/command.log"
+        }
+        set logs [glob -nocomplain -directory $run */run.log]
+        if {[llength $logs] == 0} {
+            fail "no ngspice log under $run"
+        }
+        foreach log $logs {
+            set text [slurp $log]
+            if {![regexp {No\. of Data Rows : (\d+)} $text -> rows] || ![regexp {Total elapsed time \(seconds\) = (\S+)} $text -> elapsed]} {
+                fail "$log gives no data rows or elapsed time"
+            }
+            incr points $rows
+            set seconds [expr {$seconds + $elapsed}]
+        }
     }
     list $found $points $seconds
 }
@@ -130,7 +148,7 @@ for path in sys.argv[1:]:
 
 # Move allowed to a figure: a tenth of its margin and 3 % of itself
 proc allowed {name reference limits} {
-    set base [regsub {_signed$} $name {}]
+    set base [regsub {_signed$} [regsub {@\d+$} $name {}] {}]
     set bound [expr {0.03 * abs($reference)}]
     set why "3 %"
     if {[dict exists $limits $base]} {
@@ -155,10 +173,18 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
 }
 cd $root
 set command [lindex $argv 0]
-if {$command eq "run" && [llength $argv] == 8} {
-    lassign [lrange $argv 1 end] bench corner out name tstep tmax reltol
-    foreach value [list $tstep $tmax $reltol] {
-        spice_number $value
+if {$command eq "run" && [llength $argv] in {8 9}} {
+    lassign [lrange $argv 1 end] bench corner out name tstep tmax reltol samples
+    set kept [expr {"$tstep $tmax $reltol" eq "- - -"}]
+    if {!$kept} {
+        foreach value [list $tstep $tmax $reltol] {
+            spice_number $value
+        }
+    }
+    if {$samples eq {}} {
+        set samples 0
+    } elseif {![string is integer -strict $samples] || $samples < 0} {
+        fail "not a count of samples: $samples"
     }
 
     # Testbench netlists with the new step
@@ -167,7 +193,7 @@ if {$command eq "run" && [llength $argv] == 8} {
     file mkdir [file join $folder tb]
     foreach netlist [glob -nocomplain build/xschem/tb/*.spice] {
         set text [slurp $netlist]
-        if {[regexp -line -nocase {^\.tran\s} $text]} {
+        if {!$kept && [regexp -line -nocase {^\.tran\s} $text]} {
             if {[catch {restep $text $tstep $tmax $reltol} text]} {
                 fail "$netlist: $text"
             }
@@ -175,10 +201,11 @@ if {$command eq "run" && [llength $argv] == 8} {
         spit [file join $folder tb [file tail $netlist]] $text
     }
 
-    # One sample at one corner, through signoff
-    puts stderr "step_study: $bench at $corner, tstep $tstep, tmax $tmax, reltol $reltol"
+    # One corner through signoff, with the rows' first mismatch samples when asked
+    set asked [expr {$kept ? "testbenches as built" : "tstep $tstep, tmax $tmax, reltol $reltol"}]
+    puts stderr "step_study: $bench at $corner, $asked, samples $samples"
     set ::env(SI_TESTBENCHES) [file join $folder tb]
-    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out [file join $folder sim] > [file join $folder sim.log] 2>@1}]} {
+    if {[catch {exec signoff sim $config $bench --corner $corner --samples $samples --out [file join $folder sim] > [file join $folder sim.log] 2>@1}]} {
         fail "signoff sim failed, see [file join $folder sim.log]"
     }
     spit [file join $folder setting.txt] "$tstep $tmax $reltol\n"
@@ -190,6 +217,11 @@ if {$command eq "run" && [llength $argv] == 8} {
 } elseif {$command eq "table" && [llength $argv] >= 4} {
     lassign [lrange $argv 1 end] bench out reference
     set names [lrange $argv 3 end]
+    set patterns *
+    if {[lindex $names end-1] eq "--figures"} {
+        set patterns [split [lindex $names end] ,]
+        set names [lrange $names 0 end-2]
+    }
     if {$reference in [lrange $names 1 end]} {
         fail "the reference $reference is given twice"
     }
@@ -199,12 +231,26 @@ if {$command eq "run" && [llength $argv] == 8} {
         set setting($name) [string trim [slurp [file join $out $name setting.txt]]]
     }
 
+    # Figures asked for
+    set shown {}
+    foreach figure [dict keys $found($reference)] {
+        foreach pattern $patterns {
+            if {[string match $pattern $figure]} {
+                lappend shown $figure
+                break
+            }
+        }
+    }
+    if {[llength $shown] == 0} {
+        fail "no figure matches [join $patterns ,]"
+    }
+
     # One column a setting, the reference first
     set header "| Figure | Bound |"
     set rule "|---|---:|"
     foreach name $names {
         lassign $setting($name) tstep tmax reltol
-        append header " $tstep/$tmax, $reltol |"
+        append header [expr {$tstep eq "-" ? " $name as built |" : " $tstep/$tmax, $reltol |"}]
         append rule "---:|"
     }
     puts "Step study of the bench $bench (columns: tstep/tmax, reltol)\n"
@@ -212,6 +258,9 @@ if {$command eq "run" && [llength $argv] == 8} {
     puts $rule
     set kept [dict create]
     dict for {figure value} $found($reference) {
+        if {$figure ni $shown} {
+            continue
+        }
         lassign [allowed $figure $value $limits] bound why
         set row "| $figure | [format %.3g $bound] ($why) |"
         foreach name $names {
@@ -240,5 +289,5 @@ if {$command eq "run" && [llength $argv] == 8} {
     }
     puts $row
 } else {
-    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL, or table BENCH OUT REFERENCE \[NAME ...\]"
+    fail "usage: step_study.tcl run BENCH CORNER OUT NAME TSTEP TMAX RELTOL \[SAMPLES\], or table BENCH OUT REFERENCE \[NAME ...\] \[--figures GLOB,GLOB\]"
 }
