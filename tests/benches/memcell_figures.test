@@ -55,6 +55,56 @@ test eps-s-worst-plus {eps_s takes the worse polarity when it is the positive st
         zero_minus 0 minus_short -19.9e-6 minus_long -20e-6]]
 } -result -0.030000
 
+test settle-names-first {the first level's measures carry no suffix} -body {
+    ::memcell_figures::settle_names 1
+} -result {zero_plus plus_short plus_long zero_minus minus_short minus_long}
+
+test settle-names-third {the third level's measures end in _3} -body {
+    ::memcell_figures::settle_names 3
+} -result {zero_plus_3 plus_short_3 plus_long_3 zero_minus_3 minus_short_3 minus_long_3}
+
+test settle-names-zero {level 0 is an error} -body {
+    refusal {::memcell_figures::settle_names 0}
+} -result {not a level of the settling bench: 0}
+
+test settle-names-garbled {a level that is not a whole number is an error} -body {
+    refusal {::memcell_figures::settle_names 1.5}
+} -result {not a level of the settling bench: 1.5}
+
+test eps-s-level {eps_s of level 2 reads the measures ending in _2, not the first level's} -body {
+    fixed [::memcell_figures::eps_s [dict create zero_plus 0 plus_short 19.8e-6 plus_long 20e-6 \
+        zero_minus 0 minus_short -19.8e-6 minus_long -20e-6 \
+        zero_plus_2 0 plus_short_2 28.8e-6 plus_long_2 30e-6 \
+        zero_minus_2 0 minus_short_2 -29.7e-6 minus_long_2 -30e-6] 2]
+} -result -0.040000
+
+test eps-s-level-missing {a level whose measures are missing is an error} -body {
+    refusal {::memcell_figures::eps_s [dict create zero_plus 0 plus_short 19.8e-6 plus_long 20e-6 \
+        zero_minus 0 minus_short -19.8e-6 minus_long -20e-6] 3}
+} -result {no measure zero_plus_3}
+
+set three_levels [join {
+    ".meas tran zero_plus avg v(a) from=1n to=2n"
+    ".meas tran zero_plus_2 avg v(a) from=3n to=4n"
+    ".meas tran zero_plus_3 avg v(a) from=5n to=6n"
+    ".tran 0.2n 6n"} \n]
+
+test levels-only-one {one level keeps the first level's measures and drops those ending in _2 and _3} -body {
+    ::memcell_figures::levels_only $three_levels 1
+} -result ".meas tran zero_plus avg v(a) from=1n to=2n\n.tran 0.2n 6n"
+
+test levels-only-two {two levels keep the measures ending in _2 and drop those ending in _3} -body {
+    llength [split [::memcell_figures::levels_only $three_levels 2] \n]
+} -result 3
+
+test levels-only-three {three levels keep every line} -body {
+    expr {[::memcell_figures::levels_only $three_levels 3] eq $three_levels}
+} -result 1
+
+test levels-only-garbled {a count of levels that is not a whole number is an error} -body {
+    refusal {::memcell_figures::levels_only $three_levels two}
+} -result {not a count of levels: two}
+
 # Slope and transfer
 test slope-hand {a held change of -19.98 uA over a span of -20 uA is a slope of 0.999} -body {
     fixed [::memcell_figures::slope 0 -19.98e-6 -20e-6]

@@ -183,7 +183,7 @@ proc op_deck {corner} {
 proc bench_deck {name corner parameters extra} {
     set lines [list "* si_memcell $name" ".include \"[file join $::folder $corner header.spice]\"" \
         ".param $parameters" ".include \"[file join $::root $::netlist]\"" \
-        [body [dict get $::benches $name]] {*}$extra ".end"]
+        [::memcell_figures::levels_only [body [dict get $::benches $name]] 1] {*}$extra ".end"]
     join $lines \n
 }
 
@@ -214,7 +214,7 @@ foreach corner [dict keys $corners] {
     write [file join $folder op_$corner.spice] $text
     dict set op_names $corner $names
 }
-write [file join $folder settle_ss.spice] [bench_deck settle ss "vdd=[dict get $corners ss vdd] fs=$fs lvl=0.5" {}]
+write [file join $folder settle_ss.spice] [bench_deck settle ss "vdd=[dict get $corners ss vdd] fs=$fs levels=1 lvl1=0.5 lvl2=0.75 lvl3=1.0" {}]
 write [file join $folder transfer_tt.spice] [bench_deck transfer tt "vdd=[dict get $corners tt vdd] fs=$fs" $gate_measures]
 
 # Run two jobs at a time, the longest first

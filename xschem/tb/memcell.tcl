@@ -29,7 +29,7 @@ proc body {path} {
 }
 
 # Run one deck in its own folder and return its log
-proc simulate {name bench parameters} {
+proc simulate {name lines parameters} {
     set folder [file join [setting DIR] $name]
     file mkdir $folder
     set deck [file join $folder deck.spice]
@@ -38,7 +38,7 @@ proc simulate {name bench parameters} {
     puts $channel ".include \"[setting HEADER]\""
     puts $channel ".param $parameters"
     puts $channel ".include \"[setting NETLIST]\""
-    puts $channel [body $bench]
+    puts $channel $lines
     puts $channel ".end"
     close $channel
 
@@ -86,23 +86,21 @@ if {[info exists ::env(SI_TESTBENCHES)]} {
     set build $::env(SI_TESTBENCHES)
 }
 
-# Settle at half scale, and at 0.75 J and J at ss; no row draws mismatch samples of eps_s
-set levels {}
+# Settle at half scale, and at 0.75 J and J too at ss, in one transient; no row draws mismatch samples of eps_s
 if {$seed eq {}} {
-    set levels {0.5 050}
-    if {$corner eq "ss"} {
-        lappend levels 0.75 075 1.0 100
+    set levels [expr {$corner eq "ss" ? 3 : 1}]
+    set lines [::memcell_figures::levels_only [body $build/memcell_settle.spice] $levels]
+    set text [simulate settle $lines "vdd=$vdd fs=$fs levels=$levels lvl1=0.5 lvl2=0.75 lvl3=1.0"]
+    set names {eps_s eps_s_075 eps_s_100}
+    for {set level 1} {$level <= $levels} {incr level} {
+        if {[catch {::memcell_figures::measures $text [::memcell_figures::settle_names $level]} measured]} {
+            fail "settle: $measured"
+        }
+        if {[catch {::memcell_figures::eps_s $measured $level} error]} {
+            fail "settle: $error"
+        }
+        puts [::memcell_figures::report [lindex $names $level-1] $error]
     }
-}
-foreach {level suffix} $levels {
-    set text [simulate settle_$suffix $build/memcell_settle.spice "vdd=$vdd fs=$fs lvl=$level"]
-    if {[catch {::memcell_figures::measures $text {zero_plus plus_short plus_long zero_minus minus_short minus_long}} measured]} {
-        fail "settle_$suffix: $measured"
-    }
-    if {[catch {::memcell_figures::eps_s $measured} error]} {
-        fail "settle_$suffix: $error"
-    }
-    puts [::memcell_figures::report [expr {$suffix eq "050" ? "eps_s" : "eps_s_$suffix"}] $error]
 }
 
 # Transfer into an ideal clamp and into a sampling copy, with steps of J/2
@@ -110,7 +108,7 @@ if {[catch {::memcell_figures::bench_parameter [body $build/memcell_transfer.spi
     fail "$build/memcell_transfer.spice: $j"
 }
 set step [expr {0.5 * $j}]
-set text [simulate transfer $build/memcell_transfer.spice "vdd=$vdd fs=$fs"]
+set text [simulate transfer [body $build/memcell_transfer.spice] "vdd=$vdd fs=$fs"]
 if {[catch {::memcell_figures::measures $text {clamp_zero clamp_plus clamp_minus copy_zero copy_plus copy_minus}} measured]} {
     fail "transfer: $measured"
 }

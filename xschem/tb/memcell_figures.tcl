@@ -89,11 +89,41 @@ proc ::memcell_figures::worst {values} {
     return $result
 }
 
+# Measures of one level of the settling bench; the first level's carry no suffix
+proc ::memcell_figures::settle_names {level} {
+    if {![string is integer -strict $level] || $level < 1} {
+        error "not a level of the settling bench: $level"
+    }
+    set suffix [expr {$level == 1 ? {} : "_$level"}]
+    set names {}
+    foreach name {zero_plus plus_short plus_long zero_minus minus_short minus_long} {
+        lappend names $name$suffix
+    }
+    return $names
+}
+
+# Drop the measures of the settling bench's levels above the last one run
+proc ::memcell_figures::levels_only {text levels} {
+    if {![string is integer -strict $levels] || $levels < 1} {
+        error "not a count of levels: $levels"
+    }
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.meas\w*\s+\w+\s+\w+_(\d+)\s} $line -> level] && $level > $levels} {
+            continue
+        }
+        lappend kept $line
+    }
+    join $kept \n
+}
+
 # eps_s from the settling bench: worst of the positive and negative step
-proc ::memcell_figures::eps_s {measured} {
-    set names {zero_plus plus_short plus_long zero_minus minus_short minus_long}
-    foreach name $names {
-        set $name [dict get $measured $name]
+proc ::memcell_figures::eps_s {measured {level 1}} {
+    foreach name {zero_plus plus_short plus_long zero_minus minus_short minus_long} measure [settle_names $level] {
+        if {![dict exists $measured $measure]} {
+            error "no measure $measure"
+        }
+        set $name [dict get $measured $measure]
     }
     set plus [settle_error $zero_plus $plus_short $plus_long]
     set minus [settle_error $zero_minus $minus_short $minus_long]

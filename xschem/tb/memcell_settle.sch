@@ -62,13 +62,13 @@ C {lab_pin.sym} -700 -290 0 0 {name=l23 sig_type=std_logic lab=0}
 C {vsource.sym} -700 -180 0 0 {name=VRST value="0"}
 C {lab_pin.sym} -700 -210 0 0 {name=l24 sig_type=std_logic lab=rst}
 C {lab_pin.sym} -700 -150 0 0 {name=l25 sig_type=std_logic lab=0}
-C {vsource.sym} -700 -40 0 0 {name=VPHI value="pwl(0 \{vdd\} 50n \{vdd\} \{50n+edge\} 0
-+ \{s1\} 0 \{s1+edge\} \{vdd\} \{s1+tw\} \{vdd\} \{s1+tw+edge\} 0
-+ \{s2\} 0 \{s2+edge\} \{vdd\} \{s2+tl\} \{vdd\} \{s2+tl+edge\} 0
-+ \{s3\} 0 \{s3+edge\} \{vdd\} \{s3+tl\} \{vdd\} \{s3+tl+edge\} 0
-+ \{s4\} 0 \{s4+edge\} \{vdd\} \{s4+tw\} \{vdd\} \{s4+tw+edge\} 0
-+ \{s5\} 0 \{s5+edge\} \{vdd\} \{s5+tl\} \{vdd\} \{s5+tl+edge\} 0
-+ \{s6\} 0 \{s6+edge\} \{vdd\} \{s6+tl\} \{vdd\} \{s6+tl+edge\} 0)"}
+C {vsource.sym} -700 -40 0 0 {name=VPHI value="pwl(0 \{vdd\} \{first\} \{vdd\} \{first+edge\} 0
++ \{b1\} 0 \{b1+edge\} \{vdd\} \{b1+tw\} \{vdd\} \{b1+tw+edge\} 0
++ \{b1+o2\} 0 \{b1+o2+edge\} \{vdd\} \{b1+o2+tl\} \{vdd\} \{b1+o2+tl+edge\} 0
++ \{b1+o3\} 0 \{b1+o3+edge\} \{vdd\} \{b1+o3+tl\} \{vdd\} \{b1+o3+tl+edge\} 0
++ \{b1+o4\} 0 \{b1+o4+edge\} \{vdd\} \{b1+o4+tw\} \{vdd\} \{b1+o4+tw+edge\} 0
++ \{b1+o5\} 0 \{b1+o5+edge\} \{vdd\} \{b1+o5+tl\} \{vdd\} \{b1+o5+tl+edge\} 0
++ \{b1+o6\} 0 \{b1+o6+edge\} \{vdd\} \{b1+o6+tl\} \{vdd\} \{b1+o6+tl+edge\} 0 \{b1+period\} 0 r=\{b1\})"}
 C {lab_pin.sym} -700 -70 0 0 {name=l26 sig_type=std_logic lab=phi}
 C {lab_pin.sym} -700 -10 0 0 {name=l27 sig_type=std_logic lab=0}
 C {vcvs.sym} -700 100 0 0 {name=EPHIB value="1"}
@@ -76,33 +76,40 @@ C {lab_pin.sym} -700 70 0 0 {name=l28 sig_type=std_logic lab=phib}
 C {lab_pin.sym} -700 130 0 0 {name=l29 sig_type=std_logic lab=0}
 C {lab_pin.sym} -740 80 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -740 120 0 0 {name=l31 sig_type=std_logic lab=phi}
-C {vsource.sym} -700 240 0 0 {name=VSTEER value="pwl(0 \{vdd\} \{50n+d\} \{vdd\} \{50n+d+edge\} 0
-+ \{s1\} 0 \{s1+edge\} \{vdd\} \{s1+tw+d\} \{vdd\} \{s1+tw+d+edge\} 0
-+ \{s2\} 0 \{s2+edge\} \{vdd\} \{s2+tl+d\} \{vdd\} \{s2+tl+d+edge\} 0
-+ \{s3\} 0 \{s3+edge\} \{vdd\} \{s3+tl+d\} \{vdd\} \{s3+tl+d+edge\} 0
-+ \{s4\} 0 \{s4+edge\} \{vdd\} \{s4+tw+d\} \{vdd\} \{s4+tw+d+edge\} 0
-+ \{s5\} 0 \{s5+edge\} \{vdd\} \{s5+tl+d\} \{vdd\} \{s5+tl+d+edge\} 0
-+ \{s6\} 0 \{s6+edge\} \{vdd\} \{s6+tl+d\} \{vdd\} \{s6+tl+d+edge\} 0)"}
+C {vsource.sym} -700 240 0 0 {name=VSTEER value="pwl(0 \{vdd\} \{first+d\} \{vdd\} \{first+d+edge\} 0
++ \{b1\} 0 \{b1+edge\} \{vdd\} \{b1+tw+d\} \{vdd\} \{b1+tw+d+edge\} 0
++ \{b1+o2\} 0 \{b1+o2+edge\} \{vdd\} \{b1+o2+tl+d\} \{vdd\} \{b1+o2+tl+d+edge\} 0
++ \{b1+o3\} 0 \{b1+o3+edge\} \{vdd\} \{b1+o3+tl+d\} \{vdd\} \{b1+o3+tl+d+edge\} 0
++ \{b1+o4\} 0 \{b1+o4+edge\} \{vdd\} \{b1+o4+tw+d\} \{vdd\} \{b1+o4+tw+d+edge\} 0
++ \{b1+o5\} 0 \{b1+o5+edge\} \{vdd\} \{b1+o5+tl+d\} \{vdd\} \{b1+o5+tl+d+edge\} 0
++ \{b1+o6\} 0 \{b1+o6+edge\} \{vdd\} \{b1+o6+tl+d\} \{vdd\} \{b1+o6+tl+d+edge\} 0 \{b1+period\} 0 r=\{b1\})"}
 C {lab_pin.sym} -700 210 0 0 {name=l32 sig_type=std_logic lab=steer}
 C {lab_pin.sym} -700 270 0 0 {name=l33 sig_type=std_logic lab=0}
-C {vsource.sym} -700 380 0 0 {name=VSIG value="pwl(0 0 \{s1\} 0 \{s1+edge\} 1 \{s1+tw+d\} 1 \{s1+tw+d+edge\} 0 \{s2\} 0 \{s2+edge\} 1 \{s2+tl+d\} 1 \{s2+tl+d+edge\} 0
-+ \{s4\} 0 \{s4+edge\} -1 \{s4+tw+d\} -1 \{s4+tw+d+edge\} 0 \{s5\} 0 \{s5+edge\} -1 \{s5+tl+d\} -1 \{s5+tl+d+edge\} 0)"}
+C {vsource.sym} -700 380 0 0 {name=VSIG value="pwl(0 0
++ \{b1\} 0 \{b1+edge\} \{lvl1\} \{b1+tw+d\} \{lvl1\} \{b1+tw+d+edge\} 0 \{b1+o2\} 0 \{b1+o2+edge\} \{lvl1\} \{b1+o2+tl+d\} \{lvl1\} \{b1+o2+tl+d+edge\} 0
++ \{b1+o4\} 0 \{b1+o4+edge\} \{-lvl1\} \{b1+o4+tw+d\} \{-lvl1\} \{b1+o4+tw+d+edge\} 0 \{b1+o5\} 0 \{b1+o5+edge\} \{-lvl1\} \{b1+o5+tl+d\} \{-lvl1\} \{b1+o5+tl+d+edge\} 0
++ \{b2\} 0 \{b2+edge\} \{lvl2\} \{b2+tw+d\} \{lvl2\} \{b2+tw+d+edge\} 0 \{b2+o2\} 0 \{b2+o2+edge\} \{lvl2\} \{b2+o2+tl+d\} \{lvl2\} \{b2+o2+tl+d+edge\} 0
++ \{b2+o4\} 0 \{b2+o4+edge\} \{-lvl2\} \{b2+o4+tw+d\} \{-lvl2\} \{b2+o4+tw+d+edge\} 0 \{b2+o5\} 0 \{b2+o5+edge\} \{-lvl2\} \{b2+o5+tl+d\} \{-lvl2\} \{b2+o5+tl+d+edge\} 0
++ \{b3\} 0 \{b3+edge\} \{lvl3\} \{b3+tw+d\} \{lvl3\} \{b3+tw+d+edge\} 0 \{b3+o2\} 0 \{b3+o2+edge\} \{lvl3\} \{b3+o2+tl+d\} \{lvl3\} \{b3+o2+tl+d+edge\} 0
++ \{b3+o4\} 0 \{b3+o4+edge\} \{-lvl3\} \{b3+o4+tw+d\} \{-lvl3\} \{b3+o4+tw+d+edge\} 0 \{b3+o5\} 0 \{b3+o5+edge\} \{-lvl3\} \{b3+o5+tl+d\} \{-lvl3\} \{b3+o5+tl+d+edge\} 0)"}
 C {lab_pin.sym} -700 350 0 0 {name=l34 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -700 410 0 0 {name=l35 sig_type=std_logic lab=0}
-C {vccs.sym} -700 520 0 0 {name=GINP value="\{x\}"}
+C {vccs.sym} -700 520 0 0 {name=GINP value="\{j\}"}
 C {lab_pin.sym} -700 490 0 0 {name=l36 sig_type=std_logic lab=0}
 C {lab_pin.sym} -700 550 0 0 {name=l37 sig_type=std_logic lab=srcp}
 C {lab_pin.sym} -740 500 0 0 {name=l38 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -740 540 0 0 {name=l39 sig_type=std_logic lab=0}
-C {vccs.sym} -700 660 0 0 {name=GINN value="\{x\}"}
+C {vccs.sym} -700 660 0 0 {name=GINN value="\{j\}"}
 C {lab_pin.sym} -700 630 0 0 {name=l40 sig_type=std_logic lab=srcn}
 C {lab_pin.sym} -700 690 0 0 {name=l41 sig_type=std_logic lab=0}
 C {lab_pin.sym} -740 640 0 0 {name=l42 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -740 680 0 0 {name=l43 sig_type=std_logic lab=0}
-C {code_shown.sym} 800 -600 0 0 {name=bench only_toplevel=false value="* timing: windows start at s1 to s6, each followed by a hold of th
-.param j=20u ibias=5u edge=0.6n gap=2.5n overlap=1n
-.param tw=\{0.5/fs-gap\} tl=150n th=150n d=\{gap+overlap\} x=\{lvl*j\}
-.param s1=\{50n+th\} s2=\{s1+tw+th\} s3=\{s2+tl+th\} s4=\{s3+tl+th\} s5=\{s4+tw+th\} s6=\{s5+tl+th\} tend=\{s6+tl+th\}
+C {code_shown.sym} 800 -600 0 0 {name=bench only_toplevel=false value="* timing: level k starts at bk with a short window, its later windows start at o2 to o6 after bk, and a hold of th follows each window
+* The first window starts from the operating point, where the cell already samples zero, so it is cut to first.
+.param j=20u ibias=5u edge=0.6n gap=2.5n overlap=1n first=10n
+.param tw=\{0.5/fs-gap\} tl=150n th=150n d=\{gap+overlap\}
+.param o2=\{tw+th\} o3=\{o2+tl+th\} o4=\{o3+tl+th\} o5=\{o4+tw+th\} o6=\{o5+tl+th\} period=\{o6+tl+th\}
+.param b1=\{first+th\} b2=\{b1+period\} b3=\{b2+period\} tend=\{b1+(levels-1)*period+o6\}
 
 * read-out: a clamp at the voltage of the folded node at the end of sampling, closed while holding
 ETP trackp 0 inp 0 1
@@ -122,10 +129,23 @@ SRN inn readn phib 0 swread
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 0.1n \{tend\}
 
-* held differential current, into the cell from the clamp
-.meas tran zero_plus avg par('i(vmp)-i(vmn)') from=\{s1-40n\} to=\{s1-5n\}
-.meas tran plus_short avg par('i(vmp)-i(vmn)') from=\{s2-40n\} to=\{s2-5n\}
-.meas tran plus_long avg par('i(vmp)-i(vmn)') from=\{s3-40n\} to=\{s3-5n\}
-.meas tran zero_minus avg par('i(vmp)-i(vmn)') from=\{s4-40n\} to=\{s4-5n\}
-.meas tran minus_short avg par('i(vmp)-i(vmn)') from=\{s5-40n\} to=\{s5-5n\}
-.meas tran minus_long avg par('i(vmp)-i(vmn)') from=\{s6-40n\} to=\{s6-5n\}"}
+* held differential current, into the cell from the clamp, at each level
+.meas tran zero_plus avg par('i(vmp)-i(vmn)') from=\{b1-40n\} to=\{b1-5n\}
+.meas tran plus_short avg par('i(vmp)-i(vmn)') from=\{b1+o2-40n\} to=\{b1+o2-5n\}
+.meas tran plus_long avg par('i(vmp)-i(vmn)') from=\{b1+o3-40n\} to=\{b1+o3-5n\}
+.meas tran zero_minus avg par('i(vmp)-i(vmn)') from=\{b1+o4-40n\} to=\{b1+o4-5n\}
+.meas tran minus_short avg par('i(vmp)-i(vmn)') from=\{b1+o5-40n\} to=\{b1+o5-5n\}
+.meas tran minus_long avg par('i(vmp)-i(vmn)') from=\{b1+o6-40n\} to=\{b1+o6-5n\}
+* ngspice fails a measure that lies past the end of the run, so the runner drops those of the levels it does not run
+.meas tran zero_plus_2 avg par('i(vmp)-i(vmn)') from=\{b2-40n\} to=\{b2-5n\}
+.meas tran plus_short_2 avg par('i(vmp)-i(vmn)') from=\{b2+o2-40n\} to=\{b2+o2-5n\}
+.meas tran plus_long_2 avg par('i(vmp)-i(vmn)') from=\{b2+o3-40n\} to=\{b2+o3-5n\}
+.meas tran zero_minus_2 avg par('i(vmp)-i(vmn)') from=\{b2+o4-40n\} to=\{b2+o4-5n\}
+.meas tran minus_short_2 avg par('i(vmp)-i(vmn)') from=\{b2+o5-40n\} to=\{b2+o5-5n\}
+.meas tran minus_long_2 avg par('i(vmp)-i(vmn)') from=\{b2+o6-40n\} to=\{b2+o6-5n\}
+.meas tran zero_plus_3 avg par('i(vmp)-i(vmn)') from=\{b3-40n\} to=\{b3-5n\}
+.meas tran plus_short_3 avg par('i(vmp)-i(vmn)') from=\{b3+o2-40n\} to=\{b3+o2-5n\}
+.meas tran plus_long_3 avg par('i(vmp)-i(vmn)') from=\{b3+o3-40n\} to=\{b3+o3-5n\}
+.meas tran zero_minus_3 avg par('i(vmp)-i(vmn)') from=\{b3+o4-40n\} to=\{b3+o4-5n\}
+.meas tran minus_short_3 avg par('i(vmp)-i(vmn)') from=\{b3+o5-40n\} to=\{b3+o5-5n\}
+.meas tran minus_long_3 avg par('i(vmp)-i(vmn)') from=\{b3+o6-40n\} to=\{b3+o6-5n\}"}

@@ -167,8 +167,8 @@ C {lab_pin.sym} -900 390 0 0 {name=l64 sig_type=std_logic lab=0}
 C {vsource.sym} -900 500 0 0 {name=VPASS value="pulse(0 \{vdd\} \{c1\} \{edge\} \{edge\} \{ttran+d-edge\} \{tcyc\})"}
 C {lab_pin.sym} -900 470 0 0 {name=l65 sig_type=std_logic lab=pass}
 C {lab_pin.sym} -900 530 0 0 {name=l66 sig_type=std_logic lab=0}
-C {vsource.sym} -900 640 0 0 {name=VSIG value="pwl(0 \{x0\} \{a1+d\} \{x0\} \{a1+d+edge\} 0 \{tcyc\} 0 \{tcyc+edge\} \{x1\} \{tcyc+a1+d\} \{x1\} \{tcyc+a1+d+edge\} 0
-+ \{2*tcyc\} 0 \{2*tcyc+edge\} \{x2\} \{2*tcyc+a1+d\} \{x2\} \{2*tcyc+a1+d+edge\} 0)"}
+C {vsource.sym} -900 640 0 0 {name=VSIG value="pwl(0 \{x0\} \{a1+d\} \{x0\} \{a1+d+edge\} 0 \{tcyc-cut\} 0 \{tcyc-cut+edge\} \{x1\} \{tcyc+a1+d\} \{x1\} \{tcyc+a1+d+edge\} 0
++ \{2*tcyc-cut\} 0 \{2*tcyc-cut+edge\} \{x2\} \{2*tcyc+a1+d\} \{x2\} \{2*tcyc+a1+d+edge\} 0)"}
 C {lab_pin.sym} -900 610 0 0 {name=l67 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -900 670 0 0 {name=l68 sig_type=std_logic lab=0}
 C {vccs.sym} -900 780 0 0 {name=GINP value="1"}
@@ -182,9 +182,10 @@ C {lab_pin.sym} -900 950 0 0 {name=l74 sig_type=std_logic lab=0}
 C {lab_pin.sym} -940 900 0 0 {name=l75 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -940 940 0 0 {name=l76 sig_type=std_logic lab=0}
 C {code_shown.sym} 1400 -900 0 0 {name=bench only_toplevel=false value="* timing of one input: sample, hold into the clamp, hold into the copy
+* The first window starts from the operating point, where the cell already samples zero, so it is cut to first.
 .param j=20u ibias=5u edge=0.6n gap=2.5n overlap=1n
-.param tsamp=120n tclamp=100n ttran=120n d=\{gap+overlap\}
-.param a1=\{tsamp\} c1=\{tsamp+tclamp\} b1=\{tsamp+tclamp+ttran\} tcyc=\{b1+gap\}
+.param tsamp=120n tclamp=100n ttran=120n d=\{gap+overlap\} first=20n cut=\{tsamp-first\}
+.param a1=\{first\} c1=\{a1+tclamp\} b1=\{c1+ttran\} tcyc=\{tsamp+tclamp+ttran+gap\}
 .param x0=0 x1=\{j/2\} x2=\{-j/2\}
 
 * ammeters at the outputs of the cell under test
@@ -203,7 +204,7 @@ ECN clampn 0 heldn 0 1
 .model swtrack sw vt=\{vdd/2\} vh=0.05 ron=1 roff=1e15
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
-.tran 0.1n \{3*tcyc\}
+.tran 0.1n \{3*tcyc-cut\}
 
 * current out of the cell under test, into the clamp and into the copy
 .meas tran clamp_zero avg par('i(vmp)-i(vmn)') from=\{c1-40n\} to=\{c1-5n\}

@@ -155,7 +155,7 @@ The rows eps_s, eps_g and eps_q and their 30-seed rows are measured by the bench
 | `xschem/tb/memcell_noise.sch` (bench noise) | the cell held sampling | dr_th and its parts |
 | `xschem/tb/memcell_integrator.sch` (bench integrator) | two cells joined as an integrator, six steering switches | cm_gain, cm_settle_ns (see Common mode in an integrator) |
 
-Mismatch samples run the transfer testbench only, because no row draws samples of eps_s.
+Mismatch samples run the transfer testbench only, because no row draws samples of eps_s. At ss, memcell_settle runs the steps of J/2, 0.75 J and J one after another in a single transient, and at the other corners it stops after the first. The runner passes the number of levels as the parameter levels and drops the measures of the levels that it does not run, because ngspice fails a measure that lies past the end of the run. Note that ngspice's `.if` cannot select them instead, because a deck that holds `.if` no longer finds the kit's model parameters.
 
 ### Time steps
 
@@ -164,7 +164,7 @@ Each transient testbench keeps the time step and the simulator options below. `t
 | Testbench | .tran | .options |
 |---|---|---|
 | memcell_settle | `.tran 0.1n {tend}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
-| memcell_transfer | `.tran 0.1n {3*tcyc}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_transfer | `.tran 0.1n {3*tcyc-cut}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 | memcell_integrator | `.tran 0.1n {(step_cycle+1)*tcyc}` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 
 ### Clock
@@ -181,7 +181,7 @@ Both testbenches use the clock that si_clkgen must deliver at 8 MHz. The memory 
 | output steering phase | rises 2.5 ns after PHI falls |
 | steering switches | nMOS 8/0.15, drawn in the testbench |
 
-An input steering phase outlasts its memory phase by 1 ns beyond the gap, so the input switch is still closed when the output switch closes, and no output is ever left open (design review, V4). In memcell_transfer the switch into the copy closes 3.5 ns before the switch into the clamp opens, for the same reason. memcell_settle reads the held current through an ideal bench switch that closes as PHI falls and opens as PHI rises again. The input currents are ideal sources behind the input steering switches, switched to zero while their switch is open, and each cell takes 5 uA into IBN and out of IBP from ideal sources. These are bench elements only. si_bias will feed the cells in a later testbench.
+An input steering phase outlasts its memory phase by 1 ns beyond the gap, so the input switch is still closed when the output switch closes, and no output is ever left open (design review, V4). In memcell_transfer the switch into the copy closes 3.5 ns before the switch into the clamp opens, for the same reason. memcell_settle reads the held current through an ideal bench switch that closes as PHI falls and opens as PHI rises again. Both testbenches start from an operating point with PHI high, in which the cell already holds a settled zero, so their first window is cut to 10 ns (memcell_settle) and 20 ns (memcell_transfer). Every window after an input step keeps its full length. The input currents are ideal sources behind the input steering switches, switched to zero while their switch is open, and each cell takes 5 uA into IBN and out of IBP from ideal sources. These are bench elements only. si_bias will feed the cells in a later testbench.
 
 ### Definitions
 
