@@ -60,7 +60,7 @@ optable: build/op/table.md
 optable-check: build/op/table.md
 	tclsh doc/splice.tcl --check doc/memcell.md op-table $<
 
-# Measured errors of si_memcell on both netlists; signoff's sim runs take about 15 minutes on 2 cores
+# Measured errors of si_memcell on both netlists; signoff's sim runs take about 7 minutes on 2 cores
 memcell-doc: $(NETLISTS) $(LAYOUTS)
 	signoff sim $(CONFIG) memcell --schematic --out build/memcell/schematic $(SIM_CORES)
 	signoff sim $(CONFIG) memcell --out build/memcell/extracted $(SIM_CORES)

@@ -126,8 +126,8 @@ SRP inp readp phib 0 swread
 SRN inn readn phib 0 swread
 .model swread sw vt=\{vdd/2\} vh=0.05 ron=1 roff=1e15
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
-.tran 0.1n \{tend\}
+.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.tran 0.2n \{tend\} 0 0.2n
 
 * held differential current, into the cell from the clamp, at each level
 .meas tran zero_plus avg par('i(vmp)-i(vmn)') from=\{b1-40n\} to=\{b1-5n\}

@@ -204,7 +204,7 @@ ECN clampn 0 heldn 0 1
 .model swtrack sw vt=\{vdd/2\} vh=0.05 ron=1 roff=1e15
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
-.tran 0.1n \{3*tcyc-cut\}
+.tran 2n \{3*tcyc-cut\} 0 2n
 
 * current out of the cell under test, into the clamp and into the copy
 .meas tran clamp_zero avg par('i(vmp)-i(vmn)') from=\{c1-40n\} to=\{c1-5n\}

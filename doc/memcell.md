@@ -163,9 +163,125 @@ Each transient testbench keeps the time step and the simulator options below. `t
 
 | Testbench | .tran | .options |
 |---|---|---|
-| memcell_settle | `.tran 0.1n {tend}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
-| memcell_transfer | `.tran 0.1n {3*tcyc-cut}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_settle | `.tran 0.2n {tend} 0 0.2n` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_transfer | `.tran 2n {3*tcyc-cut} 0 2n` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 | memcell_integrator | `.tran 0.1n {(step_cycle+1)*tcyc}` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+
+eps_s_075 at ss decides the step of memcell_settle, and eps_q at ff decides the reltol of memcell_transfer.
+
+The steps were chosen with `doc/step_study.tcl` on the extracted netlist. It rewrites the .tran line (to `.tran TSTEP STOP 0 TMAX`) and the reltol of every testbench netlist, runs the bench through `signoff sim`, and tables each figure against the reference, which is the former setting of 0.1 ns and reltol 1e-5. A setting is kept when every figure moves by less than its bound, the smaller of a tenth of its margin to the row's limit and 3 % of the figure. A figure without a row (eps_s_075, eps_s_100) is held to 3 % alone. Both testbenches run at every setting, so the eps_s rows judge memcell_settle and the eps_g and eps_q rows judge memcell_transfer. A name such as t05n_r4 stands for tstep = tmax = 0.5 ns with reltol 1e-4. The study ran on the testbenches of commit bfc7922, before the levels were joined (see Joined levels below), with commands of this form:
+
+    tclsh doc/step_study.tcl run memcell ss build/steps/ss ref 0.1n 0.1n 1e-5
+    tclsh doc/step_study.tcl run memcell ss build/steps/ss t05n_r4 0.5n 0.5n 1e-4
+    tclsh doc/step_study.tcl table memcell build/steps/ss ref t02n_r4 t05n_r4 t1n_r4 t2n_r4 --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q
+
+The figures are in percent, from ngspice transients, which carry no device noise.
+
+#### Reference check
+
+The reference was compared with tstep = tmax = 0.05 ns and a tighter reltol. At reltol 1e-6, memcell_settle stopped at ss with a time step too small at a falling edge of PHI (node ephib#branch), where the ideal read switches change state, and at 2e-6 it stopped the same way at tt. The check therefore used 2e-6 at ss and ff (fine2) and 3e-6 at tt (fine3). It holds every figure at ss, and eps_g and eps_q at every corner (tables below). At tt and ff eps_s is 0.011 % and 0.0013 %, that is 1 nA and 0.13 nA of the 10 uA step, and the tighter setting moved it by 0.00045 and 0.00010 points, which is 4 % and 8 % of the figure. The reference does not resolve eps_s at tt and ff to 3 %, so those two figures cannot choose a step, and memcell_settle is judged at ss, where the step settles slowest.
+
+#### memcell_settle
+
+At ss, reltol 1e-5 (`table memcell build/steps/ss ref fine2 t02n_r5 t05n_r5 t1n_r5 t2n_r5 --figures eps_s,eps_s_075,eps_s_100`):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 0.05n/0.05n, 2e-6 | 0.2n/0.2n, 1e-5 | 0.5n/0.5n, 1e-5 | 1n/1n, 1e-5 | 2n/2n, 1e-5 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| eps_s | 0.00107 (3 %) | 0.03567 | 0.03597 | 0.03602 | 0.03607 | 0.03547 | 0.03537 |
+| eps_s_075 | 0.0259 (3 %) | 0.86428 | 0.86075 | 0.87352 | 0.89120 (too far) | 0.89587 (too far) | 0.89707 (too far) |
+| eps_s_100 | 0.186 (3 %) | 6.20398 | 6.20401 | 6.20378 | 6.20354 | 6.20327 | 6.20364 |
+| time points | | 74187 | 144736 | 43064 | 25651 | 20708 | 18488 |
+| seconds | | 84.2 | 177.5 | 62.6 | 47.6 | 42.9 | 37.6 |
+| within every bound | | yes | yes | yes | no | no | no |
+
+At ss, reltol 1e-4 (`table memcell build/steps/ss ref t02n_r4 t05n_r4 t1n_r4 t2n_r4 --figures eps_s,eps_s_075,eps_s_100`):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 0.2n/0.2n, 1e-4 | 0.5n/0.5n, 1e-4 | 1n/1n, 1e-4 | 2n/2n, 1e-4 |
+|---|---:|---:|---:|---:|---:|---:|
+| eps_s | 0.00107 (3 %) | 0.03567 | 0.03522 | 0.03467 | 0.03367 (too far) | 0.03192 (too far) |
+| eps_s_075 | 0.0259 (3 %) | 0.86428 | 0.87923 | 0.96014 (too far) | 1.04833 (too far) | 1.06189 (too far) |
+| eps_s_100 | 0.186 (3 %) | 6.20398 | 6.20367 | 6.20280 | 6.20149 | 6.20080 |
+| time points | | 74187 | 36957 | 18173 | 12395 | 9836 |
+| seconds | | 84.2 | 39.4 | 26.2 | 20.4 | 22.2 |
+| within every bound | | yes | yes | no | no | no |
+
+The time points and seconds count both testbenches. eps_s_075 decides. At 0.5 ns it moves by 0.027 (reltol 1e-5) and 0.096 (1e-4) against a bound of 0.026, while 0.2 ns with reltol 1e-4 moves it by 0.015. At that setting eps_s at tt moves by 0.00015 (bound 0.00032). At ff it moves by 0.00020, which is past its 3 % bound and twice the move of the reference check itself (0.00010).
+
+#### memcell_transfer
+
+At ff (`table memcell build/steps/ff ref fine2 t01n_r4 t02n_r4 t02n_r5 t05n_r5 t1n_r5 t2n_r5 --figures eps_g,eps_q`):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 0.05n/0.05n, 2e-6 | 0.1n/0.1n, 1e-4 | 0.2n/0.2n, 1e-4 | 0.2n/0.2n, 1e-5 | 0.5n/0.5n, 1e-5 | 1n/1n, 1e-5 | 2n/2n, 1e-5 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| eps_g | 0.00565 (3 %) | 0.18848 | 0.18868 | 0.18872 | 0.18842 | 0.18858 | 0.18863 | 0.18863 | 0.18848 |
+| eps_q | 0.000582 (3 %) | 0.01940 | 0.01944 | 0.01690 (too far) | 0.01685 (too far) | 0.01929 | 0.01925 | 0.01920 | 0.01940 |
+| time points | | 34700 | 67023 | 31215 | 17259 | 20943 | 12979 | 10470 | 9315 |
+| seconds | | 49.0 | 97.0 | 48.5 | 33.4 | 37.1 | 22.5 | 19.7 | 20.0 |
+| within every bound | | yes | yes | no | no | yes | yes | yes | yes |
+
+eps_q at ff decides. ff is its most sensitive corner, because there the charges of the switch and of the dummy nearly cancel, so the figure is smallest (0.019 % against 0.092 % at tt and 0.097 % at ss) and its 3 % bound is tightest. At reltol 1e-4 it moves by 0.0025 points whatever the step, and at 1e-5 by 0.0002 or less up to 2 ns. eps_g moves by 0.0006 or less at every setting and corner. memcell_transfer therefore keeps reltol 1e-5 and takes 2 ns, the coarsest step tried. At tt and ss (`table memcell build/steps/tt ref fine3 t2n_r4 t2n_r5 --figures eps_g,eps_q`, and the same at ss with fine2):
+
+| Corner | Figure | Bound | 0.1n/0.1n, 1e-5 | 0.05n, tighter reltol | 2n/2n, 1e-4 | 2n/2n, 1e-5 |
+|---|---|---:|---:|---:|---:|---:|
+| tt | eps_g | 0.00509 (3 %) | 0.16980 | 0.17005 | 0.16990 | 0.16966 |
+| tt | eps_q | 0.00277 (3 %) | 0.09245 | 0.09245 | 0.09110 | 0.09259 |
+| ss | eps_g | 0.00498 (3 %) | 0.16587 | 0.16562 | 0.16623 | 0.16578 |
+| ss | eps_q | 0.00291 (3 %) | 0.09701 | 0.09731 | 0.09781 | 0.09776 |
+
+The rows eps_g_mc and eps_q_mc run memcell_transfer over 30 seeds at tt, so the first 13 seeds were run too (`run memcell tt build/steps/mc ref 0.1n 0.1n 1e-5 13`, and `t2n_r5 2n 2n 1e-5 13`). They hold the worst seed of both rows on the extracted netlist (13). Every seed stays within its bound, at 2 ns and with the testbenches as built (final, see Joined levels). Seeds 9, 10 and 13 (`table memcell build/steps/mc ref t2n_r5 final --figures eps_g@9,eps_q@9,eps_g@10,eps_q@10,eps_g@13,eps_q@13`):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 2n/2n, 1e-5 | final as built |
+|---|---:|---:|---:|---:|
+| eps_g@9 | 0.00538 (3 %) | 0.17924 | 0.17900 | 0.17895 |
+| eps_q@9 | 0.0012 (3 %) | 0.04003 | 0.04001 | 0.04001 |
+| eps_g@10 | 0.00549 (3 %) | 0.18311 | 0.18315 | 0.18305 |
+| eps_q@10 | 0.00116 (3 %) | 0.03859 | 0.03854 | 0.03864 |
+| eps_g@13 | 0.00583 (3 %) | 0.19440 | 0.19455 | 0.19470 |
+| eps_q@13 | 0.00394 (3 %) | 0.13137 | 0.13122 | 0.13112 |
+| time points | | 206312 | 64386 | 67643 |
+| seconds | | 480.9 | 214.0 | 228.9 |
+| within every bound | | yes | yes | yes |
+
+The time points and seconds count the plain run at tt and the 13 seeds.
+
+#### Joined levels
+
+At ss memcell_settle used to run three transients of 1820 ns, one for each level, and each ended with a zero window and a hold that no measure read. The levels now run in one transient that ends with the last measure, and both testbenches cut their first window (see Clock).
+
+| Testbench | Corner | Simulated before (ns) | Simulated now (ns) |
+|---|---|---:|---:|
+| memcell_settle | tt, ff | 1820 | 1480 |
+| memcell_settle | ss | 3 x 1820 | 4720 |
+| memcell_transfer | every corner and seed | 1027.5 | 927.5 |
+
+The tables compare the former testbenches at the reference step with the new ones at the same step (merged_ref) and as built (final), from `run memcell CORNER build/steps/CORNER merged_ref 0.1n 0.1n 1e-5` and `run memcell CORNER build/steps/CORNER final - - -` on this branch. At ss (`table memcell build/steps/ss ref merged_ref final final_th75 --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 0.1n/0.1n, 1e-5 | final as built | final_th75 as built |
+|---|---:|---:|---:|---:|---:|
+| eps_s | 0.00107 (3 %) | 0.03567 | 0.03572 | 0.03567 | 0.03512 |
+| eps_s_075 | 0.0259 (3 %) | 0.86428 | 0.86425 | 0.87909 | 0.87906 |
+| eps_s_100 | 0.186 (3 %) | 6.20398 | 6.20393 | 6.20359 | 5.15108 (too far) |
+| eps_g | 0.00498 (3 %) | 0.16587 | 0.16567 | 0.16538 | 0.16538 |
+| eps_q | 0.00291 (3 %) | 0.09701 | 0.09701 | 0.09756 | 0.09756 |
+| time points | | 74187 | 65057 | 30541 | 23830 |
+| seconds | | 84.2 | 74.1 | 39.3 | 27.8 |
+| within every bound | | yes | yes | yes | no |
+
+At tt and ff (`table memcell build/steps/tt ref merged_ref final --figures eps_s,eps_g,eps_q`, and the same at ff):
+
+| Corner | Figure | Bound | 0.1n/0.1n, 1e-5 | merged_ref 0.1n/0.1n, 1e-5 | final as built |
+|---|---|---:|---:|---:|---:|
+| tt | eps_s | 0.000317 (3 %) | 0.01056 | 0.01031 | 0.01031 |
+| tt | eps_g | 0.00509 (3 %) | 0.16980 | 0.16990 | 0.16991 |
+| tt | eps_q | 0.00277 (3 %) | 0.09245 | 0.09240 | 0.09236 |
+| tt | seconds | | 47.2 | 36.2 | 16.5 |
+| ff | eps_s | 3.75e-05 (3 %) | 0.00125 | 0.00125 | 0.00100 (too far) |
+| ff | eps_g | 0.00565 (3 %) | 0.18848 | 0.18858 | 0.18883 |
+| ff | eps_q | 0.000582 (3 %) | 0.01940 | 0.01930 | 0.01905 |
+| ff | seconds | | 49.0 | 48.7 | 19.2 |
+
+Every figure holds its bound except eps_s at ff, which moves by 0.00025 points for the reason given under Reference check. A hold of 75 ns in place of 150 ns was tried as well (final_th75, th=75n in memcell_settle). It moved eps_s_100 from 6.20 % to 5.15 %, so the holds stay at 150 ns.
+
 
 ### Clock
 
@@ -239,10 +355,10 @@ Every row holds on both netlists at every corner and in every seed, the closest 
 
 | Check | Figure | Hand | Ratio | Band | Hand calculation |
 |---|---:|---:|---:|---|---|
-| eps_s at ss, 8 ns window | -21.51 % | -27.61 % | 0.78 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.205 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
+| eps_s at ss, 8 ns window | -21.43 % | -27.61 % | 0.78 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.205 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
 | eps_s at ss, 60 ns window | +0.033 % | -0.054 % | -0.61 | 0.5 to 2.0 | the same at the bench's own window: fails, listed as ossizer:miss:eps_s_single_pole (design review, M1) |
 | eps_g at tt | -0.0111 % | -0.0111 % | 1.00 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.5 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 296 uS |
-| eps_q at tt | -0.0393 % | -0.0392 % | 1.00 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (50 uV at zero input), times g_m of its half |
+| eps_q at tt | -0.0392 % | -0.0392 % | 1.00 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (50 uV at zero input), times g_m of its half |
 | white gate noise at tt | 4.21e-8 V^2 | 4.08e-8 V^2 | 1.03 | 1/1.4 to 1.4 | 2 n kT/C_H with n = 5.27 from each device's own drain noise |
 | dr_th at tt | 72.81 dB | 72.90 dB | -0.09 dB | within 1.46 dB | equation (9) with S_cell from each device's own noise and BW_n = g_m/(4 C_H) from the operating point |
 
@@ -256,6 +372,8 @@ Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. The figure of eac
 |---|---|---|---|---|
 | memw_halved | memory pair at 3 um fingers instead of 6 um | eps_s about -0.6 % at ss (0.3 % to 1.0 %), from a single pole C/g_m with the stored current falling to about 13.8 uA | eps_s -0.326 %, +2.218 %, +0.042 % at tt, ss, ff | yes |
 | regfb_open_eps_g | the regulator feedback of XREGP removed from the layout (the patch of regfb_open_lvs) | eps_g -0.8 % to -1.5 %: the open gate sits at 0 V, XREGP is fully on, and the fold cascode no longer regulates the memory drain | eps_g -2.05 %, -2.04 %, -2.11 % at tt, ss, ff | yes |
+
+With the time steps of this note, each fault was run again on a patched copy of the project, built as its entry says and then simulated with `signoff sim signoff/si_bpdsm.toml memcell --corner tt,ss,ff --samples 0`. memw_halved gave eps_s of -0.327 %, +2.218 % and +0.044 %, and regfb_open_eps_g gave eps_g of -2.051 %, -2.037 % and -2.115 % at tt, ss and ff, so both are still caught.
 
 With the memory pair at half width the sense devices, which keep their 6 um finger, see a quarter of each memory current instead of an eighth. The first cell then stored 15.0 uA instead of 20 uA at ss, and memw_halved was not caught (eps_s -0.050 %, -0.242 %, -0.006 % at tt, ss, ff on the extracted netlist), because the settling at ss is not a single pole (design review, M1). With five trim units the CMFB pulls the halved pair further down, and its trims draw much less than their IBN bias while sampling. While the cell holds, the trims return to that bias, so the held output steps by several microamperes of common mode at the start of every hold, where the clean cell steps by less than 0.5 uA. The fault is now caught at tt and ss. Which part of the larger error comes from that step and which from the lower current was not separated. The design was not weakened to catch it.
 
