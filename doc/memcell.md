@@ -282,6 +282,7 @@ At tt and ff (`table memcell build/steps/tt ref merged_ref final --figures eps_s
 
 Every figure holds its bound except eps_s at ff, which moves by 0.00025 points for the reason given under Reference check. A hold of 75 ns in place of 150 ns was tried as well (final_th75, th=75n in memcell_settle). It moved eps_s_100 from 6.20 % to 5.15 %, so the holds stay at 150 ns.
 
+Against the tables that the reference step gave, `make memcell-doc` moved every figure of Measured errors within its bound except eps_s at tt on the schematic (-0.0001 % to +0.0003 %) and at ff on both netlists (+0.0006 % to -0.0003 % and +0.0013 % to +0.0010 %). Each of these moves is 0.1 nA or less of the 10 uA step.
 
 ### Clock
 
@@ -318,20 +319,20 @@ Errors by corner, signed, in % (magnitudes are judged against the rows):
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---:|---:|---:|---:|---:|---:|
-| eps_s, step of J/2 (row eps_s, at most 0.25) | -0.0001 | +0.0106 | +0.0332 | +0.0357 | +0.0006 | +0.0013 |
-| eps_s, step of 0.75 J (no row) | | | +1.2787 | +0.8643 | | |
-| eps_s, step of J (no row) | | | -6.0121 | -6.2040 | | |
-| eps_g (row eps_g, at most 0.35) | -0.0106 | -0.1698 | -0.0083 | -0.1659 | -0.0095 | -0.1885 |
-| eps_q (row eps_q, at most 0.35) | -0.0389 | -0.0925 | -0.0502 | -0.0970 | +0.0646 | -0.0194 |
+| eps_s, step of J/2 (row eps_s, at most 0.25) | +0.0003 | +0.0103 | +0.0331 | +0.0357 | -0.0003 | +0.0010 |
+| eps_s, step of 0.75 J (no row) | | | +1.2647 | +0.8791 | | |
+| eps_s, step of J (no row) | | | -6.0119 | -6.2036 | | |
+| eps_g (row eps_g, at most 0.35) | -0.0106 | -0.1699 | -0.0081 | -0.1654 | -0.0095 | -0.1888 |
+| eps_q (row eps_q, at most 0.35) | -0.0389 | -0.0924 | -0.0500 | -0.0976 | +0.0646 | -0.0191 |
 
 Mismatch at tt over the fixed seeds 1 to 30, signed, in %:
 
 | Figure | Netlist | Worst | Seed of the worst | Mean | Sigma |
 |---|---|---:|---:|---:|---:|
 | eps_g | schematic | -0.0160 | 1 | -0.0113 | 0.0015 |
-| eps_g | extracted | -0.1944 | 13 | -0.1720 | 0.0099 |
-| eps_q | schematic | -0.0990 | 10 | -0.0483 | 0.0269 |
-| eps_q | extracted | -0.1314 | 13 | -0.0848 | 0.0275 |
+| eps_g | extracted | -0.1947 | 13 | -0.1720 | 0.0099 |
+| eps_q | schematic | -0.0989 | 10 | -0.0482 | 0.0269 |
+| eps_q | extracted | -0.1311 | 13 | -0.0848 | 0.0275 |
 
 Thermal noise while sampling, with Delta = 2 I_ref = 10 uA:
 
@@ -347,7 +348,7 @@ Thermal noise while sampling, with Delta = 2 I_ref = 10 uA:
 
 The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
 
-Every row holds on both netlists at every corner and in every seed, the closest being eps_g over the 30 seeds on the extracted netlist, 0.194 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves about 1 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 6 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. dr_th misses its stretch limit of 75 dB by about 2 dB at every corner (design review, M4).
+Every row holds on both netlists at every corner and in every seed, the closest being eps_g over the 30 seeds on the extracted netlist, 0.195 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves about 1 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 6 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. dr_th misses its stretch limit of 75 dB by about 2 dB at every corner (design review, M4).
 
 ### Hand checks
 
