@@ -121,7 +121,7 @@ drain() {
 }
 
 # Run the bench at one crossing and keep its figures and time
-# The bench adds the 0.75 J and J settle decks only for a corner named ss,
+# The bench adds the settling levels of 0.75 J and J only for a corner named ss,
 # and draws no eps_s on a mismatch seed, so SIGNOFF_CORNER carries the
 # crossing's own name and SIGNOFF_SEED stays empty.
 bench() {

@@ -29,7 +29,7 @@ Ordinary operation
      - eps_g taken as g_o/g_in is half the paper's figure, so a cell at 0.6 % would print 0.30 % and pass.
      - high
      - eps_g is the error of a cell-to-cell transfer, 2 g_o/g_in for matched cells.
-     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). The measuring part: the bench memcell measures eps_g from a holding cell through an 8/0.15 switch into a sampling copy (``xschem/tb/memcell_transfer.sch``), and the rows eps_g and eps_g_mc judge it on the extracted netlist at every corner and over 30 seeds (at most 0.194 %). ``tests/benches/memcell_handcheck.tcl`` holds the schematic's figure at tt to 2 g_o/g_in from an operating point.
+     - The tool's part: ``tests/ossizer/eq7.test``, table-i (28 ppm from 2.9 ohm and 204 kohm) and table-i-twice (twice g_o/g_in). The loop applies eps_g to each cell-to-cell transfer (doc/budget.md). The measuring part: the bench memcell measures eps_g from a holding cell through an 8/0.15 switch into a sampling copy (``xschem/tb/memcell_transfer.sch``), and the rows eps_g and eps_g_mc judge it on the extracted netlist at every corner and over 30 seeds (at most 0.195 %). ``tests/benches/memcell_handcheck.tcl`` holds the schematic's figure at tt to 2 g_o/g_in from an operating point.
    * - O4
      - A change of the 4 eps_s term of xi1 to 3 eps_s moves (7) by only 2.0 dB, inside the 3 dB acceptance.
      - high
@@ -349,7 +349,7 @@ These came out of the benches of use case 2 and their hand checks. Each has its 
    * - M3
      - On the extracted netlist eps_g is 0.17 % to 0.19 % against 0.011 % on the schematic at tt (0.14 % to 0.16 % before the trims were held at the bias). About 0.7 fF of wiring between the folded node and the held memory gate moves the gate by 40 uV when the output moves by 66 mV from the clamp voltage to the copy's input voltage.
      - low
-     - None needed for the row (at most 0.194 % against 0.35 %). The effect scales with the output swing, so it is counted in eps_g, and the layout keeps the gate nets two tracks from their folded nodes.
+     - None needed for the row (at most 0.195 % against 0.35 %). The effect scales with the output swing, so it is counted in eps_g, and the layout keeps the gate nets two tracks from their folded nodes.
      - The rows eps_g and eps_g_mc on the extracted netlist (bench memcell).
    * - M4
      - At fs/4 the 1/f noise of the sink and trim devices is still about a quarter of the input-referred noise, and at 10 kHz it is 35 times the white level, so a white S_cell cannot be read at a low frequency. With the 1/f part taken out, dr_th is 72.6 dB to 73.2 dB on the extracted netlist against the stretch limit of 75 dB (72.7 dB to 73.2 dB before the fifth trim unit).

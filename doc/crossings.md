@@ -18,9 +18,9 @@ From the project's root, run:
 
 The script builds the netlists and the layout, extracts si_memcell with signoff, and runs `xschem/tb/memcell.tcl` on `build/extracted/si_memcell.spice` at each crossing and at tt, ss and ff as signoff defines them. It writes the header of each run into `build/crossings/NAME/header.spice` in the same form as signoff's: the kit's section of the transistor corner from `sky130.lib.spice`, with `parameters_res_nom.spice` and `parameters_cap_nom.spice` replaced by the crossing's passive corner, then `.option seed=1`, `.temp` and `.param vdd`. At tt the header matches signoff's apart from its title line.
 
-Two runs go at a time, each ngspice on one thread through the `.spiceinit` in `build/crossings/spiceinit`. SIGNOFF_CORNER carries the crossing's name, so every crossing runs the J/2 settle deck and the transfer deck only. The ss reference also runs the 0.75 J and J settle decks, as signoff does. The script then checks the saturation margins with `xschem/tb/memcell_op.tcl` at the three crossings that move VDD or temperature off the corners. The tt crossings share the tt operating point of doc/memcell.md, because the cell holds no resistor and C_H carries no DC current.
+Two runs go at a time, each ngspice on one thread through the `.spiceinit` in `build/crossings/spiceinit`. SIGNOFF_CORNER carries the crossing's name, so every crossing runs the settling testbench at J/2 alone and the transfer testbench. The ss reference also runs the steps of 0.75 J and J in its settling transient, as signoff does. The script then checks the saturation margins with `xschem/tb/memcell_op.tcl` at the three crossings that move VDD or temperature off the corners. The tt crossings share the tt operating point of doc/memcell.md, because the cell holds no resistor and C_H carries no DC current.
 
-You find the eps table in `build/crossings/table.md`, the margin tables in `build/crossings/margins.md`, and the decks and logs of each run in `build/crossings/NAME/`. When a run fails, the script still prints the table, names the crossing and exits 1. The whole script takes about 4.7 minutes on two cores.
+You find the eps table in `build/crossings/table.md`, the margin tables in `build/crossings/margins.md`, and the decks and logs of each run in `build/crossings/NAME/`. When a run fails, the script still prints the table, names the crossing and exits 1. The whole script takes about 2.5 minutes on two cores.
 
 ## Results
 
