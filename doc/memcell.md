@@ -254,7 +254,7 @@ At ss memcell_settle used to run three transients of 1820 ns, one for each level
 | memcell_settle | ss | 3 x 1820 | 4720 |
 | memcell_transfer | every corner and seed | 1027.5 | 927.5 |
 
-The tables compare the former testbenches at the reference step with the new ones at the same step (merged_ref) and as built (final), from `run memcell CORNER build/steps/CORNER merged_ref 0.1n 0.1n 1e-5` and `run memcell CORNER build/steps/CORNER final - - -` on this branch. At ss (`table memcell build/steps/ss ref merged_ref final final_th75 --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`):
+The tables compare the former testbenches at the reference step with the new ones at the same step (merged_ref) and as built (final), from `run memcell CORNER build/steps/CORNER merged_ref 0.1n 0.1n 1e-5` and `run memcell CORNER build/steps/CORNER final - - -` on the testbenches of this note. At ss (`table memcell build/steps/ss ref merged_ref final final_th75 --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`):
 
 | Figure | Bound | 0.1n/0.1n, 1e-5 | 0.1n/0.1n, 1e-5 | final as built | final_th75 as built |
 |---|---:|---:|---:|---:|---:|
