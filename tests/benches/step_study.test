@@ -6,7 +6,39 @@ configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set script [file join $root doc step_study.tcl]
-set cases tests/cases/step_study
+set cases build/tests/step_study
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Write the runs of tests/cases/step_study.txt as signoff leaves them
+file delete -force [file join $root $cases]
+set channel [open [file join $root tests cases step_study.txt]]
+foreach line [split [read $channel] \n] {
+    set words [regexp -all -inline {\S+} $line]
+    switch -- [lindex $words 0] {
+        setting {
+            write [file join $root $cases [lindex $words 1] setting.txt] "[lrange $words 2 4]\n"
+        }
+        run - bare {
+            set folder [file join $root $cases [lindex $words 1] sim spec memcell [lindex $words 2]]
+            set text "memcell: running transfer\n"
+            foreach pair [lrange $words 3 end] {
+                append text "[string map {= { = }} $pair]\n"
+            }
+            write [file join $folder command.log] $text
+            if {[lindex $words 0] eq "run"} {
+                write [file join $folder transfer run.log] "No. of Data Rows : 1000\n\nTotal elapsed time (seconds) = 2.500 \n"
+            }
+        }
+    }
+}
+close $channel
+puts "step_study.test: wrote the cases under $cases"
 
 # Run the script; give its exit status and its output with stderr
 proc study {args} {
