@@ -129,7 +129,7 @@ test figures-good {figures, time points and seconds of a run folder with two ngs
 
 test figures-no-command {a folder without command.log} -body {
     child [list figures $cases/no_command]
-} -result [list 1 {} "step_study: $cases/no_command holds 0 command logs, not one"]
+} -result [list 1 {} "step_study: $cases/no_command holds no command log"]
 
 test figures-garbled {a figure that is not a number} -body {
     child [list figures $cases/garbled_figure]
