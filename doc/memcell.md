@@ -280,7 +280,16 @@ At tt and ff (`table memcell build/steps/tt ref merged_ref final --figures eps_s
 | ff | eps_q | 0.000582 (3 %) | 0.01940 | 0.01930 | 0.01905 |
 | ff | seconds | | 49.0 | 48.7 | 19.2 |
 
-Every figure holds its bound except eps_s at ff, which moves by 0.00025 points for the reason given under Reference check. A hold of 75 ns in place of 150 ns was tried as well (final_th75, th=75n in memcell_settle). It moved eps_s_100 from 6.20 % to 5.15 %, so the holds stay at 150 ns.
+Every figure holds its bound except eps_s at ff, which moves by 0.00025 points for the reason given under Reference check. No coarser setting keeps it within 3 % at ff either. On the joined testbenches at ff (`run memcell ff build/steps/ff_joined NAME ...` and `table memcell build/steps/ff_joined merged_ref t02n_r5 t01n_r4 final --figures eps_s,eps_g,eps_q`):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 0.2n/0.2n, 1e-5 | 0.1n/0.1n, 1e-4 | final as built |
+|---|---:|---:|---:|---:|---:|
+| eps_s | 3.75e-05 (3 %) | 0.00125 | 0.00115 (too far) | 0.00110 (too far) | 0.00100 (too far) |
+| eps_g | 0.00566 (3 %) | 0.18858 | 0.18858 | 0.18857 | 0.18883 |
+| eps_q | 0.000579 (3 %) | 0.01930 | 0.01929 | 0.01695 (too far) | 0.01905 |
+| seconds | | 49.8 | 35.7 | 41.7 | 22.6 |
+
+Every setting but the reference itself, the finer check included, moves eps_s at ff by 0.0001 to 0.00025 points (10 pA to 25 pA of the step), so the 3 % bound of that figure lies below what the simulator resolves, and the step is kept. The move is listed as a miss of the transient-cost work in doc/ci.md. A hold of 75 ns in place of 150 ns was tried as well (final_th75, th=75n in memcell_settle). It moved eps_s_100 from 6.20 % to 5.15 %, so the holds stay at 150 ns.
 
 Against the tables that the reference step gave, `make memcell-doc` moved every figure of Measured errors within its bound except eps_s at tt on the schematic (-0.0001 % to +0.0003 %) and at ff on both netlists (+0.0006 % to -0.0003 % and +0.0013 % to +0.0010 %). Each of these moves is 0.1 nA or less of the 10 uA step.
 
