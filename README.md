@@ -58,7 +58,7 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `acceptance` | the use case 1 acceptance test: NTF zeros against (8) within 5 %, loop DR against (7) within 3 dB |
 | `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
 | `bench-loop` | samples per second of the behavioural loop (65536 samples, no errors) and of a Python error-feedback loop of (1 + z^-2)^2 run by `/usr/bin/python3`, and their ratio (doc/ci.md, Loop benchmark). `BENCH_PACKAGE=DIR` times another copy of `ossizer/` |
-| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check and the arithmetic of the memory-cell and integrator benches, the builds, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q and the common-mode gain, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check, the arithmetic of the memory-cell and integrator benches, the step study, the before-and-after comparison and the CI cost table, the builds, the check of each testbench's time step against its design note, `optable-check`, the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q and the common-mode gain, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
 
 ## Cells
 
@@ -111,6 +111,6 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `layout/` | one Magic Tcl generator a cell, and their shared procedures |
 | `checks/` | the project's own checks (guard ring) |
 | `signoff/` | `si_bpdsm.toml`, the locked copy of the limits, `pending` |
-| `doc/` | design notes (`memcell.md` and `budget.md`, each with its table script), the crossings of the memory cell (`crossings.md`, `crossings.sh`), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing (`ci.md`) |
+| `doc/` | design notes (`memcell.md` and `budget.md`, each with its table script), the crossings of the memory cell (`crossings.md`, `crossings.sh`), the review table (`design_review.rst`) with the scripts that show its cases (`review/`), CI timing and the cost of each testbench (`ci.md`, `ci_costs.tcl`), the time-step study (`step_study.tcl`) and the comparison of two signoff runs (`compare_figures.tcl`) |
 | `tests/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests, our own inputs, files from elsewhere, deliberate test-bug patches |
 | `build/` | everything built, never committed |
