@@ -197,13 +197,14 @@ C {bsource.sym} -900 920 0 0 {name=BINN VAR=I FUNC="'v(phi1d)/\{vdd\}*(\{-idiff/
 C {lab_pin.sym} -900 890 0 0 {name=l85 sig_type=std_logic lab=0}
 C {lab_pin.sym} -900 950 0 0 {name=l86 sig_type=std_logic lab=srcn}
 C {code_shown.sym} 1400 -900 0 0 {name=bench only_toplevel=false value="* cycle n: A samples from n*tcyc for tw, B from n*tcyc+half for tw
-.param ibias=5u idiff=1u icm=2u edge=0.6n gap=2.5n overlap=1n tbias=10n step_cycle=50
+.param ibias=5u idiff=1u icm=2u edge=0.6n gap=2.5n overlap=1n tbias=10n step_cycle=48
 .param tcyc=\{1/fs\} half=\{0.5/fs\} tw=\{half-gap\} d=\{gap+overlap\} step_time=\{step_cycle*tcyc-gap\}
 
 .save v(xa.cmfb) v(xb.cmfb) i(vsap) i(vsan) i(vbap) i(vban) i(vabp) i(vabn)
 * reltol=1e-4 moves the samples by less than 0.05 % against 1e-5 and runs a quarter faster
+* a step above 0.2 ns moves settling cycles on the schematic netlist while the bias starts
 .options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
-.tran 0.1n \{(step_cycle+1)*tcyc\}
+.tran 0.2n \{(step_cycle+1)*tcyc\} 0 0.2n
 
 * common mode into A at the end of its window, and drawn by A from B at the end of B's window
 .meas tran cm_in_before find par('(i(vsap)+i(vsan)+i(vbap)+i(vban))/2') at=\{(step_cycle-1)*tcyc+tw\}

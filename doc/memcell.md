@@ -165,7 +165,7 @@ Each transient testbench keeps the time step and the simulator options below. `t
 |---|---|---|
 | memcell_settle | `.tran 0.1n {tend}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 | memcell_transfer | `.tran 0.1n {3*tcyc}` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
-| memcell_integrator | `.tran 0.1n {(step_cycle+1)*tcyc}` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_integrator | `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 
 ### Clock
 
