@@ -263,33 +263,173 @@ signoff extracts the layout of regfb_open_eps_g although it fails LVS. The gate 
 
 ## Common mode in an integrator
 
-The bench integrator joins two cells as the SI integrator of a resonator. Cell A samples on phi1, B samples A on phi2, and B returns its held current to A through nMOS 8/0.15 steering switches on phi1d. The clock is that of the error benches, with A's first window opening at t = 0. Each cell takes its own IBN and IBP from sources that step from 0 to 5 uA at 10 ns, as when EN wakes the modulator. The input is a differential cosine of 1 uA at fs/4 into A, and at cycle 50 a common-mode step of 2 uA is added on each side. Zero-volt sources measure the currents from the input, from B into A, and from A into B. `xschem/tb/integrator.tcl` runs the testbench and prints these figures. The arithmetic is in `xschem/tb/integrator_figures.tcl`.
+The bench integrator joins two cells as the SI integrator of a resonator. Cell A samples on phi1, B samples A on phi2, and B returns its held current to A through nMOS 8/0.15 steering switches on phi1d. The clock is that of the error benches, with A's first window opening at t = 0. Each cell takes its own IBN and IBP from sources that step from 0 to 5 uA at 10 ns, as when EN wakes the modulator. The input is a differential cosine of 1 uA at fs/4 into A, and at cycle 48 a common-mode step of 2 uA is added on each side. Zero-volt sources measure the currents from the input, from B into A, and from A into B. `xschem/tb/integrator.tcl` runs the testbench and prints these figures. The arithmetic is in `xschem/tb/integrator_figures.tcl`.
 
 | Figure | Definition |
 |---|---|
-| cm_gain | the change of the common-mode current that A delivers to B at the end of phi2, over the change of the common-mode current into A at the end of phi1, cycle 50 against cycle 49. A cell that returns all of its common mode reads 1. |
+| cm_gain | the change of the common-mode current that A delivers to B at the end of phi2, over the change of the common-mode current into A at the end of phi1, cycle 48 against cycle 47. A cell that returns all of its common mode reads 1. |
 | cm_settle_ns | the time from the bias step to the last sample, taken once per cycle at the end of phi2, that lies outside 0.5 % of its final value, the latest over four quantities: the CMFB outputs (node cmfb) of A and B and the held common-mode memory currents (I_MP + I_MN)/2 of A and B. The final value is the mean of cycles 40 to 47, as the plan's Wake-up section defines settling. cm_settle_cycles is the same sample's cycle. |
 
 The memory currents are read from the memory transistors themselves. On the extracted netlist, whose devices are renumbered, the runner finds them by their connections (a pMOS with its gate on gatep or gaten, one terminal on drainp or drainn and the other on VDD). The rows cm_gain (at most 0.6) and cm_settle (at most 1000 ns) of `signoff/si_bpdsm.toml` hold them at every corner on the extracted netlist. 1000 ns is half the 2 us of EN-to-valid, which leaves the other half for si_bias and the reset count.
 
 | Corner | Netlist | cm_gain | cm_settle_cycles | cm_settle_ns | cmfb of A, final (V) | memory A, B, final (uA) |
 |---|---|---:|---:|---:|---:|---:|
-| tt | schematic | 0.478 | 2 | 362.5 | 0.6294 | 20.55, 20.57 |
-| tt | extracted | 0.479 | 5 | 737.5 | 0.6295 | 20.54, 20.57 |
-| ss | schematic | 0.478 | 4 | 612.5 | 0.5908 | 21.07, 21.10 |
-| ss | extracted | 0.465 | 4 | 612.5 | 0.5902 | 21.02, 21.04 |
-| ff | schematic | 0.483 | 4 | 612.5 | 0.6571 | 20.03, 20.05 |
-| ff | extracted | 0.482 | 4 | 612.5 | 0.6576 | 20.08, 20.12 |
+| tt | schematic | 0.4777 | 2 | 362.5 | 0.62944 | 20.55, 20.57 |
+| tt | extracted | 0.4787 | 5 | 737.5 | 0.62945 | 20.54, 20.57 |
+| ss | schematic | 0.4771 | 4 | 612.5 | 0.59077 | 21.07, 21.10 |
+| ss | extracted | 0.4629 | 4 | 612.5 | 0.59023 | 21.02, 21.04 |
+| ff | schematic | 0.4795 | 4 | 612.5 | 0.65709 | 20.03, 20.05 |
+| ff | extracted | 0.4815 | 4 | 612.5 | 0.65761 | 20.08, 20.12 |
 
-The figures come from `signoff sim signoff/si_bpdsm.toml integrator --corner C --at fs=8e6`, with `--schematic` for the schematic rows. Each extracted run takes about 3 minutes on one core. The same testbench on the cell before the trims were held (trims on cmfb in both phases) gave a gain of 1.002 at ss and 1.000 at tt, and its common mode had not settled after 230 cycles. Its CMFB output still crept with a time constant of about 36 us at ss and 53 us at tt over cycles 48 to 228 (design review, M6).
+The figures come from `signoff sim signoff/si_bpdsm.toml integrator --corner C --at fs=8e6`, with `--schematic` for the schematic rows. Each extracted run takes about 2 minutes on one core (see Time step). The same testbench on the cell before the trims were held (trims on cmfb in both phases) gave a gain of 1.002 at ss and 1.000 at tt, and its common mode had not settled after 230 cycles. Its CMFB output still crept with a time constant of about 36 us at ss and 53 us at tt over cycles 48 to 228 (design review, M6).
 
 `tests/benches/cm_handcheck.tcl` holds cm_gain at tt on the schematic to 1/(1 + T), with T from the g_m of each device of the CMFB loop at an operating point of a sampling cell. It accepts a ratio of 0.8 to 1.25, so it rejects half, twice and the opposite sign.
 
 | Check | Figure | Hand | Ratio | Hand calculation |
 |---|---:|---:|---:|---|
-| cm_gain at tt | 0.4781 | 0.4612 | 1.037 | 1/(1 + T), T = 2 (g_m,sense / g_m,memory)(g_m,XCMM / g_m,XCMD)(g_m,trim / g_m,XCMN) = 1.168 |
+| cm_gain at tt | 0.4775 | 0.4612 | 1.035 | 1/(1 + T), T = 2 (g_m,sense / g_m,memory)(g_m,XCMM / g_m,XCMD)(g_m,trim / g_m,XCMN) = 1.168 |
 
-The fault trim_hold_cmfb of `signoff/si_bpdsm.toml` ties XTRH to cmfb instead of IBN, in the schematic and the layout alike, so the trims follow the held gates as before the change. It is aimed at the row cm_settle. The prediction was a gain near 1 and a common mode still moving after 3 us to 5 us, as in the first cell. `signoff run` measured cm_gain of 0.936, 0.963 and 0.889 and cm_settle_ns of 6237.5, 6237.5 and 3737.5 at tt, ss and ff, so the common mode was still moving at the last sample at tt and ss, and the fault is caught.
+The fault trim_hold_cmfb of `signoff/si_bpdsm.toml` ties XTRH to cmfb instead of IBN, in the schematic and the layout alike, so the trims follow the held gates as before the change. It is aimed at the row cm_settle. The prediction was a gain near 1 and a common mode still moving after 3 us to 5 us, as in the first cell. `signoff sim signoff/si_bpdsm.toml integrator --corner C`, run on a copy with the patch applied and rebuilt with `make netlist layout`, measured cm_gain of 0.936, 0.963 and 0.889 and cm_settle_ns of 5987.5, 5987.5 and 3737.5 at tt, ss and ff. The common mode was still moving at the last sample (cycle 47) at tt and ss, and the fault fails both rows at every corner.
+
+### Time step
+
+The testbench runs `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` with reltol=1e-4. The step was chosen from the runs below, which compare each figure with a reference at tstep = tmax = 0.1 ns, the step that the earlier line `.tran 0.1n` gave. A setting is kept only if every printed figure moves by less than a tenth of its margin to its row and by less than 3 % of itself, and a figure without a row is held to 3 % alone. A settling cycle therefore may not move at all. The extracted runs come from `tclsh doc/step_study.tcl run integrator CORNER OUT NAME TSTEP TMAX RELTOL` and each table from `tclsh doc/step_study.tcl table integrator OUT REFERENCE NAME...`. Seconds are the elapsed time of ngspice with two runs at a time on two cores, so they compare only roughly.
+
+The reference was first checked at ss on the extracted netlist against tstep = tmax = 0.05 ns with reltol 1e-5, and no figure moved. Coarser steps were then tried at ss. Up to the tables of the schematic, every run has the common-mode step at cycle 50.
+
+| Figure | Bound | 0.1n/0.1n, 1e-4 | 0.05n/0.05n, 1e-5 | 0.2n/0.2n, 1e-4 | 0.5n/0.5n, 1e-4 | 1n/1n, 1e-4 | 2n/2n, 1e-4 | 5n/5n, 1e-4 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| cmfb_a_final | 0.0177 (3 %) | 0.59023 | 0.59023 | 0.59023 | 0.59023 | 0.59022 | 0.59022 | 0.59022 |
+| cmfb_a_settle_cycles | 0.09 (3 %) | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| cmfb_b_final | 0.0177 (3 %) | 0.59016 | 0.59016 | 0.59016 | 0.59016 | 0.59017 | 0.59018 | 0.59017 |
+| cmfb_b_settle_cycles | 0.09 (3 %) | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| memory_a_final_ua | 0.631 (3 %) | 21.0173 | 21.0173 | 21.0173 | 21.0174 | 21.0180 | 21.0185 | 21.0184 |
+| memory_a_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| memory_b_final_ua | 0.631 (3 %) | 21.0393 | 21.0393 | 21.0392 | 21.0386 | 21.0366 | 21.0342 | 21.0344 |
+| memory_b_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| cm_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| cm_settle_ns | 18.4 (3 %) | 612.50 | 612.50 | 612.50 | 612.50 | 612.50 | 612.50 | 612.50 |
+| cm_gain | 0.0135 (a tenth of the margin) | 0.4654 | 0.4654 | 0.4654 | 0.4651 | 0.4644 | 0.4636 | 0.4636 |
+| cm_gain_signed | 0.0135 (a tenth of the margin) | 0.4654 | 0.4654 | 0.4654 | 0.4651 | 0.4644 | 0.4636 | 0.4636 |
+| time points | | 77613 | 156949 | 47605 | 30676 | 26009 | 24578 | 24663 |
+| seconds | | 164.0 | 387.9 | 127.5 | 83.1 | 78.2 | 80.9 | 75.7 |
+| within every bound | | yes | yes | yes | yes | yes | yes | yes |
+
+Every extracted figure at ss holds up to 5 ns. Above 1 ns the count of time points hardly falls, because the step is then set by the truncation-error control at the corners of the clock ramps, twelve in every cycle, and not by tmax. The charge tolerance chgtol=1e-18 decides how finely those edges are followed. A looser chgtol cuts the time points but moves settling cycles at ff, so it stays at 1e-18. At ss the same two values moved no figure. In the table below the last two columns were run with chgtol=1e-16 and 1e-14 written into the testbench's .options.
+
+| Figure | Bound | 0.1n/0.1n, 1e-4 | 0.5n/0.5n, 1e-4 | 1n/1n, 1e-4 | 2n/2n, 1e-4 | 2n/2n, 1e-4, chgtol=1e-16 | 2n/2n, 1e-4, chgtol=1e-14 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| cmfb_a_final | 0.0197 (3 %) | 0.65761 | 0.65761 | 0.65761 | 0.65760 | 0.65760 | 0.65758 |
+| cmfb_a_settle_cycles | 0.09 (3 %) | 3 | 3 | 3 | 3 | 3 | 3 |
+| cmfb_b_final | 0.0197 (3 %) | 0.65743 | 0.65743 | 0.65743 | 0.65743 | 0.65743 | 0.65744 |
+| cmfb_b_settle_cycles | 0.06 (3 %) | 2 | 2 | 2 | 2 | 3 (too far) | 3 (too far) |
+| memory_a_final_ua | 0.602 (3 %) | 20.0832 | 20.0832 | 20.0833 | 20.0851 | 20.0859 | 20.0890 |
+| memory_a_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 4 | 4 | 5 (too far) |
+| memory_b_final_ua | 0.604 (3 %) | 20.1222 | 20.1221 | 20.1217 | 20.1195 | 20.1184 | 20.1166 |
+| memory_b_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 4 | 4 | 4 |
+| cm_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 4 | 4 | 5 (too far) |
+| cm_settle_ns | 18.4 (3 %) | 612.50 | 612.50 | 612.50 | 612.50 | 612.50 | 737.50 (too far) |
+| cm_gain | 0.0118 (a tenth of the margin) | 0.4823 | 0.4823 | 0.4822 | 0.4822 | 0.4825 | 0.4825 |
+| cm_gain_signed | 0.0118 (a tenth of the margin) | 0.4823 | 0.4823 | 0.4822 | 0.4822 | 0.4825 | 0.4825 |
+| time points | | 84826 | 38348 | 33479 | 31397 | 20552 | 9762 |
+| seconds | | 209.8 | 117.4 | 115.8 | 94.6 | 127.1 | 85.8 |
+| within every bound | | yes | yes | yes | yes | no | no |
+
+The netlist of the schematic is more sensitive to the step. At coarse steps its first two cycles after the bias step come out differently, as the samples.txt of each run shows, and the error then decays with the settling. At 1 ns and 2 ns the schematic at ff settles one cycle early, and at 0.5 ns memory_b_settle_cycles at tt moves from 2 to 1. The testbench therefore keeps tstep = tmax = 0.2 ns, and memory_b_settle_cycles on the schematic at tt decides. The schematic runs are `signoff sim signoff/si_bpdsm.toml integrator --schematic --corner C --at fs=8e6` on testbench netlists at each step, passed through SI_TESTBENCHES as the script does, and tabled with the same script. Each heading gives the cycle of the common-mode step. cmfb_b_settle_cycles at tt reads 0 in every column. The script marks it too far only because 3 % of zero leaves a bound of zero.
+
+| Figure | Bound | 0.1n/0.1n, 1e-4, step at 50 | 0.2n/0.2n, 1e-4, step at 48 | 0.5n/0.5n, 1e-4, step at 48 | 2n/2n, 1e-4, step at 48 |
+|---|---:|---:|---:|---:|---:|
+| cmfb_a_final | 0.0189 (3 %) | 0.62944 | 0.62944 | 0.62944 | 0.62943 |
+| cmfb_a_settle_cycles | 0.03 (3 %) | 1 | 1 | 1 | 1 |
+| cmfb_b_final | 0.0189 (3 %) | 0.62934 | 0.62934 | 0.62934 | 0.62934 |
+| cmfb_b_settle_cycles | 0 (3 %) | 0 | 0 (too far) | 0 (too far) | 0 (too far) |
+| memory_a_final_ua | 0.616 (3 %) | 20.5478 | 20.5478 | 20.5479 | 20.5500 |
+| memory_a_settle_cycles | 0.06 (3 %) | 2 | 2 | 2 | 2 |
+| memory_b_final_ua | 0.617 (3 %) | 20.5663 | 20.5662 | 20.5660 | 20.5635 |
+| memory_b_settle_cycles | 0.06 (3 %) | 2 | 2 | 1 (too far) | 2 |
+| cm_settle_cycles | 0.06 (3 %) | 2 | 2 | 2 | 2 |
+| cm_settle_ns | 10.9 (3 %) | 362.50 | 362.50 | 362.50 | 362.50 |
+| cm_gain | 0.0122 (a tenth of the margin) | 0.4780 | 0.4777 | 0.4777 | 0.4782 |
+| cm_gain_signed | 0.0122 (a tenth of the margin) | 0.4780 | 0.4777 | 0.4777 | 0.4782 |
+| time points | | 79221 | 47735 | 31410 | 24318 |
+| seconds | | 51.7 | 27.1 | 29.3 | 28.2 |
+| within every bound | | yes | no | no | no |
+
+| Figure | Bound | 0.1n/0.1n, 1e-4, step at 50 | 0.2n/0.2n, 1e-4, step at 48 | 0.5n/0.5n, 1e-4, step at 48 | 1n/1n, 1e-4, step at 50 | 2n/2n, 1e-4, step at 48 |
+|---|---:|---:|---:|---:|---:|---:|
+| cmfb_a_final | 0.0197 (3 %) | 0.65709 | 0.65709 | 0.65709 | 0.65709 | 0.65709 |
+| cmfb_a_settle_cycles | 0.06 (3 %) | 2 | 2 | 2 | 2 | 2 |
+| cmfb_b_final | 0.0197 (3 %) | 0.65699 | 0.65699 | 0.65699 | 0.65699 | 0.65699 |
+| cmfb_b_settle_cycles | 0.06 (3 %) | 2 | 2 | 2 | 1 (too far) | 1 (too far) |
+| memory_a_final_ua | 0.601 (3 %) | 20.0292 | 20.0293 | 20.0292 | 20.0289 | 20.0282 |
+| memory_a_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 3 (too far) | 3 (too far) |
+| memory_b_final_ua | 0.601 (3 %) | 20.0492 | 20.0492 | 20.0492 | 20.0495 | 20.0500 |
+| memory_b_settle_cycles | 0.09 (3 %) | 3 | 3 | 3 | 3 | 2 (too far) |
+| cm_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 | 3 (too far) | 3 (too far) |
+| cm_settle_ns | 18.4 (3 %) | 612.50 | 612.50 | 612.50 | 487.50 (too far) | 487.50 (too far) |
+| cm_gain | 0.0118 (a tenth of the margin) | 0.4825 | 0.4795 | 0.4793 | 0.4825 | 0.4798 |
+| cm_gain_signed | 0.0118 (a tenth of the margin) | 0.4825 | 0.4795 | 0.4793 | 0.4825 | 0.4798 |
+| time points | | 84738 | 52800 | 36778 | 32971 | 29631 |
+| seconds | | 68.0 | 30.3 | 22.6 | 26.3 | 32.5 |
+| within every bound | | yes | yes | yes | no | no |
+
+The common-mode step was moved from cycle 50 to cycle 48, the earliest cycle that the runner accepts. Settling is judged on the samples before the step, and the settled value is the mean of cycles 40 to 47, so the two cycles that the step at cycle 50 added were idle. The differential input at fs/4 repeats every four cycles, so the step at cycle 48 meets the opposite phase of the cosine. In the runs here this moved cm_gain by 0.003 or less, for example from 0.4654 to 0.4629 at ss on the extracted netlist. The chosen setting was checked against the reference at every corner on the extracted netlist. At ss the middle column keeps the 0.1 ns step with the common-mode step at cycle 48, and the last column is the testbench as it stands.
+
+| Figure | Bound | 0.1n/0.1n, 1e-4, step at 50 | 0.1n/0.1n, 1e-4, step at 48 | 0.2n/0.2n, 1e-4, step at 48 |
+|---|---:|---:|---:|---:|
+| cmfb_a_final | 0.0177 (3 %) | 0.59023 | 0.59023 | 0.59023 |
+| cmfb_a_settle_cycles | 0.09 (3 %) | 3 | 3 | 3 |
+| cmfb_b_final | 0.0177 (3 %) | 0.59016 | 0.59016 | 0.59016 |
+| cmfb_b_settle_cycles | 0.09 (3 %) | 3 | 3 | 3 |
+| memory_a_final_ua | 0.631 (3 %) | 21.0173 | 21.0173 | 21.0173 |
+| memory_a_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 |
+| memory_b_final_ua | 0.631 (3 %) | 21.0393 | 21.0393 | 21.0392 |
+| memory_b_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 |
+| cm_settle_cycles | 0.12 (3 %) | 4 | 4 | 4 |
+| cm_settle_ns | 18.4 (3 %) | 612.50 | 612.50 | 612.50 |
+| cm_gain | 0.0135 (a tenth of the margin) | 0.4654 | 0.4629 | 0.4629 |
+| cm_gain_signed | 0.0135 (a tenth of the margin) | 0.4654 | 0.4629 | 0.4629 |
+| time points | | 77613 | 74597 | 45769 |
+| seconds | | 164.0 | 190.6 | 111.7 |
+| within every bound | | yes | yes | yes |
+
+| Figure | Bound | 0.1n/0.1n, 1e-4, step at 50 | 0.2n/0.2n, 1e-4, step at 48 |
+|---|---:|---:|---:|
+| cmfb_a_final | 0.0189 (3 %) | 0.62945 | 0.62945 |
+| cmfb_a_settle_cycles | 0.12 (3 %) | 4 | 4 |
+| cmfb_b_final | 0.0189 (3 %) | 0.62926 | 0.62926 |
+| cmfb_b_settle_cycles | 0.09 (3 %) | 3 | 3 |
+| memory_a_final_ua | 0.616 (3 %) | 20.5379 | 20.5379 |
+| memory_a_settle_cycles | 0.15 (3 %) | 5 | 5 |
+| memory_b_final_ua | 0.617 (3 %) | 20.5700 | 20.5701 |
+| memory_b_settle_cycles | 0.12 (3 %) | 4 | 4 |
+| cm_settle_cycles | 0.15 (3 %) | 5 | 5 |
+| cm_settle_ns | 22.1 (3 %) | 737.50 | 737.50 |
+| cm_gain | 0.0121 (a tenth of the margin) | 0.4787 | 0.4787 |
+| cm_gain_signed | 0.0121 (a tenth of the margin) | 0.4787 | 0.4787 |
+| time points | | 80437 | 48940 |
+| seconds | | 196.5 | 140.0 |
+| within every bound | | yes | yes |
+
+| Figure | Bound | 0.1n/0.1n, 1e-4, step at 50 | 0.2n/0.2n, 1e-4, step at 48 |
+|---|---:|---:|---:|
+| cmfb_a_final | 0.0197 (3 %) | 0.65761 | 0.65761 |
+| cmfb_a_settle_cycles | 0.09 (3 %) | 3 | 3 |
+| cmfb_b_final | 0.0197 (3 %) | 0.65743 | 0.65743 |
+| cmfb_b_settle_cycles | 0.06 (3 %) | 2 | 2 |
+| memory_a_final_ua | 0.602 (3 %) | 20.0832 | 20.0832 |
+| memory_a_settle_cycles | 0.12 (3 %) | 4 | 4 |
+| memory_b_final_ua | 0.604 (3 %) | 20.1222 | 20.1222 |
+| memory_b_settle_cycles | 0.12 (3 %) | 4 | 4 |
+| cm_settle_cycles | 0.12 (3 %) | 4 | 4 |
+| cm_settle_ns | 18.4 (3 %) | 612.50 | 612.50 |
+| cm_gain | 0.0118 (a tenth of the margin) | 0.4823 | 0.4815 |
+| cm_gain_signed | 0.0118 (a tenth of the margin) | 0.4823 | 0.4815 |
+| time points | | 84826 | 52847 |
+| seconds | | 209.8 | 130.3 |
+| within every bound | | yes | yes |
+
+Run alone on one core at tt on the extracted netlist, `signoff sim signoff/si_bpdsm.toml integrator --corner tt --at fs=8e6` took 121 s of ngspice for 49 cycles and 48940 time points. The testbench at 0.1 ns with the step at cycle 50 took 219 s for 51 cycles and 80437 time points in the same way, and at 2 ns with the step at cycle 48 it took 80 s.
 
 ## Operating points
 
