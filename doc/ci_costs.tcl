@@ -218,7 +218,7 @@ proc read_spec {spec} {
             if {$runs eq {}} {
                 error "corner folder $place holds no run"
             }
-            lappend jobs [list [file tail $bench]/$name $runs]
+            lappend jobs [list [file tail $bench]/$name $runs [start_of $place]]
         }
     }
     if {$jobs eq {}} {
@@ -320,7 +320,7 @@ proc read_faults {folder steps checks} {
     foreach clean [lsort [glob -nocomplain -directory $folder clean-*.log.cmd]] {
         set command [command_of $clean]
         set seconds [command_seconds $command $steps]
-        lappend jobs [list "clean ([dict get $::command_steps $command])" $seconds]
+        lappend jobs [list "clean ([dict get $::command_steps $command])" $seconds [file mtime $clean]]
     }
     foreach fault [lsort [glob -nocomplain -type d -directory $folder *]] {
         set name [file tail $fault]
@@ -348,7 +348,7 @@ proc read_faults {folder steps checks} {
         } else {
             error "$fault has neither a command.log.cmd nor a run.log.cmd"
         }
-        lappend jobs [list $name $seconds]
+        lappend jobs [list $name $seconds [start_of $fault]]
     }
     if {$jobs eq {}} {
         error "faults folder $folder holds no fault"
@@ -392,8 +392,8 @@ proc read_jobs {folder} {
     return $jobs
 }
 
-# Model of a phase that signoff runs on two cores: half its job-seconds plus
-# half its longest job, its length when the longest job starts last and runs alone
+# Model of a phase that signoff runs on two cores: its jobs in the order they
+# started, each on the core that is free first
 proc phase_model {jobs} {
     set total 0.0
     set longest 0.0
@@ -406,7 +406,22 @@ proc phase_model {jobs} {
             set name $job_name
         }
     }
-    list $total [expr {$total / 2.0}] $longest $name [expr {($total + $longest) / 2.0}]
+    set cores {0.0 0.0}
+    foreach job [lsort -integer -index 2 [lsort -dictionary -index 0 $jobs]] {
+        set free [lsort -real $cores]
+        set cores [list [expr {[lindex $free 0] + [lindex $job 1]}] [lindex $free 1]]
+    }
+    list $total [expr {$total / 2.0}] $longest $name [tcl::mathfunc::max {*}$cores]
+}
+
+# Start of a job, the oldest file that signoff wrote in its folder or the folders in it
+proc start_of {folder} {
+    set paths [concat [glob -nocomplain -type f -directory $folder *] [glob -nocomplain -type f -directory $folder */*]]
+    set times [lmap path $paths {file mtime $path}]
+    if {$times eq {}} {
+        error "$folder holds no file to tell when its job started"
+    }
+    tcl::mathfunc::min {*}$times
 }
 
 proc row {cells} {
@@ -455,8 +470,8 @@ proc read_build {build output} {
     set spec_jobs {}
     set spec_runs {}
     foreach job [read_spec [file join $signoff spec]] {
-        lassign $job name runs
-        lappend spec_jobs [list $name [job_seconds $runs]]
+        lassign $job name runs start
+        lappend spec_jobs [list $name [job_seconds $runs] $start]
         lappend spec_runs {*}$runs
     }
     say "[llength $spec_runs] spec runs read in [llength $spec_jobs] corner folders"
@@ -629,7 +644,7 @@ proc cost_tables {inputs} {
         }
     }
 
-    lappend lines {} "Spec and faults, each run as jobs on two cores. A spec job is one corner folder of a bench and costs the elapsed seconds of its ngspice runs. A fault job is one fault or one clean run. Its build and command cost what the same command took as a step of make test, a re-run of the spec costs its runs one after another, and a re-run of lvs costs what signoff.log prints for lvs. A phase takes half its job-seconds plus half its longest job, which is its length when the longest job starts last and runs alone." {}
+    lappend lines {} "Spec and faults, each run as jobs on two cores. A spec job is one corner folder of a bench and costs the elapsed seconds of its ngspice runs. A fault job is one fault or one clean run. Its build and command cost what the same command took as a step of make test, a re-run of the spec costs its runs one after another, and a re-run of lvs costs what signoff.log prints for lvs. A phase places its jobs in the order they started, each on the core that is free first, and lasts until the later core is done. Half the job-seconds is the least it could take." {}
     lappend lines [row {Phase Jobs Job-s {Half s} {Longest job} {Longest s} {Model s} {Printed s}}]
     lappend lines [row {--- ---: ---: ---: --- ---: ---: ---:}]
     foreach phase {spec faults} {
@@ -642,7 +657,7 @@ proc cost_tables {inputs} {
     lappend lines {} "CI wall time, predicted and measured." {}
     lappend lines [row {{} s {Ratio to measured}}] [row {--- ---: ---:}]
     lappend lines [row [list model [format %.0f $predicted] [format %.3f [expr {$predicted / $wall}]]]]
-    lappend lines [row [list "model without the longest jobs (half the job-seconds)" [format %.0f $plain] [format %.3f [expr {$plain / $wall}]]]]
+    lappend lines [row [list "half the job-seconds of spec and faults" [format %.0f $plain] [format %.3f [expr {$plain / $wall}]]]]
     lappend lines [row [list measured $wall 1.000]]
     return $lines
 }

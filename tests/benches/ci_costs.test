@@ -11,14 +11,26 @@ set scratch [file join $top build tests ci_costs]
 source $script
 
 # Copy the fake build folder, change it, and return its path
+# A copy of the fake build folder, every file written at one second, then changed
 proc variant {name change} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
     file copy [file join $::cases ci_build] $folder
     set build [file join $folder ci_build]
+    foreach path [files $build] {
+        file mtime $path 1000000000
+    }
     apply [list {build} $change] $build
     return $build
+}
+
+proc files {folder} {
+    set found [glob -nocomplain -type f -directory $folder *]
+    foreach inner [glob -nocomplain -type d -directory $folder *] {
+        lappend found {*}[files $inner]
+    }
+    return $found
 }
 
 proc spit {path text} {
@@ -119,14 +131,25 @@ foreach {name text message} {
     } -result {1 1}
 }
 
-# Longest job, in both orders: (10 + 30) / 2 + 30 / 2 = 35
-test longest-second {the longer job second} -body {
-    phase_model {{a 10} {b 30}}
-} -result {40.0 20.0 30 b 35.0}
+# Jobs placed in the order they started, each on the core free first:
+# a 10 and b 10 first, then c 30 on the core free at 10, so 40; with c first,
+# a and b share the other core, so 30
+test order-longest-last {the longest job starting last runs alone at the end} -body {
+    phase_model {{c 30 3} {a 10 1} {b 10 2}}
+} -result {50.0 25.0 30 c 40.0}
 
-test longest-first {the longer job first} -body {
-    phase_model {{b 30} {a 10}}
-} -result {40.0 20.0 30 b 35.0}
+test order-longest-first {the longest job starting first leaves the others the second core} -body {
+    phase_model {{a 10 2} {b 10 3} {c 30 1}}
+} -result {50.0 25.0 30 c 30.0}
+
+test order-ties {jobs that start in the same second go by name} -body {
+    list [phase_model {{c 30 1} {a 10 1} {b 10 1}}] [phase_model {{b 10 1} {c 30 1} {a 10 1}}]
+} -result {{50.0 25.0 30 c 40.0} {50.0 25.0 30 c 40.0}}
+
+test start-empty {a job folder with no file is refused} -body {
+    file mkdir [file join $scratch empty_job]
+    list [catch {start_of [file join $scratch empty_job]} message] [string match {*holds no file to tell when its job started} $message]
+} -result {1 1}
 
 # Whole run on the fake build folder. Settle at tt has two decks of 10 cycles
 # (tend 10/fs and 20 half periods): mean 22 s and 13000 rows, so 2.2 s and
@@ -147,31 +170,45 @@ test whole-integrator {integrator row} -body {
     line $whole {| memcell_integrator |*}
 } -result {| memcell_integrator | 1 | 153.0 | 51.00 | 3.00 | 1500 | 1 | 0 | 0 | 1 | 153 |}
 
-# Spec jobs 74 + 26 + 32 + 153 + 0 = 285 s, longest 153: 285/2 + 153/2 = 219
+# Spec jobs, all started in one second, so by name: integrator 153 on one
+# core, memcell ss 26, tt 74, sample 32 and noise 0 on the other (132), so 153
 test whole-spec {spec on two cores} -body {
     line $whole {| spec |*}
-} -result {| spec | 5 | 285.0 | 142.5 | integrator/tt_fs_8000000.0 | 153.0 | 219.0 | 250 |}
+} -result {| spec | 5 | 285.0 | 142.5 | integrator/tt_fs_8000000.0 | 153.0 | 153.0 | 250 |}
 
-# Fault jobs: clean acceptance 40, xi1_eps_s_3 40, memw_halved netlist 1 +
-# layout 3 + run 28, regfb_open_lvs layout 3 + lvs 2: 117 s, longest 40, so 78.5
+# Fault jobs by name: clean acceptance 40 on one core, memw_halved (netlist 1 +
+# layout 3 + run 28) 32, regfb_open_lvs (layout 3 + lvs 2) 5 and xi1_eps_s_3 40
+# on the other, so 77
 test whole-faults {faults on two cores} -body {
     line $whole {| faults |*}
-} -result {| faults | 4 | 117.0 | 58.5 | clean (acceptance) | 40.0 | 78.5 | 120 |}
+} -result {| faults | 4 | 117.0 | 58.5 | clean (acceptance) | 40.0 | 77.0 | 120 |}
 
-# Install 5 + steps 174 + drc, lvs, pex 13 + 219 + 78.5 = 489.5 against 500
+# Install 5 + steps 174 + drc, lvs, pex 13 + 153 + 77 = 422 against 500;
+# with half the job-seconds, 5 + 174 + 13 + 142.5 + 58.5 = 393
 test whole-total {model against the measured wall time} -body {
-    list [line $whole {| model |*}] [line $whole {| model without*}] [line $whole {| measured |*}]
-} -result {{| model | 490 | 0.979 |} {| model without the longest jobs (half the job-seconds) | 393 | 0.786 |} {| measured | 500 | 1.000 |}}
+    list [line $whole {| model |*}] [line $whole {| half the job-seconds*}] [line $whole {| measured |*}]
+} -result {{| model | 422 | 0.844 |} {| half the job-seconds of spec and faults | 393 | 0.786 |} {| measured | 500 | 1.000 |}}
 
-# Without the output of .ci/run the install is left out: 489.5 - 5 = 484.5 against 500
+# The integrator started last: memcell ss 26 and tt 74 first, the sample and
+# noise after ss (58), then the integrator on that core, so 58 + 153 = 211
+test late-integrator {a long job that starts last lengthens the phase} -body {
+    set build [variant late {
+        foreach path [files [file join $build signoff si_bpdsm spec integrator]] {
+            file mtime $path 1000000100
+        }
+    }]
+    line [costs $build $::output] {| spec |*}
+} -result {| spec | 5 | 285.0 | 142.5 | integrator/tt_fs_8000000.0 | 153.0 | 211.0 | 250 |}
+
+# Without the output of .ci/run the install is left out: 422 - 5 = 417 against 500
 test wall-in-log {a wall time in ci-test.log needs no second argument} -body {
     set build [variant wall {
         set channel [open [file join $build ci-test.log] a]
         puts $channel "== CI wall time: 500 s"
         close $channel
     }]
-    string match {| model | 48? | 0.969 |} [line [costs $build] {| model |*}]
-} -result 1
+    line [costs $build] {| model |*}
+} -result {| model | 417 | 0.834 |}
 
 # Missing and garbled inputs
 foreach {name change arguments expected} {
