@@ -376,7 +376,7 @@ These came out of the benches of use case 2 and their hand checks. Each has its 
 Review of the common-mode change
 --------------------------------
 
-A reviewer that had only the requirements, the changed design note and the netlist of the cell with held trims ran the decks in ``doc/review/v3`` on the schematic (``doc/review/v3/run.sh`` runs them all, two at a time). The resonator decks are the reviewer's own guess at si_resonator, with real cells and ideal current copies for the forward path and the crossed feedback of 2. Every other case the reviewer ran passed, among them the common-mode gain at the three corners (0.472 to 0.478) and over 10 mismatch seeds (0.450 to 0.480), the trim switching 1 ns early or late against the memory switch, eps_s, eps_g and eps_q at the corners and over 30 seeds, the margins, and the integrator waking from zero bias in 4 to 6 cycles.
+A reviewer that had only the requirements, the changed design note and the netlist of the cell with held trims ran the decks on the schematic that are now kept as cases in ``doc/review/v3`` (``doc/review/v3/run.sh`` runs every case at its corners and seeds, two at a time). The resonator decks are the reviewer's own guess at si_resonator, with real cells and ideal current copies for the forward path and the crossed feedback of 2. Every other case the reviewer ran passed, among them the common-mode gain at the three corners (0.472 to 0.478) and over 10 mismatch seeds (0.450 to 0.480), the trim switching 1 ns early or late against the memory switch, eps_s, eps_g and eps_q at the corners and over 30 seeds, the margins, and the integrator waking from zero bias in 4 to 6 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -391,24 +391,24 @@ A reviewer that had only the requirements, the changed design note and the netli
      - A resonator of four cells with the crossed feedback of 2 latches in its common mode after the bias steps up from zero: at tt four cells hold 4.5 uA to 37.5 uA of common mode for all of 6 us (about 20.4 uA when settled), also with RST high, and at ss the common mode is still moving at 6 us. The crossed feedback returns the common mode with a gain of +2, the memory gates start near 0 V, and the cell keeps its gain of about 0.47 only for common-mode inputs of -12 uA to +16 uA. With the crossed feedback closed 1.6 us after the bias step nothing latches, and the common mode settles by 2.25 us (ff) to 3.13 us (ss). Small-signal, the loop's common-mode poles are g^2 (2 +- sqrt 3), 0.86 for g = 0.48, so a resonator stays stable only for g below 0.52 and settles slowly near it.
      - high
      - In si_resonator and si_wake: the crossed feedback stays open while RST is high and until the CMFB outputs have settled, and the resonator damps its own common-mode loop (P3), for example with a feedback mirror that passes only the differential current. A cell gain of 0.32 (XCMN at one unit) was tried and left the latch in place (doc/memcell.md, Common-mode rejection).
-     - ``resonator_wake_tt``, ``resonator_wake_ss``, ``resonator_wake_ff``, ``resonator_wake_rst_tt``, ``resonator_feedback_late_*`` and ``cm_range_*`` in ``doc/review/v3``. Rows ossizer:cell:si_resonator and ossizer:cell:si_wake on ``signoff/pending``.
+     - The cases ``resonator_wake`` (tt, ss and ff), ``resonator_wake_rst`` (tt), ``resonator_feedback_late`` (tt, ss and ff) and ``cm_range`` (tt and ss) in ``doc/review/v3``. Rows ossizer:cell:si_resonator and ossizer:cell:si_wake on ``signoff/pending``.
    * - C2
      - RST stores a zero only if it stays high through most of a hold. With plus and minus 10 uA applied while RST is high and RST released 2 ns into the hold, 13.3 uA (ss) and 4.47 uA (tt) of the 20 uA differential remain, and 2.25 uA at ss when released 30 ns into the hold. After a whole hold with RST high, 0.45 uA (ss). The change of the trims plays no part.
      - medium
      - A timing rule for si_wake and si_clkgen: RST is released only after a whole hold, and the input steering stays open while RST is high. Widening XRST is the alternative if the rule cannot be met.
-     - ``rst_release_early_ss``, ``rst_release_early_tt`` and ``rst_ss`` in ``doc/review/v3``. Row ossizer:cell:si_wake.
+     - The cases ``rst_release_early`` (ss and tt) and ``rst`` (ss) in ``doc/review/v3``. Row ossizer:cell:si_wake.
    * - C3
      - The held common-mode offset at zero input was -0.73 uA at ss in the reviewer's deck against -0.47 uA in ``doc/review/cm_candidates.sh``, and spread from -1.30 uA (seed 7) to +1.00 uA (seed 10) over 10 mismatch seeds at tt, where the note said 0.5 uA.
      - low
      - The note now gives both figures and the spread. The offset depends on the voltage at which the output is held, and the next cell absorbs it like any common-mode input.
-     - ``cm_gain_ss``, ``cm_gain_mc_seed7`` and ``cm_gain_mc_seed10`` in ``doc/review/v3``.
+     - The case ``cm_gain`` in ``doc/review/v3`` at ss and at mismatch seeds 7 and 10.
    * - C4
      - The currents table of the note still gave four trim units and XCMR at 4.3/1 (8.1 uA), where the netlist has five units and 3 units of 4/1 (7.56 uA).
      - low
      - The table is updated.
-     - ``op_currents_tt`` in ``doc/review/v3``, and ``tests/optable/handcheck.tcl`` for the supply current (107.5 uA from the sum of the branch currents, 107.3 uA simulated).
+     - The case ``op_currents`` (tt) in ``doc/review/v3``, and ``tests/optable/handcheck.tcl`` for the supply current (107.5 uA from the sum of the branch currents, 107.3 uA simulated).
    * - C5
      - At ss a step of 0.75 J leaves 0.49 % after the window and a step of J 5.77 %, because the memory switch has no overdrive there (V_GS 0.81 V against V_T 0.82 V). The change of the trims plays no part.
      - low
      - None in the cell. The signal scale of the sizing issue keeps every cell's steps near J/2 (M1).
-     - The figures eps_s_075 and eps_s_100 of bench memcell at ss, and ``eps_s_075_ss``, ``eps_s_100_ss`` in ``doc/review/v3``.
+     - The figures eps_s_075 and eps_s_100 of bench memcell at ss, and the cases ``eps_s_075`` and ``eps_s_100`` (ss) in ``doc/review/v3``.

@@ -70,7 +70,7 @@ The candidates below were compared with `doc/review/cm_candidates.sh`, which sam
 | held_6_units | 0.432 | 0.430 | 0.437 | -0.10 | -0.51 | +0.53 | 20.53 | 112.9 |
 | held_5_units_load_1 | 0.319 | 0.317 | 0.322 | -0.23 | -1.18 | +0.69 | 20.39 | 108.8 |
 
-The raised loop gain alone changes nothing, because the held trims still return the stored common mode. Trims held at the bias with four units reject the common mode as well, but they draw about 6 % less than the CMFB asked for while sampling, because the sinks' V_DS is lower than IBN's, and so leave about 2 uA of common-mode offset in every held output. Five units with XCMR at three plain units bring the offset within 0.5 uA at the three corners and save 1.4 uA a cell. A reference 2.5 % wider moves the offset by about +0.4 uA. Six units with a sink of ten lower the gain to 0.43 at the same current, but raise the CMFB's gain inside the sampling loop for little gain in the integrator (a common-mode pole of 0.19 instead of 0.23), so the sink was left as it was signed off. Halving XCMN to one unit doubles the trims' share and lowers the gain to 0.32, which a resonator's crossed feedback of 2 would welcome (design review, C1). It was run through the error benches and the integrator bench on the schematic, with cmload at one unit and cmref at 3.3 um in the parameter file, and not kept. The offset spread grew to 1.9 uA, eps_s at tt rose from 0.0001 % to 0.042 % and eps_q at ss from 0.050 % to 0.101 %, and in the integrator the gain read 0.24 at ss against 0.32 with a 300 ns window, which suggests that the CMFB, whose diodes then carry about half their current, no longer settles within the 60 ns window. It also left the resonator's start-up latch of C1 in place (the decks resonator_wake_tt and resonator_wake_ss of doc/review/v3 on that netlist left three cells latched at tt and two at ss). A common-mode feedforward at the input was not built, because the folded node offers no copy of the input current, and a sensing device there would add its own conductance to the input. The noise at the memory gate changes only through the fifth trim unit, because the trim gate's own noise and the switches' noise are common to both halves. dr_th fell by 0.09 dB or less (the noise table below, against 72.68 dB to 73.22 dB before).
+The raised loop gain alone changes nothing, because the held trims still return the stored common mode. Trims held at the bias with four units reject the common mode as well, but they draw about 6 % less than the CMFB asked for while sampling, because the sinks' V_DS is lower than IBN's, and so leave about 2 uA of common-mode offset in every held output. Five units with XCMR at three plain units bring the offset within 0.5 uA at the three corners and save 1.4 uA a cell. A reference 2.5 % wider moves the offset by about +0.4 uA. Six units with a sink of ten lower the gain to 0.43 at the same current, but raise the CMFB's gain inside the sampling loop for little gain in the integrator (a common-mode pole of 0.19 instead of 0.23), so the sink was left as it was signed off. Halving XCMN to one unit doubles the trims' share and lowers the gain to 0.32, which a resonator's crossed feedback of 2 would welcome (design review, C1). It was run through the error benches and the integrator bench on the schematic, with cmload at one unit and cmref at 3.3 um in the parameter file, and not kept. The offset spread grew to 1.9 uA, eps_s at tt rose from 0.0001 % to 0.042 % and eps_q at ss from 0.050 % to 0.101 %, and in the integrator the gain read 0.24 at ss against 0.32 with a 300 ns window, which suggests that the CMFB, whose diodes then carry about half their current, no longer settles within the 60 ns window. It also left the resonator's start-up latch of C1 in place (the case resonator_wake of doc/review/v3, run on that netlist, left three cells latched at tt and two at ss). A common-mode feedforward at the input was not built, because the folded node offers no copy of the input current, and a sensing device there would add its own conductance to the input. The noise at the memory gate changes only through the fifth trim unit, because the trim gate's own noise and the switches' noise are common to both halves. dr_th fell by 0.09 dB or less (the noise table below, against 72.68 dB to 73.22 dB before).
 
 ### Hand check of the supply current
 
