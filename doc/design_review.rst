@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, and C1 to C5 come from the review of the common-mode change.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, and Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost.
 
 Ordinary operation
 ------------------
@@ -412,3 +412,41 @@ A reviewer that had only the requirements, the changed design note and the netli
      - low
      - None in the cell. The signal scale of the sizing issue keeps every cell's steps near J/2 (M1).
      - The figures eps_s_075 and eps_s_100 of bench memcell at ss, and the cases ``eps_s_075`` and ``eps_s_100`` (ss) in ``doc/review/v3``.
+
+Review of the resonator, wake-up and transient cost
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - EN-to-valid may not close at ss. A bias start of 0.3 us and a CMFB settling of 12 cycles already give en_to_valid near 2.3 us once the count rule, one clock period of EN-to-CLK phase and a release at the end of a hold are added.
+     - high
+     - A wake-up budget at ss that must close before si_wake is drawn, and a faster start (a CMFB preset while RST is high, for example) where it does not.
+     - Not built: the wake-up prediction of use case 3 and the start-up testbench at ss. Rows ossizer:usecase:wakeup, ossizer:cell:si_wake and si_bpdsm:spec:en_to_valid.
+   * - Q2
+     - The fine-step runs do not fit the CI time. At 2.4 s a cycle for two extracted cells, the 30 seeds of the transfer testbench, the resonator's error runs and the memory-cell corner and fault runs cost about 230 s for every simulated cycle.
+     - high
+     - Each transient testbench takes the coarsest step that its study allows, the settling levels run in one transient, the first windows start from the settled operating point, and the common-mode step comes at the first cycle that settling allows. The cost of every testbench enters the CI table at its measured figures.
+     - The cost table of doc/ci.md, written by ``doc/ci_costs.tcl`` from a timed run of ``.ci/run`` on 2 cores, with the projection for the whole modulator.
+   * - Q3
+     - si_memcell has no place for the output copies of the feedback of 2, A_RES, the tap and the scaled forward paths. The copies and a sense branch add 130 fF to 170 fF on the most loaded gates, which takes eps_s at ss to its limit, and they bring the ss current to 1.34 mA to 1.49 mA.
+     - high
+     - Copies become parameters of si_memcell in the memory pair's common centroid, C_H is sized with the largest copy load, and the current model of size memcell counts every copy and sense branch.
+     - Not built: the cells with copies and the supply testbench. Rows ossizer:cell:si_resonator, ossizer:usecase:sizing and si_bpdsm:spec:idd_active.
+   * - Q4
+     - A step kept at tt because eps_s moves by less than a tenth of its margin can still move eps_s by twice its value at tt, far beyond the 3 % that the 30 % acceptance needs, and is too coarse again at ss.
+     - medium
+     - Each step is chosen at the most sensitive corner against the tighter of a tenth of the margin and 3 % of the figure, and the 0.1 ns reference is first compared with 0.05 ns and a tighter reltol.
+     - The step studies in doc/memcell.md (Time steps for memcell_settle and memcell_transfer, Time step of the integrator), made with ``doc/step_study.tcl``, and ``tests/benches/steps.test``, which fails when a testbench's .tran line or options differ from its note. The 3 % bound of eps_s at ff lies below what the simulator resolves, so it is unmet there (doc/ci.md).
+   * - Q5
+     - Neither common-mode check of the resonator can fail. The wake run closes the feedback only after RST, and the common-mode step only prints a count.
+     - medium
+     - A project row holds the common-mode step at 8 cycles or fewer on the extracted resonator at every corner, a fault that removes the damping must fail it, and the wake case is run once with RST held low.
+     - Not built: the resonator's common-mode testbench, its row and fault. Rows ossizer:cell:si_resonator and si_bpdsm:spec:res_cm_settle when the resonator exists.
