@@ -160,7 +160,11 @@ proc allowed {name reference limits} {
         if {$min ne {}} {
             set margin [expr {abs($reference) - $min}]
         }
-        if {$margin ne {} && 0.1 * $margin < $bound} {
+
+        # A figure already past its limit has no margin to keep, so 3 % alone holds it
+        if {$margin ne {} && $margin <= 0} {
+            set why "3 %, past its limit"
+        } elseif {$margin ne {} && 0.1 * $margin < $bound} {
             set bound [expr {0.1 * $margin}]
             set why "a tenth of the margin"
         }

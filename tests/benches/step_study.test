@@ -110,6 +110,18 @@ test allowed-min-share {a min row, 3 % the smaller} -body {
     bound dr_th 72 {dr_th {{} 10}}
 } -result {2.16 {3 %}}
 
+test allowed-min-missed {a figure under its min row is held to 3 % alone} -body {
+    bound dr_th 72.977 {dr_th {{} 75}}
+} -result {2.18931 {3 %, past its limit}}
+
+test allowed-max-missed {a figure over its max row is held to 3 % alone} -body {
+    bound eps_s 0.3 {eps_s {0.25 {}}}
+} -result {0.009 {3 %, past its limit}}
+
+test allowed-max-at-limit {a figure at its max row is held to 3 % alone} -body {
+    bound eps_s 0.25 {eps_s {0.25 {}}}
+} -result {0.0075 {3 %, past its limit}}
+
 # SPICE numbers
 test number-scaled {numbers with and without a scale} -body {
     lmap text {0.1n 50p 2u 1e-5 3} {format %.6g [spice_number $text]}
