@@ -1,20 +1,238 @@
 # CI time
 
-CI runs `bash .ci/run` on a fresh clone and must end within 60 minutes on a machine that may have only 2 cores. signoff runs independent testbenches side by side, so the budget is set in wall-minutes along the critical path. The 1024-cycle transient of the whole modulator is the longest step of the plan and will be started first, with the other testbenches and faults beside it on the second core.
+CI runs `bash .ci/run` on a fresh clone and must end within 60 minutes on a machine that may have only 2 cores. signoff runs the jobs of its spec and of its faults two at a time, so the budget is set in wall-minutes along the critical path. The 1024-cycle transient of the whole modulator is the longest step of the plan and will be started first, with the other testbenches and faults beside it on the second core.
 
-The measured column comes from one run of `.ci/run` on a fresh clone of main (facfeec), with an empty HOME, restricted to 2 cores by `taskset -c 0,1`, while the other cores of the 8-core machine were idle. The test run prints the time of each step. The Debian packages were already installed on that machine, so the install step took 0 s there. On a new machine `apt-get update` and the install add their own time, which was not measured.
+## Timed runs
 
-| Step on the critical path | Plan (wall-minutes, 2 cores) | Measured (2 cores) |
-|---|---|---|
-| install, netlists, layouts, LEF | 6 | 2 s (install 0 s, netlists of the cell and its four testbenches 1 s, layout 1 s, no LEF yet) |
-| drc, lvs, pex | 10 | 10 s, si_memcell only (drc 6 s, lvs 2 s, pex 2 s) |
-| modulator 1024-cycle transient at tt (started first) | 35 | not built |
-| remaining testbenches and faults, beside it on the second core | (35) | spec 802 s (benches memcell, noise and integrator at three corners, and the transfer testbench over 30 seeds), faults 806 s (eleven faults, six of them the use case 1 acceptance test in a copy, memw_halved and regfb_open_eps_g each a run of the bench memcell at three corners, trim_hold_cmfb a run of the bench integrator at three corners) |
-| ossizer tests (equations, loop, limits, bad input, budget tables, numpy cross-check, acceptance) | not in the plan | 64 s (acceptance 44 s) |
-| project tests (parameter reader, tables, guard-ring cases, bench arithmetic, op points, hand checks, extracted check) | not in the plan | 256 s (review decks on the extracted netlist 92 s, common-mode hand check with the integrator bench at tt 52 s, guard-ring cases 32 s, memory-cell hand checks 34 s, op points and transfer at three corners 29 s, noise hand check 10 s) |
-| total | 51 | 1927 s |
+Both runs below are of `.ci/run` on a fresh clone, with an empty HOME, restricted to 2 cores by `taskset -c 0,1` on an 8-core machine whose other cores ran other simulations at the same time. The first is d8ad1bd, before the work on the transient cost. The second is 20ac5cd, with every testbench at the step of its study, the settling levels joined, the faster loop and the longest bench and faults listed first in `signoff/si_bpdsm.toml`. The Debian packages were already installed for the second run, and the first installed python3-pytest in 4 s. On a new machine `apt-get update` and the install add their own time, which was not measured.
 
-Every ngspice run uses one thread. signoff runs the spec and then the faults on the two cores, so the memory-cell and integrator benches now take most of the time. Each run of the integrator bench on the extracted netlist takes about 3 minutes of one core. Under `make test` the op points of the three corners run one after the other, and the review decks and the hand checks two at a time.
+| Step on the critical path | Plan (wall-minutes, 2 cores) | d8ad1bd (s) | 20ac5cd (s) |
+|---|---|---:|---:|
+| install | | 4 | 0 |
+| ossizer tests (equations, loop, limits, bad input, budget, numpy cross-check, acceptance, loop benchmark) | | 65 | 39 |
+| project tests (parameter reader, tables, guard-ring cases, bench arithmetic, step records, op points, hand checks, review decks on the extracted netlist) | | 271 | 281 |
+| netlists, layouts (inside the project tests), LEF | 6 | 4 | 3 |
+| drc, lvs, pex of si_memcell | 10 | 13 | 13 |
+| modulator 1024-cycle transient at tt (started first) | 35 | not built | not built |
+| signoff spec (benches integrator, memcell and noise at three corners, the transfer testbench over 30 seeds) | (35) | 920 | 500 |
+| signoff faults (eleven faults and two clean runs) | | 1043 | 435 |
+| total | 51 | 2304 | 1257 |
+
+The time fell by 1047 s, 45 % of the 2304 s of the same machine and 43 % of the 2221 s of the last landing. Of that, 420 s came from the spec, 608 s from the faults and 26 s from the ossizer tests, where the acceptance test fell from 44 s to 10 s and the loop benchmark added 13 s. The fault trim_hold_cmfb runs the integrator bench at three corners one after another, because signoff runs a fault's spec with one job, and at the old step it ran alone for the last 10 minutes. It is now listed first, and the short faults fill the second core beside it. The largest step left under make test is the review decks of `doc/review/v2` on the extracted netlist (114 s), which keep their 0.05 ns step because they are review cases, not testbenches.
+
+## Cost of each testbench
+
+The tables below are written by `tclsh doc/ci_costs.tcl BUILD CI_OUTPUT` from the build folder and the output of the timed run of 20ac5cd. The first gives each testbench's cost on the extracted netlist at tt, from signoff's own runs, and how often CI runs it. The last sets the cost model against the measured wall time. The model places the jobs of the spec and of the faults on two cores in the order they started, and takes the other steps as printed, so its total follows from the cost of every run.
+
+<!-- ci-costs begin: generated by doc/ci_costs.tcl, do not edit -->
+Testbenches on the extracted netlist in signoff. The figures at tt are the mean over the testbench's sample-free decks at tt in the spec. The cycles of a run are the stop time of its .tran times the fs of its deck. The run counts take every ngspice run of the testbench in CI, and a hand check's runner counts as the memcell decks that the spec ran at its corner. Core seconds add the elapsed time of every run in signoff (spec and faults).
+
+| Testbench | Decks at tt | s a run at tt | Cycles a run | s a cycle | Points a cycle | Spec corners | Spec samples | Fault runs | Hand-check runs | Core s |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| memcell_settle | 1 | 10.7 | 11.84 | 0.91 | 714 | 3 | 0 | 6 | 4 | 151 |
+| memcell_transfer | 1 | 14.2 | 7.42 | 1.92 | 558 | 3 | 30 | 6 | 3 | 559 |
+| memcell_integrator | 1 | 108.2 | 49.00 | 2.21 | 999 | 3 | 0 | 3 | 1 | 770 |
+| memcell_noise | 1 | – | – | – | – | 3 | 0 | 0 | 1 | 0 |
+| total |  |  |  |  |  | 12 | 30 | 15 | 9 | 1479 |
+
+memcell_noise runs an AC noise analysis, whose log gives no elapsed time. Its runs are counted and add 0 s.
+
+ngspice jobs that the hand checks and the review decks start under make test, from their step logs. A job's seconds are given where its step log prints them.
+
+| Step | Job | Testbench | s |
+| --- | --- | --- | ---: |
+| memcell_handcheck | runner_ss | memcell decks at ss | 11 |
+| memcell_handcheck | runner_tt | memcell decks at tt | 16 |
+| memcell_handcheck | transfer_tt | memcell_transfer | 9 |
+| memcell_handcheck | settle_ss | memcell_settle | 2 |
+| memcell_handcheck | op_tt | operating point | 7 |
+| memcell_handcheck | op_ss | operating point | 1 |
+| memcell_eps_s_window | settle_ss | memcell_settle | 4 |
+| memcell_eps_s_window | op_ss | operating point | 1 |
+| cm_handcheck | operating point | operating point | – |
+| cm_handcheck | integrator bench | memcell_integrator | – |
+| noise_handcheck | bench | memcell_noise | – |
+| noise_handcheck | lone | noise of one cell | – |
+| extracted_run | drain_cap_ff | review deck | – |
+| extracted_run | eps_q_ff | review deck | – |
+| extracted_run | eps_q_ff_slow_edges | review deck | – |
+| extracted_run | eps_s_ss | review deck | – |
+| extracted_run | oscillation_seed15 | review deck | – |
+| extracted_run | oscillation_seed24 | review deck | – |
+
+Steps of CI, one after another. The model takes each step as printed, except signoff, which it builds from its checks: drc, lvs and pex as signoff.log prints them, spec and faults from their runs as the next table shows.
+
+| Step | Printed s | Model s |
+| --- | ---: | ---: |
+| installing packages | 0 | 0 |
+| checking tools | not printed | 0 |
+| ossizer_eq7 | 0 | 0 |
+| ossizer_loop | 3 | 3 |
+| ossizer_judge | 0 | 0 |
+| ossizer_cli | 10 | 10 |
+| budget-check | 0 | 0 |
+| dft_numpy | 3 | 3 |
+| acceptance | 10 | 10 |
+| bench_loop | 6 | 6 |
+| bench-loop | 7 | 7 |
+| params | 0 | 0 |
+| optable | 2 | 2 |
+| guard_ring | 39 | 39 |
+| extracted_check | 1 | 1 |
+| noise_post | 0 | 0 |
+| memcell_figures | 0 | 0 |
+| integrator_figures | 0 | 0 |
+| memcell_tables | 0 | 0 |
+| step_study | 0 | 0 |
+| step_study_table | 3 | 3 |
+| compare_figures | 1 | 1 |
+| ci_costs | 1 | 1 |
+| netlist | 1 | 1 |
+| steps | 0 | 0 |
+| layout | 2 | 2 |
+| optable-check | 35 | 35 |
+| handcheck | 0 | 0 |
+| noise_handcheck | 12 | 12 |
+| memcell_handcheck | 25 | 25 |
+| cm_handcheck | 38 | 38 |
+| memcell_eps_s_window | 4 | 4 |
+| guard-ring | 2 | 2 |
+| extracted | 114 | 114 |
+| signoff | 936 | 933 |
+| signoff: drc | 9 | 9 |
+| signoff: lvs | 2 | 2 |
+| signoff: pex | 2 | 2 |
+| signoff: spec | 500 | 491 |
+| signoff: faults | 435 | 430 |
+
+Spec and faults, each run as jobs on two cores. A spec job is one corner folder of a bench and costs the elapsed seconds of its ngspice runs. A fault job is one fault or one clean run. Its build and command cost what the same command took as a step of make test, a re-run of the spec costs its runs one after another, and a re-run of lvs costs what signoff.log prints for lvs. A phase places its jobs in the order they started, each on the core that is free first, and lasts until the later core is done. Half the job-seconds is the least it could take.
+
+| Phase | Jobs | Job-s | Half s | Longest job | Longest s | Model s | Printed s |
+| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
+| spec | 39 | 853.6 | 426.8 | integrator/ff_fs_8000000.0 | 132.3 | 490.7 | 500 |
+| faults | 13 | 713.7 | 356.8 | trim_hold_cmfb | 429.6 | 429.6 | 435 |
+
+CI wall time, predicted and measured.
+
+|  | s | Ratio to measured |
+| --- | ---: | ---: |
+| model | 1252 | 0.996 |
+| half the job-seconds of spec and faults | 1116 | 0.888 |
+| measured | 1257 | 1.000 |
+<!-- ci-costs end -->
+
+The model gives 1252 s against the 1257 s measured, within 0.4 %, and 2249 s against 2304 s for the run of d8ad1bd. Every testbench at tt now takes under 2.3 s a clock cycle on the extracted netlist, where the integrator took 3.65 s and the transfer testbench 4.43 s before. The integrator is held at 0.2 ns by its schematic run (doc/memcell.md, Time step), and at that step the step limit alone sets 625 of its 999 time points a cycle, and the clock ramps most of the rest.
+
+## Figures before and after
+
+Each figure of signoff's spec, at every corner and seed, was compared between the two runs with `tclsh doc/compare_figures.tcl BEFORE AFTER` on their `spec/values.csv`, against the bound of the step study: the smaller of a tenth of the margin to the row's limit and 3 % of the figure, and 3 % alone for a figure without a limit or already past it (dr_th, a stretch row that is missed). The worst figure of each row in signoff's report moved by at most 0.19 of its bound (eps_q, from 0.09701 % to 0.09756 % at ss).
+
+<!-- figures begin: generated by doc/compare_figures.tcl, do not edit -->
+| Row | Where | Unit | Before | After | Move | Bound |
+|---|---|---|---:|---:|---:|---|
+| eps_s | tt fs=8000000.0 | % | 0.01056 | 0.01031 | 0.00025 | 0.000317 (3 %) |
+| eps_s | ss fs=8000000.0 | % | 0.03567 | 0.03567 | 0 | 0.00107 (3 %) |
+| eps_s | ff fs=8000000.0 | % | 0.00125 | 0.001 | 0.00025 (beyond) | 3.75e-05 (3 %) |
+| eps_g | tt fs=8000000.0 | % | 0.1698 | 0.16991 | 0.00011 | 0.00509 (3 %) |
+| eps_g | ss fs=8000000.0 | % | 0.16587 | 0.16538 | 0.00049 | 0.00498 (3 %) |
+| eps_g | ff fs=8000000.0 | % | 0.18848 | 0.18883 | 0.00035 | 0.00565 (3 %) |
+| eps_q | tt fs=8000000.0 | % | 0.09245 | 0.09236 | 9e-05 | 0.00277 (3 %) |
+| eps_q | ss fs=8000000.0 | % | 0.09701 | 0.09756 | 0.00055 | 0.00291 (3 %) |
+| eps_q | ff fs=8000000.0 | % | 0.0194 | 0.01905 | 0.00035 | 0.000582 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 1 | % | 0.17069 | 0.17043 | 0.00026 | 0.00512 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 2 | % | 0.17845 | 0.17836 | 9e-05 | 0.00535 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 3 | % | 0.16744 | 0.16739 | 5e-05 | 0.00502 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 4 | % | 0.16748 | 0.16748 | 0 | 0.00502 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 5 | % | 0.1767 | 0.17675 | 5e-05 | 0.0053 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 6 | % | 0.17248 | 0.17273 | 0.00025 | 0.00517 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 7 | % | 0.16683 | 0.1671 | 0.00027 | 0.005 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 8 | % | 0.15252 | 0.15212 | 0.0004 | 0.00458 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 9 | % | 0.17924 | 0.17895 | 0.00029 | 0.00538 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 10 | % | 0.18311 | 0.18305 | 6e-05 | 0.00549 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 11 | % | 0.17012 | 0.17012 | 0 | 0.0051 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 12 | % | 0.15688 | 0.15682 | 6e-05 | 0.00471 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 13 | % | 0.1944 | 0.1947 | 0.0003 | 0.00583 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 14 | % | 0.1749 | 0.17485 | 5e-05 | 0.00525 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 15 | % | 0.17986 | 0.17986 | 0 | 0.0054 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 16 | % | 0.16155 | 0.16135 | 0.0002 | 0.00485 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 17 | % | 0.16393 | 0.16403 | 0.0001 | 0.00492 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 18 | % | 0.17371 | 0.17365 | 6e-05 | 0.00521 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 19 | % | 0.16451 | 0.16462 | 0.00011 | 0.00494 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 20 | % | 0.17266 | 0.17266 | 0 | 0.00518 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 21 | % | 0.17411 | 0.17401 | 0.0001 | 0.00522 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 22 | % | 0.16923 | 0.16938 | 0.00015 | 0.00508 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 23 | % | 0.15027 | 0.15011 | 0.00016 | 0.00451 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 24 | % | 0.18668 | 0.18673 | 5e-05 | 0.0056 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 25 | % | 0.18055 | 0.18029 | 0.00026 | 0.00542 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 26 | % | 0.16881 | 0.16866 | 0.00015 | 0.00506 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 27 | % | 0.1859 | 0.18566 | 0.00024 | 0.00558 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 28 | % | 0.16941 | 0.16966 | 0.00025 | 0.00508 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 29 | % | 0.16623 | 0.16627 | 4e-05 | 0.00499 (3 %) |
+| eps_g_mc | tt fs=8000000.0 sample 30 | % | 0.18229 | 0.18234 | 5e-05 | 0.00547 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 1 | % | 0.06323 | 0.06302 | 0.00021 | 0.0019 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 2 | % | 0.11437 | 0.11418 | 0.00019 | 0.00343 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 3 | % | 0.0901 | 0.0901 | 0 | 0.0027 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 4 | % | 0.12851 | 0.12841 | 0.0001 | 0.00386 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 5 | % | 0.11944 | 0.11939 | 5e-05 | 0.00358 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 6 | % | 0.10817 | 0.10787 | 0.0003 | 0.00325 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 7 | % | 0.07692 | 0.07665 | 0.00027 | 0.00231 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 8 | % | 0.12094 | 0.12129 | 0.00035 | 0.00363 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 9 | % | 0.04003 | 0.04001 | 2e-05 | 0.0012 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 10 | % | 0.03859 | 0.03864 | 5e-05 | 0.00116 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 11 | % | 0.11221 | 0.11215 | 6e-05 | 0.00337 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 12 | % | 0.09284 | 0.09288 | 4e-05 | 0.00279 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 13 | % | 0.13137 | 0.13112 | 0.00025 | 0.00394 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 14 | % | 0.07279 | 0.07274 | 5e-05 | 0.00218 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 15 | % | 0.08821 | 0.088 | 0.00021 | 0.00265 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 16 | % | 0.09105 | 0.0911 | 5e-05 | 0.00273 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 17 | % | 0.04874 | 0.04869 | 5e-05 | 0.00146 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 18 | % | 0.05561 | 0.05563 | 2e-05 | 0.00167 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 19 | % | 0.07796 | 0.07792 | 4e-05 | 0.00234 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 20 | % | 0.08947 | 0.08972 | 0.00025 | 0.00268 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 21 | % | 0.04168 | 0.04179 | 0.00011 | 0.00125 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 22 | % | 0.08963 | 0.08948 | 0.00015 | 0.00269 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 23 | % | 0.11012 | 0.10996 | 0.00016 | 0.0033 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 24 | % | 0.06021 | 0.06016 | 5e-05 | 0.00181 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 25 | % | 0.07408 | 0.07433 | 0.00025 | 0.00222 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 26 | % | 0.09137 | 0.09152 | 0.00015 | 0.00274 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 27 | % | 0.12203 | 0.12198 | 5e-05 | 0.00366 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 28 | % | 0.06942 | 0.06917 | 0.00025 | 0.00208 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 29 | % | 0.07076 | 0.07071 | 5e-05 | 0.00212 (3 %) |
+| eps_q_mc | tt fs=8000000.0 sample 30 | % | 0.05459 | 0.05489 | 0.0003 | 0.00164 (3 %) |
+| dr_th | tt bw=10000.0 fs=8000000.0 | dB | 72.977 | 72.977 | 0 | 2.19 (3 %, past its limit) |
+| dr_th | ss bw=10000.0 fs=8000000.0 | dB | 73.223 | 73.223 | 0 | 2.2 (3 %, past its limit) |
+| dr_th | ff bw=10000.0 fs=8000000.0 | dB | 72.589 | 72.589 | 0 | 2.18 (3 %, past its limit) |
+| cm_gain | tt fs=8000000.0 |  | 0.4787 | 0.4787 | 0 | 0.0121 (a tenth of the margin) |
+| cm_gain | ss fs=8000000.0 |  | 0.4654 | 0.4629 | 0.0025 | 0.0135 (a tenth of the margin) |
+| cm_gain | ff fs=8000000.0 |  | 0.4823 | 0.4815 | 0.0008 | 0.0118 (a tenth of the margin) |
+| cm_settle | tt fs=8000000.0 | ns | 737.5 | 737.5 | 0 | 22.1 (3 %) |
+| cm_settle | ss fs=8000000.0 | ns | 612.5 | 612.5 | 0 | 18.4 (3 %) |
+| cm_settle | ff fs=8000000.0 | ns | 612.5 | 612.5 | 0 | 18.4 (3 %) |
+
+78 values, 1 beyond their bound, largest move 6.67 of its bound
+<!-- figures end -->
+
+One figure moved past its bound. eps_s at ff fell from 0.00125 % to 0.00100 %, by 0.00025 points against a bound of 0.0000375. That is 25 pA of the 10 uA step, under a settling error 250 times smaller than the row's 0.25 %. The finer check of the reference (0.05 ns and reltol 2e-6) moved the same figure by 0.0001 points, and every other setting tried at ff by 0.0001 to 0.00025 (doc/memcell.md, Time steps), so the 3 % bound of this figure lies below what the simulator resolves. It is recorded as a miss of the transient-cost work. The largest move among the 30-seed rows was 0.18 of its bound (eps_q_mc, seed 30).
+
+## Projection for the whole modulator
+
+The figures below project the CI time of the whole modulator from the measured cost of the integrator at tt in the timed run: 2.21 s a cycle for two extracted cells and six steering switches (256 devices and 424 parasitic capacitors), which is 8.6 us a device and time point at 999 points a cycle. Each extracted si_memcell holds 125 devices and 212 parasitic capacitors, so the eight cells alone hold 1000 devices, twice the 500 that the plan assumed for the whole modulator. The projection takes 1230 devices for si_bpdsm (the cells, about ten copy devices a cell, and 150 devices of si_dac, si_quantizer, si_clkgen, si_wake and si_bias) and 560 devices for si_resonator, at the integrator's points a cycle.
+
+| Run | Cycles | Runs in CI | s a cycle | Core-minutes |
+|---|---:|---:|---:|---:|
+| resonator errors, one transient a corner | 20 | 3 | 4.8 | 5 |
+| resonator copies' ratio errors, 30 seeds at tt | 8 | 30 | 4.8 | 19 |
+| resonator common-mode step | 49 | 3, and 3 in its fault | 4.8 | 24 |
+| start-up testbench of si_bpdsm | 48 | 3 | 10.6 | 25 |
+| supply testbench of si_bpdsm | 16 | 3 | 10.6 | 8 |
+| modulator transient at tt | 1024 | 1 | 10.6 | 181 |
+| today's CI (measured) | | | | 21 wall |
+
+On 2 cores the modulator transient alone would take about three hours, so CI does not fit 60 minutes. The other new runs add about 81 core-minutes, 40 wall-minutes on 2 cores, to today's 21. The resonator's common-mode fault would run its three corners one after another (12 minutes). What must shrink next, in this order:
+
+1. The modulator transient's time points a cycle. Its own step study must try chgtol and the edge handling as well as tmax, because at 2 ns the integrator still took 530 points a cycle, most of them around the twelve clock-ramp corners of each cycle, and chgtol = 1e-16 cut them by a third there, at the cost of one settling cycle at ff.
+2. The modulator's extracted netlist. Merging parasitic capacitors below a threshold at extraction, which would be studied against the memory-cell rows as the step was.
+3. The record of the stretch row sndr. Even at 5 s a cycle the 1024-cycle record takes 85 minutes of one core, so the row's minutes must come from a measurement on 32 cycles of si_bpdsm, as the plan asks, before its bench is written.
 
 ## Loop benchmark
 
