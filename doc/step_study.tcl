@@ -272,7 +272,7 @@ if {$command eq "run" && [llength $argv] in {8 9}} {
                 fail "$name prints no $figure"
             }
             set moved [expr {abs([dict get $found($name) $figure] - $value)}]
-            set mark [expr {$moved < $bound || $name eq $reference ? {} : { (too far)}}]
+            set mark [expr {$moved < $bound || $moved == 0 || $name eq $reference ? {} : { (too far)}}]
             if {$mark ne {}} {
                 dict set kept $name 0
             }

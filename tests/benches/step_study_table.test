@@ -92,6 +92,17 @@ test table-built {a run of the testbenches as built is named in its column} -bod
     string match "*| built as built |" [lindex [split $output \n] 2]
 } -result 1
 
+# A figure of zero has a bound of zero, which only no move at all keeps
+test table-zero-same {a figure that stays at zero is within its bound} -body {
+    lassign [study table memcell $cases zero_ref zero_same] status output
+    list $status [row $output settle_cycles] [row $output "within every bound"]
+} -result {0 {| settle_cycles | 0 (3 %) | 0 | 0 |} {| within every bound | | yes | yes |}}
+
+test table-zero-moved {a figure that leaves zero is too far} -body {
+    lassign [study table memcell $cases zero_ref zero_moved] status output
+    list $status [row $output settle_cycles] [row $output "within every bound"]
+} -result {0 {| settle_cycles | 0 (3 %) | 0 | 1 (too far) |} {| within every bound | | yes | no |}}
+
 # Figures asked for
 test table-figures {only the figures asked for are shown and judged} -body {
     lassign [study table memcell $cases ref past_q --figures eps_q@*] status output

@@ -463,7 +463,7 @@ Every extracted figure at ss holds up to 5 ns. Above 1 ns the count of time poin
 | seconds | | 209.8 | 117.4 | 115.8 | 94.6 | 127.1 | 85.8 |
 | within every bound | | yes | yes | yes | yes | no | no |
 
-The netlist of the schematic is more sensitive to the step. At coarse steps its first two cycles after the bias step come out differently, as the samples.txt of each run shows, and the error then decays with the settling. At 1 ns and 2 ns the schematic at ff settles one cycle early, and at 0.5 ns memory_b_settle_cycles at tt moves from 2 to 1. The testbench therefore keeps tstep = tmax = 0.2 ns, and memory_b_settle_cycles on the schematic at tt decides. The schematic runs are `signoff sim signoff/si_bpdsm.toml integrator --schematic --corner C --at fs=8e6` on testbench netlists at each step, passed through SI_TESTBENCHES as the script does, and tabled with the same script. Each heading gives the cycle of the common-mode step. cmfb_b_settle_cycles at tt reads 0 in every column. The script marks it too far only because 3 % of zero leaves a bound of zero.
+The netlist of the schematic is more sensitive to the step. At coarse steps its first two cycles after the bias step come out differently, as the samples.txt of each run shows, and the error then decays with the settling. At 1 ns and 2 ns the schematic at ff settles one cycle early, and at 0.5 ns memory_b_settle_cycles at tt moves from 2 to 1. The testbench therefore keeps tstep = tmax = 0.2 ns, and memory_b_settle_cycles on the schematic at tt decides. The schematic runs are `signoff sim signoff/si_bpdsm.toml integrator --schematic --corner C --at fs=8e6` on testbench netlists at each step, passed through SI_TESTBENCHES as the script does, and tabled with the same script. Each heading gives the cycle of the common-mode step. cmfb_b_settle_cycles at tt reads 0 in every column. The script that made the table marked it too far only because 3 % of zero leaves a bound of zero. It now takes a move of zero as within that bound.
 
 | Figure | Bound | 0.1n/0.1n, 1e-4, step at 50 | 0.2n/0.2n, 1e-4, step at 48 | 0.5n/0.5n, 1e-4, step at 48 | 2n/2n, 1e-4, step at 48 |
 |---|---:|---:|---:|---:|---:|
