@@ -18,6 +18,13 @@ proc variant {name change} {
     file mkdir $folder
     file copy [file join $::cases ci_build] $folder
     set build [file join $folder ci_build]
+
+    # Give each log its own name, because logs are kept as NAME.log.txt
+    foreach path [files $build] {
+        if {[string match *.log.txt $path]} {
+            file rename $path [file rootname $path]
+        }
+    }
     foreach path [files $build] {
         file mtime $path 1000000000
     }
@@ -107,16 +114,18 @@ test deck-no-fs {a deck without fs is refused} -body {
     list [catch {deck_cycles $path} result] [string match {*unknown name fs*} $result]
 } -result {1 1}
 
+set plain [variant plain {}]
+
 test rows-greatest-last {the greatest data rows when they come last} -body {
-    run_figures [file join $cases ci_build $memcell tt_fs_8000000.0 settle_050 run.log] tran
+    run_figures [file join $plain $memcell tt_fs_8000000.0 settle_050 run.log] tran
 } -result {12000 20.000}
 
 test rows-greatest-first {the greatest data rows when they come first} -body {
-    run_figures [file join $cases ci_build $memcell tt_fs_8000000.0 settle_100 run.log] tran
+    run_figures [file join $plain $memcell tt_fs_8000000.0 settle_100 run.log] tran
 } -result {14000 24.000}
 
 test noise-untimed {an AC noise log needs no elapsed time} -body {
-    run_figures [file join $cases ci_build signoff/si_bpdsm/spec/noise/tt_bw_10000.0_fs_8000000.0 run.log] noise
+    run_figures [file join $plain signoff/si_bpdsm/spec/noise/tt_bw_10000.0_fs_8000000.0 run.log] noise
 } -result {161 {}}
 
 foreach {name text message} {

@@ -9,10 +9,16 @@ set study [file join $top doc step_study.tcl]
 source $study
 cd $top
 
-set cases tests/cases/step_study
 set scratch build/tests/step_study
 file delete -force $scratch
 file mkdir $scratch
+
+# Copy the cases, giving each log its own name, because logs are kept as NAME.log.txt
+set cases [file join $scratch cases]
+file copy tests/cases/step_study $cases
+foreach path [split [exec find $cases -name *.log.txt] \n] {
+    file rename $path [file rootname $path]
+}
 
 proc write {path text} {
     set channel [open $path w]
