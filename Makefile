@@ -6,12 +6,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 SIM_CORES ?= -j 2
 CONFIG := signoff/si_bpdsm.toml
-CELLS := si_memcell
+CELLS := si_memcell si_bias
+LAYOUT_CELLS := si_memcell
 CORNERS := tt ss ff
 
 TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
 
 OSSIZER := tclsh bin/ossizer

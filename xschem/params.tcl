@@ -1,7 +1,14 @@
-# si_memcell size reader
+# Cell size readers
 
+namespace eval ::params {}
 namespace eval ::memcell {
     variable file [file join [file dirname [file normalize [info script]]] si_memcell.params]
+    variable rows [dict create]
+    variable text {}
+    variable errors {}
+}
+namespace eval ::bias {
+    variable file [file join [file dirname [file normalize [info script]]] si_bias.params]
     variable rows [dict create]
     variable text {}
     variable errors {}
@@ -11,9 +18,12 @@ namespace eval ::memcell {
 if {[info exists ::env(MEMCELL_PARAMS)] && $::env(MEMCELL_PARAMS) ne {}} {
     set ::memcell::file [file normalize $::env(MEMCELL_PARAMS)]
 }
+if {[info exists ::env(BIAS_PARAMS)] && $::env(BIAS_PARAMS) ne {}} {
+    set ::bias::file [file normalize $::env(BIAS_PARAMS)]
+}
 
 # Parse params text into a dict: role -> {w l nf m}
-proc ::memcell::parse {text path} {
+proc ::params::parse {text path} {
     set rows [dict create]
     set number {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set lineno 0
@@ -58,11 +68,14 @@ proc ::memcell::parse {text path} {
     return $rows
 }
 
-# Read the params file on every lookup and parse it again when it has changed
-proc ::memcell::load {} {
-    variable file
-    variable rows
-    variable text
+# Print a number without float noise (0.42*3 gives 1.26, not 1.2599999999999998)
+proc ::params::number {value} {
+    return [format %.10g $value]
+}
+
+# Read a cell's params file on every lookup and parse it again when it has changed
+proc ::params::load {cell} {
+    upvar #0 ::${cell}::file file ::${cell}::rows rows ::${cell}::text text
     if {![file isfile $file] || [catch {open $file r} channel]} {
         set text {}
         error "$file: params file not found or not readable"
@@ -77,15 +90,10 @@ proc ::memcell::load {} {
     return $rows
 }
 
-# Print a number without float noise (0.42*3 gives 1.26, not 1.2599999999999998)
-proc ::memcell::number {value} {
-    return [format %.10g $value]
-}
-
 # Look up one size of a role: W (total width w*nf), w (one finger, the MIM width), L, nf or m
-proc ::memcell::size {role field} {
-    variable file
-    set rows [load]
+proc ::params::size {cell role field} {
+    upvar #0 ::${cell}::file file
+    set rows [load $cell]
     if {![dict exists $rows $role]} {
         error "$file: no row for role '$role'"
     }
@@ -100,16 +108,32 @@ proc ::memcell::size {role field} {
     }
 }
 
-# Return a size to an attribute, as in W="tcleval([memcell_size memory W])"
-proc memcell_size {role field} {
-    if {[catch {::memcell::size $role $field} result]} {
-        lappend ::memcell::errors $result
+# Return a size to an attribute and record a failed lookup
+proc ::params::lookup {cell command role field} {
+    if {[catch {size $cell $role $field} result]} {
+        lappend ::${cell}::errors $result
         # xschem catches errors inside tcleval() and writes '?' into the
         # netlist, so the message is printed here for netlist.sh to find.
         if {[info commands xschem] ne {}} {
-            puts stderr "memcell_size error: $result"
+            puts stderr "$command error: $result"
         }
         error $result
     }
     return $result
+}
+
+# Keep the names that the benches, the sizing and the layout call
+interp alias {} ::memcell::parse {} ::params::parse
+interp alias {} ::memcell::number {} ::params::number
+interp alias {} ::memcell::load {} ::params::load memcell
+interp alias {} ::memcell::size {} ::params::size memcell
+
+# Sizes of si_memcell, as in W="tcleval([memcell_size memory W])"
+proc memcell_size {role field} {
+    return [::params::lookup memcell memcell_size $role $field]
+}
+
+# Sizes of si_bias, as in W="tcleval([bias_size corediode W])"
+proc bias_size {role field} {
+    return [::params::lookup bias bias_size $role $field]
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# si_memcell params reader tests
+# Cell params reader tests
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root xschem params.tcl]
@@ -159,6 +159,83 @@ report [expr {[llength $lookups] > 0}] "schematic holds size lookups" "found non
 foreach lookup $lookups {
     lassign $lookup command role field
     if {[catch {memcell_size $role $field} result]} {
+        report 0 "$role $field" "raised '$result'"
+    } else {
+        report [string is double -strict $result] "$role $field = $result" "not a number"
+    }
+}
+
+# si_bias reader, which shares the parser but keeps its own file
+puts "si_bias lookup"
+set bias_good {# role  w  l  nf  m
+corediode   4     1     1   2
+resistor    0.35  10.1  1   1
+}
+proc use_bias {name text} {
+    set path [file join $::work bias_$name.params]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set ::bias::file $path
+    return $path
+}
+use good $good
+use_bias good $bias_good
+expect_value "bias corediode W" {bias_size corediode W} 4
+expect_value "bias corediode m" {bias_size corediode m} 2
+expect_value "bias resistor L" {bias_size resistor L} 10.1
+expect_value "memcell lookup beside it" {memcell_size memory W} 40
+expect_error "bias missing role" {bias_size corewide W} "*bias_good.params: no row for role 'corewide'*"
+expect_value "bias error is recorded in its own list" {lindex $::bias::errors end} \
+    "[file join $work bias_good.params]: no row for role 'corewide'"
+expect_error "memcell has no bias roles" {memcell_size corediode W} "*good.params: no row for role 'corediode'*"
+use_bias garbled [string map {"10.1" "10,1"} $bias_good]
+expect_error "bias garbled number" {bias_size corediode W} "*resistor l = '10,1' is not a positive number*"
+use_bias short "resistor 0.35 10.1 1\n"
+expect_error "bias missing column" {bias_size resistor L} "*expected 'role w l nf m', found 4 fields*"
+set ::bias::file [file join $work bias_absent.params]
+expect_error "bias missing file" {bias_size resistor L} "*bias_absent.params: params file not found*"
+
+# Environment override, read when params.tcl is sourced
+puts "environment override"
+use_bias override "resistor 0.35 12.5 1 1\n"
+set probe {source [lindex $argv 0]; puts [bias_size resistor L]}
+set script [file join $work probe.tcl]
+set channel [open $script w]
+puts $channel $probe
+close $channel
+if {[catch {exec env BIAS_PARAMS=$::bias::file tclsh $script [file join $root xschem params.tcl]} result]} {
+    report 0 "BIAS_PARAMS override" "raised '$result'"
+} else {
+    report [expr {$result eq "12.5"}] "BIAS_PARAMS override" "got '$result', expected 12.5"
+}
+
+# A failed lookup inside xschem must fail the netlist
+puts "netlist with a failed lookup"
+foreach {cell variable text} [list si_bias BIAS_PARAMS "resistor 0.35 10.1 1 1\n" \
+        si_memcell MEMCELL_PARAMS "memory 6 0.5 8 1\n"] {
+    set params [file join $work netlist_$cell.params]
+    set channel [open $params w]
+    puts -nonewline $channel $text
+    close $channel
+    set status [catch {exec env $variable=$params NETLIST_DIR=[file join $work netlist] \
+        [file join $root xschem netlist.sh] $cell 2>@1} message]
+    report [expr {$status != 0 && [string match "*_size error*no row for role*" $message]
+        && [string match "*size lookups failed*" $message]}] "$cell netlist fails on a missing row" \
+        "status $status, message '[string range $message 0 300]'"
+}
+
+# Project params file covers the si_bias schematic
+puts "project si_bias params file"
+set ::bias::file [file join $root xschem si_bias.params]
+set channel [open [file join $root xschem si_bias.sch] r]
+set schematic [read $channel]
+close $channel
+set lookups [lsort -unique [regexp -all -inline {bias_size [A-Za-z_0-9]+ [A-Za-z]+} $schematic]]
+report [expr {[llength $lookups] > 0}] "si_bias schematic holds size lookups" "found none"
+foreach lookup $lookups {
+    lassign $lookup command role field
+    if {[catch {bias_size $role $field} result]} {
         report 0 "$role $field" "raised '$result'"
     } else {
         report [string is double -strict $result] "$role $field = $result" "not a number"
