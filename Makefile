@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM_CORES ?= -j 2
 CONFIG := signoff/si_bpdsm.toml
 CELLS := si_memcell si_bias
-LAYOUT_CELLS := si_memcell
+LAYOUT_CELLS := si_memcell si_bias
 CORNERS := tt ss ff
 
 TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator

@@ -838,6 +838,49 @@ proc layout::mim_cell {w l} {
     return $result
 }
 
+# Generate an array of high-resistance poly segments side by side
+#
+# Returns the cell name and, in the cell's own coordinates and from left to
+# right, the bounds of each segment's lower and upper head on metal1.
+proc layout::res_cell {w l count} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        w $w l $l m 1 nx $count guard 0]
+    set edit [cellname list self]
+    load $name
+    save_cell $name
+    load $edit
+    set rects [read_mag $name.mag]
+    foreach layer {xpolycontact metal1} {
+        if {![dict exists $rects $layer]} {
+            error "$name: no $layer found"
+        }
+    }
+
+    # gather the metal1 of each head
+    set lower {}
+    set upper {}
+    foreach head [lsort -integer -index 0 [dict get $rects xpolycontact]] {
+        lassign $head x1 y1 x2 y2
+        set pieces {}
+        foreach piece [dict get $rects metal1] {
+            lassign $piece a b c d
+            if {$a < $x2 && $c > $x1 && $b < $y2 && $d > $y1} {lappend pieces $piece}
+        }
+        if {[llength $pieces] == 0} {
+            error "$name: a head has no metal1"
+        }
+        if {$y1 < 0} {
+            lappend lower [bounds $pieces]
+        } else {
+            lappend upper [bounds $pieces]
+        }
+    }
+    if {[llength $lower] != $count || [llength $upper] != $count} {
+        error "$name: expected $count segments with two heads each"
+    }
+    return [dict create name $name lower $lower upper $upper]
+}
+
 # Place a MIM capacitor cell
 #
 # orient is 0 or h (mirrored left to right). Returns the same shapes as
