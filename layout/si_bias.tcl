@@ -125,20 +125,34 @@ foreach kind {n p} {
 }
 set well_right [expr {$origin(p) + [dict get $plan(p) width] + $slide + $clear}]
 
-# Place the resistor with a dummy segment on each side, right of both rows
+# Place the resistor with a dummy segment on each side, right of the nMOS row
 #
-# The segments stand upright between the lower rail and the channel, clear
-# of the well by 1 um.
+# The segments stand upright between the lower rail and the channel, under
+# the long pull-up at the end of the pMOS row and 1 um below its well. The
+# heads reach into the channel, so they keep 1 um from every pMOS strap.
 set resistor [layout::res_cell [layout::size $sizes resistor w] [layout::size $sizes resistor l] 3]
 if {[layout::size $sizes resistor nf] * [layout::size $sizes resistor m] != 1} {
     error "resistor: one segment is drawn between the dummies, so its nf and m must be 1"
 }
 set head_low [lindex [dict get $resistor lower] 0]
 set head_high [lindex [dict get $resistor upper] 0]
-set res_left [expr {max($origin(n) + [dict get $plan(n) width] + $clear, $well_right + $grow + [$u 1])}]
+set res_width [expr {[lindex [dict get $resistor lower] end 2] - [lindex $head_low 0]}]
+set res_left [expr {$origin(n) + [dict get $plan(n) width] + $clear}]
+set keep [expr {[$u 1] + $slide}]
+set moved 1
+while {$moved} {
+    set moved 0
+    foreach pin [layout::row_channel_pins $plan(p) $origin(p)] {
+        set x [dict get $pin x]
+        if {$x > $res_left - $keep && $x < $res_left + $res_width + $keep} {
+            set res_left [expr {$x + $keep}]
+            set moved 1
+        }
+    }
+}
 set resx [expr {$res_left - [lindex $head_low 0]}]
-set res_right [expr {$resx + [lindex [dict get $resistor lower] end 2]}]
-set ring_right [expr {$res_right + [$u 1] + $rail}]
+set res_right [expr {$res_left + $res_width}]
+set ring_right [expr {max($res_right + [$u 1], $well_right + [$u 0.7]) + $rail}]
 set width [expr {$ring_right + $ring_left}]
 set srx [expr {$resx + ([lindex [dict get $resistor upper] 1 0] + [lindex [dict get $resistor upper] 1 2]) / 2}]
 
