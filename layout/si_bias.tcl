@@ -5,10 +5,10 @@ set u layout::u
 
 # Matched rows, left to right
 #
-# Each name stands for one 4/1 unit of X<name>, DUM for a dummy. Both rows
+# Each name stands for one finger of X<name>, DUM for a dummy. Both rows
 # mirror about one centre line (|): XMN1 sits inside the XMN2 units, XMP1
-# and XMP2 alternate, and each output has one unit on either side at the
-# same distance from the centre. The sense units XSTN and XOKN take the ends
+# and XMP2 are placed A B B A, and each output has one unit on either side
+# at the same distance from the centre. The sense units XSTN and XOKN take the ends
 # of the nMOS row, because their trip points need no close match.
 set matched(n) {DUM STN STN OPQ OPD OP8 OP7 OP6 OP5 OP4 OP3 OP2 OP1 MN2 MN2 MN1 MN2 MN2
     | MN2 MN2 MN1 MN2 MN2 OP1 OP2 OP3 OP4 OP5 OP6 OP7 OP8 OPD OPQ OKN STN DUM}
@@ -153,7 +153,6 @@ while {$moved} {
 set resx [expr {$res_left - [lindex $head_low 0]}]
 set res_right [expr {$res_left + $res_width}]
 set ring_right [expr {max($res_right + [$u 1], $well_right + [$u 0.7]) + $rail}]
-set width [expr {$ring_right + $ring_left}]
 set srx [expr {$resx + ([lindex [dict get $resistor upper] 1 0] + [lindex [dict get $resistor upper] 1 2]) / 2}]
 
 # Ports and ties that the channel carries
