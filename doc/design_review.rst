@@ -483,8 +483,8 @@ S1 to S5 come from a study of the plan against the built si_memcell. The coverin
    * - S4
      - The copies for the feedback of 2, A_RES and the quantizer tap were missing from the current table.
      - medium
-     - ``size memcell`` prices every copy of the scaled loop at every corner (7.16 J on each half, 286 uA to 296 uA) and refuses a worst-corner total over 1.5 mA. The total is 1.284 mA at ss.
-     - ``tests/ossizer/size.test`` (price-hand, supply-just-past, worst-both-orders), and the supply testbench of si_bpdsm when it exists (row si_bpdsm:spec:idd_active).
+     - ``size memcell`` prices every copy of the scaled loop at every corner (7.16 times the stored current on each half, at the bias of si_bias, 294 uA to 317 uA) and refuses a worst-corner total over 1.5 mA. The total is 1.365 mA at ss (finding S7).
+     - ``tests/ossizer/size.test`` (price-hand, price-just-past, supply-just-past, worst-both-orders, price-worst-bias), and the supply testbench of si_bpdsm when it exists (row si_bpdsm:spec:idd_active).
    * - S5
      - The common mode of an integrator crept for tens of microseconds because each cell returned the common mode it absorbed.
      - high
@@ -513,8 +513,8 @@ One reviewer had only the specification and the changed plan (the signal scale, 
    * - S7
      - The current is priced with ideal 5 uA bias currents at every corner. The kit's res_high_po at ll and -40 C is 17.7 % below tt, so a bias that follows 1/R would draw 21.6 % more, 1.55 mA at ff.
      - high
-     - si_bias is priced at each corner from its own output current when it is built, and the refusal of ``size memcell`` then counts it. How a beta multiplier's current moves with R and with the mobility at -40 C decides the figure.
-     - Not built: si_bias (row ossizer:cell:si_bias) and the supply testbench (row si_bpdsm:spec:idd_active). doc/sizing.md (Supply current) says the bias is ideal.
+     - ``size memcell`` takes an operating point of si_bias's schematic at each corner, prices the eight cells and the copies at the current that si_bias delivers there, and prices si_bias from its own supply with its ten IBN outputs in place of the estimate of 20 uA. The beta multiplier gives 5.004 uA into IBN at tt, 5.289 uA at ss (+5.7 %) and 5.116 uA at ff (+2.2 %), so the total is 1284.6, 1365.4 and 1306.9 uA at tt, ss and ff, and the worst corner is ss at 1.365 mA, 0.135 mA under the limit, where the previous table with the ideal bias gave 1.284 mA.
+     - The run of ``bin/ossizer size memcell`` inside ``tests/ossizer/size_acceptance.tcl`` (supply table of doc/sizing.md, Supply current). ``tests/ossizer/size.test``: price-hand, price-just-past, price-worst-bias, bias-point-tt, price-deck-bench bias-port-unknown, and the refusals refuse-bias-missing, refuse-bias-port, refuse-bias-ngspice and refuse-bias-negative. The supply testbench of the whole modulator is not built (row si_bpdsm:spec:idd_active).
    * - S8
      - C_H counts no copy on the memory gates. With the copies of the scaled loop, the most loaded cell (B2, weight 3) settles to 0.347 % at ss in the reviewer's device-level run, past the 0.25 % limit.
      - medium
@@ -538,5 +538,5 @@ One reviewer had only the specification and the changed plan (the signal scale, 
    * - S12
      - The plan's parts did not add up to its total at ff (1.276 mA against 1.274 mA), and the largest step read 9.95 uA where 5.16 x 1.93 gives 9.96 uA.
      - low
-     - The totals of doc/sizing.md are those of one run of the tool, whose parts add up (1266.5 uA at ff). The step is 5.1577 I_ref x 1.93 uA = 9.954 uA before rounding.
+     - The totals of doc/sizing.md are those of one run of the tool, summed before rounding to 0.1 uA, so a printed total can differ from the sum of its printed parts by 0.1 uA (1306.9 uA at ff against 1307.0 uA). The step is 5.1577 I_ref x 1.93 uA = 9.954 uA before rounding.
      - The supply table and the scale table of doc/sizing.md, and price-hand in ``tests/ossizer/size.test``.

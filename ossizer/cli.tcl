@@ -115,6 +115,7 @@ namespace eval ::ossizer::cli {
                 {fixed path "" - "sizes that the sizing keeps" xschem/si_memcell.fixed}
                 {out path "" - "parameter file written" xschem/si_memcell.params}
                 {work path "" - "folder of the ngspice runs, emptied first" build/size}
+                {bias path "" - "netlist of si_bias, whose operating point prices the bias" build/xschem/si_bias.spice}
                 {extracted path "" - "extracted si_memcell, whose wiring the predictions then count" "not read"}
             }
         }
@@ -979,13 +980,13 @@ proc ::ossizer::cli::size {args} {
         error "size knows the cell memcell, not '[dict get $options cell]'"
     }
     foreach {name default} {spec build/spec.json scale xschem/si_bpdsm.scale fixed xschem/si_memcell.fixed
-            out xschem/si_memcell.params work build/size} {
+            out xschem/si_memcell.params work build/size bias build/xschem/si_bias.spice} {
         if {![dict exists $options $name]} {
             dict set options $name [file join $::ossizer::root $default]
         }
     }
     set extracted [expr {[dict exists $options extracted] ? [dict get $options extracted] : ""}]
     set report [::ossizer::size::memcell [dict get $options spec] [dict get $options scale] \
-        [dict get $options fixed] [dict get $options out] [dict get $options work] $extracted]
+        [dict get $options fixed] [dict get $options out] [dict get $options work] [dict get $options bias] $extracted]
     ::ossizer::size::report $report [dict get $options out]
 }

@@ -29,9 +29,11 @@ namespace eval ::ossizer::size {
     variable blocks {
         "si_dac, two taps and cascode bias" 28
         "si_quantizer, latch, flip-flop and register" 14
-        "si_bias with start-up and BIASOK" 20
         "si_clkgen and si_wake" 22
     }
+
+    # Outputs of si_bias: the eight cells, then si_dac and si_quantizer
+    variable outputs {ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibn7 ibn8 ibnd ibnq ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibp7 ibp8 ibpd ibpq}
 }
 
 proc ::ossizer::size::say {message} {
@@ -579,23 +581,179 @@ proc ::ossizer::size::choose_switch {values width} {
     error [format "no switch up to %s um keeps r_on C within %s tau at ss" [lindex [dict get $rules switches] end] [dict get $rules switch_pole]]
 }
 
+# Ports of si_bias in the order of its netlist
+proc ::ossizer::size::bias_ports {netlist} {
+    variable outputs
+    set text [slurp $netlist]
+    set text [regsub -all {\n\+} $text { }]
+    if {![regexp -nocase -line {^\s*\.subckt\s+si_bias\s+(.*)$} $text -> ports]} {
+        error "no si_bias subcircuit in $netlist"
+    }
+    set ports [lmap port $ports {string tolower $port}]
+    set known [list vdd vss en biasok {*}$outputs]
+    foreach port $known {
+        if {$port ni $ports} {
+            error "si_bias in $netlist has no port [string toupper $port]"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $known} {
+            error "si_bias in $netlist has a port [string toupper $port] that the price cannot connect"
+        }
+    }
+    return $ports
+}
+
+# si_bias enabled, each output into a diode like a cell's bias input
+#
+# The pMOS diodes on IBP hang from their own supply, so that I(VDD) is the
+# current of si_bias alone, including the ten IBN outputs.
+proc ::ossizer::size::bias_deck {netlist corner rows} {
+    variable outputs
+    set ports [bias_ports $netlist]
+    set vdd [dict get $corner vdd]
+    set lines [list "* si_bias operating point, [dict get $corner name]" [header $corner] ".include [file normalize $netlist]"]
+    lappend lines "vdd vdd 0 $vdd" "vload load 0 $vdd" "ven en 0 $vdd"
+    lappend lines "xbias [join [lmap port $ports {expr {$port eq "vss" ? 0 : $port}}]] si_bias"
+    foreach name $outputs {
+        set kind [expr {[string match ibn* $name] ? "n" : "p"}]
+        set row [dict get $rows bias$kind]
+        set size "W=[::memcell::number [expr {[dict get $row w] * [dict get $row nf]}]] L=[::memcell::number [dict get $row l]] nf=[dict get $row nf] m=[dict get $row m]"
+        if {$kind eq "n"} {
+            lappend lines "vmeter_$name $name diode_$name 0" "xdiode_$name diode_$name diode_$name 0 0 sky130_fd_pr__nfet_01v8 $size"
+        } else {
+            lappend lines "vmeter_$name diode_$name $name 0" "xdiode_$name diode_$name diode_$name load load sky130_fd_pr__pfet_01v8 $size"
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    foreach name $outputs {
+        lappend lines "let out_$name = i(vmeter_$name)" "print out_$name"
+    }
+    lappend lines "let bias_supply = -i(vdd)" "print bias_supply" "let bias_ok = v(biasok)" "print bias_ok" ".endc" ".end"
+    join $lines \n
+}
+
+# Output currents and supply of si_bias at one corner
+proc ::ossizer::size::bias_point {folder netlist corner rows} {
+    variable outputs
+    file mkdir $folder
+    set name bias_[dict get $corner name]
+
+    # Run with the caller's environment restored afterwards. The helper points
+    # SPICE_USERINIT_DIR at its own folder, and the sizing's later runs of
+    # memcell_op.tcl would then read that folder's compatibility mode.
+    set saved [dict create]
+    foreach variable {SPICE_USERINIT_DIR OMP_NUM_THREADS} {
+        if {[info exists ::env($variable)]} {
+            dict set saved $variable $::env($variable)
+        }
+    }
+    set failed [catch {ngspice $folder $name [bias_deck $netlist $corner $rows]} values]
+    foreach variable {SPICE_USERINIT_DIR OMP_NUM_THREADS} {
+        if {[dict exists $saved $variable]} {
+            set ::env($variable) [dict get $saved $variable]
+        } else {
+            unset -nocomplain ::env($variable)
+        }
+    }
+    if {$failed} {
+        error $values
+    }
+    set point [dict create]
+    foreach key [concat [lmap output $outputs {string cat out_ $output}] bias_supply bias_ok] {
+        if {![dict exists $values $key]} {
+            error "ngspice on $name printed no $key"
+        }
+    }
+    foreach output $outputs {
+        set current [dict get $values out_$output]
+        if {![::ossizer::is_number $current] || $current <= 0} {
+            error "si_bias at [dict get $corner name] gives [string toupper $output] a current that is not a positive number: '$current'"
+        }
+        dict set point $output $current
+    }
+    set supply [dict get $values bias_supply]
+    if {![::ossizer::is_number $supply] || $supply <= 0} {
+        error "si_bias at [dict get $corner name] draws a supply current that is not a positive number: '$supply'"
+    }
+    dict set point supply $supply
+
+    # A bias that stayed off can still leak a positive current into every diode
+    if {[dict get $values bias_ok] < [dict get $corner vdd] / 2.0} {
+        error [format "si_bias at %s did not start, BIASOK is %.3f V" [dict get $corner name] [dict get $values bias_ok]]
+    }
+    return $point
+}
+
+# Eight cells at zero signal while sampling, each fed by its own output of si_bias
+#
+# IBN comes from a source of its own, so that I(VDD) of a cell leaves out the
+# current that si_bias sources into it. IBP's current is the cell's own.
+proc ::ossizer::size::price_deck {netlist corner bias} {
+    set models [models $netlist]
+    set vdd [dict get $corner vdd]
+    set lines [list "* si_memcell supply at the bias of si_bias, [dict get $corner name]" [header $corner] ".include $netlist"]
+    lappend lines "vbias bias 0 $vdd" "vphi phi 0 $vdd" "vrst rst 0 0"
+    foreach cell {1 2 3 4 5 6 7 8} {
+        lappend lines "vdd$cell vdd$cell 0 $vdd" "ibn$cell bias ibn$cell [dict get $bias ibn$cell]" "ibp$cell ibp$cell 0 [dict get $bias ibp$cell]"
+        lappend lines "x$cell vdd$cell 0 inp$cell inn$cell phi 0 ibn$cell ibp$cell rst si_memcell"
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    foreach cell {1 2 3 4 5 6 7 8} {
+        lappend lines "let cell_idd_$cell = -i(vdd$cell)" "print cell_idd_$cell"
+        lappend lines "let cell_stored_$cell = abs(@m.x$cell.xmemp.m[dict get $models xmemp]\[id\])" "print cell_stored_$cell"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+proc ::ossizer::size::price_point {folder netlist corner bias} {
+    file mkdir $folder
+    set name price_[dict get $corner name]
+    set values [ngspice $folder $name [price_deck $netlist $corner $bias]]
+    set point [dict create]
+    foreach cell {1 2 3 4 5 6 7 8} {
+        foreach key [list idd_$cell stored_$cell] {
+            if {![dict exists $values cell_$key]} {
+                error "ngspice on $name printed no cell_$key"
+            }
+            if {[dict get $values cell_$key] <= 0} {
+                error "ngspice on $name gives cell_$key, which is not positive: [dict get $values cell_$key]"
+            }
+            dict set point $key [dict get $values cell_$key]
+        }
+    }
+    return $point
+}
+
 # Supply current of the modulator at one corner
 #
 # A copy of weight w is a further output branch of the memory transistor with
-# its own sink, so it draws w J from VDD on each half.
-proc ::ossizer::size::price {cell stored scale} {
+# its own sink, so it draws w times the stored current from VDD on each half.
+# si_bias's own supply holds the ten IBN outputs, so a cell counts only its
+# own I(VDD).
+proc ::ossizer::size::price {cells bias scale} {
     variable blocks
     set a1 [dict get $scale a1]
     set k2 [dict get $scale k2]
     set copies [dict create \
         "forward A1 to B1" [expr {1.0 / $a1}] "feedback 2 a1 into A1" [expr {2.0 * $a1}] \
         "A_RES into A2" [expr {$k2 / 2.0}] "forward A2 to B2" 1.0 "feedback 2 into A2" 2.0 "quantizer tap" 1.0]
-    set rows [list [list "si_memcell" 8 [expr {8 * $cell}]]]
+
+    # Eight cells and their mean stored current
+    set sum 0.0
+    set stored 0.0
+    foreach cell {1 2 3 4 5 6 7 8} {
+        set sum [expr {$sum + [dict get $cells idd_$cell]}]
+        set stored [expr {$stored + [dict get $cells stored_$cell] / 8.0}]
+    }
+    set rows [list [list "si_memcell" 8 $sum]]
     set weight 0.0
     foreach {name w} $copies {
         set weight [expr {$weight + $w}]
     }
     lappend rows [list "copies ([join [lmap {name w} $copies {format "%s %.2f" $name $w}] {, }])" 1 [expr {2.0 * $weight * $stored}]]
+    lappend rows [list "si_bias, with the ten IBN outputs" 1 [dict get $bias supply]]
     foreach {name entry} $blocks {
         lappend rows [list "$name (plan's estimate)" 1 [expr {$entry * 1e-6}]]
     }
@@ -646,7 +804,7 @@ proc ::ossizer::size::variant {netlist folder pattern replacement} {
 }
 
 # Size si_memcell, predict its errors and price the modulator's current
-proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work {extracted {}}} {
+proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work bias_netlist {extracted {}}} {
     variable rules
     foreach tool {ngspice xschem} {
         if {[auto_execok $tool] eq {}} {
@@ -660,6 +818,7 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work {extract
     set scale [read_scale $scale_path]
     set fixed [read_fixed $fixed_path]
     set wiring [expr {$extracted eq {} ? {} : [wiring $extracted]}]
+    bias_ports $bias_netlist
     if {[file exists $out] && ![file writable $out] || ![file writable [file dirname [file normalize $out]]]} {
         error "cannot write $out"
     }
@@ -694,6 +853,15 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work {extract
     set setup [dict create scale $scale work $work spec_json $spec_json]
     set step [expr {$j / 2.0}]
 
+    # si_bias at every corner, first, because a bad bias stops the run
+    set bias [dict create]
+    foreach corner {tt ss ff} {
+        dict set bias $corner [bias_point [file join $work bias] $bias_netlist [dict get $corners $corner] $fixed]
+        say [format "si_bias at %s: %.3f uA into IBN1, %.3f uA from IBP1, %.2f uA from VDD" $corner \
+            [expr {[dict get $bias $corner ibn1] * 1e6}] [expr {[dict get $bias $corner ibp1] * 1e6}] \
+            [expr {[dict get $bias $corner supply] * 1e6}]]
+    }
+
     # Currents, memory width, C_H and switch
     set sources [choose_currents $scale]
     lassign [choose_memory $setup $fixed $sources] fingers sinks
@@ -711,10 +879,8 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work {extract
     set final [file join $work final]
     set netlist [netlist $final $rows]
     set points [dict create]
-    set cells [dict create]
     foreach corner {tt ss ff} {
         dict set points $corner [points $final points_$corner $netlist [dict get $corners $corner] $step]
-        dict set cells $corner [read_result [cell_points $final $netlist $corner $spec_json]]
     }
 
     # Thermal noise at every corner, from the devices' operating points
@@ -771,19 +937,18 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work {extract
     set open [variant $netlist $folder {^(XREGP\s+regp\s+)drainp(\s)} {\1VSS\2}]
     dict set predicted regfb_open [transfer [points $folder points_tt $open [dict get $corners tt] $step]]
 
-    # Supply current at every corner
+    # Supply current at every corner, with the cells at the bias of si_bias
     set prices [dict create]
+    set cells [dict create]
     foreach corner {tt ss ff} {
-        set result [dict get $cells $corner]
-        set cell [expr {[dict get $result zero idd] + [dict get $result zero ibias]}]
-        set stored [expr {abs([dict get $result zero xmemp.id])}]
-        dict set prices $corner [price $cell $stored $scale]
+        dict set cells $corner [price_point $final $netlist [dict get $corners $corner] [dict get $bias $corner]]
+        dict set prices $corner [price [dict get $cells $corner] [dict get $bias $corner] $scale]
     }
     set worst [worst_supply $prices]
 
     set report [dict create rows $rows predicted $predicted corners_predicted $corners_predicted wiring $wiring noise $noise prices $prices worst $worst targets $targets \
         window $window side $side room $room switch $switch pole $pole fingers $fingers sinks $sinks sources $sources \
-        points $points cells $cells scale $scale spec $spec]
+        points $points cells $cells bias $bias scale $scale spec $spec]
     check_supply $worst [dict get $spec supply] $out
 
     # Write the parameter file whole, or not at all
@@ -947,6 +1112,20 @@ proc ::ossizer::size::report {report out} {
         append line [format " %.1f |" [expr {[lindex [dict get $prices $corner] 1] * 1e6}]]
     }
     lappend lines $line
+    lappend lines "" "Bias of the cells from si_bias, mean of outputs 1 to 8 (uA):" "" \
+        "| corner | into IBN | from IBP | si_bias from VDD |" "|--------|----------|----------|------------------|"
+    foreach corner {tt ss ff} {
+        set point [dict get $bias $corner]
+        set line "| $corner |"
+        foreach kind {ibn ibp} {
+            set sum 0.0
+            foreach cell {1 2 3 4 5 6 7 8} {
+                set sum [expr {$sum + [dict get $point $kind$cell]}]
+            }
+            append line [format " %.3f |" [expr {$sum / 8.0 * 1e6}]]
+        }
+        lappend lines [format "%s %.2f |" $line [expr {[dict get $point supply] * 1e6}]]
+    }
     lappend lines "" [format "worst corner %s: %.3f mA against the limit of %.3f mA" [lindex $worst 0] \
         [expr {[lindex $worst 1] * 1e3}] [expr {[dict get $spec supply] * 1e3}]]
     lappend lines "wrote $out"

@@ -223,11 +223,47 @@ test variant-no-match {a fault edit that matches no line is refused} -body {
 } -match glob -result {*does not match one line*}
 
 # Supply current
-test price-hand {eight cells, copies of 7.25 J on both halves and the four blocks} -body {
-    lassign [ossizer::size::price 112e-6 20e-6 {a1 0.5 k2 0.5}] rows total
-    # 8 x 112 + 2 x (2 + 1 + 0.25 + 1 + 2 + 1) x 20 + 28 + 14 + 20 + 22 uA
-    list [close_to $total 1270e-6 1e-9] [llength $rows]
-} -result {1 6}
+proc cell_ops {} {
+    # idd 101 to 108 uA, stored 19 and 21 uA in turn
+    set cells [dict create]
+    foreach cell {1 2 3 4 5 6 7 8} {
+        dict set cells idd_$cell [expr {(100 + $cell) * 1e-6}]
+        dict set cells stored_$cell [expr {($cell % 2 ? 19 : 21) * 1e-6}]
+    }
+    return $cells
+}
+
+proc bias_op {supply} {
+    set bias [dict create supply $supply]
+    foreach output $ossizer::size::outputs {
+        dict set bias $output 5e-6
+    }
+    return $bias
+}
+
+test price-hand {eight cells, copies of 7.25 J on both halves, si_bias with its IBN outputs and three blocks} -body {
+    lassign [ossizer::size::price [cell_ops] [bias_op 62e-6] {a1 0.5 k2 0.5}] rows total
+    # 836 + 2 x (2 + 1 + 0.25 + 1 + 2 + 1) x 20 + 62 + 28 + 14 + 22 uA, with no 8 x 5 uA of IBN in the cells
+    list [close_to $total 1252e-6 1e-9] [llength $rows] [close_to [lindex $rows 0 2] 836e-6 1e-9] \
+        [close_to [lindex $rows 2 2] 62e-6 1e-9]
+} -result {1 6 1 1}
+
+test price-just-past {a total of 1.4999 mA passes and 1.5001 mA is refused} -body {
+    set results {}
+    foreach total {1499.9 1500.1} {
+        set price [ossizer::size::price [cell_ops] [bias_op [expr {(62 + $total - 1252) * 1e-6}]] {a1 0.5 k2 0.5}]
+        lappend results [refusal {ossizer::size::check_supply [ossizer::size::worst_supply [list tt $price]] 1.5e-3 out}]
+    }
+    set results
+} -match glob -result {accepted {the sizing draws 1.500 mA at tt, over the limit of 1.500 mA*}}
+
+test price-worst-bias {the corner whose si_bias draws more is the worst, in either order} -body {
+    set low [ossizer::size::price [cell_ops] [bias_op 62e-6] {a1 0.5 k2 0.5}]
+    set high [ossizer::size::price [cell_ops] [bias_op 66e-6] {a1 0.5 k2 0.5}]
+    set first [ossizer::size::worst_supply [list tt $low ss $high]]
+    set second [ossizer::size::worst_supply [list tt $high ss $low]]
+    list [lindex $first 0] [close_to [lindex $first 1] 1256e-6 1e-9] [lindex $second 0] [close_to [lindex $second 1] 1256e-6 1e-9]
+} -result {ss 1 tt 1}
 
 test worst-both-orders {the worst corner is found whichever comes first} -body {
     list [lindex [ossizer::size::worst_supply {tt {{} 1.2e-3} ss {{} 1.3e-3} ff {{} 1.1e-3}}] 0] \
@@ -242,6 +278,44 @@ test worst-garbled {a missing total is refused} -body {
 test supply-just-past {1.5 mA passes and 1.5001 mA is refused} -body {
     list [refusal {ossizer::size::check_supply {ss 1.5e-3} 1.5e-3 out}] [refusal {ossizer::size::check_supply {ss 1.5001e-3} 1.5e-3 out}]
 } -match glob -result {accepted {the sizing draws 1.500 mA at ss, over the limit of 1.500 mA*}}
+
+# si_bias and the price deck against a hand sum and the bench of doc/memcell.md, at tt
+set spec [ossizer::size::read_spec [file join $root build spec.json]]
+set tt [dict get $spec corners tt]
+set fixed [ossizer::size::read_fixed [file join $root xschem si_memcell.fixed]]
+
+test bias-point-tt {si_bias gives about 5 uA on every output and draws twelve outputs' worth and its two pull-ups} -body {
+    set bias [ossizer::size::bias_point [file join $scratch bias] [file join $root build xschem si_bias.spice] $tt $fixed]
+    set outputs [lmap output $ossizer::size::outputs {dict get $bias $output}]
+    set mean [expr {[tcl::mathop::+ {*}$outputs] / 20.0}]
+    puts [format "bias-point-tt: outputs %.3f to %.3f uA, supply %.2f uA" [expr {[tcl::mathfunc::min {*}$outputs] * 1e6}] \
+        [expr {[tcl::mathfunc::max {*}$outputs] * 1e6}] [expr {[dict get $bias supply] * 1e6}]]
+    # core 2 I, ten IBN outputs 10 I, start-up and BIASOK pull-ups about 0.7 uA each
+    list [close_to $mean 5e-6 0.05] [close_to [dict get $bias supply] [expr {12 * [dict get $bias ibn1] + 1.4e-6}] 0.02]
+} -result {1 1}
+
+test price-deck-bench {at 5 uA the price deck's cell draws and stores what the bench of memcell_op.tcl gives at tt} -body {
+    set netlist [file join $root build xschem si_memcell.spice]
+    set cells [ossizer::size::price_point [file join $scratch price] $netlist $tt [bias_op 0]]
+
+    # Run the bench in the kit's compatibility mode, as the sizing's helper does
+    set folder [file join $scratch bench]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa"
+    close $channel
+    set env(SPICE_USERINIT_DIR) $folder
+    exec tclsh [file join $root xschem tb memcell_op.tcl] run tt $netlist [file join $root build spec.json] $folder 2>@1
+    set bench [ossizer::size::read_result [file join $folder tt.result]]
+    puts [format "price-deck-bench: I(VDD) %.3f uA against %.3f uA, stored %.3f uA against %.3f uA" \
+        [expr {[dict get $cells idd_1] * 1e6}] [expr {[dict get $bench zero idd] * 1e6}] \
+        [expr {[dict get $cells stored_8] * 1e6}] [expr {abs([dict get $bench zero xmemp.id]) * 1e6}]]
+    list [close_to [dict get $cells idd_1] [dict get $bench zero idd] 1e-4] \
+        [close_to [dict get $cells stored_8] [expr {abs([dict get $bench zero xmemp.id])}] 1e-4] \
+        [close_to [dict get $bench zero ibias] 5e-6 1e-6]
+} -cleanup {
+    unset -nocomplain env(SPICE_USERINIT_DIR) env(OMP_NUM_THREADS)
+} -result {1 1 1}
 
 # Refusals of the command line: one line on stderr, exit 1, the parameter file untouched
 proc run_size {name args} {
@@ -289,6 +363,43 @@ test refuse-fixed {kept rows that set C_H} -body {
 test refuse-cell {a cell that the sizing does not know} -body {
     run_size cell bias
 } -result {1 1 untouched 0}
+
+test bias-port-unknown {a si_bias with a port that the price cannot connect is refused} -body {
+    set netlist [file join $scratch bias_extra.spice]
+    set channel [open [file join $cases bias_negative.spice]]
+    set text [string map {" IBPD IBPQ\n" " IBPD IBPQ VSUB\n"} [read $channel]]
+    close $channel
+    set channel [open $netlist w]
+    puts -nonewline $channel $text
+    close $channel
+    refusal {ossizer::size::bias_ports $netlist}
+} -match glob -result {*has a port VSUB that the price cannot connect}
+
+# Refusals of a bad si_bias, each with its reason
+proc bias_refusal {name path} {
+    global scratch
+    set result [run_size $name memcell --bias $path]
+    set channel [open [file join $scratch $name.err]]
+    set reason [lindex [lsearch -all -inline [split [read $channel] \n] "ossizer: *"] 0]
+    close $channel
+    lappend result $reason
+}
+
+test refuse-bias-missing {a missing si_bias netlist} -body {
+    bias_refusal bias_missing [file join $cases no_such.spice]
+} -match glob -result {1 1 untouched 0 {ossizer: cannot read *no_such.spice}}
+
+test refuse-bias-port {a si_bias netlist without the output IBPQ} -body {
+    bias_refusal bias_port [file join $cases bias_no_port.spice]
+} -match glob -result {1 1 untouched 0 {ossizer: si_bias in * has no port IBPQ}}
+
+test refuse-bias-ngspice {an ngspice run of si_bias that fails on a device of no kit model} -body {
+    bias_refusal bias_ngspice [file join $cases bias_garbled.spice]
+} -match glob -result {1 1 untouched 0 {ossizer: ngspice failed on bias_tt*}}
+
+test refuse-bias-negative {an output of si_bias that pulls current out of its diode} -body {
+    bias_refusal bias_negative [file join $cases bias_negative.spice]
+} -match glob -result {1 1 untouched 0 {ossizer: si_bias at tt gives IBN3 a current that is not a positive number: '-9.9999*e-07'}}
 
 test refuse-ngspice {an ngspice run that fails} -body {
     set saved $env(PATH)

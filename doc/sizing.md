@@ -9,12 +9,13 @@ si_memcell is sized by `bin/ossizer size memcell` from the specification, the er
 | `make scale` (`bin/ossizer scale --out xschem/si_bpdsm.scale`) | largest stable input, rated input, a1, k2 and I_ref for J, written as the scale file (about a minute) |
 | `make size` (`bin/ossizer size memcell`) | xschem/si_memcell.params, with the sizes, predicted errors, noise and supply current printed (about 3 minutes of ngspice on one core) |
 | `bin/ossizer size memcell --extracted NETLIST` | the same, with the wiring of an extracted si_memcell counted in the predictions |
+| `bin/ossizer size memcell --bias NETLIST` | the same, with the supply current priced from another si_bias netlist |
 | `make sizing-doc` | the scale table of this note |
 | `tclsh tests/ossizer/size_acceptance.tcl` | the acceptance of use case 2 (below), in `make test` |
 
 Both files are generated and name their generator in their first lines. Do not edit them. Change the rule, the scale file's inputs or xschem/si_memcell.fixed (the sizes that the sizing keeps, with their reasons in doc/memcell.md) and run the commands again. `tests/ossizer/size_acceptance.tcl` fails when the committed parameter file differs from a fresh run.
 
-The sizing reads `build/spec.json` (from `make build/spec.json`), needs ngspice, xschem and the kit under PDK_ROOT, and runs every ngspice deck on one thread in `build/size`. Its progress goes to stderr. Bad input (a missing or garbled specification, scale or kept-size file, a J or I_ref that is not positive, a sampling frequency that leaves no window, an ngspice run that fails, a worst-corner current over the limit) gives one line that begins with `ossizer:` on stderr and exit status 1, and the parameter file is left as it was. It is written whole or not at all. `tests/ossizer/size.test` holds eight such cases.
+The sizing reads `build/spec.json` (from `make build/spec.json`) and the schematic netlist of si_bias, `build/xschem/si_bias.spice` from `make netlist` (or the file given with `--bias`). It needs ngspice, xschem and the kit under PDK_ROOT, and runs every ngspice deck on one thread in `build/size`. Its progress goes to stderr. Bad input (a missing or garbled specification, scale or kept-size file, a J or I_ref that is not positive, a sampling frequency that leaves no window, an ngspice run that fails, a si_bias netlist that is missing, lacks a port or gives an output current that is not a positive number, a worst-corner current over the limit) gives one line that begins with `ossizer:` on stderr and exit status 1, and the parameter file is left as it was. It is written whole or not at all. `tests/ossizer/size.test` holds twelve such cases.
 
 ## Signal scale
 
@@ -151,19 +152,51 @@ The DR at the modulator input limits the modulator. It lies 18 dB below (9), bec
 
 ## Supply current
 
-The supply current of the modulator is priced at every corner from the cell's own operating point with 5 uA into IBN (the bench of `make optable`), and the sizing refuses a sizing whose worst corner exceeds the 1.5 mA of idd_active. A copy of weight w is a further output branch of the memory transistor with its own sink, so it draws w J from VDD on each half. The copies are those of the scaled loop: the forward copy from A1 to B1 (1/a1), the feedback of 2 a1 into A1, A_RES into A2 (k2/2), the forward copy from A2 to B2 (1), the feedback of 2 into A2, and a quantizer tap of weight 1. The blocks that are not built are priced at the plan's estimates.
+The supply current of the modulator is priced at every corner, and the sizing refuses a sizing whose worst corner exceeds the 1.5 mA of idd_active. Every current of every cell is a mirror of the IBN and IBP inputs, so the price starts from si_bias. At each corner an operating point of its schematic netlist, with EN high and each of its twenty outputs into a diode of the size of a cell's bias input (rows biasn and biasp of xschem/si_memcell.params), gives the current of every output and si_bias's own current from VDD. The sized cell is then simulated eight times at zero signal while sampling, each copy fed by its own pair of outputs, and each cell is priced from its own I(VDD). A copy of weight w is a further output branch of the memory transistor with its own sink, so it draws w times the cells' stored current from VDD on each half, taken at the same bias. The copies are those of the scaled loop: the forward copy from A1 to B1 (1/a1), the feedback of 2 a1 into A1, A_RES into A2 (k2/2), the forward copy from A2 to B2 (1), the feedback of 2 into A2, and a quantizer tap of weight 1. The blocks that are not built are priced at the plan's estimates.
+
+Each current from VDD is counted in exactly one row:
+
+| Current | Row |
+|---|---|
+| the ten IBN outputs, which si_bias sources into the nMOS diodes of the eight cells, si_dac and si_quantizer | si_bias |
+| the two branches of the beta multiplier, and the start-up and BIASOK pull-ups | si_bias |
+| the eight IBP outputs, which each cell's pMOS diode draws from VDD and si_bias sinks to VSS | si_memcell |
+| every other branch of a cell | si_memcell |
+| IBPD and IBPQ, and everything else in si_dac and si_quantizer | the plan's estimates of si_dac and si_quantizer |
+
+The figures below come from the run of `bin/ossizer size memcell` inside `tclsh tests/ossizer/size_acceptance.tcl`.
+
+| Corner | Into IBN, each cell (uA) | From IBP, each cell (uA) | si_memcell I(VDD), each (uA) |
+|---|---:|---:|---:|
+| tt | 5.004 | 5.039 | 108.2 |
+| ss | 5.289 | 5.309 | 115.0 |
+| ff | 5.116 | 5.206 | 110.6 |
 
 | Block | Count | tt (uA) | ss (uA) | ff (uA) |
 |---|---:|---:|---:|---:|
-| si_memcell | 8 | 898.6 | 903.6 | 896.1 |
-| copies, 7.16 J on each half | | 290.9 | 296.0 | 286.4 |
+| si_memcell, without the current into IBN | 8 | 865.4 | 920.0 | 884.7 |
+| copies, 7.16 times the stored current on each half | | 293.7 | 317.1 | 294.4 |
+| si_bias, with its ten IBN outputs | 1 | 61.5 | 64.3 | 63.9 |
 | si_dac (plan's estimate) | 1 | 28.0 | 28.0 | 28.0 |
 | si_quantizer (plan's estimate) | 1 | 14.0 | 14.0 | 14.0 |
-| si_bias (plan's estimate) | 1 | 20.0 | 20.0 | 20.0 |
 | si_clkgen and si_wake (plan's estimate) | 1 | 22.0 | 22.0 | 22.0 |
-| total | | 1273.5 | 1283.6 | 1266.5 |
+| total | | 1284.6 | 1365.4 | 1306.9 |
 
-The worst corner is ss at 1.284 mA, 0.22 mA under the limit. The bias currents are ideal here, so the beta multiplier's spread over the resistor corner and temperature is not yet in the table, and si_bias must be priced when it is built. `tests/ossizer/size.test` holds the arithmetic to a hand sum (8 x 112 uA, 7.25 J of copies at 20 uA and the four blocks give 1270 uA) and refuses a total just past 1.5 mA.
+The worst corner is ss at 1.365 mA, 0.135 mA under the limit. The bias rises by 5.7 % at ss and 2.2 % at ff over tt, and the cells and copies follow it. The previous table, with ideal 5 uA into every cell and si_bias at the plan's 20 uA, gave 1273.5, 1283.6 and 1266.5 uA, so the margin at ss shrinks by 82 uA:
+
+| Change at ss | uA |
+|---|---:|
+| the cells' own current at the bias of si_bias (5.29 uA into IBN, 5.31 uA from IBP) in place of 5 uA | +51 |
+| the copies at the stored current of that bias | +17 |
+| si_bias at 64.3 uA in place of its estimate of 20 uA and the 40 uA that the eight cells drew into IBN | +4 |
+| the cells simulated in the kit's compatibility mode (below) | +9 |
+| total | +82 |
+
+The previous cell figures were taken without the kit's ngbehavior=hsa, and the cells are now simulated in that mode, as every other deck of the sizing is. At 5 uA and tt a cell then draws 107.88 uA in place of 107.32 uA and stores 20.53 uA in place of 20.30 uA, which adds 8 uA at tt and 7 uA at ff. The code before this change already gives 1281.2, 1293.0 and 1273.7 uA (`bin/ossizer size memcell` at commit 253a576), because its final runs of the cell bench inherit that mode from the sizing's other decks.
+
+si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.29 uA that si_bias gives at ss.
+
+`tests/ossizer/size.test` holds the arithmetic to a hand sum (eight cells of 101 uA to 108 uA, 7.25 times 20 uA of copies on each half, si_bias at 62 uA and the three blocks give 1252 uA, with no IBN current in the cells) and refuses a total just past 1.5 mA. It holds si_bias at tt to about 5 uA on every output and its supply to twelve outputs and the two pull-ups (61.48 uA against 12 x 5.004 uA + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
 
 ## Runs
 
@@ -173,4 +206,5 @@ The worst corner is ss at 1.284 mA, 0.22 mA under the limit. The bias currents a
 | measured errors of the acceptance | the same test's `signoff sim` runs at tt |
 | scale table | `make sizing-doc` |
 | noise against .noise | `tclsh tests/ossizer/noise.test` (noise-bench-tt) |
-| refusals, hand sums, rules just past their limits | `tclsh tests/ossizer/size.test` |
+| refusals, hand sums, rules just past their limits, si_bias and the price deck at tt | `tclsh tests/ossizer/size.test` |
+| supply current before this change | `bin/ossizer size memcell` at commit 253a576 |
