@@ -10,7 +10,7 @@ CELLS := si_memcell si_bias
 LAYOUT_CELLS := si_memcell si_bias
 CORNERS := tt ss ff
 
-TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator
+TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
@@ -41,6 +41,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.params xschem/params.tcl xschem/xsch
 build/xschem/tb/%.spice: xschem/tb/%.sch xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.params \
 		xschem/params.tcl xschem/xschemrc xschem/netlist.sh
 	xschem/netlist.sh tb/$*
+
+# The bias testbench names si_bias in a netlist line, which signoff fills, and sizes its loads from si_memcell.params
+build/xschem/tb/bias_start.spice: xschem/tb/bias_start.sch xschem/si_memcell.params xschem/params.tcl xschem/xschemrc \
+		xschem/netlist.sh
+	xschem/netlist.sh tb/bias_start
 
 # Layouts from the Magic generators
 layout: $(LAYOUTS)

@@ -130,6 +130,7 @@ suite extracted_check tclsh tests/extracted/check.test
 suite noise_post tclsh tests/benches/noise_post.test
 suite memcell_figures tclsh tests/benches/memcell_figures.test
 suite integrator_figures tclsh tests/benches/integrator_figures.test
+suite bias_figures tclsh tests/benches/bias_figures.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
 suite step_study tclsh tests/benches/step_study.test
 suite step_study_table tclsh tests/benches/step_study_table.test
@@ -145,6 +146,7 @@ suite noise_handcheck tclsh tests/benches/noise_handcheck.tcl
 suite ossizer_noise tclsh tests/ossizer/noise.test
 suite memcell_handcheck tclsh tests/benches/memcell_handcheck.tcl
 suite cm_handcheck tclsh tests/benches/cm_handcheck.tcl
+suite bias_handcheck tclsh tests/benches/bias_handcheck.tcl
 miss_step memcell_eps_s_window ossizer:miss:eps_s_single_pole tclsh tests/benches/memcell_handcheck.tcl window
 step guard-ring make guard-ring
 miss_step extracted ossizer:miss:extracted_memcell extracted_check
