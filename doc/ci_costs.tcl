@@ -8,6 +8,8 @@ set testbenches {
     memcell/transfer       memcell_transfer    tran
     integrator/integrator  memcell_integrator  tran
     noise                  memcell_noise       noise
+    bias/enable            bias_start          tran
+    bias/ramp              bias_start          tran
 }
 
 # make test steps that run the same command as a fault's build or command
