@@ -329,6 +329,11 @@ test runner-figures {the figures of both runs from made-up logs} -body {
     list $status [llength $output] [lsearch -all -inline -regexp $output {^(settle_ns|out_dev_pct|idd_pd_na|ramp_dev_pct) }]
 } -result {0 56 {{out_dev_pct = 2.0000} {idd_pd_na = 4.0000} {settle_ns = 372.0} {ramp_dev_pct = 0.3000}}}
 
+test runner-sample {a mismatch sample runs the EN step alone} -body {
+    lassign [run {SEED 7}] status output
+    list $status [llength $output] [lsearch -all -inline -regexp $output {^ramp_}]
+} -result {0 52 {}}
+
 test runner-fs-unset {SIGNOFF_FS unset ends with status 1} -body {
     lassign [run {FS unset}] status output line
     list $status [string match "bias: SIGNOFF_FS is not set*" $line]

@@ -11,7 +11,7 @@ si_bias runs from its own supply source (VDDB), so the current of that source is
 | EN step | ramp=0 | VDD at the corner's value, EN rising at 125 ns in 1 ns | 49 cycles of fs |
 | VDD ramp | ramp=1 | VDDB and VDDL from 0 to VDD over 10 us, EN equal to VDD from 1 us on | 12 us |
 
-The EN step is sampled once a cycle of fs at the end of phi2, 2.5 ns before the end of each cycle of a grid that starts at t = 0. EN crosses VDD/2 at 125.5 ns, inside cycle 0, which is left out. The final value of a current is the mean of cycles 40 to 47 after EN, and an output has settled at the last sample outside 0.5 % of its final value. The first sample after EN comes 122 ns after it, so an output that is already within the band there counts as settled at 122 ns, and settle_ns moves in steps of 125 ns. The runner fails with one line on stderr when EN does not cross within cycle 0.
+Mismatch samples run the EN step alone, because no row draws samples of the ramp run. The EN step is sampled once a cycle of fs at the end of phi2, 2.5 ns before the end of each cycle of a grid that starts at t = 0. EN crosses VDD/2 at 125.5 ns, inside cycle 0, which is left out. The final value of a current is the mean of cycles 40 to 47 after EN, and an output has settled at the last sample outside 0.5 % of its final value. The first sample after EN comes 122 ns after it, so an output that is already within the band there counts as settled at 122 ns, and settle_ns moves in steps of 125 ns. The runner fails with one line on stderr when EN does not cross within cycle 0.
 
 ## Figures
 
@@ -62,30 +62,47 @@ At ss (both runs, seconds of one thread):
 | seconds | | 123.9 | 255.0 | 33.8 | 13.7 | 10.2 | 26.6 | 15.2 | 9.8 |
 | within every bound | | yes | yes | yes | yes | yes | yes | yes | yes |
 
-The currents are settled values and settle_ns lies on a grid of 125 ns, so no figure moved beyond its last printed digit except biasok_ns, by 0.1 ns at 2 ns. The bound is the smaller of 3 % of the figure and a tenth of its margin to the row's limit, which for these figures is always 3 %. The same two settings also agreed at tt and ff, where only biasok_ns moved (53.0 ns to 52.9 ns at tt, 31.2 ns at both at ff) and the ramp run counts two rises of BIASOK at both. Steps coarser than 2 ns were not run.
+The currents are settled values and settle_ns lies on a grid of 125 ns, so no figure moved beyond its last printed digit except biasok_ns, by 0.1 ns at 2 ns. The bound is the smaller of 3 % of the figure and a tenth of its margin to the row's limit, which for these figures is always 3 %. The same two settings also agreed at tt and ff, where only biasok_ns moved (53.0 ns to 52.9 ns at tt, 31.2 ns at both at ff) and the ramp run counts two rises of BIASOK at both. Steps coarser than 2 ns were not run. Once the layout was drawn, the step was checked again at ss on the extracted netlist (`run bias ss build/steps/ext_ss ref 0.1n 0.1n 1e-5`, then the testbench as built):
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 2n/2n, 1e-4 (as built) |
+|---|---:|---:|---:|
+| ibn_min_ua, ibn_max_ua | 0.159 (3 %) | 5.29018 | 5.29018 |
+| ibp_min_ua, ibp_max_ua | 0.159 (3 %) | 5.31001 | 5.31001 |
+| out_dev_pct | 0.186 (3 %) | 6.2003 | 6.2003 |
+| idd_on_ua | 1.93 (3 %) | 64.30297 | 64.30297 |
+| idd_pd_na | 0.224 (3 %) | 7.4759 | 7.4759 |
+| settle_ns | 7.41 (3 %) | 247.0 | 247.0 |
+| biasok_ns | 6.34 (3 %) | 211.3 | 211.3 |
+| biasok_rises | 0.03 (3 %) | 1 | 1 |
+| ramp_dev_pct | 0 (3 %) | 0.0000 | 0.0000 |
+| ramp_biasok_high, ramp_biasok_rises | 0.03 (3 %) | 1, 1 | 1, 1 |
+| time points | | 182218 | 9769 |
+| seconds | | 259.9 | 18.0 |
 
 ## Hand check
 
 `tests/benches/bias_handcheck.tcl` computes the output current at tt from the resistor, the ratio K and the kit's nMOS, and compares it with an operating point of si_bias into the same twenty loads. The resistor is the kit's res_high_po at w = 0.35 um, a head of 345.8 ohm per square on weff + 0.1558 um and a body of 325 ohm per square on (l + 0.247 um) / weff, with weff = 0.326 um. For the l of 10.1 um of `xschem/si_bias.params` that is 718 ohm and 10295 ohm, 11012 ohm in all, which equals V(sr)/I of the operating point.
 
-The core's nMOS run at an inversion coefficient of about 1.6 (XMN1) and 0.4 (XMN2), where the square law gives 1.8 uA and the weak-inversion law U_T ln K / R gives 3.3 uA. The check therefore uses the forward EKV current with the bulk as reference, I = I_S ln^2(1 + exp((V_P - V_S) / 2 U_T)), with I_S = 2 n u0 C_ox (W/L) U_T^2 from u0 and toxe of the kit's model of the 4/1 device and n = 1 + g_mbs/g_m from the operating point. Both gates share V_P, so V(sr) = 2 U_T (F(I/I_S) - F(I/(K I_S))) with F(i) = ln(exp(sqrt(i)) - 1), and V(sr) = I R closes the loop. This gives 5.00 uA against 5.00 uA on IBN1 and 5.04 uA on IBP1, and each must lie within a ratio of 0.7 to 1.4.
+The core's nMOS run at an inversion coefficient of about 1.6 (XMN1) and 0.4 (XMN2), where the square law gives 1.8 uA and the weak-inversion law U_T ln K / R gives 3.3 uA. The check therefore uses the forward EKV current with the bulk as reference, I = I_S ln^2(1 + exp((V_P - V_S) / 2 U_T)), with I_S = 2 n u0 C_ox (W/L) U_T^2 from u0 and toxe of the kit's model of the 4/1 device and n = 1 + g_mbs/g_m from the operating point. Both gates share V_P, so V(sr) = 2 U_T (F(I/I_S) - F(I/(K I_S))) with F(i) = ln(exp(sqrt(i)) - 1), and V(sr) = I R closes the loop. This gives 5.00 uA against 5.01 uA on IBN1 and 5.04 uA on IBP1 of the schematic, and each must lie within a ratio of 0.7 to 1.4.
 
-## Results on the schematic
+## Results
 
-From `signoff sim signoff/si_bpdsm.toml bias --schematic -j 2` on the reference netlist of si_bias, with the step above. The figures are from ngspice transients, which carry no device noise.
+From `signoff sim signoff/si_bpdsm.toml bias -j 2` on the extracted netlist of the layout and with `--schematic` on the schematic, each with the step above. The figures are from ngspice transients, which carry no device noise. Every output of a kind carries the same current without mismatch, so one column gives each kind.
 
-| Figure | tt | ss | ff |
-|---|---:|---:|---:|
-| IBN outputs (uA) | 5.0041 | 5.2893 | 5.1161 |
-| IBP outputs (uA) | 5.0392 | 5.3092 | 5.2057 |
-| out_dev_pct | 0.784 | 6.183 | 4.114 |
-| idd_on_ua | 61.48 | 64.29 | 63.89 |
-| idd_pd_na | 0.586 | 6.167 | 0.350 |
-| settle_ns | 122 | 122 | 122 |
-| biasok_ns | 52.9 | 86.5 | 31.2 |
-| biasok_rises | 1 | 1 | 1 |
-| ramp_dev_pct | 0.0000 | 0.0000 | 0.0000 |
-| ramp_biasok_high | 1 | 1 | 1 |
-| ramp_biasok_rises | 2 | 1 | 2 |
+| Figure | tt extracted | ss extracted | ff extracted | tt schematic | ss schematic | ff schematic |
+|---|---:|---:|---:|---:|---:|---:|
+| IBN outputs (uA) | 5.0041 | 5.2902 | 5.1161 | 5.0072 | 5.2930 | 5.1199 |
+| IBP outputs (uA) | 5.0392 | 5.3100 | 5.2057 | 5.0423 | 5.3127 | 5.2093 |
+| out_dev_pct | 0.784 | 6.200 | 4.114 | 0.845 | 6.254 | 4.186 |
+| idd_on_ua | 61.48 | 64.30 | 63.89 | 61.51 | 64.33 | 63.92 |
+| idd_pd_na | 0.705 | 7.476 | 0.480 | 0.586 | 7.369 | 0.350 |
+| settle_ns | 247 | 247 | 122 | 122 | 122 | 122 |
+| biasok_ns | 131.2 | 211.3 | 79.9 | 65.6 | 106.7 | 39.0 |
+| biasok_rises | 1 | 1 | 1 | 1 | 1 | 1 |
+| ramp_dev_pct | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| ramp_biasok_high | 1 | 1 | 1 | 1 | 1 | 1 |
+| ramp_biasok_rises | 1 | 1 | 2 | 2 | 2 | 2 |
 
-Over the 30 mismatch samples at tt, out_dev_pct lies between 7.4 % and 31.1 % (24 samples above 10 %), idd_on_ua between 48.9 uA and 68.5 uA, and every sample settles at 122 ns and starts from the ramp. The reference netlist gives its devices m without mult, so each multiple device draws the mismatch of a single 4/1 unit. Written with mult = m, as xschem netlists the kit's symbols, the same samples give 4.6 % to 21.4 % (16 above 10 %), so the row bias_out_mc is missed either way.
+On the extracted netlist the first sample after EN still carries the start-up overshoot (24.6 uA on IBN1 at tt, 122 ns after EN), so every output settles at the second sample, 247 ns after EN. BIASOK rises once after EN at every corner, and it toggles once more during the VDD ramp where ramp_biasok_rises is 2.
+
+Over the 30 mismatch samples at tt the row bias_out_mc is missed. On the extracted netlist out_dev_pct lies between 5.6 % and 22.7 % (20 samples above 10 %, standard deviation of an IBN output 0.33 uA to 0.41 uA and of an IBP output up to 0.52 uA), and idd_on_ua between 53.3 uA and 69.2 uA. On the schematic it lies between 3.5 % and 29.8 % (16 samples above 10 %). Every sample settles within 247 ns.
