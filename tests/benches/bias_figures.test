@@ -53,7 +53,7 @@ proc printed {figures names} {
 # Limits of the rows of the bench, from the configuration
 set script {import sys, tomllib
 for row in tomllib.load(open(sys.argv[1], "rb")).get("spec", []):
-    if row["figure"].startswith("bias.") and "samples" not in row:
+    if row["figure"].startswith("bias."):
         print(row["name"], row["figure"][5:], row["max"])}
 set limits [dict create]
 foreach {row figure max} [exec python3 -c $script [file join $root signoff si_bpdsm.toml]] {
@@ -196,6 +196,29 @@ test out-negative {4.4994 uA after 5.3 uA is 10.012 % low, as a magnitude past t
 out_dev_pct = 10.0120
 out_dev_signed_pct = -10.0120} 1}
 
+test level-one-output {one output 10.012 % high moves the level by 0.5006 % only} -body {
+    printed [enable_case out_past] {level_ua level_dev_pct}
+} -result {level_ua = 5.02503
+level_dev_pct = 0.5006}
+
+test level-past {every output at 5.5006 uA is a level 10.012 % high, past the row} -body {
+    set figures [enable_case level_past]
+    list [printed $figures {level_ua level_dev_pct level_dev_signed_pct}] [past $figures level_dev_pct]
+} -result {{level_ua = 5.50060
+level_dev_pct = 10.0120
+level_dev_signed_pct = 10.0120} 1}
+
+test level-inside {every output at 5.4994 uA is a level 9.988 % high, within the row} -body {
+    set figures [enable_case level_inside]
+    list [printed $figures level_dev_pct] [past $figures level_dev_pct]
+} -result {{level_dev_pct = 9.9880} 0}
+
+test level-negative {every output at 4.4994 uA is a level 10.012 % low, as a magnitude past the row} -body {
+    set figures [enable_case level_negative]
+    list [printed $figures {level_dev_pct level_dev_signed_pct}] [past $figures level_dev_pct]
+} -result {{level_dev_pct = 10.0120
+level_dev_signed_pct = -10.0120} 1}
+
 test pd-past {1000.5 nA with EN low, past the row} -body {
     set figures [enable_case pd_past]
     list [printed $figures idd_pd_na] [past $figures idd_pd_na]
@@ -327,12 +350,12 @@ proc run {changes {enable good} {ramp ramp_good}} {
 test runner-figures {the figures of both runs from made-up logs} -body {
     lassign [run {}] status output
     list $status [llength $output] [lsearch -all -inline -regexp $output {^(settle_ns|out_dev_pct|idd_pd_na|ramp_dev_pct) }]
-} -result {0 56 {{out_dev_pct = 2.0000} {idd_pd_na = 4.0000} {settle_ns = 372.0} {ramp_dev_pct = 0.3000}}}
+} -result {0 59 {{out_dev_pct = 2.0000} {idd_pd_na = 4.0000} {settle_ns = 372.0} {ramp_dev_pct = 0.3000}}}
 
 test runner-sample {a mismatch sample runs the EN step alone} -body {
     lassign [run {SEED 7}] status output
     list $status [llength $output] [lsearch -all -inline -regexp $output {^ramp_}]
-} -result {0 52 {}}
+} -result {0 55 {}}
 
 test runner-fs-unset {SIGNOFF_FS unset ends with status 1} -body {
     lassign [run {FS unset}] status output line

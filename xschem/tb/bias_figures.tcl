@@ -156,6 +156,16 @@ proc ::bias_figures::enable {text fs gap} {
     lassign [deviation $finals $nominal] worst relative
     lappend figures out_dev_pct [expr {100 * abs($relative)}] out_dev_signed_pct [expr {100 * $relative}]
 
+    # Level of the bias, the mean of every output
+    set sum 0.0
+    dict for {name value} $finals {
+        set sum [expr {$sum + $value}]
+    }
+    set level [expr {$sum / [dict size $finals]}]
+    set relative [expr {($level - $nominal) / $nominal}]
+    lappend figures level_ua [expr {1e6 * $level}] level_dev_pct [expr {100 * abs($relative)}] \
+        level_dev_signed_pct [expr {100 * $relative}]
+
     # Supply current of the cell, on and in power-down
     set supply [::integrator_figures::final_value [after_enable $measured idd]]
     lappend figures idd_on_ua [expr {-1e6 * $supply}] idd_pd_na [expr {-1e9 * [dict get $measured idd_pd]}]

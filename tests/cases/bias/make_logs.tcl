@@ -15,7 +15,9 @@ proc spread {order} {
         if {$order eq "reversed"} {
             set step [expr {9 - $step}]
         }
-        if {$order eq "flat"} {
+        if {[string is double -strict $order]} {
+            dict set finals $name $order
+        } elseif {$order eq "flat"} {
             dict set finals $name 5.0
         } elseif {[string match ibn* $name]} {
             dict set finals $name [expr {5.0 + 0.01 * $step}]
@@ -111,6 +113,9 @@ set cases {
     out_past {ibn5 at 5.5006 uA, 10.012 % high} {finals flat set {ibn5 5.5006}}
     out_inside {ibn5 at 5.4994 uA, 9.988 % high} {finals flat set {ibn5 5.4994}}
     out_negative {ibp2 at 4.4994 uA, 10.012 % low, and ibn1 at 5.3 uA} {finals flat set {ibp2 4.4994 ibn1 5.3}}
+    level_past {every output at 5.5006 uA, a level 10.012 % high} {finals 5.5006}
+    level_inside {every output at 5.4994 uA, a level 9.988 % high} {finals 5.4994}
+    level_negative {every output at 4.4994 uA, a level 10.012 % low} {finals 4.4994}
     settle_past {ibn1 0.6 % off in cycle 4 after EN} {off {ibn1 4 0.006}}
     settle_inside {ibn1 0.6 % off in cycle 3 after EN} {off {ibn1 3 0.006}}
     settle_band {ibpq 0.49 % off in cycle 20 after EN, inside the band} {off {ibpq 20 -0.0049}}
