@@ -151,6 +151,8 @@ miss_step memcell_eps_s_window ossizer:miss:eps_s_single_pole tclsh tests/benche
 step guard-ring make guard-ring
 miss_step extracted ossizer:miss:extracted_memcell extracted_check
 step signoff signoff_whole
+suite bias_spread_check tclsh tests/benches/bias_spread.test
+miss_step bias_spread ossizer:miss:bias_out_spread tclsh tests/benches/bias_spread.tcl build/signoff/si_bpdsm/spec/bias
 
 echo "== signoff verdict"
 tail -n 1 build/tests/signoff.log 2>/dev/null | sed 's/^/   /'
