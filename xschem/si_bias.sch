@@ -7,11 +7,11 @@ E {}
 N -2380 -430 -2380 -460 {lab=VDD}
 N -2380 -370 -2380 -340 {lab=pux}
 N -2380 -400 -2340 -400 {lab=VDD}
-N -2420 -400 -2440 -400 {lab=enb}
+N -2420 -400 -2440 -400 {lab=VSS}
 N -2380 -230 -2380 -260 {lab=pux}
 N -2380 -170 -2380 -140 {lab=x}
 N -2380 -200 -2340 -200 {lab=VDD}
-N -2420 -200 -2440 -200 {lab=VSS}
+N -2420 -200 -2440 -200 {lab=enb}
 N -2380 -30 -2380 -60 {lab=x}
 N -2380 30 -2380 60 {lab=VSS}
 N -2380 0 -2340 0 {lab=VSS}
@@ -33,45 +33,61 @@ N -1630 -170 -1630 -140 {lab=VSS}
 N -1630 -200 -1590 -200 {lab=VSS}
 N -1670 -200 -1690 -200 {lab=EN}
 N -2380 270 -2380 240 {lab=VDD}
-N -2380 330 -2380 360 {lab=puy}
+N -2380 330 -2380 360 {lab=z}
 N -2380 300 -2340 300 {lab=VDD}
-N -2420 300 -2440 300 {lab=enb}
-N -2380 470 -2380 440 {lab=puy}
-N -2380 530 -2380 560 {lab=y}
-N -2380 500 -2340 500 {lab=VDD}
-N -2420 500 -2440 500 {lab=VSS}
-N -2380 670 -2380 640 {lab=y}
-N -2380 730 -2380 760 {lab=VSS}
-N -2380 700 -2340 700 {lab=VSS}
-N -2420 700 -2440 700 {lab=ng}
-N -2130 470 -2130 440 {lab=VDD}
-N -2130 530 -2130 560 {lab=y}
-N -2130 500 -2090 500 {lab=VDD}
-N -2170 500 -2190 500 {lab=EN}
-N -1880 470 -1880 440 {lab=VDD}
-N -1880 530 -1880 560 {lab=ok1}
-N -1880 500 -1840 500 {lab=VDD}
-N -1920 500 -1940 500 {lab=y}
-N -1880 670 -1880 640 {lab=ok1}
-N -1880 730 -1880 760 {lab=VSS}
-N -1880 700 -1840 700 {lab=VSS}
-N -1920 700 -1940 700 {lab=y}
-N -1630 470 -1630 440 {lab=VDD}
-N -1630 530 -1630 560 {lab=ok2}
-N -1630 500 -1590 500 {lab=VDD}
-N -1670 500 -1690 500 {lab=ok1}
-N -1630 670 -1630 640 {lab=ok2}
-N -1630 730 -1630 760 {lab=VSS}
-N -1630 700 -1590 700 {lab=VSS}
-N -1670 700 -1690 700 {lab=ok1}
-N -1380 470 -1380 440 {lab=VDD}
-N -1380 530 -1380 560 {lab=BIASOK}
-N -1380 500 -1340 500 {lab=VDD}
-N -1420 500 -1440 500 {lab=ok2}
-N -1380 670 -1380 640 {lab=BIASOK}
-N -1380 730 -1380 760 {lab=VSS}
-N -1380 700 -1340 700 {lab=VSS}
-N -1420 700 -1440 700 {lab=ok2}
+N -2420 300 -2440 300 {lab=pg}
+N -2380 450 -2380 420 {lab=z}
+N -2380 510 -2380 540 {lab=d1}
+N -2380 480 -2340 480 {lab=VSS}
+N -2420 480 -2440 480 {lab=EN}
+N -2380 610 -2380 580 {lab=d1}
+N -2380 670 -2380 700 {lab=d2}
+N -2380 640 -2340 640 {lab=VSS}
+N -2420 640 -2440 640 {lab=EN}
+N -2380 770 -2380 740 {lab=d2}
+N -2380 830 -2380 860 {lab=d3}
+N -2380 800 -2340 800 {lab=VSS}
+N -2420 800 -2440 800 {lab=EN}
+N -2380 930 -2380 900 {lab=d3}
+N -2380 990 -2380 1020 {lab=d4}
+N -2380 960 -2340 960 {lab=VSS}
+N -2420 960 -2440 960 {lab=EN}
+N -2380 1090 -2380 1060 {lab=d4}
+N -2380 1150 -2380 1180 {lab=d5}
+N -2380 1120 -2340 1120 {lab=VSS}
+N -2420 1120 -2440 1120 {lab=EN}
+N -2380 1250 -2380 1220 {lab=d5}
+N -2380 1310 -2380 1340 {lab=VSS}
+N -2380 1280 -2340 1280 {lab=VSS}
+N -2420 1280 -2440 1280 {lab=EN}
+N -2130 450 -2130 420 {lab=z}
+N -2130 510 -2130 540 {lab=VSS}
+N -2130 480 -2090 480 {lab=VSS}
+N -2170 480 -2190 480 {lab=enb}
+N -1880 270 -1880 240 {lab=VDD}
+N -1880 330 -1880 360 {lab=ok1}
+N -1880 300 -1840 300 {lab=VDD}
+N -1920 300 -1940 300 {lab=z}
+N -1880 450 -1880 420 {lab=ok1}
+N -1880 510 -1880 540 {lab=VSS}
+N -1880 480 -1840 480 {lab=VSS}
+N -1920 480 -1940 480 {lab=z}
+N -1630 270 -1630 240 {lab=VDD}
+N -1630 330 -1630 360 {lab=nor1}
+N -1630 300 -1590 300 {lab=VDD}
+N -1670 300 -1690 300 {lab=ok1}
+N -1630 450 -1630 420 {lab=nor1}
+N -1630 510 -1630 540 {lab=BIASOK}
+N -1630 480 -1590 480 {lab=VDD}
+N -1670 480 -1690 480 {lab=x}
+N -1630 630 -1630 600 {lab=BIASOK}
+N -1630 690 -1630 720 {lab=VSS}
+N -1630 660 -1590 660 {lab=VSS}
+N -1670 660 -1690 660 {lab=ok1}
+N -1380 630 -1380 600 {lab=BIASOK}
+N -1380 690 -1380 720 {lab=VSS}
+N -1380 660 -1340 660 {lab=VSS}
+N -1420 660 -1440 660 {lab=x}
 N -980 -430 -980 -460 {lab=VDD}
 N -980 -370 -980 -340 {lab=ng}
 N -980 -400 -940 -400 {lab=VDD}
@@ -211,13 +227,13 @@ P 4 5 -2900 -560 -2900 480 -2640 480 -2640 -560 -2900 -560 {dash=4}
 T {Ports} -2880 -550 0 0 0.6 0.6 {}
 P 4 5 -2500 -560 -2500 100 -1400 100 -1400 -560 -2500 -560 {dash=4}
 T {Start-up} -2480 -550 0 0 0.6 0.6 {}
-T {XSTN pulls x low once the core runs, XSTI pulls pg low while x is high} -2480 30 0 0 0.25 0.25 {}
-T {Trip near 10 % of the nominal current} -2480 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -2400 -400 0 0 {name=STS
-W="tcleval([bias_size startswitch W])"
-L="tcleval([bias_size startswitch L])"
-nf="tcleval([bias_size startswitch nf])"
-mult="tcleval([bias_size startswitch m])"
+T {XSTU holds pux at VDD, XSTS passes it to x once EN is high} -2480 30 0 0 0.25 0.25 {}
+T {XSTN pulls x low once the core runs, XSTI pulls pg low while x is high} -2480 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2400 -400 0 0 {name=STU
+W="tcleval([bias_size startpullup W])"
+L="tcleval([bias_size startpullup L])"
+nf="tcleval([bias_size startpullup nf])"
+mult="tcleval([bias_size startpullup m])"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -227,11 +243,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -2400 -200 0 0 {name=STU
-W="tcleval([bias_size startpullup W])"
-L="tcleval([bias_size startpullup L])"
-nf="tcleval([bias_size startpullup nf])"
-mult="tcleval([bias_size startpullup m])"
+C {sky130_fd_pr/pfet_01v8.sym} -2400 -200 0 0 {name=STS
+W="tcleval([bias_size startswitch W])"
+L="tcleval([bias_size startswitch L])"
+nf="tcleval([bias_size startswitch nf])"
+mult="tcleval([bias_size startswitch m])"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -311,38 +327,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-P 4 5 -2500 160 -2500 820 -1150 820 -1150 160 -2500 160 {dash=4}
+P 4 5 -2500 160 -2500 1540 -1150 1540 -1150 160 -2500 160 {dash=4}
 T {Bias good} -2480 170 0 0 0.6 0.6 {}
-T {XOKN trips at three times the start-up threshold, XOKC holds y high while EN is low} -2480 780 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -2400 300 0 0 {name=OKS
-W="tcleval([bias_size okswitch W])"
-L="tcleval([bias_size okswitch L])"
-nf="tcleval([bias_size okswitch nf])"
-mult="tcleval([bias_size okswitch m])"
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} -2400 500 0 0 {name=OKU
-W="tcleval([bias_size okpullup W])"
-L="tcleval([bias_size okpullup L])"
-nf="tcleval([bias_size okpullup nf])"
-mult="tcleval([bias_size okpullup m])"
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -2400 700 0 0 {name=OKN
+T {XOKP copies the pMOS line current into the XOKD stack, XOKC clears z while EN is low} -2480 1470 0 0 0.25 0.25 {}
+T {BIASOK = nor(ok1, x), high once z is pulled up and the start-up has let go} -2480 1500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2400 300 0 0 {name=OKP
 W="tcleval([bias_size oksense W])"
 L="tcleval([bias_size oksense L])"
 nf="tcleval([bias_size oksense nf])"
@@ -353,10 +342,94 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 480 0 0 {name=OKD1
+W="tcleval([bias_size okload w])"
+L="tcleval([bias_size okload L])"
+nf=1
+mult="tcleval([bias_size okload m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -2150 500 0 0 {name=OKC
+C {sky130_fd_pr/nfet_01v8.sym} -2400 640 0 0 {name=OKD2
+W="tcleval([bias_size okload w])"
+L="tcleval([bias_size okload L])"
+nf=1
+mult="tcleval([bias_size okload m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 800 0 0 {name=OKD3
+W="tcleval([bias_size okload w])"
+L="tcleval([bias_size okload L])"
+nf=1
+mult="tcleval([bias_size okload m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 960 0 0 {name=OKD4
+W="tcleval([bias_size okload w])"
+L="tcleval([bias_size okload L])"
+nf=1
+mult="tcleval([bias_size okload m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 1120 0 0 {name=OKD5
+W="tcleval([bias_size okload w])"
+L="tcleval([bias_size okload L])"
+nf=1
+mult="tcleval([bias_size okload m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 1280 0 0 {name=OKD6
+W="tcleval([bias_size okload w])"
+L="tcleval([bias_size okload L])"
+nf=1
+mult="tcleval([bias_size okload m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -2150 480 0 0 {name=OKC
 W="tcleval([bias_size okclear W])"
 L="tcleval([bias_size okclear L])"
 nf="tcleval([bias_size okclear nf])"
@@ -367,10 +440,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -1900 500 0 0 {name=I1P
+C {sky130_fd_pr/pfet_01v8.sym} -1900 300 0 0 {name=I1P
 W="tcleval([bias_size oklogicp W])"
 L="tcleval([bias_size oklogicp L])"
 nf="tcleval([bias_size oklogicp nf])"
@@ -384,7 +457,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -1900 700 0 0 {name=I1N
+C {sky130_fd_pr/nfet_01v8.sym} -1900 480 0 0 {name=I1N
 W="tcleval([bias_size oklogicn W])"
 L="tcleval([bias_size oklogicn L])"
 nf="tcleval([bias_size oklogicn nf])"
@@ -398,7 +471,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -1650 500 0 0 {name=I2P
+C {sky130_fd_pr/pfet_01v8.sym} -1650 300 0 0 {name=I2P
 W="tcleval([bias_size logicp W])"
 L="tcleval([bias_size logicp L])"
 nf="tcleval([bias_size logicp nf])"
@@ -412,7 +485,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -1650 700 0 0 {name=I2N
+C {sky130_fd_pr/pfet_01v8.sym} -1650 480 0 0 {name=I3P
+W="tcleval([bias_size logicp W])"
+L="tcleval([bias_size logicp L])"
+nf="tcleval([bias_size logicp nf])"
+mult="tcleval([bias_size logicp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1650 660 0 0 {name=I2N
 W="tcleval([bias_size logicn W])"
 L="tcleval([bias_size logicn L])"
 nf="tcleval([bias_size logicn nf])"
@@ -426,21 +513,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -1400 500 0 0 {name=I3P
-W="tcleval([bias_size logicp W])"
-L="tcleval([bias_size logicp L])"
-nf="tcleval([bias_size logicp nf])"
-mult="tcleval([bias_size logicp m])"
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -1400 700 0 0 {name=I3N
+C {sky130_fd_pr/nfet_01v8.sym} -1400 660 0 0 {name=I3N
 W="tcleval([bias_size logicn W])"
 L="tcleval([bias_size logicn L])"
 nf="tcleval([bias_size logicn nf])"
@@ -513,9 +586,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_0p35.sym} -730 200 2 1 {name=R
+C {sky130_fd_pr/res_high_po_0p69.sym} -730 200 2 1 {name=R
 L="tcleval([bias_size resistor L])"
-model=res_high_po_0p35
+model=res_high_po_0p69
 spiceprefix=X
 mult="tcleval([bias_size resistor m])"
 }
@@ -831,14 +904,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {Every W, L, nf and m is read from si_bias.params by xschem/params.tcl at netlist time.} -2900 880 0 0 0.35 0.35 {}
-T {W is the total width (w * nf of the params row), and XR takes L and m from the resistor row.} -2900 920 0 0 0.35 0.35 {}
+T {Every W, L, nf and m is read from si_bias.params by xschem/params.tcl at netlist time, except nf = 1 of XOKD1 to XOKD6.} -2900 1560 0 0 0.35 0.35 {}
+T {W is the total width (w * nf of the params row), and XR takes L and m from the resistor row.} -2900 1600 0 0 0.35 0.35 {}
+T {XOKD1 to XOKD6 are one finger each and take w, L and m of the okload row, whose nf counts the devices in series.} -2900 1640 0 0 0.35 0.35 {}
 C {lab_pin.sym} -2340 -400 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2440 -400 0 0 {name=l2 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -2440 -400 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -2380 -460 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -2380 -340 0 1 {name=l4 sig_type=std_logic lab=pux}
 C {lab_pin.sym} -2340 -200 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2440 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 -200 0 0 {name=l6 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -2380 -260 0 1 {name=l7 sig_type=std_logic lab=pux}
 C {lab_pin.sym} -2380 -140 0 1 {name=l8 sig_type=std_logic lab=x}
 C {lab_pin.sym} -2340 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
@@ -862,147 +936,163 @@ C {lab_pin.sym} -1690 -200 0 0 {name=l26 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -1630 -260 0 1 {name=l27 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1630 -140 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -2340 300 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2440 300 0 0 {name=l30 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -2440 300 0 0 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -2380 240 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2380 360 0 1 {name=l32 sig_type=std_logic lab=puy}
-C {lab_pin.sym} -2340 500 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2440 500 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -2380 440 0 1 {name=l35 sig_type=std_logic lab=puy}
-C {lab_pin.sym} -2380 560 0 1 {name=l36 sig_type=std_logic lab=y}
-C {lab_pin.sym} -2340 700 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -2440 700 0 0 {name=l38 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -2380 640 0 1 {name=l39 sig_type=std_logic lab=y}
-C {lab_pin.sym} -2380 760 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -2090 500 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2190 500 0 0 {name=l42 sig_type=std_logic lab=EN}
-C {lab_pin.sym} -2130 440 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -2130 560 0 1 {name=l44 sig_type=std_logic lab=y}
-C {lab_pin.sym} -1840 500 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1940 500 0 0 {name=l46 sig_type=std_logic lab=y}
-C {lab_pin.sym} -1880 440 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1880 560 0 1 {name=l48 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} -1840 700 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1940 700 0 0 {name=l50 sig_type=std_logic lab=y}
-C {lab_pin.sym} -1880 640 0 1 {name=l51 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} -1880 760 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1590 500 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1690 500 0 0 {name=l54 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} -1630 440 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1630 560 0 1 {name=l56 sig_type=std_logic lab=ok2}
-C {lab_pin.sym} -1590 700 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1690 700 0 0 {name=l58 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} -1630 640 0 1 {name=l59 sig_type=std_logic lab=ok2}
-C {lab_pin.sym} -1630 760 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1340 500 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1440 500 0 0 {name=l62 sig_type=std_logic lab=ok2}
-C {lab_pin.sym} -1380 440 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1380 560 0 1 {name=l64 sig_type=std_logic lab=BIASOK}
-C {lab_pin.sym} -1340 700 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1440 700 0 0 {name=l66 sig_type=std_logic lab=ok2}
-C {lab_pin.sym} -1380 640 0 1 {name=l67 sig_type=std_logic lab=BIASOK}
-C {lab_pin.sym} -1380 760 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -940 -400 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1040 -400 0 0 {name=l70 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -980 -460 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -980 -340 0 1 {name=l72 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -940 0 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -980 -60 0 1 {name=l74 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -980 60 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -690 -400 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -730 -460 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -730 -340 0 1 {name=l78 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -690 0 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -790 0 0 0 {name=l80 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -730 -60 0 1 {name=l81 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -730 60 0 1 {name=l82 sig_type=std_logic lab=sr}
-C {lab_pin.sym} -730 140 0 1 {name=l83 sig_type=std_logic lab=sr}
-C {lab_pin.sym} -730 260 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -770 200 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -390 -400 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -490 -400 0 0 {name=l87 sig_type=std_logic lab=EN}
-C {lab_pin.sym} -430 -460 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -430 -340 0 1 {name=l89 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -390 0 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -490 0 0 0 {name=l91 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -430 -60 0 1 {name=l92 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -430 60 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 10 -400 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -90 -400 0 0 {name=l95 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -30 -460 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -30 -340 0 1 {name=l97 sig_type=std_logic lab=IBN1}
-C {lab_pin.sym} 10 0 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -90 0 0 0 {name=l99 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -30 -60 0 1 {name=l100 sig_type=std_logic lab=IBP1}
-C {lab_pin.sym} -30 60 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 -400 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 -400 0 0 {name=l103 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 220 -460 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -340 0 1 {name=l105 sig_type=std_logic lab=IBN2}
-C {lab_pin.sym} 260 0 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 0 0 0 {name=l107 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 220 -60 0 1 {name=l108 sig_type=std_logic lab=IBP2}
-C {lab_pin.sym} 220 60 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 510 -400 0 1 {name=l110 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 410 -400 0 0 {name=l111 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 470 -460 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 470 -340 0 1 {name=l113 sig_type=std_logic lab=IBN3}
-C {lab_pin.sym} 510 0 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 410 0 0 0 {name=l115 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 470 -60 0 1 {name=l116 sig_type=std_logic lab=IBP3}
-C {lab_pin.sym} 470 60 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 -400 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 -400 0 0 {name=l119 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 720 -460 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -340 0 1 {name=l121 sig_type=std_logic lab=IBN4}
-C {lab_pin.sym} 760 0 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 0 0 0 {name=l123 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 720 -60 0 1 {name=l124 sig_type=std_logic lab=IBP4}
-C {lab_pin.sym} 720 60 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1010 -400 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 910 -400 0 0 {name=l127 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 970 -460 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 970 -340 0 1 {name=l129 sig_type=std_logic lab=IBN5}
-C {lab_pin.sym} 1010 0 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 910 0 0 0 {name=l131 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 970 -60 0 1 {name=l132 sig_type=std_logic lab=IBP5}
-C {lab_pin.sym} 970 60 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 10 -220 0 1 {name=l134 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -90 -220 0 0 {name=l135 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -30 -280 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -30 -160 0 1 {name=l137 sig_type=std_logic lab=IBN6}
-C {lab_pin.sym} 10 180 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -90 180 0 0 {name=l139 sig_type=std_logic lab=ng}
-C {lab_pin.sym} -30 120 0 1 {name=l140 sig_type=std_logic lab=IBP6}
-C {lab_pin.sym} -30 240 0 1 {name=l141 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 -220 0 1 {name=l142 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 -220 0 0 {name=l143 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 220 -280 0 1 {name=l144 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -160 0 1 {name=l145 sig_type=std_logic lab=IBN7}
-C {lab_pin.sym} 260 180 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 180 0 0 {name=l147 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 220 120 0 1 {name=l148 sig_type=std_logic lab=IBP7}
-C {lab_pin.sym} 220 240 0 1 {name=l149 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 510 -220 0 1 {name=l150 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 410 -220 0 0 {name=l151 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 470 -280 0 1 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 470 -160 0 1 {name=l153 sig_type=std_logic lab=IBN8}
-C {lab_pin.sym} 510 180 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 410 180 0 0 {name=l155 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 470 120 0 1 {name=l156 sig_type=std_logic lab=IBP8}
-C {lab_pin.sym} 470 240 0 1 {name=l157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 -220 0 1 {name=l158 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 -220 0 0 {name=l159 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 720 -280 0 1 {name=l160 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -160 0 1 {name=l161 sig_type=std_logic lab=IBND}
-C {lab_pin.sym} 760 180 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 180 0 0 {name=l163 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 720 120 0 1 {name=l164 sig_type=std_logic lab=IBPD}
-C {lab_pin.sym} 720 240 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1010 -220 0 1 {name=l166 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 910 -220 0 0 {name=l167 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 970 -280 0 1 {name=l168 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 970 -160 0 1 {name=l169 sig_type=std_logic lab=IBNQ}
-C {lab_pin.sym} 1010 180 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 910 180 0 0 {name=l171 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 970 120 0 1 {name=l172 sig_type=std_logic lab=IBPQ}
-C {lab_pin.sym} 970 240 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2380 360 0 1 {name=l32 sig_type=std_logic lab=z}
+C {lab_pin.sym} -2340 480 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 480 0 0 {name=l34 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -2380 420 0 1 {name=l35 sig_type=std_logic lab=z}
+C {lab_pin.sym} -2380 540 0 1 {name=l36 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -2340 640 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 640 0 0 {name=l38 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -2380 580 0 1 {name=l39 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -2380 700 0 1 {name=l40 sig_type=std_logic lab=d2}
+C {lab_pin.sym} -2340 800 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 800 0 0 {name=l42 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -2380 740 0 1 {name=l43 sig_type=std_logic lab=d2}
+C {lab_pin.sym} -2380 860 0 1 {name=l44 sig_type=std_logic lab=d3}
+C {lab_pin.sym} -2340 960 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 960 0 0 {name=l46 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -2380 900 0 1 {name=l47 sig_type=std_logic lab=d3}
+C {lab_pin.sym} -2380 1020 0 1 {name=l48 sig_type=std_logic lab=d4}
+C {lab_pin.sym} -2340 1120 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 1120 0 0 {name=l50 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -2380 1060 0 1 {name=l51 sig_type=std_logic lab=d4}
+C {lab_pin.sym} -2380 1180 0 1 {name=l52 sig_type=std_logic lab=d5}
+C {lab_pin.sym} -2340 1280 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2440 1280 0 0 {name=l54 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -2380 1220 0 1 {name=l55 sig_type=std_logic lab=d5}
+C {lab_pin.sym} -2380 1340 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2090 480 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -2190 480 0 0 {name=l58 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -2130 420 0 1 {name=l59 sig_type=std_logic lab=z}
+C {lab_pin.sym} -2130 540 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1840 300 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1940 300 0 0 {name=l62 sig_type=std_logic lab=z}
+C {lab_pin.sym} -1880 240 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1880 360 0 1 {name=l64 sig_type=std_logic lab=ok1}
+C {lab_pin.sym} -1840 480 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1940 480 0 0 {name=l66 sig_type=std_logic lab=z}
+C {lab_pin.sym} -1880 420 0 1 {name=l67 sig_type=std_logic lab=ok1}
+C {lab_pin.sym} -1880 540 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1590 300 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1690 300 0 0 {name=l70 sig_type=std_logic lab=ok1}
+C {lab_pin.sym} -1630 240 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1630 360 0 1 {name=l72 sig_type=std_logic lab=nor1}
+C {lab_pin.sym} -1590 480 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1690 480 0 0 {name=l74 sig_type=std_logic lab=x}
+C {lab_pin.sym} -1630 420 0 1 {name=l75 sig_type=std_logic lab=nor1}
+C {lab_pin.sym} -1630 540 0 1 {name=l76 sig_type=std_logic lab=BIASOK}
+C {lab_pin.sym} -1590 660 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1690 660 0 0 {name=l78 sig_type=std_logic lab=ok1}
+C {lab_pin.sym} -1630 600 0 1 {name=l79 sig_type=std_logic lab=BIASOK}
+C {lab_pin.sym} -1630 720 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1340 660 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1440 660 0 0 {name=l82 sig_type=std_logic lab=x}
+C {lab_pin.sym} -1380 600 0 1 {name=l83 sig_type=std_logic lab=BIASOK}
+C {lab_pin.sym} -1380 720 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -940 -400 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1040 -400 0 0 {name=l86 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -980 -460 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -980 -340 0 1 {name=l88 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -940 0 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -980 -60 0 1 {name=l90 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -980 60 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -690 -400 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -730 -460 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -730 -340 0 1 {name=l94 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -690 0 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -790 0 0 0 {name=l96 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -730 -60 0 1 {name=l97 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -730 60 0 1 {name=l98 sig_type=std_logic lab=sr}
+C {lab_pin.sym} -730 140 0 1 {name=l99 sig_type=std_logic lab=sr}
+C {lab_pin.sym} -730 260 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -770 200 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -390 -400 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -490 -400 0 0 {name=l103 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -430 -460 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -430 -340 0 1 {name=l105 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -390 0 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -490 0 0 0 {name=l107 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -430 -60 0 1 {name=l108 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -430 60 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 10 -400 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -90 -400 0 0 {name=l111 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -30 -460 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -30 -340 0 1 {name=l113 sig_type=std_logic lab=IBN1}
+C {lab_pin.sym} 10 0 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -90 0 0 0 {name=l115 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -30 -60 0 1 {name=l116 sig_type=std_logic lab=IBP1}
+C {lab_pin.sym} -30 60 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 -400 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 -400 0 0 {name=l119 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 220 -460 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -340 0 1 {name=l121 sig_type=std_logic lab=IBN2}
+C {lab_pin.sym} 260 0 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 0 0 0 {name=l123 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 220 -60 0 1 {name=l124 sig_type=std_logic lab=IBP2}
+C {lab_pin.sym} 220 60 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 510 -400 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 410 -400 0 0 {name=l127 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 470 -460 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 470 -340 0 1 {name=l129 sig_type=std_logic lab=IBN3}
+C {lab_pin.sym} 510 0 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 0 0 0 {name=l131 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 470 -60 0 1 {name=l132 sig_type=std_logic lab=IBP3}
+C {lab_pin.sym} 470 60 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -400 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 -400 0 0 {name=l135 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 720 -460 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -340 0 1 {name=l137 sig_type=std_logic lab=IBN4}
+C {lab_pin.sym} 760 0 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 0 0 0 {name=l139 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 720 -60 0 1 {name=l140 sig_type=std_logic lab=IBP4}
+C {lab_pin.sym} 720 60 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1010 -400 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 910 -400 0 0 {name=l143 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 970 -460 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 970 -340 0 1 {name=l145 sig_type=std_logic lab=IBN5}
+C {lab_pin.sym} 1010 0 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 0 0 0 {name=l147 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 970 -60 0 1 {name=l148 sig_type=std_logic lab=IBP5}
+C {lab_pin.sym} 970 60 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 10 -220 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -90 -220 0 0 {name=l151 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -30 -280 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -30 -160 0 1 {name=l153 sig_type=std_logic lab=IBN6}
+C {lab_pin.sym} 10 180 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -90 180 0 0 {name=l155 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -30 120 0 1 {name=l156 sig_type=std_logic lab=IBP6}
+C {lab_pin.sym} -30 240 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 -220 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 -220 0 0 {name=l159 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 220 -280 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -160 0 1 {name=l161 sig_type=std_logic lab=IBN7}
+C {lab_pin.sym} 260 180 0 1 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 180 0 0 {name=l163 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 220 120 0 1 {name=l164 sig_type=std_logic lab=IBP7}
+C {lab_pin.sym} 220 240 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 510 -220 0 1 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 410 -220 0 0 {name=l167 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 470 -280 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 470 -160 0 1 {name=l169 sig_type=std_logic lab=IBN8}
+C {lab_pin.sym} 510 180 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 180 0 0 {name=l171 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 470 120 0 1 {name=l172 sig_type=std_logic lab=IBP8}
+C {lab_pin.sym} 470 240 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -220 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 -220 0 0 {name=l175 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 720 -280 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -160 0 1 {name=l177 sig_type=std_logic lab=IBND}
+C {lab_pin.sym} 760 180 0 1 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 180 0 0 {name=l179 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 720 120 0 1 {name=l180 sig_type=std_logic lab=IBPD}
+C {lab_pin.sym} 720 240 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1010 -220 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 910 -220 0 0 {name=l183 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 970 -280 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 970 -160 0 1 {name=l185 sig_type=std_logic lab=IBNQ}
+C {lab_pin.sym} 1010 180 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 180 0 0 {name=l187 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 970 120 0 1 {name=l188 sig_type=std_logic lab=IBPQ}
+C {lab_pin.sym} 970 240 0 1 {name=l189 sig_type=std_logic lab=VSS}

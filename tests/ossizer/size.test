@@ -284,14 +284,14 @@ set spec [ossizer::size::read_spec [file join $root build spec.json]]
 set tt [dict get $spec corners tt]
 set fixed [ossizer::size::read_fixed [file join $root xschem si_memcell.fixed]]
 
-test bias-point-tt {si_bias gives about 5 uA on every output and draws twelve outputs' worth and its two pull-ups} -body {
+test bias-point-tt {si_bias gives about 5 uA on every output and draws fourteen outputs' worth, its start-up pull-up and its BIASOK stack} -body {
     set bias [ossizer::size::bias_point [file join $scratch bias] [file join $root build xschem si_bias.spice] $tt $fixed]
     set outputs [lmap output $ossizer::size::outputs {dict get $bias $output}]
     set mean [expr {[tcl::mathop::+ {*}$outputs] / 20.0}]
     puts [format "bias-point-tt: outputs %.3f to %.3f uA, supply %.2f uA" [expr {[tcl::mathfunc::min {*}$outputs] * 1e6}] \
         [expr {[tcl::mathfunc::max {*}$outputs] * 1e6}] [expr {[dict get $bias supply] * 1e6}]]
-    # core 2 I, ten IBN outputs 10 I, start-up and BIASOK pull-ups about 0.7 uA each
-    list [close_to $mean 5e-6 0.05] [close_to [dict get $bias supply] [expr {12 * [dict get $bias ibn1] + 1.4e-6}] 0.02]
+    # core 4 I, ten IBN outputs 10 I, XSTU and the XOKP stack about 0.7 uA each
+    list [close_to $mean 5e-6 0.05] [close_to [dict get $bias supply] [expr {14 * [dict get $bias ibn1] + 1.4e-6}] 0.02]
 } -result {1 1}
 
 test price-deck-bench {at 5 uA the price deck's cell draws and stores what the bench of memcell_op.tcl gives at tt} -body {
