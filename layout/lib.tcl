@@ -840,11 +840,13 @@ proc layout::mim_cell {w l} {
 
 # Generate an array of high-resistance poly segments side by side
 #
-# Returns the cell name and, in the cell's own coordinates and from left to
-# right, the bounds of each segment's lower and upper head on metal1.
+# The kit draws each width as a device of its own, so the model is named
+# after w (0.35 gives res_high_po_0p35). Returns the cell name and, in the
+# cell's own coordinates and from left to right, the bounds of each
+# segment's lower and upper head on metal1.
 proc layout::res_cell {w l count} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        w $w l $l m 1 nx $count guard 0]
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set name [magic::gencell_makecell sky130::$model w $w l $l m 1 nx $count guard 0]
     set edit [cellname list self]
     load $name
     save_cell $name
