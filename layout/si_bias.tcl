@@ -127,16 +127,15 @@ if {[layout::size $sizes okload m] != 1} {
 }
 set stack_cell [layout::mos_cell n [layout::size $sizes okload w] [layout::size $sizes okload l] 1 top]
 set stack_info [layout::cell_info $stack_cell]
-if {[dict get $stack_info nf] != 1} {
-    error "okload: expected single devices in the stack"
+if {$stack_count % 2} {
+    error "okload: an odd count would end the stack at the top"
 }
 
-# turned by 90 degrees clockwise, a cell point (x, y) lands at (y, -x)
+# Turn each device by 90 degrees clockwise: a cell point (x, y) lands at (y, -x)
 lassign [dict get $stack_info diff] dx1 dy1 dx2 dy2
 lassign [lindex [dict get $stack_info columns] end] cx1 cy1 cx2 cy2
 lassign [lindex [dict get $stack_info gates] 0] gx1 gy1 gx2 gy2
 set column_y [expr {($cx1 + $cx2) / 2}]
-set column_x [expr {($cy1 + $cy2) / 2}]
 set gate_x [expr {($gy1 + $gy2) / 2}]
 set stack_pitch [$u 1.4]
 set stack_reach [expr {$dx2 + [$u 0.05]}]
@@ -164,16 +163,16 @@ set resx [expr {$res_left - [lindex $head_low 0]}]
 set res_right [expr {$resx + [lindex [dict get $resistor lower] end 2]}]
 set srx [expr {$resx + ([lindex [dict get $resistor lower] 1 0] + [lindex [dict get $resistor lower] 1 2]) / 2}]
 
-# Find x from the block's right edge: rows centred on one line
+# Centre both rows on one line, right of the stack and the resistor
 set block_right [expr {$res_right + [$u 1.2]}]
-set well_left [expr {$block_right + [$u 0.6]}]
 set clear [expr {$rail + [$u 0.5]}]
 set slide [$u 0.4]
 set centre [expr {max($block_right + [$u 0.5] + [bias_centre $plan(n) n], \
-    $well_left + $clear + $slide + [bias_centre $plan(p) p])}]
+    $block_right + [$u 0.6] + $clear + $slide + [bias_centre $plan(p) p])}]
 foreach kind {n p} {
     set origin($kind) [expr {$centre - [bias_centre $plan($kind) $kind]}]
 }
+set well_left [expr {$origin(p) - $slide - $clear}]
 set well_right [expr {$origin(p) + [dict get $plan(p) width] + $slide + $clear}]
 set ring_right [expr {max($origin(n) + [dict get $plan(n) width] + $clear, $well_right + [$u 0.7]) + $rail}]
 
@@ -270,9 +269,6 @@ layout::rect metal1 [expr {$stackx + $gate_x - $half}] [expr {$stack_bar - $layo
 set low [expr {$stacky - $column_y}]
 layout::rect metal1 [expr {$zx - $half}] [expr {$low - $column_h / 2}] \
     [expr {$stackx + $dy2}] [expr {$low + $column_h / 2}]
-if {$stack_count % 2} {
-    error "okload: an odd count would end the stack at the top"
-}
 layout::rect metal1 [expr {$last + $dy1}] [expr {$bottom_rail + $rail}] [expr {$last + $dy2}] $low
 
 # Resistor, every upper head and the dummies' lower heads on VSS
