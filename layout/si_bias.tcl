@@ -7,16 +7,25 @@ set u layout::u
 #
 # Each name stands for one finger of X<name>, DUM for a dummy. Both rows
 # mirror about one centre line (|). The XMN1 units sit inside the XMN2 units
-# at an even spacing of nine units across the core, XMP1 and XMP2 are placed
-# A B B A on each side, and each output has one unit on either side at the
-# same distance from the centre. The sense units XSTN and XOKP take the row
-# ends, because their trip points need no close match.
-set matched(n) {DUM STN STN OPQ OPD OP8 OP7 OP6 OP5 OP4 OP3 OP2 OP1
-    MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2
-    | MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2
-    OP1 OP2 OP3 OP4 OP5 OP6 OP7 OP8 OPD OPQ STN DUM}
-set matched(p) {DUM OKP ONQ OND ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 MP1 MP2 MP2 MP1
-    | MP1 MP2 MP2 MP1 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 OND ONQ DUM}
+# at an even spacing of 17 units across the core, XMP1 and XMP2 are placed
+# A B B A four times on each side, each nMOS output has one unit on either
+# side and each pMOS output four, at the same distances from the centre. The
+# sense units XSTN and XOKP take the row ends, because their trip points need
+# no close match.
+set matched(n) {DUM STN STN OPQ OPD OP8 OP7 OP6 OP5 OP4 OP3 OP2 OP1 MN2 MN2 MN2
+    MN2 MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2
+    MN2 MN2 MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 |
+    MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 MN2 MN2 MN2
+    MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2 MN2 MN2
+    MN2 MN2 OP1 OP2 OP3 OP4 OP5 OP6 OP7 OP8 OPD OPQ STN DUM}
+set matched(p) {DUM OKP OKP ONQ OND ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ONQ OND ON8
+    ON7 ON6 ON5 ON4 ON3 ON2 ON1 ONQ OND ON8 ON7 ON6 ON5 ON4 ON3 ON2
+    ON1 ONQ OND ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 MP1 MP2 MP2 MP1 MP1
+    MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 | MP1 MP2 MP2 MP1
+    MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 ON1 ON2 ON3 ON4
+    ON5 ON6 ON7 ON8 OND ONQ ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 OND ONQ
+    ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 OND ONQ ON1 ON2 ON3 ON4 ON5 ON6
+    ON7 ON8 OND ONQ OKP OKP DUM}
 
 # Roles of the units: role, gate, drain, source
 set units {
