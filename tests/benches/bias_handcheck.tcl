@@ -75,7 +75,7 @@ if {[catch {
 }
 
 # Resistor from the kit's sheet and head resistances at tt
-#   The 0.35 um high-poly resistor of the kit is its scalable res_high_po at w = 0.35,
+#   The kit's fixed-width high-poly resistors are its scalable res_high_po at their width,
 #   a head of rhead_ps per square on weff + 0.1558 and a body of rs per square on
 #   leff / weff, with weff = w - 0.001 - 0.0672 (0.69 - w) and leff = l + 0.247 at tt.
 if {[catch {
@@ -87,7 +87,7 @@ if {[catch {
 } message]} {
     give_up $message
 }
-set width 0.35
+set width [dict get $resistor w]
 set segments [dict get $resistor nf]
 set length [dict get $resistor l]
 set weff [expr {$width - 0.001 - 0.0672 * max(0.69 - $width, 0)}]
