@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost, S1 to S5 from a study of the signal scale against the built cell, and S6 onwards from the review of the changed plan of use case 2.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost, S1 to S5 from a study of the signal scale against the built cell, S6 onwards from the review of the changed plan of use case 2, and B1 to B12 from a review of the first design of si_bias by a reviewer who had only its requirements, the plan's sections on the cells, the current budget and the wake-up, and the design. B13 was found while si_bias was priced.
 
 Ordinary operation
 ------------------
@@ -57,7 +57,7 @@ Limits, errors and mode changes
      - A 1 ns kick of 50 uA into 1 pF moves the mirror gates by 50 mV, so the beta multiplier can fall back to zero while the count completes and VALID rises.
      - high
      - Continuous start-up, VALID = count done and bias good, count at least 1.25 times the ss prediction.
-     - The row valid_margin (min 0 ns) is in signoff/si_bpdsm.toml now and pending until the start-up testbench of use case 3 exists. Re-wake, EN dip and slow-edge cases run outside CI in use case 3.
+     - The row valid_margin (min 0 ns) is in signoff/si_bpdsm.toml now and pending until the start-up testbench of use case 3 exists. Re-wake, EN dip and slow-edge cases run outside CI in use case 3. As far as si_bias shows it, the bench bias covers the start-up: the row bias_ramp (a 10 us VDD ramp with EN rising at 1 us, every output within 0.5 % of the EN step's current at tt, ss and ff, 0.0000 % on the extracted netlist) and the row bias_settle (EN to every output within 0.5 %, 372 ns at ss on the extracted netlist), both in doc/bias.md, Results. The reviewer of si_bias also opened the core's loop at ng at ten corners and crossings and 90 seeds and found its gain above one everywhere below the operating point (finding B10).
    * - L2
      - A band of 4.5 mV around 0.9 V is never entered for good when the clock ripple exceeds 9 mV peak to peak.
      - high
@@ -483,7 +483,7 @@ S1 to S5 come from a study of the plan against the built si_memcell. The coverin
    * - S4
      - The copies for the feedback of 2, A_RES and the quantizer tap were missing from the current table.
      - medium
-     - ``size memcell`` prices every copy of the scaled loop at every corner (7.16 times the stored current on each half, at the bias of si_bias, 294 uA to 317 uA) and refuses a worst-corner total over 1.5 mA. The total is 1.365 mA at ss (finding S7).
+     - ``size memcell`` prices every copy of the scaled loop at every corner (7.16 times the stored current on each half, at the bias of si_bias, 294 uA to 315 uA) and refuses a worst-corner total over 1.5 mA. The total is 1.368 mA at ss (finding S7).
      - ``tests/ossizer/size.test`` (price-hand, price-just-past, supply-just-past, worst-both-orders, price-worst-bias), and the supply testbench of si_bpdsm when it exists (row si_bpdsm:spec:idd_active).
    * - S5
      - The common mode of an integrator crept for tens of microseconds because each cell returned the common mode it absorbed.
@@ -513,8 +513,8 @@ One reviewer had only the specification and the changed plan (the signal scale, 
    * - S7
      - The current is priced with ideal 5 uA bias currents at every corner. The kit's res_high_po at ll and -40 C is 17.7 % below tt, so a bias that follows 1/R would draw 21.6 % more, 1.55 mA at ff.
      - high
-     - ``size memcell`` takes an operating point of si_bias's schematic at each corner, prices the eight cells and the copies at the current that si_bias delivers there, and prices si_bias from its own supply with its ten IBN outputs in place of the estimate of 20 uA. The beta multiplier gives 5.004 uA into IBN at tt, 5.289 uA at ss (+5.7 %) and 5.116 uA at ff (+2.2 %), so the total is 1284.6, 1365.4 and 1306.9 uA at tt, ss and ff, and the worst corner is ss at 1.365 mA, 0.135 mA under the limit, where the previous table with the ideal bias gave 1.284 mA.
-     - The run of ``bin/ossizer size memcell`` inside ``tests/ossizer/size_acceptance.tcl`` (supply table of doc/sizing.md, Supply current). ``tests/ossizer/size.test``: price-hand, price-just-past, price-worst-bias, bias-point-tt, price-deck-bench bias-port-unknown, and the refusals refuse-bias-missing, refuse-bias-port, refuse-bias-ngspice and refuse-bias-negative. The supply testbench of the whole modulator is not built (row si_bpdsm:spec:idd_active).
+     - ``size memcell`` takes an operating point of si_bias's schematic at each corner, prices the eight cells and the copies at the current that si_bias delivers there, and prices si_bias from its own supply with its ten IBN outputs in place of the estimate of 20 uA. With the present sizes of si_bias the beta multiplier gives 5.003 uA into IBN at tt, 5.258 uA at ss (+5.1 %) and 5.150 uA at ff (+2.9 %), so the total is 1294.2, 1368.1 and 1325.4 uA at tt, ss and ff, and the worst corner is ss at 1.368 mA, 0.132 mA under the limit, where the previous table with the ideal bias gave 1.284 mA. A beta multiplier does follow R: at the crossings the bias moves by -28 % to +46 % (finding B3).
+     - ``bin/ossizer size memcell`` at commit d60b4c4 (supply table of doc/sizing.md, Supply current). ``tests/ossizer/size.test``: price-hand, price-just-past, price-worst-bias, bias-point-tt, price-deck-bench bias-port-unknown, and the refusals refuse-bias-missing, refuse-bias-port, refuse-bias-ngspice and refuse-bias-negative. The supply testbench of the whole modulator is not built (row si_bpdsm:spec:idd_active).
    * - S8
      - C_H counts no copy on the memory gates. With the copies of the scaled loop, the most loaded cell (B2, weight 3) settles to 0.347 % at ss in the reviewer's device-level run, past the 0.25 % limit.
      - medium
@@ -538,5 +538,85 @@ One reviewer had only the specification and the changed plan (the signal scale, 
    * - S12
      - The plan's parts did not add up to its total at ff (1.276 mA against 1.274 mA), and the largest step read 9.95 uA where 5.16 x 1.93 gives 9.96 uA.
      - low
-     - The totals of doc/sizing.md are those of one run of the tool, summed before rounding to 0.1 uA, so a printed total can differ from the sum of its printed parts by 0.1 uA (1306.9 uA at ff against 1307.0 uA). The step is 5.1577 I_ref x 1.93 uA = 9.954 uA before rounding.
+     - The totals of doc/sizing.md are those of one run of the tool, summed before rounding to 0.1 uA, so a printed total can differ from the sum of its printed parts by 0.1 uA. The step is 5.1577 I_ref x 1.93 uA = 9.954 uA before rounding.
      - The supply table and the scale table of doc/sizing.md, and price-hand in ``tests/ossizer/size.test``.
+
+Review of si_bias
+-----------------
+
+One reviewer had the requirements of si_bias, the plan's sections on the cells, the current budget and the wake-up, and the first design (a core of two units for XMN1, XMP1 and XMP2 and eight for XMN2, 55 mV across a res_high_po_0p35, and BIASOK from a pull-up node), and ran ngspice decks of it at the corners, the crossings and 30 seeds. The second and third sizes of doc/bias.md answer B1, B4, B6 and B9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With EN tied to VDD and a 10 us ramp, BIASOK read high at VDD = 0.71 V with no bias current, for 1.8 us at tt, because its node started at 0 V and its weak pMOS pull-up conducts only above about 1 V.
+     - high
+     - BIASOK is now the NOR of not z and x, where z is pulled up by a pMOS copy of the core's pg line against an nMOS stack, so it needs current in the pMOS line and a start-up that has let go. Below about 1.2 V the logic is still undefined: in the bench's ramp BIASOK rises once while VDD is below 1 V and the bias is off, then falls. si_wake must hold reset until VDD is up whatever BIASOK says.
+     - The bench bias prints ramp_biasok_rises (2 at tt and ss on the extracted netlist) and ramp_biasok_high. The low-VDD case is open for si_wake (row ossizer:cell:si_wake).
+   * - B2
+     - With a 1 us EN edge, BIASOK glitched high for 11 ns at EN = 1.0 V at tt, and the core then fell to 2.3 % of its current for 163 ns, because the injector fires while the power-down switch XDNN is still half on.
+     - medium
+     - None in si_bias. A Schmitt trigger on EN was not built. The EN edge of the modulator comes from si_wake's side.
+     - Not run on the present design. Use case 3 runs an EN edge of 1 us outside CI.
+   * - B3
+     - The output current moves by +39 % at ff, 125 C, 1.62 V with R low and by -28 % at ss, -40 C with R high (first design: +34 %), against +5.3 % and +3.6 % at the specification's corners, where the resistor's corner and the mobility's temperature cancel.
+     - high
+     - None. A beta multiplier follows the resistor's process spread of about 17 % unless it is trimmed, and no trim is built. The crossings are listed in doc/bias.md.
+     - doc/bias.md, Crossings (one operating point a crossing, outside CI). The supply at the crossings is not priced.
+   * - B4
+     - Over 30 seeds at tt the mean of the outputs spread by 11 % in the reviewer's decks, which gave the grouped devices of the core one mismatch draw each. The extracted first design spread by 6.8 %, with single outputs up to 22.7 % off 5 uA.
+     - high
+     - The pMOS pair has four times the area and K is 16 (doc/bias.md, Mismatch). The level spreads by 3.1 % on the extracted netlist. A single output still lies up to 15.3 % off, past the 10 % of the row bias_out.
+     - The row bias_level_mc (8.96 % at most, extracted). ``tests/benches/bias_spread.tcl`` applies the limit of bias_out to every seed, listed as ossizer:miss:bias_out_spread. The memory-cell rows over the 30 seeds with the cells fed by si_bias (doc/memcell.md).
+   * - B5
+     - The IBN and IBP outputs of one cell differ by up to 23.8 % in one seed, and the copies' drain voltages give systematic errors of -4.3 % to +4.6 % at the crossings.
+     - medium
+     - Partly: the IBN outputs have four times their area. The IBP outputs keep two units.
+     - The memory-cell rows over 30 seeds with si_bias (doc/memcell.md).
+   * - B6
+     - An IBN output overshot to 55 uA (11 times its current) at ff during start-up. Every cell mirrors it, and the CMFB budget was measured from a clean bias step.
+     - medium
+     - Partly: the injector sets a trade between the start at ss and the overshoot at ff (doc/bias.md, Start-up). At 0.7/1 the first sample after EN at ff still reads 19.5 uA.
+     - The bench bias (settle_ns). The cells' CMFB from the real bias start is use case 3's.
+   * - B7
+     - With EN low, si_bias leaks 233 nA at ff, 125 C, 1.98 V, 23 % of the modulator's power-down limit.
+     - low
+     - None. The row bias_pd holds the block at the corners (13.2 nA at ss, extracted).
+     - The row bias_pd. The crossing is not run by CI.
+   * - B8
+     - The plan's 20 uA for si_bias may leave out the 50 uA of the ten IBN outputs.
+     - medium
+     - ``size memcell`` prices si_bias from its own supply with its ten IBN outputs and each cell without the current into IBN (finding S7).
+     - ``tests/ossizer/size.test`` bias-point-tt and price-hand.
+   * - B9
+     - With EN low, the node between the start-up pull-up and its switch floated at 0.78 V to 1.00 V.
+     - low
+     - The pull-up now sits at VDD and the switch at x, so the node is held at VDD.
+     - The schematic and LVS of si_bias.
+   * - B10
+     - None: the core's loop opened at ng stays above a gain of one below the operating point at ten corners and crossings and 90 seeds, every ramp started, and EN dips of 0.3 ns to 100 ns recover within 200 ns.
+     - none
+     - Nothing to fix.
+     - The row bias_ramp at every corner.
+   * - B11
+     - None: the bias settled within 0.125 us at ss on the first design.
+     - none
+     - The present design settles later on the extracted netlist, 372 ns at ss.
+     - The row bias_settle (max 500 ns).
+   * - B12
+     - BIASOK rises about 100 ns before the outputs are within 0.5 %, so it marks a started core, not a settled one.
+     - low
+     - Documented. si_wake's count covers the settling.
+     - doc/bias.md, Bias-good.
+   * - B13
+     - ``size memcell`` ran the op table's bench in ngspice's default mode at first and in the kit's hsa mode later in the same run, because its own runs set SPICE_USERINIT_DIR for the process. At tt the cell stored 20.30 uA in one and 20.53 uA in the other.
+     - medium
+     - The op table's bench writes its own .spiceinit with ngbehavior=hsa, as signoff's runs do. A fresh ``size memcell`` writes the same parameter file, and the op tables of doc/memcell.md were regenerated.
+     - ``make optable-check`` and the parameter-file check of ``tests/ossizer/size_acceptance.tcl``.

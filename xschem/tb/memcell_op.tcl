@@ -213,6 +213,13 @@ proc memcell_op::run {corner_name netlist spec_json outdir} {
     close $channel
     puts stderr "memcell_op: running $corner_name"
     set ::env(OMP_NUM_THREADS) 1
+
+    # Run in the kit's compatibility mode, as signoff's runs do
+    set init [open $outdir/$corner_name/.spiceinit w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $init
+    set ::env(SPICE_USERINIT_DIR) [file normalize $outdir/$corner_name]
+
     # Keep stderr apart, because ngspice's notes on it break printed lines
     set errors [file normalize $outdir/$corner_name/ngspice.err]
     set here [pwd]

@@ -74,9 +74,9 @@ The raised loop gain alone changes nothing, because the held trims still return 
 
 ### Hand check of the supply current
 
-At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 17.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (7.5 uA), the CMFB mirror (2 x (7.5 - 5) = 5 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 107.5 uA. The operating point at tt gives 107.3 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
+At zero input the VDD pin carries both memory currents (2 x 20 uA), both folded-node sources (2 x 17.5 uA), both regulating stages (2 x 5 uA), the CMFB reference (7.5 uA), the CMFB mirror (2 x (7.5 - 5) = 5 uA), the two cascode bias branches (2 x 2.5 uA) and IBP (5 uA). That totals 107.5 uA. The operating point at tt gives 107.9 uA (table below). `tests/optable/handcheck.tcl` computes the same sum from the parameter file and holds the simulation within 5 % of it.
 
-The first plan allotted 85 uA a cell. The cell draws 112 uA to 113 uA with its IBN input, so eight cells take 0.90 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
+The first plan allotted 85 uA a cell. The cell draws 112.6 uA to 113.6 uA with its IBN input, so eight cells take 0.90 mA instead of 0.68 mA. The worst-corner total of the modulator is priced when the other blocks exist.
 
 ## Sizes
 
@@ -581,50 +581,50 @@ Node voltages while sampling (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| input and output, folded node (INP) | 0.793 | 0.767 | 0.835 | 0.773 | 0.741 | 0.823 | 0.868 | 0.846 | 0.903 |
-| memory gate (gatep) | 0.793 | 0.767 | 0.835 | 0.773 | 0.741 | 0.823 | 0.868 | 0.846 | 0.903 |
-| memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.506 | 0.504 | 0.685 | 0.685 | 0.684 |
-| regulating-stage output, fold cascode gate (regp) | 1.303 | 1.264 | 1.324 | 1.181 | 1.133 | 1.206 | 1.462 | 1.428 | 1.480 |
-| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.172 | 0.172 | 0.172 |
-| source cascode source (srcp) | 1.526 | 1.526 | 1.527 | 1.281 | 1.281 | 1.282 | 1.755 | 1.755 | 1.755 |
+| input and output, folded node (INP) | 0.794 | 0.768 | 0.835 | 0.773 | 0.741 | 0.822 | 0.870 | 0.848 | 0.904 |
+| memory gate (gatep) | 0.794 | 0.768 | 0.835 | 0.773 | 0.741 | 0.822 | 0.870 | 0.848 | 0.904 |
+| memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.507 | 0.505 | 0.685 | 0.685 | 0.684 |
+| regulating-stage output, fold cascode gate (regp) | 1.303 | 1.264 | 1.324 | 1.180 | 1.133 | 1.206 | 1.462 | 1.428 | 1.480 |
+| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.171 | 0.171 | 0.171 |
+| source cascode source (srcp) | 1.526 | 1.526 | 1.527 | 1.282 | 1.282 | 1.283 | 1.754 | 1.754 | 1.755 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
 | source cascode gate (vcasp) | 0.384 | 0.384 | 0.384 | 0.264 | 0.264 | 0.264 | 0.533 | 0.533 | 0.533 |
-| common-mode sense (cmsense) | 0.690 | 0.690 | 0.690 | 0.645 | 0.645 | 0.645 | 0.783 | 0.783 | 0.783 |
-| CMFB output (cmfb) | 0.628 | 0.628 | 0.628 | 0.590 | 0.590 | 0.590 | 0.655 | 0.655 | 0.655 |
+| common-mode sense (cmsense) | 0.689 | 0.689 | 0.689 | 0.643 | 0.643 | 0.643 | 0.782 | 0.782 | 0.782 |
+| CMFB output (cmfb) | 0.630 | 0.629 | 0.629 | 0.592 | 0.592 | 0.592 | 0.656 | 0.656 | 0.656 |
 
 Node voltages while holding and driving a sampling cell (V):
 
 | Node | tt 0 | tt +J/2 | tt -J/2 | ss 0 | ss +J/2 | ss -J/2 | ff 0 | ff +J/2 | ff -J/2 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| input and output, folded node (INP) | 0.793 | 0.839 | 0.763 | 0.771 | 0.850 | 0.730 | 0.869 | 0.905 | 0.845 |
-| memory gate (gatep) | 0.793 | 0.767 | 0.835 | 0.773 | 0.741 | 0.823 | 0.868 | 0.846 | 0.903 |
-| memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.506 | 0.504 | 0.685 | 0.685 | 0.684 |
-| regulating-stage output, fold cascode gate (regp) | 1.304 | 1.265 | 1.326 | 1.183 | 1.136 | 1.210 | 1.461 | 1.425 | 1.481 |
-| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.295 | 0.295 | 0.295 | 0.172 | 0.172 | 0.172 |
-| source cascode source (srcp) | 1.526 | 1.527 | 1.526 | 1.281 | 1.282 | 1.281 | 1.755 | 1.755 | 1.755 |
+| input and output, folded node (INP) | 0.794 | 0.840 | 0.764 | 0.771 | 0.851 | 0.730 | 0.870 | 0.907 | 0.847 |
+| memory gate (gatep) | 0.794 | 0.768 | 0.835 | 0.773 | 0.741 | 0.822 | 0.870 | 0.848 | 0.904 |
+| memory drain, regulated node (drainp) | 0.574 | 0.575 | 0.573 | 0.505 | 0.507 | 0.505 | 0.685 | 0.685 | 0.684 |
+| regulating-stage output, fold cascode gate (regp) | 1.304 | 1.264 | 1.326 | 1.182 | 1.134 | 1.209 | 1.461 | 1.424 | 1.481 |
+| sink cascode source (sinkp) | 0.225 | 0.225 | 0.225 | 0.296 | 0.296 | 0.296 | 0.172 | 0.172 | 0.172 |
+| source cascode source (srcp) | 1.526 | 1.527 | 1.526 | 1.282 | 1.283 | 1.282 | 1.754 | 1.755 | 1.754 |
 | sink cascode gate (vcasn) | 0.928 | 0.928 | 0.928 | 0.983 | 0.983 | 0.983 | 0.887 | 0.887 | 0.887 |
 | source cascode gate (vcasp) | 0.384 | 0.384 | 0.384 | 0.264 | 0.264 | 0.264 | 0.533 | 0.533 | 0.533 |
-| common-mode sense (cmsense) | 0.690 | 0.690 | 0.690 | 0.645 | 0.645 | 0.645 | 0.783 | 0.783 | 0.783 |
-| CMFB output (cmfb) | 0.629 | 0.629 | 0.629 | 0.590 | 0.590 | 0.590 | 0.655 | 0.656 | 0.656 |
+| common-mode sense (cmsense) | 0.689 | 0.689 | 0.689 | 0.643 | 0.643 | 0.643 | 0.782 | 0.782 | 0.782 |
+| CMFB output (cmfb) | 0.630 | 0.630 | 0.630 | 0.592 | 0.592 | 0.592 | 0.656 | 0.656 | 0.656 |
 
 Supply current at zero signal (uA):
 
 | Corner | VDD, temperature | I(VDD) | into IBN | total |
 |---|---|---:|---:|---:|
-| tt | 1.8 V, 27 C | 107.3 | 5.0 | 112.3 |
-| ss | 1.62 V, 125 C | 108.0 | 5.0 | 113.0 |
-| ff | 1.98 V, -40 C | 107.0 | 5.0 | 112.0 |
+| tt | 1.8 V, 27 C | 107.9 | 5.0 | 112.9 |
+| ss | 1.62 V, 125 C | 108.6 | 5.0 | 113.6 |
+| ff | 1.98 V, -40 C | 107.6 | 5.0 | 112.6 |
 
 Transfer of the stored differential current into the sampling copy:
 
 | Corner | input | stored | passed on | error |
 |---|---|---:|---:|---:|
-| tt | +J/2 | 19.999 uA | 19.988 uA | -0.054 % |
-| tt | -J/2 | -19.999 uA | -19.988 uA | -0.054 % |
-| ss | +J/2 | 19.999 uA | 19.962 uA | -0.184 % |
-| ss | -J/2 | -19.999 uA | -19.962 uA | -0.184 % |
-| ff | +J/2 | 19.999 uA | 20.005 uA | +0.030 % |
-| ff | -J/2 | -19.999 uA | -20.005 uA | +0.030 % |
+| tt | +J/2 | 19.999 uA | 19.988 uA | -0.057 % |
+| tt | -J/2 | -19.999 uA | -19.988 uA | -0.057 % |
+| ss | +J/2 | 19.998 uA | 19.962 uA | -0.178 % |
+| ss | -J/2 | -19.998 uA | -19.962 uA | -0.178 % |
+| ff | +J/2 | 19.999 uA | 20.004 uA | +0.027 % |
+| ff | -J/2 | -19.999 uA | -20.004 uA | +0.027 % |
 
 Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are not judged:
 
@@ -634,39 +634,39 @@ Least V_DS - V_DSAT over the three inputs (mV); switches work in triode and are 
 | xbn | 551 | 551 | 492 | 492 | 592 | 592 | yes |
 | xcns | 735 | 735 | 475 | 475 | 977 | 977 | yes |
 | xcnd | 604 | 604 | 554 | 554 | 634 | 634 | yes |
-| xcpd | 991 | 991 | 850 | 850 | 1086 | 1086 | yes |
-| xcps | 305 | 305 | 161 | 161 | 471 | 471 | yes |
-| xsenp | 1004 | 1004 | 850 | 850 | 1107 | 1107 | yes |
-| xsenn | 1004 | 1004 | 850 | 850 | 1107 | 1107 | yes |
-| xcmd | 974 | 975 | 817 | 817 | 1079 | 1079 | yes |
-| xcmr | 611 | 611 | 543 | 542 | 721 | 720 | yes |
-| xcmm | 1036 | 1036 | 871 | 871 | 1207 | 1207 | yes |
-| xcmn | 550 | 550 | 490 | 490 | 593 | 593 | yes |
+| xcpd | 991 | 991 | 849 | 849 | 1087 | 1087 | yes |
+| xcps | 305 | 305 | 162 | 162 | 471 | 471 | yes |
+| xsenp | 1006 | 1006 | 852 | 852 | 1108 | 1108 | yes |
+| xsenn | 1006 | 1006 | 852 | 852 | 1108 | 1108 | yes |
+| xcmd | 975 | 975 | 817 | 817 | 1079 | 1079 | yes |
+| xcmr | 610 | 610 | 540 | 540 | 719 | 719 | yes |
+| xcmm | 1034 | 1034 | 869 | 868 | 1205 | 1205 | yes |
+| xcmn | 551 | 551 | 490 | 491 | 593 | 593 | yes |
 | xrst | -46 | -46 | -61 | -61 | -35 | -35 | switch |
-| xsrcp | 137 | 137 | 176 | 176 | 108 | 108 | yes |
-| xsrccp | 561 | 557 | 303 | 276 | 741 | 738 | yes |
-| xcasp | 139 | 117 | 164 | 128 | 120 | 104 | yes |
-| xregp | 243 | 241 | 147 | 144 | 293 | 292 | yes |
-| xrlp | 1185 | 1186 | 1030 | 1034 | 1365 | 1363 | yes |
-| xswp | -152 | -44 | -116 | -58 | -153 | -34 | switch |
-| xdump | -45 | -145 | -61 | -110 | -34 | -149 | switch |
-| xmemp | 1121 | 1121 | 989 | 989 | 1206 | 1206 | yes |
-| xskcp | 271 | 271 | 103 | 103 | 453 | 453 | yes |
+| xsrcp | 137 | 137 | 175 | 174 | 109 | 109 | yes |
+| xsrccp | 561 | 556 | 305 | 276 | 739 | 736 | yes |
+| xcasp | 140 | 118 | 164 | 129 | 121 | 106 | yes |
+| xregp | 243 | 242 | 147 | 145 | 293 | 293 | yes |
+| xrlp | 1185 | 1185 | 1030 | 1032 | 1365 | 1361 | yes |
+| xswp | -152 | -44 | -116 | -58 | -153 | -33 | switch |
+| xdump | -45 | -144 | -61 | -110 | -34 | -148 | switch |
+| xmemp | 1120 | 1120 | 988 | 988 | 1205 | 1205 | yes |
+| xskcp | 271 | 271 | 103 | 103 | 454 | 454 | yes |
 | xsnkp | 146 | 146 | 194 | 193 | 109 | 109 | yes |
-| xtrmp | 147 | 146 | 196 | 193 | 109 | 109 | yes |
-| xsrcn | 137 | 137 | 176 | 176 | 108 | 108 | yes |
-| xsrccn | 561 | 557 | 303 | 276 | 741 | 738 | yes |
-| xcasn | 139 | 117 | 164 | 128 | 120 | 104 | yes |
-| xregn | 243 | 241 | 147 | 144 | 293 | 292 | yes |
-| xrln | 1185 | 1186 | 1030 | 1034 | 1365 | 1363 | yes |
-| xswn | -152 | -44 | -116 | -58 | -153 | -34 | switch |
-| xdumn | -45 | -145 | -61 | -110 | -34 | -149 | switch |
-| xmemn | 1121 | 1121 | 989 | 989 | 1206 | 1206 | yes |
-| xskcn | 271 | 271 | 103 | 103 | 453 | 453 | yes |
+| xtrmp | 146 | 146 | 195 | 193 | 108 | 109 | yes |
+| xsrcn | 137 | 137 | 175 | 174 | 109 | 109 | yes |
+| xsrccn | 561 | 556 | 305 | 276 | 739 | 736 | yes |
+| xcasn | 140 | 118 | 164 | 129 | 121 | 106 | yes |
+| xregn | 243 | 242 | 147 | 145 | 293 | 293 | yes |
+| xrln | 1185 | 1185 | 1030 | 1032 | 1365 | 1361 | yes |
+| xswn | -152 | -44 | -116 | -58 | -153 | -33 | switch |
+| xdumn | -45 | -144 | -61 | -110 | -34 | -148 | switch |
+| xmemn | 1120 | 1120 | 988 | 988 | 1205 | 1205 | yes |
+| xskcn | 271 | 271 | 103 | 103 | 454 | 454 | yes |
 | xsnkn | 146 | 146 | 194 | 193 | 109 | 109 | yes |
-| xtrmn | 147 | 146 | 196 | 193 | 109 | 109 | yes |
-| xtrs | -204 | -44 | -196 | -56 | -191 | -33 | switch |
-| xtrh | -43 | -203 | -56 | -194 | -33 | -191 | switch |
+| xtrmn | 146 | 146 | 195 | 193 | 108 | 109 | yes |
+| xtrs | -203 | -45 | -193 | -58 | -193 | -32 | switch |
+| xtrh | -45 | -203 | -58 | -192 | -32 | -193 | switch |
 
 Every judged device keeps at least 100 mV of V_DS above V_DSAT.
 <!-- op-table end -->

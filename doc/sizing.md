@@ -164,39 +164,40 @@ Each current from VDD is counted in exactly one row:
 | every other branch of a cell | si_memcell |
 | IBPD and IBPQ, and everything else in si_dac and si_quantizer | the plan's estimates of si_dac and si_quantizer |
 
-The figures below come from the run of `bin/ossizer size memcell` inside `tclsh tests/ossizer/size_acceptance.tcl`.
+The figures below come from `bin/ossizer size memcell` at commit d60b4c4, with si_bias at its present sizes (doc/bias.md). The run inside `tclsh tests/ossizer/size_acceptance.tcl` prices the same way.
 
 | Corner | Into IBN, each cell (uA) | From IBP, each cell (uA) | si_memcell I(VDD), each (uA) |
 |---|---:|---:|---:|
-| tt | 5.004 | 5.039 | 108.2 |
-| ss | 5.289 | 5.309 | 115.0 |
-| ff | 5.116 | 5.206 | 110.6 |
+| tt | 5.003 | 5.038 | 108.2 |
+| ss | 5.258 | 5.278 | 114.3 |
+| ff | 5.150 | 5.239 | 111.3 |
 
 | Block | Count | tt (uA) | ss (uA) | ff (uA) |
 |---|---:|---:|---:|---:|
-| si_memcell, without the current into IBN | 8 | 865.4 | 920.0 | 884.7 |
-| copies, 7.16 times the stored current on each half | | 293.7 | 317.1 | 294.4 |
-| si_bias, with its ten IBN outputs | 1 | 61.5 | 64.3 | 63.9 |
+| si_memcell, without the current into IBN | 8 | 865.2 | 914.6 | 890.4 |
+| copies, 7.16 times the stored current on each half | | 293.7 | 315.2 | 296.3 |
+| si_bias, with its ten IBN outputs | 1 | 71.4 | 74.3 | 74.6 |
 | si_dac (plan's estimate) | 1 | 28.0 | 28.0 | 28.0 |
 | si_quantizer (plan's estimate) | 1 | 14.0 | 14.0 | 14.0 |
 | si_clkgen and si_wake (plan's estimate) | 1 | 22.0 | 22.0 | 22.0 |
-| total | | 1284.6 | 1365.4 | 1306.9 |
+| total | | 1294.2 | 1368.1 | 1325.4 |
 
-The worst corner is ss at 1.365 mA, 0.135 mA under the limit. The bias rises by 5.7 % at ss and 2.2 % at ff over tt, and the cells and copies follow it. The previous table, with ideal 5 uA into every cell and si_bias at the plan's 20 uA, gave 1273.5, 1283.6 and 1266.5 uA, so the margin at ss shrinks by 82 uA:
+The worst corner is ss at 1.368 mA, 0.132 mA under the limit. The bias rises by 5.1 % at ss and 2.9 % at ff over tt into IBN, and the cells and copies follow it. The previous table, with ideal 5 uA into every cell and si_bias at the plan's 20 uA, gave 1273.5, 1283.6 and 1266.5 uA, so the margin at ss shrinks by 84.5 uA:
 
 | Change at ss | uA |
 |---|---:|
-| the cells' own current at the bias of si_bias (5.29 uA into IBN, 5.31 uA from IBP) in place of 5 uA | +51 |
-| the copies at the stored current of that bias | +17 |
-| si_bias at 64.3 uA in place of its estimate of 20 uA and the 40 uA that the eight cells drew into IBN | +4 |
-| the cells simulated in the kit's compatibility mode (below) | +9 |
-| total | +82 |
+| the cells' own current at the bias of si_bias, simulated in the kit's compatibility mode (below), less the 40 uA that they drew into IBN | +51.0 |
+| the copies at the stored current of that bias | +19.2 |
+| si_bias at 74.3 uA in place of its estimate of 20 uA and those 40 uA | +14.3 |
+| total | +84.5 |
 
-The previous cell figures were taken without the kit's ngbehavior=hsa, and the cells are now simulated in that mode, as every other deck of the sizing is. At 5 uA and tt a cell then draws 107.88 uA in place of 107.32 uA and stores 20.53 uA in place of 20.30 uA, which adds 8 uA at tt and 7 uA at ff. The code before this change already gives 1281.2, 1293.0 and 1273.7 uA (`bin/ossizer size memcell` at commit 253a576), because its final runs of the cell bench inherit that mode from the sizing's other decks.
+The previous cell figures were taken without the kit's ngbehavior=hsa, and the cells are now simulated in that mode, as every other deck of the sizing is. At 5 uA and tt a cell then draws 107.88 uA in place of 107.32 uA and stores 20.53 uA in place of 20.30 uA, about 8 uA over eight cells. The code before this change already gives 1281.2, 1293.0 and 1273.7 uA (`bin/ossizer size memcell` at commit 253a576), because its final runs of the cell bench inherited that mode from the sizing's other decks (design review, B13).
 
-si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.29 uA that si_bias gives at ss.
+A spread of the bias's level over mismatch moves the cells and copies with it. At ss the margin of 0.132 mA allows the level to rise by about 10.6 % before the total reaches 1.5 mA, and the row bias_level_mc holds the level within 10 % over the 30 seeds at tt (8.96 % at most on the extracted netlist, doc/bias.md).
 
-`tests/ossizer/size.test` holds the arithmetic to a hand sum (eight cells of 101 uA to 108 uA, 7.25 times 20 uA of copies on each half, si_bias at 62 uA and the three blocks give 1252 uA, with no IBN current in the cells) and refuses a total just past 1.5 mA. It holds si_bias at tt to about 5 uA on every output and its supply to twelve outputs and the two pull-ups (61.48 uA against 12 x 5.004 uA + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
+si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.26 uA that si_bias gives at ss.
+
+`tests/ossizer/size.test` holds the arithmetic to a hand sum (eight cells of 101 uA to 108 uA, 7.25 times 20 uA of copies on each half, si_bias at 62 uA and the three blocks give 1252 uA, with no IBN current in the cells) and refuses a total just past 1.5 mA. It holds si_bias at tt to about 5 uA on every output and its supply to fourteen outputs' worth and the two sense branches (the core of 20 uA and the ten IBN outputs, against 14 x IBN1 + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
 
 ## Runs
 
@@ -207,4 +208,5 @@ si_dac and si_quantizer are still estimates. If the plan's figures already hold 
 | scale table | `make sizing-doc` |
 | noise against .noise | `tclsh tests/ossizer/noise.test` (noise-bench-tt) |
 | refusals, hand sums, rules just past their limits, si_bias and the price deck at tt | `tclsh tests/ossizer/size.test` |
-| supply current before this change | `bin/ossizer size memcell` at commit 253a576 |
+| supply current | `bin/ossizer size memcell` at commit d60b4c4 |
+| supply current before si_bias was priced | `bin/ossizer size memcell` at commit 253a576 |
