@@ -48,7 +48,7 @@ A failing test case is never removed. When it cannot be mended at once, it stays
 
 ## Specification
 
-The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own rows valid_margin, cm_gain and cm_settle (doc/memcell.md, Common mode in an integrator). The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
+The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own rows valid_margin, cm_gain and cm_settle (doc/memcell.md, Common mode in an integrator) and bias_settle, bias_ramp, bias_out, bias_level_mc and bias_pd of si_bias (doc/bias.md, Testbench). The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
 
 ## Make targets
 
@@ -70,14 +70,15 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `sizing-doc` | the signal-scale table, spliced into `doc/sizing.md` |
 | `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
 | `bench-loop` | samples per second of the behavioural loop (65536 samples, no errors) and of a Python error-feedback loop of (1 + z^-2)^2 run by `/usr/bin/python3`, and their ratio (doc/ci.md, Loop benchmark). `BENCH_PACKAGE=DIR` times another copy of `ossizer/` |
-| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, signal scale, sizing rules, noise, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check, the arithmetic of the memory-cell and integrator benches, the step study, the before-and-after comparison and the CI cost table, the builds, the check of each testbench's time step against its design note, `optable-check`, the use case 2 acceptance (a fresh `size memcell` equal to the committed parameter file, and its predictions against the memory-cell testbenches at tt), the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q and the common-mode gain, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the verdict and the pending list |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, signal scale, sizing rules, noise, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check, the arithmetic of the memory-cell, integrator and bias benches, the step study, the before-and-after comparison and the CI cost table, the builds, the check of each testbench's time step against its design note, `optable-check`, the use case 2 acceptance (a fresh `size memcell` equal to the committed parameter file, and its predictions against the memory-cell testbenches at tt), the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q, the common-mode gain and the output current of si_bias, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the spread of si_bias's outputs over the 30 seeds of signoff's run against the row bias_out (a listed miss), then the verdict and the pending list |
 
 ## Cells
 
 | Cell | State | Notes |
 |---|---|---|
 | si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds, common-mode gain and settling of two cells as an integrator judged by the project rows cm_gain and cm_settle | doc/memcell.md |
-| si_bias, si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
+| si_bias | schematic, symbol, layout, drc, lvs and pex in signoff, output currents, supply and power-down current, settling from EN and a start from a VDD ramp judged by signoff on the extracted netlist at every corner, the level of the outputs over 30 seeds; it feeds the memory-cell benches and is priced by `size memcell` | doc/bias.md |
+| si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
 
 ## Guard-ring check
 
