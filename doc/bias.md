@@ -105,7 +105,27 @@ Gear integration is used because trapezoidal integration leaves a ringing error 
     tclsh doc/step_study.tcl run bias ss build/steps/ss ref 0.1n 0.1n 1e-5
     tclsh doc/step_study.tcl run bias ss build/steps/ss t2n_r4 2n 2n 1e-4
 
-STEP_TABLE
+| Figure | Bound | 0.1n/0.1n, 1e-5 | 2n/2n, 1e-4 |
+|---|---:|---:|---:|
+| ibn_min_ua | 0.158 (3 %) | 5.25631 | 5.25631 |
+| ibn_max_ua | 0.158 (3 %) | 5.25631 | 5.25631 |
+| ibp_min_ua | 0.158 (3 %) | 5.27664 | 5.27664 |
+| ibp_max_ua | 0.158 (3 %) | 5.27664 | 5.27664 |
+| out_dev_pct | 0.166 (3 %) | 5.5328 | 5.5328 |
+| level_dev_pct | 0.16 (3 %) | 5.3295 | 5.3295 |
+| idd_on_ua | 2.23 (3 %) | 74.27142 | 74.27142 |
+| idd_pd_na | 0.397 (3 %) | 13.2421 | 13.2421 |
+| settle_ns | 11.2 (3 %) | 372.0 | 372.0 |
+| biasok_ns | 9.31 (3 %) | 310.2 | 310.2 |
+| biasok_rises | 0.03 (3 %) | 1 | 1 |
+| ramp_dev_pct | 0 (3 %) | 0.0000 | 0.0000 |
+| ramp_biasok_high | 0.03 (3 %) | 1 | 1 |
+| ramp_biasok_rises | 0.06 (3 %) | 2 | 2 |
+| time points | | 182386 | 9963 |
+| seconds | | 1208.1 | 174.2 |
+| within every bound | | yes | yes |
+
+No figure moved at the coarse step. The seconds are those of one thread while other runs shared the machine.
 
 ## Hand check
 
@@ -159,6 +179,6 @@ The row bias_out misses at every crossing but the three corners. At ff_hot_1v98 
 |---|---|
 | Results, extracted | `signoff sim signoff/si_bpdsm.toml bias -j 4` at e2231a2 |
 | Results, schematic | `signoff sim signoff/si_bpdsm.toml bias --schematic -j 4` at d60b4c4 |
-| Time steps | `doc/step_study.tcl` at ss, as above, at d60b4c4 |
+| Time steps | `doc/step_study.tcl` at ss on the extracted netlist, as above, at d60b4c4 |
 | Hand check | `tclsh tests/benches/bias_handcheck.tcl` |
 | Crossings, and the mismatch study of each device group | operating points of the extracted netlist at each crossing, and of the schematic with the mismatch of one group of devices turned off at a time (30 seeds at tt), outside CI and not kept |
