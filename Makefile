@@ -37,8 +37,9 @@ netlist: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/%.params xschem/params.tcl xschem/xschemrc xschem/netlist.sh
 	xschem/netlist.sh $*
 
-# Testbench netlists, which carry the cell's schematic too
+# Testbench netlists, which carry the schematics of their cells too
 build/xschem/tb/%.spice: xschem/tb/%.sch xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.params \
+		xschem/si_bias.sch xschem/si_bias.sym xschem/si_bias.params \
 		xschem/params.tcl xschem/xschemrc xschem/netlist.sh
 	xschem/netlist.sh tb/$*
 

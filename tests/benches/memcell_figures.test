@@ -182,6 +182,44 @@ test agrees-zero-hand {a hand value of zero is an error} -body {
     refusal {::memcell_figures::agrees 0.001 0 0.5 2.0}
 } -result {the hand value is zero}
 
+# Bias currents from si_bias
+test bias-still {a current that moved by 0.4 % passes a limit of 0.5 %} -body {
+    ::memcell_figures::bias_moved [dict create bias_n_first 5.02e-6 bias_n_last 5e-6] n 0.005
+} -result {}
+
+test bias-rising {a current 0.6 % below its last value at the first read is named with its change} -body {
+    lassign [::memcell_figures::bias_moved [dict create bias_n_first 4.97e-6 bias_n_last 5e-6] n 0.005] output change
+    list $output [format %.4f $change]
+} -result {n -0.0060}
+
+test bias-falling {a current 0.6 % above its last value at the first read is named with its change} -body {
+    lassign [::memcell_figures::bias_moved [dict create bias_p_first 5.03e-6 bias_p_last 5e-6] p 0.005] output change
+    list $output [format %.4f $change]
+} -result {p 0.0060}
+
+test bias-second-output {only the output that moved is named, when it comes second} -body {
+    set measured [dict create bias_na_first 5e-6 bias_na_last 5e-6 bias_pa_first 4.9e-6 bias_pa_last 5e-6]
+    lindex [::memcell_figures::bias_moved $measured {na pa} 0.005] 0
+} -result pa
+
+test bias-first-output {only the output that moved is named, when it comes first} -body {
+    set measured [dict create bias_na_first 4.9e-6 bias_na_last 5e-6 bias_pa_first 5e-6 bias_pa_last 5e-6]
+    lindex [::memcell_figures::bias_moved $measured {na pa} 0.005] 0
+} -result na
+
+test bias-off {a bias that never started is an error} -body {
+    refusal {::memcell_figures::bias_moved [dict create bias_n_first 0 bias_n_last 0] n 0.005}
+} -result {si_bias gave 0 A at bias_n_first}
+
+test bias-reversed {a current of the wrong sense is an error} -body {
+    refusal {::memcell_figures::bias_moved [dict create bias_n_first 5e-6 bias_n_last -5e-6] n 0.005}
+} -result {si_bias gave -5e-06 A at bias_n_last}
+
+test bias-missing {a missing measure is an error} -body {
+    refusal {::memcell_figures::bias_moved [dict create bias_n_first 5e-6] n 0.005}
+} -result {no measure bias_n_last}
+
+
 # Testbench parameters
 test spice-number-suffix {20u is 2e-5 and 2.5meg is 2.5e6} -body {
     list [fixed [expr {[::memcell_figures::spice_number 20u] / 1e-5}]] [fixed [expr {[::memcell_figures::spice_number 2.5MEG] / 1e6}]]

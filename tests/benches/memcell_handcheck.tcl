@@ -8,6 +8,7 @@ source xschem/params.tcl
 set folder [file join $root build tests handcheck]
 set pdk [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne {} ? $env(PDK_ROOT) : "/opt/pdk"}]
 set netlist build/xschem/si_memcell.spice
+set bias build/xschem/si_bias.spice
 set benches {settle build/xschem/tb/memcell_settle.spice transfer build/xschem/tb/memcell_transfer.spice}
 set corners {
     tt {section tt vdd 1.8 temp 27}
@@ -84,7 +85,7 @@ proc probe {instance device quantity} {
 }
 
 # Check settings and netlists
-foreach path [list $netlist {*}[dict values $benches] xschem/si_memcell.params doc/review/v2/corners.lib] {
+foreach path [list $netlist $bias {*}[dict values $benches] xschem/si_memcell.params doc/review/v2/corners.lib] {
     if {![file readable $path]} {
         give_up "no $path; run make netlist"
     }
@@ -96,7 +97,7 @@ if {[catch {::memcell::parse [slurp xschem/si_memcell.params] xschem/si_memcell.
     give_up $sizes
 }
 set bench [slurp [dict get $benches settle]]
-foreach name {j ibias edge gap} {
+foreach name {j edge gap} {
     if {[catch {::memcell_figures::bench_parameter $bench $name} $name]} {
         give_up "no parameter $name in [dict get $benches settle]"
     }
@@ -107,6 +108,8 @@ set step [expr {$j / 2}]
 file delete -force $folder
 file mkdir $folder
 write [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+write [file join $folder cells.spice] "[slurp $netlist]\n[slurp $bias]"
+set cells [file join $folder cells.spice]
 set env(SPICE_USERINIT_DIR) $folder
 set env(OMP_NUM_THREADS) 1
 write [file join $folder corners.lib] [string map [list {$PDK_ROOT} $pdk] [slurp doc/review/v2/corners.lib]]
@@ -123,10 +126,26 @@ foreach {corner setting} $corners {
 proc op_deck {corner} {
     set lines [list "* si_memcell operating points, $corner" \
         ".include \"[file join $::folder $corner header.spice]\"" \
-        ".include \"[file join $::root $::netlist]\"" \
+        ".include \"$::cells\"" \
         "VDD vdd 0 {vdd}" "VON on 0 {vdd}" "VRST rst 0 0"]
-    foreach cell {s c h y} {
-        lappend lines "IBN$cell vdd ibn$cell $::ibias" "IBP$cell ibp$cell 0 $::ibias"
+
+    # Feed the four cells from si_bias, as in the benches, and load its other outputs with the cells' bias diodes
+    set outputs {}
+    foreach side {n p} {
+        foreach cell {s c h y} {
+            lappend outputs ib$side$cell
+        }
+        foreach output {5 6 7 8 d q} {
+            lappend outputs load$side$output
+        }
+    }
+    lappend lines "XBIAS vdd 0 vdd biasok [join $outputs] si_bias"
+    foreach {side model supply} {n nfet 0 p pfet vdd} {
+        set row [dict get $::sizes bias$side]
+        set size "W=[expr {[dict get $row w] * [dict get $row nf]}] L=[dict get $row l] nf=[dict get $row nf] m=[dict get $row m]"
+        foreach output {5 6 7 8 d q} {
+            lappend lines "XL$side$output load$side$output load$side$output $supply $supply sky130_fd_pr__${model}_01v8 $size"
+        }
     }
     lappend lines "XS vdd 0 sp sn on 0 ibns ibps rst si_memcell" "ISP 0 sp 0" "ISN sn 0 0"
     lappend lines "XC vdd 0 cp cn on 0 ibnc ibpc rst si_memcell" "ICP cp 0 0" "ICN 0 cn 0"
@@ -182,7 +201,7 @@ proc op_deck {corner} {
 # Write a copy of a bench deck at a corner, with measures added
 proc bench_deck {name corner parameters extra} {
     set lines [list "* si_memcell $name" ".include \"[file join $::folder $corner header.spice]\"" \
-        ".param $parameters" ".include \"[file join $::root $::netlist]\"" \
+        ".param $parameters" ".include \"$::cells\"" \
         [::memcell_figures::levels_only [body [dict get $::benches $name]] 1] {*}$extra ".end"]
     join $lines \n
 }
@@ -202,7 +221,7 @@ proc runner {corner frequency} {
     set run [file join $::folder runner_$corner]
     file mkdir $run
     list env SIGNOFF_DIR=$run SIGNOFF_HEADER=[file join $::folder $corner header.spice] \
-        SIGNOFF_NETLIST=$::netlist SIGNOFF_VDD=[dict get $setting vdd] SIGNOFF_FS=$frequency \
+        SIGNOFF_NETLIST=$::cells SIGNOFF_VDD=[dict get $setting vdd] SIGNOFF_FS=$frequency \
         SIGNOFF_TEMP=[dict get $setting temp] SIGNOFF_CORNER=$corner tclsh xschem/tb/memcell.tcl
 }
 

@@ -66,6 +66,21 @@ proc simulate {name lines parameters} {
     return $text
 }
 
+# Refuse a run in which a bias current moved from the first read to the last by more than 0.5 %
+proc check_bias {name text outputs} {
+    set names {}
+    foreach output $outputs {
+        lappend names bias_${output}_first bias_${output}_last
+    }
+    if {[catch {::memcell_figures::bias_moved [::memcell_figures::measures $text $names] $outputs 0.005} moved]} {
+        fail "$name: $moved"
+    }
+    foreach {output change} $moved {
+        fail [format "%s: the si_bias current bias_%s moved by %+.3f %% from the first read to the last, so the bias had not settled" \
+            $name $output [expr {100 * $change}]]
+    }
+}
+
 # Check the settings
 set vdd [setting VDD]
 set fs [setting FS]
@@ -86,11 +101,15 @@ if {[info exists ::env(SI_TESTBENCHES)]} {
     set build $::env(SI_TESTBENCHES)
 }
 
+# si_bias starts from the operating point with EN high, like the cells, so no read waits for its start-up.
+# check_bias holds each testbench to that.
+
 # Settle at half scale, and at 0.75 J and J too at ss, in one transient; no row draws mismatch samples of eps_s
 if {$seed eq {}} {
     set levels [expr {$corner eq "ss" ? 3 : 1}]
     set lines [::memcell_figures::levels_only [body $build/memcell_settle.spice] $levels]
     set text [simulate settle $lines "vdd=$vdd fs=$fs levels=$levels lvl1=0.5 lvl2=0.75 lvl3=1.0"]
+    check_bias settle $text {n p}
     set names {eps_s eps_s_075 eps_s_100}
     for {set level 1} {$level <= $levels} {incr level} {
         if {[catch {::memcell_figures::measures $text [::memcell_figures::settle_names $level]} measured]} {
@@ -109,6 +128,7 @@ if {[catch {::memcell_figures::bench_parameter [body $build/memcell_transfer.spi
 }
 set step [expr {0.5 * $j}]
 set text [simulate transfer [body $build/memcell_transfer.spice] "vdd=$vdd fs=$fs"]
+check_bias transfer $text {na pa nb pb}
 if {[catch {::memcell_figures::measures $text {clamp_zero clamp_plus clamp_minus copy_zero copy_plus copy_minus}} measured]} {
     fail "transfer: $measured"
 }

@@ -159,6 +159,29 @@ proc ::memcell_figures::transfer {measured step} {
     dict create eps_q [worst [list $q_plus $q_minus]] eps_g [worst [list $g_plus $g_minus]]
 }
 
+# Bias currents that moved between the first read and the last by more than limit
+#   Each output NAME has the measures bias_NAME_first and bias_NAME_last; both must be positive.
+proc ::memcell_figures::bias_moved {measured outputs limit} {
+    set moved {}
+    foreach output $outputs {
+        foreach when {first last} {
+            set name bias_${output}_$when
+            if {![dict exists $measured $name]} {
+                error "no measure $name"
+            }
+            set $when [dict get $measured $name]
+            if {[set $when] <= 0} {
+                error "si_bias gave [format %.4g [set $when]] A at $name"
+            }
+        }
+        set change [expr {($first - $last) / $last}]
+        if {abs($change) > $limit} {
+            lappend moved $output $change
+        }
+    }
+    return $moved
+}
+
 # Lines "name = value" in percent, magnitude and sign
 proc ::memcell_figures::report {name fraction} {
     set percent [expr {100.0 * $fraction}]

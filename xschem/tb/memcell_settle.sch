@@ -53,12 +53,12 @@ C {lab_pin.sym} 420 100 0 1 {name=l17 sig_type=std_logic lab=0}
 C {vsource.sym} -700 -600 0 0 {name=VDD value="\{vdd\}"}
 C {lab_pin.sym} -700 -630 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -700 -570 0 0 {name=l19 sig_type=std_logic lab=0}
-C {isource.sym} -700 -460 0 0 {name=IBN value="\{ibias\}"}
-C {lab_pin.sym} -700 -490 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {vsource.sym} -700 -460 0 0 {name=VBN value=0}
+C {lab_pin.sym} -700 -490 0 0 {name=l20 sig_type=std_logic lab=bn}
 C {lab_pin.sym} -700 -430 0 0 {name=l21 sig_type=std_logic lab=ibn}
-C {isource.sym} -700 -320 0 0 {name=IBP value="\{ibias\}"}
+C {vsource.sym} -700 -320 0 0 {name=VBP value=0}
 C {lab_pin.sym} -700 -350 0 0 {name=l22 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} -700 -290 0 0 {name=l23 sig_type=std_logic lab=0}
+C {lab_pin.sym} -700 -290 0 0 {name=l23 sig_type=std_logic lab=bp}
 C {vsource.sym} -700 -180 0 0 {name=VRST value="0"}
 C {lab_pin.sym} -700 -210 0 0 {name=l24 sig_type=std_logic lab=rst}
 C {lab_pin.sym} -700 -150 0 0 {name=l25 sig_type=std_logic lab=0}
@@ -104,9 +104,358 @@ C {lab_pin.sym} -700 630 0 0 {name=l40 sig_type=std_logic lab=srcn}
 C {lab_pin.sym} -700 690 0 0 {name=l41 sig_type=std_logic lab=0}
 C {lab_pin.sym} -740 640 0 0 {name=l42 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -740 680 0 0 {name=l43 sig_type=std_logic lab=0}
+C {si_bias.sym} -1700 0 0 0 {name=XBIAS}
+C {lab_pin.sym} -1700 -260 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1700 260 0 0 {name=l101 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1880 -40 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1880 40 0 0 {name=l103 sig_type=std_logic lab=biasok}
+C {lab_pin.sym} -1520 -210 0 1 {name=l104 sig_type=std_logic lab=bn}
+C {lab_pin.sym} -1520 -190 0 1 {name=l105 sig_type=std_logic lab=loadn2}
+C {lab_pin.sym} -1520 -170 0 1 {name=l106 sig_type=std_logic lab=loadn3}
+C {lab_pin.sym} -1520 -150 0 1 {name=l107 sig_type=std_logic lab=loadn4}
+C {lab_pin.sym} -1520 -130 0 1 {name=l108 sig_type=std_logic lab=loadn5}
+C {lab_pin.sym} -1520 -110 0 1 {name=l109 sig_type=std_logic lab=loadn6}
+C {lab_pin.sym} -1520 -90 0 1 {name=l110 sig_type=std_logic lab=loadn7}
+C {lab_pin.sym} -1520 -70 0 1 {name=l111 sig_type=std_logic lab=loadn8}
+C {lab_pin.sym} -1520 -50 0 1 {name=l112 sig_type=std_logic lab=loadnd}
+C {lab_pin.sym} -1520 -30 0 1 {name=l113 sig_type=std_logic lab=loadnq}
+C {lab_pin.sym} -1520 30 0 1 {name=l114 sig_type=std_logic lab=bp}
+C {lab_pin.sym} -1520 50 0 1 {name=l115 sig_type=std_logic lab=loadp2}
+C {lab_pin.sym} -1520 70 0 1 {name=l116 sig_type=std_logic lab=loadp3}
+C {lab_pin.sym} -1520 90 0 1 {name=l117 sig_type=std_logic lab=loadp4}
+C {lab_pin.sym} -1520 110 0 1 {name=l118 sig_type=std_logic lab=loadp5}
+C {lab_pin.sym} -1520 130 0 1 {name=l119 sig_type=std_logic lab=loadp6}
+C {lab_pin.sym} -1520 150 0 1 {name=l120 sig_type=std_logic lab=loadp7}
+C {lab_pin.sym} -1520 170 0 1 {name=l121 sig_type=std_logic lab=loadp8}
+C {lab_pin.sym} -1520 190 0 1 {name=l122 sig_type=std_logic lab=loadpd}
+C {lab_pin.sym} -1520 210 0 1 {name=l123 sig_type=std_logic lab=loadpq}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -300 0 0 {name=LN2
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -330 0 1 {name=l124 sig_type=std_logic lab=loadn2}
+C {lab_pin.sym} -1280 -270 0 1 {name=l125 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 -300 0 1 {name=l126 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 -300 0 0 {name=l127 sig_type=std_logic lab=loadn2}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -200 0 0 {name=LN3
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -230 0 1 {name=l128 sig_type=std_logic lab=loadn3}
+C {lab_pin.sym} -1280 -170 0 1 {name=l129 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 -200 0 1 {name=l130 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 -200 0 0 {name=l131 sig_type=std_logic lab=loadn3}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -100 0 0 {name=LN4
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -130 0 1 {name=l132 sig_type=std_logic lab=loadn4}
+C {lab_pin.sym} -1280 -70 0 1 {name=l133 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 -100 0 1 {name=l134 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 -100 0 0 {name=l135 sig_type=std_logic lab=loadn4}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 0 0 0 {name=LN5
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -30 0 1 {name=l136 sig_type=std_logic lab=loadn5}
+C {lab_pin.sym} -1280 30 0 1 {name=l137 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 0 0 1 {name=l138 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 0 0 0 {name=l139 sig_type=std_logic lab=loadn5}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 100 0 0 {name=LN6
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 70 0 1 {name=l140 sig_type=std_logic lab=loadn6}
+C {lab_pin.sym} -1280 130 0 1 {name=l141 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 100 0 1 {name=l142 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 100 0 0 {name=l143 sig_type=std_logic lab=loadn6}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 200 0 0 {name=LN7
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 170 0 1 {name=l144 sig_type=std_logic lab=loadn7}
+C {lab_pin.sym} -1280 230 0 1 {name=l145 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 200 0 1 {name=l146 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 200 0 0 {name=l147 sig_type=std_logic lab=loadn7}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 300 0 0 {name=LN8
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 270 0 1 {name=l148 sig_type=std_logic lab=loadn8}
+C {lab_pin.sym} -1280 330 0 1 {name=l149 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 300 0 1 {name=l150 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 300 0 0 {name=l151 sig_type=std_logic lab=loadn8}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 400 0 0 {name=LND
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 370 0 1 {name=l152 sig_type=std_logic lab=loadnd}
+C {lab_pin.sym} -1280 430 0 1 {name=l153 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 400 0 1 {name=l154 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 400 0 0 {name=l155 sig_type=std_logic lab=loadnd}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 500 0 0 {name=LNQ
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 470 0 1 {name=l156 sig_type=std_logic lab=loadnq}
+C {lab_pin.sym} -1280 530 0 1 {name=l157 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 500 0 1 {name=l158 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 500 0 0 {name=l159 sig_type=std_logic lab=loadnq}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 600 0 0 {name=LP2
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 630 0 1 {name=l160 sig_type=std_logic lab=loadp2}
+C {lab_pin.sym} -1280 570 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 600 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 600 0 0 {name=l163 sig_type=std_logic lab=loadp2}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 700 0 0 {name=LP3
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 730 0 1 {name=l164 sig_type=std_logic lab=loadp3}
+C {lab_pin.sym} -1280 670 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 700 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 700 0 0 {name=l167 sig_type=std_logic lab=loadp3}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -300 0 0 {name=LP4
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -270 0 1 {name=l168 sig_type=std_logic lab=loadp4}
+C {lab_pin.sym} -1080 -330 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 -300 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 -300 0 0 {name=l171 sig_type=std_logic lab=loadp4}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -200 0 0 {name=LP5
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -170 0 1 {name=l172 sig_type=std_logic lab=loadp5}
+C {lab_pin.sym} -1080 -230 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 -200 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 -200 0 0 {name=l175 sig_type=std_logic lab=loadp5}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -100 0 0 {name=LP6
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -70 0 1 {name=l176 sig_type=std_logic lab=loadp6}
+C {lab_pin.sym} -1080 -130 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 -100 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 -100 0 0 {name=l179 sig_type=std_logic lab=loadp6}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 0 0 0 {name=LP7
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 30 0 1 {name=l180 sig_type=std_logic lab=loadp7}
+C {lab_pin.sym} -1080 -30 0 1 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 0 0 1 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 0 0 0 {name=l183 sig_type=std_logic lab=loadp7}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 100 0 0 {name=LP8
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 130 0 1 {name=l184 sig_type=std_logic lab=loadp8}
+C {lab_pin.sym} -1080 70 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 100 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 100 0 0 {name=l187 sig_type=std_logic lab=loadp8}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 200 0 0 {name=LPD
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 230 0 1 {name=l188 sig_type=std_logic lab=loadpd}
+C {lab_pin.sym} -1080 170 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 200 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 200 0 0 {name=l191 sig_type=std_logic lab=loadpd}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 300 0 0 {name=LPQ
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 330 0 1 {name=l192 sig_type=std_logic lab=loadpq}
+C {lab_pin.sym} -1080 270 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 300 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 300 0 0 {name=l195 sig_type=std_logic lab=loadpq}
 C {code_shown.sym} 800 -600 0 0 {name=bench only_toplevel=false value="* timing: level k starts at bk with a short window, its later windows start at o2 to o6 after bk, and a hold of th follows each window
 * The first window starts from the operating point, where the cell already samples zero, so it is cut to first.
-.param j=20u ibias=5u edge=0.6n gap=2.5n overlap=1n first=10n
+.param j=20u edge=0.6n gap=2.5n overlap=1n first=10n
 .param tw=\{0.5/fs-gap\} tl=150n th=150n d=\{gap+overlap\}
 .param o2=\{tw+th\} o3=\{o2+tl+th\} o4=\{o3+tl+th\} o5=\{o4+tw+th\} o6=\{o5+tl+th\} period=\{o6+tl+th\}
 .param b1=\{first+th\} b2=\{b1+period\} b3=\{b2+period\} tend=\{b1+(levels-1)*period+o6\}
@@ -128,6 +477,12 @@ SRN inn readn phib 0 swread
 
 .options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 0.2n \{tend\} 0 0.2n
+
+* current from si_bias at the first read and at the last, which the runner compares
+.meas tran bias_n_first avg i(vbn) from=\{b1-40n\} to=\{b1-5n\}
+.meas tran bias_n_last avg i(vbn) from=\{tend-40n\} to=\{tend-5n\}
+.meas tran bias_p_first avg i(vbp) from=\{b1-40n\} to=\{b1-5n\}
+.meas tran bias_p_last avg i(vbp) from=\{tend-40n\} to=\{tend-5n\}
 
 * held differential current, into the cell from the clamp, at each level
 .meas tran zero_plus avg par('i(vmp)-i(vmn)') from=\{b1-40n\} to=\{b1-5n\}

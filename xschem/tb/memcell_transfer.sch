@@ -135,18 +135,18 @@ C {lab_pin.sym} 670 -350 0 1 {name=l42 sig_type=std_logic lab=0}
 C {vsource.sym} -900 -900 0 0 {name=VDD value="\{vdd\}"}
 C {lab_pin.sym} -900 -930 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -900 -870 0 0 {name=l44 sig_type=std_logic lab=0}
-C {isource.sym} -900 -760 0 0 {name=IBNA value="\{ibias\}"}
-C {lab_pin.sym} -900 -790 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {vsource.sym} -900 -760 0 0 {name=VBNA value=0}
+C {lab_pin.sym} -900 -790 0 0 {name=l45 sig_type=std_logic lab=bna}
 C {lab_pin.sym} -900 -730 0 0 {name=l46 sig_type=std_logic lab=ibna}
-C {isource.sym} -900 -620 0 0 {name=IBPA value="\{ibias\}"}
+C {vsource.sym} -900 -620 0 0 {name=VBPA value=0}
 C {lab_pin.sym} -900 -650 0 0 {name=l47 sig_type=std_logic lab=ibpa}
-C {lab_pin.sym} -900 -590 0 0 {name=l48 sig_type=std_logic lab=0}
-C {isource.sym} -900 -480 0 0 {name=IBNB value="\{ibias\}"}
-C {lab_pin.sym} -900 -510 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -900 -590 0 0 {name=l48 sig_type=std_logic lab=bpa}
+C {vsource.sym} -900 -480 0 0 {name=VBNB value=0}
+C {lab_pin.sym} -900 -510 0 0 {name=l49 sig_type=std_logic lab=bnb}
 C {lab_pin.sym} -900 -450 0 0 {name=l50 sig_type=std_logic lab=ibnb}
-C {isource.sym} -900 -340 0 0 {name=IBPB value="\{ibias\}"}
+C {vsource.sym} -900 -340 0 0 {name=VBPB value=0}
 C {lab_pin.sym} -900 -370 0 0 {name=l51 sig_type=std_logic lab=ibpb}
-C {lab_pin.sym} -900 -310 0 0 {name=l52 sig_type=std_logic lab=0}
+C {lab_pin.sym} -900 -310 0 0 {name=l52 sig_type=std_logic lab=bpb}
 C {vsource.sym} -900 -200 0 0 {name=VRST value="0"}
 C {lab_pin.sym} -900 -230 0 0 {name=l53 sig_type=std_logic lab=rst}
 C {lab_pin.sym} -900 -170 0 0 {name=l54 sig_type=std_logic lab=0}
@@ -181,9 +181,322 @@ C {lab_pin.sym} -900 890 0 0 {name=l73 sig_type=std_logic lab=srcn}
 C {lab_pin.sym} -900 950 0 0 {name=l74 sig_type=std_logic lab=0}
 C {lab_pin.sym} -940 900 0 0 {name=l75 sig_type=std_logic lab=sig}
 C {lab_pin.sym} -940 940 0 0 {name=l76 sig_type=std_logic lab=0}
+C {si_bias.sym} -1700 0 0 0 {name=XBIAS}
+C {lab_pin.sym} -1700 -260 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1700 260 0 0 {name=l101 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1880 -40 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1880 40 0 0 {name=l103 sig_type=std_logic lab=biasok}
+C {lab_pin.sym} -1520 -210 0 1 {name=l104 sig_type=std_logic lab=bna}
+C {lab_pin.sym} -1520 -190 0 1 {name=l105 sig_type=std_logic lab=bnb}
+C {lab_pin.sym} -1520 -170 0 1 {name=l106 sig_type=std_logic lab=loadn3}
+C {lab_pin.sym} -1520 -150 0 1 {name=l107 sig_type=std_logic lab=loadn4}
+C {lab_pin.sym} -1520 -130 0 1 {name=l108 sig_type=std_logic lab=loadn5}
+C {lab_pin.sym} -1520 -110 0 1 {name=l109 sig_type=std_logic lab=loadn6}
+C {lab_pin.sym} -1520 -90 0 1 {name=l110 sig_type=std_logic lab=loadn7}
+C {lab_pin.sym} -1520 -70 0 1 {name=l111 sig_type=std_logic lab=loadn8}
+C {lab_pin.sym} -1520 -50 0 1 {name=l112 sig_type=std_logic lab=loadnd}
+C {lab_pin.sym} -1520 -30 0 1 {name=l113 sig_type=std_logic lab=loadnq}
+C {lab_pin.sym} -1520 30 0 1 {name=l114 sig_type=std_logic lab=bpa}
+C {lab_pin.sym} -1520 50 0 1 {name=l115 sig_type=std_logic lab=bpb}
+C {lab_pin.sym} -1520 70 0 1 {name=l116 sig_type=std_logic lab=loadp3}
+C {lab_pin.sym} -1520 90 0 1 {name=l117 sig_type=std_logic lab=loadp4}
+C {lab_pin.sym} -1520 110 0 1 {name=l118 sig_type=std_logic lab=loadp5}
+C {lab_pin.sym} -1520 130 0 1 {name=l119 sig_type=std_logic lab=loadp6}
+C {lab_pin.sym} -1520 150 0 1 {name=l120 sig_type=std_logic lab=loadp7}
+C {lab_pin.sym} -1520 170 0 1 {name=l121 sig_type=std_logic lab=loadp8}
+C {lab_pin.sym} -1520 190 0 1 {name=l122 sig_type=std_logic lab=loadpd}
+C {lab_pin.sym} -1520 210 0 1 {name=l123 sig_type=std_logic lab=loadpq}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -300 0 0 {name=LN3
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -330 0 1 {name=l124 sig_type=std_logic lab=loadn3}
+C {lab_pin.sym} -1280 -270 0 1 {name=l125 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 -300 0 1 {name=l126 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 -300 0 0 {name=l127 sig_type=std_logic lab=loadn3}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -200 0 0 {name=LN4
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -230 0 1 {name=l128 sig_type=std_logic lab=loadn4}
+C {lab_pin.sym} -1280 -170 0 1 {name=l129 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 -200 0 1 {name=l130 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 -200 0 0 {name=l131 sig_type=std_logic lab=loadn4}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -100 0 0 {name=LN5
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -130 0 1 {name=l132 sig_type=std_logic lab=loadn5}
+C {lab_pin.sym} -1280 -70 0 1 {name=l133 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 -100 0 1 {name=l134 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 -100 0 0 {name=l135 sig_type=std_logic lab=loadn5}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 0 0 0 {name=LN6
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 -30 0 1 {name=l136 sig_type=std_logic lab=loadn6}
+C {lab_pin.sym} -1280 30 0 1 {name=l137 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 0 0 1 {name=l138 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 0 0 0 {name=l139 sig_type=std_logic lab=loadn6}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 100 0 0 {name=LN7
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 70 0 1 {name=l140 sig_type=std_logic lab=loadn7}
+C {lab_pin.sym} -1280 130 0 1 {name=l141 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 100 0 1 {name=l142 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 100 0 0 {name=l143 sig_type=std_logic lab=loadn7}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 200 0 0 {name=LN8
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 170 0 1 {name=l144 sig_type=std_logic lab=loadn8}
+C {lab_pin.sym} -1280 230 0 1 {name=l145 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 200 0 1 {name=l146 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 200 0 0 {name=l147 sig_type=std_logic lab=loadn8}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 300 0 0 {name=LND
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 270 0 1 {name=l148 sig_type=std_logic lab=loadnd}
+C {lab_pin.sym} -1280 330 0 1 {name=l149 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 300 0 1 {name=l150 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 300 0 0 {name=l151 sig_type=std_logic lab=loadnd}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 400 0 0 {name=LNQ
+W="tcleval([memcell_size biasn W])"
+L="tcleval([memcell_size biasn L])"
+nf="tcleval([memcell_size biasn nf])"
+mult="tcleval([memcell_size biasn m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 370 0 1 {name=l152 sig_type=std_logic lab=loadnq}
+C {lab_pin.sym} -1280 430 0 1 {name=l153 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1280 400 0 1 {name=l154 sig_type=std_logic lab=0}
+C {lab_pin.sym} -1320 400 0 0 {name=l155 sig_type=std_logic lab=loadnq}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 500 0 0 {name=LP3
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 530 0 1 {name=l156 sig_type=std_logic lab=loadp3}
+C {lab_pin.sym} -1280 470 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 500 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 500 0 0 {name=l159 sig_type=std_logic lab=loadp3}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 600 0 0 {name=LP4
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 630 0 1 {name=l160 sig_type=std_logic lab=loadp4}
+C {lab_pin.sym} -1280 570 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 600 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 600 0 0 {name=l163 sig_type=std_logic lab=loadp4}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 700 0 0 {name=LP5
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1280 730 0 1 {name=l164 sig_type=std_logic lab=loadp5}
+C {lab_pin.sym} -1280 670 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 700 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1320 700 0 0 {name=l167 sig_type=std_logic lab=loadp5}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -300 0 0 {name=LP6
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -270 0 1 {name=l168 sig_type=std_logic lab=loadp6}
+C {lab_pin.sym} -1080 -330 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 -300 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 -300 0 0 {name=l171 sig_type=std_logic lab=loadp6}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -200 0 0 {name=LP7
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -170 0 1 {name=l172 sig_type=std_logic lab=loadp7}
+C {lab_pin.sym} -1080 -230 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 -200 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 -200 0 0 {name=l175 sig_type=std_logic lab=loadp7}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -100 0 0 {name=LP8
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 -70 0 1 {name=l176 sig_type=std_logic lab=loadp8}
+C {lab_pin.sym} -1080 -130 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 -100 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 -100 0 0 {name=l179 sig_type=std_logic lab=loadp8}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 0 0 0 {name=LPD
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 30 0 1 {name=l180 sig_type=std_logic lab=loadpd}
+C {lab_pin.sym} -1080 -30 0 1 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 0 0 1 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 0 0 0 {name=l183 sig_type=std_logic lab=loadpd}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 100 0 0 {name=LPQ
+W="tcleval([memcell_size biasp W])"
+L="tcleval([memcell_size biasp L])"
+nf="tcleval([memcell_size biasp nf])"
+mult="tcleval([memcell_size biasp m])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1080 130 0 1 {name=l184 sig_type=std_logic lab=loadpq}
+C {lab_pin.sym} -1080 70 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 100 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1120 100 0 0 {name=l187 sig_type=std_logic lab=loadpq}
 C {code_shown.sym} 1400 -900 0 0 {name=bench only_toplevel=false value="* timing of one input: sample, hold into the clamp, hold into the copy
 * The first window starts from the operating point, where the cell already samples zero, so it is cut to first.
-.param j=20u ibias=5u edge=0.6n gap=2.5n overlap=1n
+.param j=20u edge=0.6n gap=2.5n overlap=1n
 .param tsamp=120n tclamp=100n ttran=120n d=\{gap+overlap\} first=20n cut=\{tsamp-first\}
 .param a1=\{first\} c1=\{a1+tclamp\} b1=\{c1+ttran\} tcyc=\{tsamp+tclamp+ttran+gap\}
 .param x0=0 x1=\{j/2\} x2=\{-j/2\}
@@ -205,6 +518,16 @@ ECN clampn 0 heldn 0 1
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 2n \{3*tcyc-cut\} 0 2n
+
+* current from si_bias into each cell at the first read and at the last, which the runner compares
+.meas tran bias_na_first avg i(vbna) from=\{c1-40n\} to=\{c1-5n\}
+.meas tran bias_na_last avg i(vbna) from=\{2*tcyc+b1-40n\} to=\{2*tcyc+b1-5n\}
+.meas tran bias_pa_first avg i(vbpa) from=\{c1-40n\} to=\{c1-5n\}
+.meas tran bias_pa_last avg i(vbpa) from=\{2*tcyc+b1-40n\} to=\{2*tcyc+b1-5n\}
+.meas tran bias_nb_first avg i(vbnb) from=\{c1-40n\} to=\{c1-5n\}
+.meas tran bias_nb_last avg i(vbnb) from=\{2*tcyc+b1-40n\} to=\{2*tcyc+b1-5n\}
+.meas tran bias_pb_first avg i(vbpb) from=\{c1-40n\} to=\{c1-5n\}
+.meas tran bias_pb_last avg i(vbpb) from=\{2*tcyc+b1-40n\} to=\{2*tcyc+b1-5n\}
 
 * current out of the cell under test, into the clamp and into the copy
 .meas tran clamp_zero avg par('i(vmp)-i(vmn)') from=\{c1-40n\} to=\{c1-5n\}
