@@ -11,8 +11,8 @@ set netlist build/xschem/si_memcell.spice
 set bias build/xschem/si_bias.spice
 set benches {settle build/xschem/tb/memcell_settle.spice transfer build/xschem/tb/memcell_transfer.spice}
 set corners {
-    tt {section tt vdd 1.8 temp 27}
-    ss {section ss_hh vdd 1.62 temp 125}
+    tt {section tt vdd 1.8 temp 27 rescap {}}
+    ss {section ss_hh vdd 1.62 temp 125 rescap res_high__cap_high}
 }
 set checks {eps_s eps_g eps_q}
 if {$argv eq "window"} {
@@ -117,8 +117,17 @@ foreach {corner setting} $corners {
     file mkdir [file join $folder $corner]
     set section [dict get $setting section]
     set file [expr {$corner eq "tt" ? "$pdk/sky130A/libs.tech/combined/sky130.lib.spice" : [file join $folder corners.lib]}]
-    write [file join $folder $corner header.spice] [join [list ".lib $file $section" ".option seed=1" \
-        ".temp [dict get $setting temp]" ".param vdd=[dict get $setting vdd]"] \n]
+    set lines [list ".lib $file $section"]
+
+    # Add the resistor models of si_bias, which the review's corner library leaves out
+    set rescap [dict get $setting rescap]
+    if {$rescap ne {}} {
+        foreach suffix {{} __lin} {
+            lappend lines ".include $pdk/sky130A/libs.tech/combined/rescap/$rescap$suffix.spice"
+        }
+    }
+    lappend lines ".option seed=1" ".temp [dict get $setting temp]" ".param vdd=[dict get $setting vdd]"
+    write [file join $folder $corner header.spice] [join $lines \n]
 }
 
 # Write an operating-point deck: XS samples u, XC samples -u, XH and XY hold XS's gates
