@@ -13,6 +13,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 combined=$PDK_ROOT/sky130A/libs.tech/combined
 library=$combined/sky130.lib.spice
 netlist=$root/build/extracted/si_memcell.spice
+cells=$root/build/crossings/cells.spice
 limits=$root/signoff/si_bpdsm.limits.toml
 out=$root/build/crossings
 fs=8000000.0
@@ -42,6 +43,17 @@ make -s netlist layout > /dev/null || fail "make netlist layout failed"
 signoff extract signoff/si_bpdsm.toml si_memcell > /dev/null || fail "signoff extract failed"
 [ -s "$netlist" ] || fail "no extracted netlist $netlist"
 
+# Take si_bias extracted once it has a layout, and its schematic until then
+if message=$(signoff extract signoff/si_bpdsm.toml si_bias 2>&1); then
+    bias=$root/build/extracted/si_bias.spice
+elif grep -q "si_bias has no layout" <<< "$message"; then
+    echo "crossings.sh: si_bias has no layout yet, so its schematic is simulated"
+    bias=$root/build/xschem/si_bias.spice
+else
+    fail "signoff extract si_bias failed: $message"
+fi
+[ -s "$bias" ] || fail "no netlist $bias of si_bias"
+
 # Read the row limits
 rows=$(awk -F' *= *' '
     /^\[\[/ { name = "" }
@@ -55,17 +67,24 @@ rm -rf "$out"
 mkdir -p "$out/spiceinit" || fail "cannot create $out"
 printf '%s\n' 'set num_threads=1' 'set ngbehavior=hsa' 'set ng_nomodcheck' > "$out/spiceinit/.spiceinit"
 
+# Hand the bench both cells in one file, as signoff does
+cat "$netlist" "$bias" > "$cells" || fail "cannot write $cells"
+
 # Write the kit section of the transistor corner with the passives swapped in
+#   The resistor of si_bias takes its corner from the rescap files too.
 header() {
     local name=$1 process=$2 passives=$3 vdd=$4 temp=$5
+    local rescap=res_${passives}__cap_$passives
+    [ "$passives" = nom ] && rescap=res_typical__cap_typical
     echo "* crossing $name: $process, R and C $passives, $vdd V, $temp C"
-    awk -v section="$process" -v folder="$combined" -v passives="$passives" '
+    awk -v section="$process" -v folder="$combined" -v passives="$passives" -v rescap="$rescap" '
         $1 == ".lib" && $2 == section { inside = 1; next }
         inside && $1 == ".endl" { exit }
         inside && $1 == ".include" {
             $2 = folder "/" $2
             sub(/parameters_res_nom/, "parameters_res_" passives, $2)
             sub(/parameters_cap_nom/, "parameters_cap_" passives, $2)
+            sub(/res_typical__cap_typical/, rescap, $2)
         }
         inside && NF > 0 && $1 !~ /^\*/ { print }
     ' "$library"
@@ -84,6 +103,8 @@ for entry in "${crossings[@]}"; do
         grep -q "/parameters_$part.spice\$" "$out/$name/header.spice" ||
             fail "$name: the header holds no parameters_$part.spice; is $process a section of $library?"
     done
+    grep -q "/rescap/res_[a-z]*__cap_[a-z]*__lin.spice$" "$out/$name/header.spice" ||
+        fail "$name: the header holds no rescap file for the resistor of si_bias"
     grep '^\.include ' "$out/$name/header.spice" | while read -r _ file; do
         [ -f "$file" ] || fail "$name: the header includes $file, which does not exist"
     done || exit 1
@@ -129,7 +150,7 @@ bench() {
     local folder=$out/$name
     local start=$SECONDS
     echo "crossings.sh: running $name ($process, R and C $passives, $vdd V, $temp C)"
-    SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$netlist \
+    SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$cells \
         SIGNOFF_CORNER=$name SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp \
         SIGNOFF_FS=$fs SIGNOFF_SEED= SPICE_USERINIT_DIR=$out/spiceinit OMP_NUM_THREADS=1 \
         tclsh xschem/tb/memcell.tcl > "$folder/figures.txt" 2> "$folder/bench.log"

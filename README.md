@@ -76,7 +76,7 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 
 | Cell | State | Notes |
 |---|---|---|
-| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds, common-mode gain and settling of two cells as an integrator judged by the project rows cm_gain and cm_settle | doc/memcell.md |
+| si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds with the cells fed by si_bias, common-mode gain and settling of two cells as an integrator judged by the project rows cm_gain and cm_settle | doc/memcell.md |
 | si_bias, si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
 
 ## Guard-ring check
@@ -103,7 +103,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | regfb_open_lvs | removes the wire from INP to the regulating stage's gate in layout/si_memcell.tcl | lvs |
 | regfb_open_eps_g | the same patch | the row eps_g (1.98 % at ss) |
-| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s (0.431 % at tt, 2.58 % at ss) |
+| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s (0.417 % at tt, 0.936 % at ss) |
 | trim_hold_cmfb | ties the trim gates to cmfb instead of IBN while the cell holds, in xschem/si_memcell.sch and layout/si_memcell.tcl | the row cm_settle (4112.5 ns at ff, 4862.5 ns at ss, 5987.5 ns at tt) |
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
 | xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |

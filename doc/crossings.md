@@ -16,7 +16,7 @@ From the project's root, run:
 
     doc/crossings.sh
 
-The script builds the netlists and the layout, extracts si_memcell with signoff, and runs `xschem/tb/memcell.tcl` on `build/extracted/si_memcell.spice` at each crossing and at tt, ss and ff as signoff defines them. It writes the header of each run into `build/crossings/NAME/header.spice` in the same form as signoff's: the kit's section of the transistor corner from `sky130.lib.spice`, with `parameters_res_nom.spice` and `parameters_cap_nom.spice` replaced by the crossing's passive corner, then `.option seed=1`, `.temp` and `.param vdd`. At tt the header matches signoff's apart from its title line.
+The script builds the netlists and the layout, extracts si_memcell with signoff, and runs `xschem/tb/memcell.tcl` on `build/extracted/si_memcell.spice` and the netlist of si_bias at each crossing and at tt, ss and ff as signoff defines them. It writes the header of each run into `build/crossings/NAME/header.spice` in the same form as signoff's: the kit's section of the transistor corner from `sky130.lib.spice`, with `parameters_res_nom.spice`, `parameters_cap_nom.spice` and the rescap files replaced by the crossing's passive corner, then `.option seed=1`, `.temp` and `.param vdd`. At tt the header matches signoff's apart from its title line. si_bias is extracted with signoff once it has a layout, and until then the script simulates its schematic netlist and says so.
 
 Two runs go at a time, each ngspice on one thread through the `.spiceinit` in `build/crossings/spiceinit`. SIGNOFF_CORNER carries the crossing's name, so every crossing runs the settling testbench at J/2 alone and the transfer testbench. The ss reference also runs the steps of 0.75 J and J in its settling transient, as signoff does. The script then checks the saturation margins with `xschem/tb/memcell_op.tcl` at the three crossings that move VDD or temperature off the corners. The tt crossings share the tt operating point of doc/memcell.md, because the cell holds no resistor and C_H carries no DC current.
 
@@ -24,7 +24,7 @@ You find the eps table in `build/crossings/table.md`, the margin tables in `buil
 
 ## Results
 
-The signed errors below come from one run of `doc/crossings.sh` on the extracted netlist, made with the cell and bench files of the commit that held the trims at the bias while the cell holds (doc/memcell.md, Common-mode rejection), with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it.
+The signed errors below come from one run of `doc/crossings.sh` on the extracted netlist, made with the cell and bench files of the commit that held the trims at the bias while the cell holds (doc/memcell.md, Common-mode rejection), with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). That run predates the bias from si_bias, so its cells took ideal 5 uA sources. The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it.
 
 | Crossing | Transistors | R and C | VDD (V) | Temperature (C) | eps_s (%) | eps_g (%) | eps_q (%) | Time (s) | Verdict |
 |---|---|---|---:|---:|---:|---:|---:|---:|---|

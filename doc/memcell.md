@@ -308,6 +308,21 @@ At ss on the extracted netlist with C_H at 24 x 24 um, the reference and the tes
 | seconds | | 109.3 | 53.1 |
 | within every bound | | yes | yes |
 
+#### Check with si_bias
+
+With the cells fed by si_bias (see Bias), the reference and the testbenches as built were run at ss on the extracted si_memcell and the schematic of si_bias with `tclsh doc/step_study.tcl run memcell ss OUT ref 0.1n 0.1n 1e-5` and `... final - - -` into a folder OUT, and tabled with `tclsh doc/step_study.tcl table memcell OUT ref final --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`. Every figure stays within its bound, so the steps are kept.
+
+| Figure | Bound | 0.1n/0.1n, 1e-5 | final as built |
+|---|---:|---:|---:|
+| eps_s | 0.000756 (3 %) | 0.02521 | 0.02486 |
+| eps_s_075 | 0.0284 (3 %) | 0.94711 | 0.94684 |
+| eps_s_100 | 0.191 (3 %) | 6.35057 | 6.35014 |
+| eps_g | 0.00441 (3 %) | 0.14702 | 0.14712 |
+| eps_q | 0.00253 (3 %) | 0.08418 | 0.08437 |
+| time points | | 64982 | 30405 |
+| seconds | | 277.2 | 115.5 |
+| within every bound | | yes | yes |
+
 ### Clock
 
 Both testbenches use the clock that si_clkgen must deliver at 8 MHz. The memory switch of a cell closes for the sampling window, which is half the period less the non-overlap gap. The gap is taken as 2.5 ns, its value at ss, because the gap is widest there and the window is then shortest. si_clkgen must therefore keep its non-overlap gap within 2.5 ns at ss.
