@@ -103,7 +103,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | regfb_open_lvs | removes the wire from INP to the regulating stage's gate in layout/si_memcell.tcl | lvs |
 | regfb_open_eps_g | the same patch | the row eps_g (1.98 % at ss) |
-| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s (0.417 % at tt, 0.936 % at ss) |
+| memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s (0.415 % at tt, 0.927 % at ss) |
 | trim_hold_cmfb | ties the trim gates to cmfb instead of IBN while the cell holds, in xschem/si_memcell.sch and layout/si_memcell.tcl | the row cm_settle (4112.5 ns at ff, 4862.5 ns at ss, 5987.5 ns at tt) |
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
 | xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |

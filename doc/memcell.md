@@ -343,18 +343,20 @@ An input steering phase outlasts its memory phase by 1 ns beyond the gap, so the
 
 Each cell in the two testbenches takes IBN and IBP from one instance of si_bias (XBIAS) with EN tied to VDD. The cell under test is fed from IBN1 and IBP1, and the sampling copy of memcell_transfer from IBN2 and IBP2. Every other output, D and Q included, is loaded by a diode of the row biasn or biasp of `xschem/si_memcell.params`, so the bias carries the load of the whole modulator. A zero-volt source lies between each used output and its cell (VBN and VBP, or VBNA to VBPB in memcell_transfer).
 
-The bench memcell names both cells in `signoff/si_bpdsm.toml`, so the file that signoff passes as $SIGNOFF_NETLIST holds si_memcell and si_bias. For each cell signoff takes the extracted netlist where the cell has a layout and the schematic netlist otherwise, and takes both schematics under `--schematic`. Until si_bias is laid out, a run on the extracted netlist therefore pairs the extracted si_memcell with the schematic of si_bias, and `signoff run` reports the rows of this bench against the schematic.
+The bench memcell names both cells in `signoff/si_bpdsm.toml`, so the file that signoff passes as $SIGNOFF_NETLIST holds si_memcell and si_bias. For each cell signoff takes the extracted netlist where the cell has a layout and the schematic netlist otherwise, and takes both schematics under `--schematic`. The rows of this bench are therefore judged on the extracted si_memcell fed by the extracted si_bias.
 
-Both testbenches start from an operating point with EN already high. The start-up circuit of si_bias keeps injecting current while its core is off, so the operating point has the bias at its final current and no read waits for a start-up. Every run checks this. Each testbench measures each bias current over its first read window and over its last, and `xschem/tb/memcell.tcl` fails when a current has moved by more than 0.5 % or is not positive. Over the three corners and the 30 seeds on the netlist of the schematic, the largest move was 0.0004 %.
+Both testbenches start from an operating point with EN already high. The start-up circuit of si_bias keeps injecting current while its core is off, so the operating point has the bias at its final current and no read waits for a start-up. Every run checks this. Each testbench measures each bias current over its first read window and over its last, and `xschem/tb/memcell.tcl` fails when a current has moved by more than 0.5 % or is not positive. Over the three corners and the 30 seeds the largest move was 0.0004 % on the netlist of the schematic and 0.0023 % on the extracted one.
 
-| Corner | into IBN (uA) | out of IBP (uA) |
-|---|---:|---:|
-| tt | 5.004 | 5.039 |
-| ss | 5.289 | 5.309 |
-| ff | 5.116 | 5.206 |
-| tt, 30 seeds | 4.07 to 6.21 | 3.80 to 6.67 |
+| Corner | into IBN, schematic (uA) | out of IBP, schematic (uA) | into IBN, extracted (uA) | out of IBP, extracted (uA) |
+|---|---:|---:|---:|---:|
+| tt | 5.007 | 5.042 | 5.004 | 5.039 |
+| ss | 5.293 | 5.313 | 5.290 | 5.310 |
+| ff | 5.120 | 5.209 | 5.116 | 5.206 |
+| tt, 30 seeds | 4.46 to 5.71 | 4.40 to 5.66 | 4.35 to 5.49 | 4.01 to 5.96 |
 
-The currents are those of the schematic of si_bias, from the measures bias_*_first of `signoff sim signoff/si_bpdsm.toml memcell --schematic`. At ss the bias gives about 6 % more than the 5 uA of the ideal sources that the testbenches used before, and the cell settles faster. eps_s at ss went from +0.0371 % to +0.0166 % on the netlist of the schematic and from -0.0203 % to +0.0249 % on the extracted one, eps_s_075 from +1.195 % to +0.397 % and from +1.261 % to +0.947 %, and eps_s_100 from -6.337 % to -6.183 % and from -6.535 % to -6.350 %. Ideal sources set to the currents of si_bias at ss (5.289 uA and 5.309 uA) gave every figure at ss within 0.0002 points of those with si_bias on both netlists, so the change comes from the current alone and not from the output resistance of si_bias. Every other figure of a row moved by less than a tenth of its margin, the most being eps_g at ss on the extracted netlist (-0.1560 % to -0.1471 %) and the worst eps_g of the 30 seeds there (0.176 % to 0.186 %), since each seed now draws the mismatch of si_bias too.
+The currents come from the measures bias_*_first of `signoff sim signoff/si_bpdsm.toml memcell --schematic` and of the same command without `--schematic`. At ss the bias gives about 6 % more than the 5 uA of the ideal sources that the testbenches used before, and the cell settles faster. eps_s at ss went from +0.0371 % to +0.0164 % on the netlist of the schematic and from -0.0203 % to +0.0250 % on the extracted one, eps_s_075 from +1.195 % to +0.386 % and from +1.261 % to +0.945 %, and eps_s_100 from -6.337 % to -6.182 % and from -6.535 % to -6.349 %. Ideal sources set to the currents of si_bias at ss gave every figure at ss within 0.0013 points of those with si_bias on both netlists, so the change comes from the current and not from the output resistance of si_bias.
+
+The worst eps_g of the 30 seeds on the extracted netlist rose from 0.176 % to 0.201 % (seed 13), more than a tenth of its margin. Each seed now draws the mismatch of si_bias as well, and in seed 13 the copy takes 4.74 uA into IBN where the cell under test takes 5.21 uA. Ideal sources set to the four currents of that seed gave eps_g of 0.2009 %, so the rise comes from the spread of the bias outputs. Every other figure of a row moved by less than a tenth of its margin, the most being eps_g at ss on the extracted netlist (-0.1560 % to -0.1467 %).
 
 The other benches and scripts that simulate si_memcell keep ideal bias sources.
 
@@ -387,20 +389,20 @@ Errors by corner, signed, in % (magnitudes are judged against the rows):
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---:|---:|---:|---:|---:|---:|
-| eps_s, step of J/2 (row eps_s, at most 0.25) | +0.0004 | +0.0125 | +0.0166 | +0.0249 | +0.0006 | +0.0016 |
-| eps_s, step of 0.75 J (no row) | | | +0.3967 | +0.9468 | | |
-| eps_s, step of J (no row) | | | -6.1833 | -6.3501 | | |
-| eps_g (row eps_g, at most 0.35) | -0.0109 | -0.1589 | -0.0091 | -0.1471 | -0.0099 | -0.1763 |
-| eps_q (row eps_q, at most 0.35) | -0.0363 | -0.0793 | -0.0454 | -0.0844 | +0.0615 | -0.0056 |
+| eps_s, step of J/2 (row eps_s, at most 0.25) | +0.0008 | +0.0126 | +0.0164 | +0.0250 | +0.0007 | +0.0006 |
+| eps_s, step of 0.75 J (no row) | | | +0.3856 | +0.9450 | | |
+| eps_s, step of J (no row) | | | -6.1819 | -6.3490 | | |
+| eps_g (row eps_g, at most 0.35) | -0.0109 | -0.1589 | -0.0092 | -0.1467 | -0.0099 | -0.1763 |
+| eps_q (row eps_q, at most 0.35) | -0.0362 | -0.0793 | -0.0454 | -0.0844 | +0.0616 | -0.0052 |
 
 Mismatch at tt over the fixed seeds 1 to 30, signed, in %:
 
 | Figure | Netlist | Worst | Seed of the worst | Mean | Sigma |
 |---|---|---:|---:|---:|---:|
-| eps_g | schematic | -0.0183 | 1 | -0.0117 | 0.0025 |
-| eps_g | extracted | -0.1857 | 24 | -0.1621 | 0.0112 |
-| eps_q | schematic | -0.0857 | 30 | -0.0449 | 0.0247 |
-| eps_q | extracted | -0.1198 | 4 | -0.0774 | 0.0239 |
+| eps_g | schematic | -0.0152 | 30 | -0.0114 | 0.0017 |
+| eps_g | extracted | -0.2009 | 13 | -0.1642 | 0.0125 |
+| eps_q | schematic | -0.0899 | 10 | -0.0439 | 0.0254 |
+| eps_q | extracted | -0.1238 | 8 | -0.0755 | 0.0231 |
 
 Thermal noise while sampling, with Delta = 2 I_ref = 3.86 uA:
 
@@ -414,9 +416,9 @@ Thermal noise while sampling, with Delta = 2 I_ref = 3.86 uA:
 | ff | extracted | 1.154e-23 | 91.9 | 6.379e-19 | 64.65 | 58.47 |
 <!-- memcell-table end -->
 
-The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. Until si_bias has a layout, the extracted columns of the errors pair the extracted si_memcell with the schematic of si_bias (see Bias). Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
+The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
 
-Every row holds on both netlists at every corner and in every seed, the closest being eps_g over the 30 seeds on the extracted netlist, 0.186 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves 0.4 % to 0.9 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 6.2 % to 6.4 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. The scale that `bin/ossizer scale` wrote into xschem/si_bpdsm.scale does so, because its largest step between samples is 5.16 I_ref, or 9.95 uA. dr_th misses its stretch limit of 75 dB by 9.7 dB to 10.5 dB. At I_ref = 5 uA it missed by about 2 dB (design review, M4), and the scale's I_ref of 1.93 uA lowers Delta^2 by 8.3 dB.
+Every row holds on both netlists at every corner and in every seed, the closest being eps_g over the 30 seeds on the extracted netlist, 0.201 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves 0.39 % to 0.95 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 6.2 % to 6.4 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. The scale that `bin/ossizer scale` wrote into xschem/si_bpdsm.scale does so, because its largest step between samples is 5.16 I_ref, or 9.95 uA. dr_th misses its stretch limit of 75 dB by 9.7 dB to 10.5 dB. At I_ref = 5 uA it missed by about 2 dB (design review, M4), and the scale's I_ref of 1.93 uA lowers Delta^2 by 8.3 dB.
 
 ### Hand checks
 
@@ -424,10 +426,10 @@ Every row holds on both netlists at every corner and in every seed, the closest 
 
 | Check | Figure | Hand | Ratio | Band | Hand calculation |
 |---|---:|---:|---:|---|---|
-| eps_s at ss, 8 ns window | -21.48 % | -27.95 % | 0.77 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.311 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
-| eps_s at ss, 60 ns window | +0.017 % | -0.049 % | -0.34 | 0.5 to 2.0 | the same at the bench's own window: fails, listed as ossizer:miss:eps_s_single_pole (design review, M1) |
-| eps_g at tt | -0.0113 % | -0.0112 % | 1.01 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.6 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 295 uS |
-| eps_q at tt | -0.0366 % | -0.0363 % | 1.01 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (47 uV at zero input), times g_m of its half |
+| eps_s at ss, 8 ns window | -21.43 % | -27.93 % | 0.77 | 0.5 to 1.3 | exp(-t/tau) of each half, tau = C/g_m from an operating point at ss, C = C_H (1.311 pF) plus the gate capacitance, 0.59 ns of the rising edge lost before the switch conducts |
+| eps_s at ss, 60 ns window | +0.016 % | -0.048 % | -0.34 | 0.5 to 2.0 | the same at the bench's own window: fails, listed as ossizer:miss:eps_s_single_pole (design review, M1) |
+| eps_g at tt | -0.0113 % | -0.0112 % | 1.00 | 0.8 to 1.25 | 2 g_o/g_in, g_o = 16.6 nS from operating points of a held cell whose output moves from its own sampling voltage to the copy's, g_in = 295 uS |
+| eps_q at tt | -0.0366 % | -0.0362 % | 1.01 | 0.8 to 1.25 | the simulated step of each held gate when the switch opens (47 uV at zero input), times g_m of its half |
 | white gate noise at tt | 3.86e-8 V^2 | 3.75e-8 V^2 | 1.03 | 1/1.4 to 1.4 | 2 n kT/C_H with n = 5.27 from each device's own drain noise |
 | dr_th at tt | 64.87 dB | 64.96 dB | -0.08 dB | within 1.46 dB | equation (9) with S_cell from each device's own noise and BW_n = g_m/(4 C_H) from the operating point |
 
@@ -437,11 +439,11 @@ The estimate of eps_q from the sizes alone, W L C_ox (V_GS - V_T)/2 of the switc
 
 Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. The figure of each was predicted from the operating point first, and then the fault was run once on a patched copy before its entry was added. The measured figures below come from a patched copy of the project, built as the fault's entry says and simulated with `signoff sim signoff/si_bpdsm.toml memcell --corner tt,ss,ff --samples 0`. The fault stage of `signoff run signoff/si_bpdsm.toml` gives the same figures. The first cell's figures are given after the table.
 
-memw_halved was run again on the testbenches that take their bias from si_bias (its schematic, until it is laid out). At ss the bias then gives about 6 % more current, and eps_s there fell from +2.582 % to +0.936 %, so the fault is still caught at tt and ss. regfb_open_eps_g was not run again, and its figures come from the testbenches with ideal bias sources.
+memw_halved was run again on the testbenches that take their bias from si_bias, extracted with si_memcell. At ss the bias then gives about 6 % more current, and eps_s there fell from +2.582 % to +0.927 %, so the fault is still caught at tt and ss. regfb_open_eps_g was not run again, and its figures come from the testbenches with ideal bias sources.
 
 | Fault | Patch | Prediction | Measured, extracted | Caught |
 |---|---|---|---|---|
-| memw_halved | memory pair at 3 um fingers instead of 6 um | eps_s about -0.6 % at ss (0.3 % to 1.0 %), from a single pole C/g_m with the stored current falling to about 13.8 uA | eps_s -0.417 %, +0.936 %, +0.041 % at tt, ss, ff | yes |
+| memw_halved | memory pair at 3 um fingers instead of 6 um | eps_s about -0.6 % at ss (0.3 % to 1.0 %), from a single pole C/g_m with the stored current falling to about 13.8 uA | eps_s -0.415 %, +0.927 %, +0.042 % at tt, ss, ff | yes |
 | regfb_open_eps_g | the regulator feedback of XREGP removed from the layout (the patch of regfb_open_lvs) | eps_g -0.8 % to -1.5 %: the open gate sits at 0 V, XREGP is fully on, and the fold cascode no longer regulates the memory drain | eps_g -1.986 %, -1.981 %, -2.040 % at tt, ss, ff | yes |
 
 With the memory pair at half width the sense devices, which keep their 6 um finger, see a quarter of each memory current instead of an eighth. The first cell then stored 15.0 uA instead of 20 uA at ss, and memw_halved was not caught (eps_s -0.050 %, -0.242 %, -0.006 % at tt, ss, ff on the extracted netlist), because the settling at ss is not a single pole (design review, M1). With five trim units the CMFB pulls the halved pair further down, and its trims draw much less than their IBN bias while sampling. While the cell holds, the trims return to that bias, so the held output steps by several microamperes of common mode at the start of every hold, where the clean cell steps by less than 0.5 uA. The fault is now caught at tt and ss. Which part of the larger error comes from that step and which from the lower current was not separated. The design was not weakened to catch it.
