@@ -310,17 +310,17 @@ At ss on the extracted netlist with C_H at 24 x 24 um, the reference and the tes
 
 #### Check with si_bias
 
-With the cells fed by si_bias (see Bias), the reference and the testbenches as built were run at ss on the extracted si_memcell and the schematic of si_bias with `tclsh doc/step_study.tcl run memcell ss OUT ref 0.1n 0.1n 1e-5` and `... final - - -` into a folder OUT, and tabled with `tclsh doc/step_study.tcl table memcell OUT ref final --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`. Every figure stays within its bound, so the steps are kept.
+With the cells fed by si_bias (see Bias), the reference and the testbenches as built were run at ss on the extracted netlists with `tclsh doc/step_study.tcl run memcell ss OUT ref 0.1n 0.1n 1e-5` and `... final - - -` into a folder OUT, and tabled with `tclsh doc/step_study.tcl table memcell OUT ref final --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`. Every figure stays within its bound, so the steps are kept.
 
 | Figure | Bound | 0.1n/0.1n, 1e-5 | final as built |
 |---|---:|---:|---:|
-| eps_s | 0.000756 (3 %) | 0.02521 | 0.02486 |
-| eps_s_075 | 0.0284 (3 %) | 0.94711 | 0.94684 |
-| eps_s_100 | 0.191 (3 %) | 6.35057 | 6.35014 |
-| eps_g | 0.00441 (3 %) | 0.14702 | 0.14712 |
-| eps_q | 0.00253 (3 %) | 0.08418 | 0.08437 |
-| time points | | 64982 | 30405 |
-| seconds | | 277.2 | 115.5 |
+| eps_s | 0.000771 (3 %) | 0.02571 | 0.02501 |
+| eps_s_075 | 0.0284 (3 %) | 0.94507 | 0.94501 |
+| eps_s_100 | 0.19 (3 %) | 6.34945 | 6.34903 |
+| eps_g | 0.00441 (3 %) | 0.14697 | 0.14672 |
+| eps_q | 0.00253 (3 %) | 0.08418 | 0.08442 |
+| time points | | 65029 | 30426 |
+| seconds | | 306.3 | 152.3 |
 | within every bound | | yes | yes |
 
 ### Clock
