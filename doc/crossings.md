@@ -20,24 +20,24 @@ The script builds the netlists and the layout, extracts si_memcell with signoff,
 
 Two runs go at a time, each ngspice on one thread through the `.spiceinit` in `build/crossings/spiceinit`. SIGNOFF_CORNER carries the crossing's name, so every crossing runs the settling testbench at J/2 alone and the transfer testbench. The ss reference also runs the steps of 0.75 J and J in its settling transient, as signoff does. The script then checks the saturation margins with `xschem/tb/memcell_op.tcl` at the three crossings that move VDD or temperature off the corners. The tt crossings share the tt operating point of doc/memcell.md, because the cell holds no resistor and C_H carries no DC current.
 
-You find the eps table in `build/crossings/table.md`, the margin tables in `build/crossings/margins.md`, and the decks and logs of each run in `build/crossings/NAME/`. When a run fails, the script still prints the table, names the crossing and exits 1. The whole script takes about 2.5 minutes on two cores.
+You find the eps table in `build/crossings/table.md`, the margin tables in `build/crossings/margins.md`, and the decks and logs of each run in `build/crossings/NAME/`. When a run fails, the script still prints the table, names the crossing and exits 1. The whole script takes about 7 minutes on two cores.
 
 ## Results
 
-The signed errors below come from one run of `doc/crossings.sh` on the extracted netlist, made with the cell and bench files of the commit that held the trims at the bias while the cell holds (doc/memcell.md, Common-mode rejection), with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). That run predates the bias from si_bias, so its cells took ideal 5 uA sources. The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it.
+The signed errors below come from one run of `doc/crossings.sh` at commit a769019, on the extracted si_memcell fed by the extracted si_bias, with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it. Note that an ngspice transient carries no device noise, so these errors hold no noise.
 
 | Crossing | Transistors | R and C | VDD (V) | Temperature (C) | eps_s (%) | eps_g (%) | eps_q (%) | Time (s) | Verdict |
 |---|---|---|---:|---:|---:|---:|---:|---:|---|
-| tt | tt | nom | 1.8 | 27 | 0.01056 | -0.16980 | -0.09245 | 59 | meets |
-| ss | ss | high | 1.62 | 125 | 0.03567 | -0.16587 | -0.09701 | 104 | meets |
-| ff | ff | low | 1.98 | -40 | 0.00125 | -0.18848 | -0.01940 | 57 | meets |
-| ss_cold | ss | high | 1.62 | -40 | -0.01620 | -0.15241 | -0.01118 | 41 | meets |
-| ff_hot_1v62 | ff | low | 1.62 | 125 | 0.02397 | -0.18887 | -0.10865 | 40 | meets |
-| tt_rc_high | tt | high | 1.8 | 27 | 0.01266 | -0.15479 | -0.08382 | 37 | meets |
-| tt_rc_low | tt | low | 1.8 | 27 | 0.00630 | -0.18727 | -0.10280 | 40 | meets |
-| ff_hot_1v98 | ff | low | 1.98 | 125 | 0.02002 | -0.20366 | -0.14033 | 44 | meets |
+| tt | tt | nom | 1.8 | 27 | 0.01256 | -0.15886 | -0.07931 | 79 | meets |
+| ss | ss | high | 1.62 | 125 | 0.02501 | -0.14672 | -0.08442 | 157 | meets |
+| ff | ff | low | 1.98 | -40 | 0.00060 | -0.17632 | -0.00521 | 93 | meets |
+| ss_cold | ss | high | 1.62 | -40 | -0.00630 | -0.15446 | -0.03180 | 100 | meets |
+| ff_hot_1v62 | ff | low | 1.62 | 125 | -0.00120 | -0.16442 | -0.08617 | 90 | meets |
+| tt_rc_high | tt | high | 1.8 | 27 | -0.00020 | -0.15058 | -0.07894 | 81 | meets |
+| tt_rc_low | tt | low | 1.8 | 27 | -0.00065 | -0.16904 | -0.07722 | 79 | meets |
+| ff_hot_1v98 | ff | low | 1.98 | 125 | 0.00025 | -0.17429 | -0.11206 | 69 | meets |
 
-Every crossing meets all three rows, and the cell works at each of them. The closest figure is eps_g at ff_hot_1v98, -0.204 % against 0.35 %. eps_q grows with temperature at ff, from -0.019 % at -40 C to -0.140 % at 125 C and 1.98 V, and eps_s stays below 0.036 % everywhere. The ss run also prints eps_s_075 = +0.864 % and eps_s_100 = -6.204 %, which no row judges.
+Every crossing meets all three rows, and the cell works at each of them. The closest figure is eps_g at ff, -0.176 % against 0.35 %. eps_q grows with temperature at ff, from -0.005 % at -40 C to -0.112 % at 125 C and 1.98 V, and eps_s stays below 0.026 % everywhere. The ss run also prints eps_s_075 = +0.945 % and eps_s_100 = -6.349 %, which no row judges. The tt, ss and ff rows equal the extracted figures of the bench memcell in doc/memcell.md.
 
 ## Saturation margins
 
