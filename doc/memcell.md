@@ -354,7 +354,7 @@ Both testbenches start from an operating point with EN already high. The start-u
 | ff | 5.120 | 5.209 | 5.116 | 5.206 |
 | tt, 30 seeds | 4.46 to 5.71 | 4.40 to 5.66 | 4.35 to 5.49 | 4.01 to 5.96 |
 
-The currents come from the measures bias_*_first of `signoff sim signoff/si_bpdsm.toml memcell --schematic` and of the same command without `--schematic`. At ss the bias gives about 6 % more than the 5 uA of the ideal sources that the testbenches used before, and the cell settles faster. eps_s at ss went from +0.0371 % to +0.0164 % on the netlist of the schematic and from -0.0203 % to +0.0250 % on the extracted one, eps_s_075 from +1.195 % to +0.386 % and from +1.261 % to +0.945 %, and eps_s_100 from -6.337 % to -6.182 % and from -6.535 % to -6.349 %. Ideal sources set to the currents of si_bias at ss gave every figure at ss within 0.0013 points of those with si_bias on both netlists, so the change comes from the current and not from the output resistance of si_bias.
+The currents come from the measures bias_*_first of `signoff sim signoff/si_bpdsm.toml memcell --schematic` and of the same command without `--schematic`, run with si_bias as of commit 3fe0e52, before its injector was widened to 0.7/1. With the injector at 0.7/1 the schematic gives 5.258 uA into IBN and 5.278 uA out of IBP at ss. At ss the bias gives about 6 % more than the 5 uA of the ideal sources that the testbenches used before, and the cell settles faster. eps_s at ss went from +0.0371 % to +0.0164 % on the netlist of the schematic and from -0.0203 % to +0.0250 % on the extracted one, eps_s_075 from +1.195 % to +0.386 % and from +1.261 % to +0.945 %, and eps_s_100 from -6.337 % to -6.182 % and from -6.535 % to -6.349 %. Ideal sources set to the currents of si_bias at ss gave every figure at ss within 0.0013 points of those with si_bias on both netlists, so the change comes from the current and not from the output resistance of si_bias.
 
 The worst eps_g of the 30 seeds on the extracted netlist rose from 0.176 % to 0.201 % (seed 13), more than a tenth of its margin. Each seed now draws the mismatch of si_bias as well, and in seed 13 the copy takes 4.74 uA into IBN where the cell under test takes 5.21 uA. Ideal sources set to the four currents of that seed gave eps_g of 0.2009 %, so the rise comes from the spread of the bias outputs. Every other figure of a row moved by less than a tenth of its margin, the most being eps_g at ss on the extracted netlist (-0.1560 % to -0.1467 %).
 
