@@ -24,7 +24,7 @@ You find the eps table in `build/crossings/table.md`, the margin tables in `buil
 
 ## Results
 
-The signed errors below come from one run of `doc/crossings.sh` at commit a769019, on the extracted si_memcell fed by the extracted si_bias, with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it. Note that an ngspice transient carries no device noise, so these errors hold no noise.
+The signed errors below come from one run of `doc/crossings.sh` on the extracted si_memcell fed by the extracted si_bias as of commit 3fe0e52, before its injector was widened to 0.7/1, with the 1 Tohm shunt that signoff's runs use (doc/memcell.md, Planted faults). The limits are 0.25 % for eps_s and 0.35 % for eps_g and eps_q, at fs = 8 MHz. The time is the wall-clock time of one run while another ran beside it. Note that an ngspice transient carries no device noise, so these errors hold no noise.
 
 | Crossing | Transistors | R and C | VDD (V) | Temperature (C) | eps_s (%) | eps_g (%) | eps_q (%) | Time (s) | Verdict |
 |---|---|---|---:|---:|---:|---:|---:|---:|---|

@@ -310,7 +310,7 @@ At ss on the extracted netlist with C_H at 24 x 24 um, the reference and the tes
 
 #### Check with si_bias
 
-With the cells fed by si_bias (see Bias), the reference and the testbenches as built were run at ss on the extracted netlists with `tclsh doc/step_study.tcl run memcell ss OUT ref 0.1n 0.1n 1e-5` and `... final - - -` into a folder OUT, and tabled with `tclsh doc/step_study.tcl table memcell OUT ref final --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`. Every figure stays within its bound, so the steps are kept.
+With the cells fed by si_bias (see Bias), the reference and the testbenches as built were run at ss on the extracted netlists, with si_bias as of commit 3fe0e52, with `tclsh doc/step_study.tcl run memcell ss OUT ref 0.1n 0.1n 1e-5` and `... final - - -` into a folder OUT, and tabled with `tclsh doc/step_study.tcl table memcell OUT ref final --figures eps_s,eps_s_075,eps_s_100,eps_g,eps_q`. Every figure stays within its bound, so the steps are kept.
 
 | Figure | Bound | 0.1n/0.1n, 1e-5 | final as built |
 |---|---:|---:|---:|
@@ -416,7 +416,7 @@ Thermal noise while sampling, with Delta = 2 I_ref = 3.86 uA:
 | ff | extracted | 1.154e-23 | 91.9 | 6.379e-19 | 64.65 | 58.47 |
 <!-- memcell-table end -->
 
-The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
+The tables come from `make memcell-doc`, which runs `signoff sim` for the benches memcell and noise on the netlist of the schematic (`--schematic`) and on the extracted netlist, at tt, ss and ff and over the fixed seeds 1 to 30 at tt, and writes them with `doc/memcell_tables.tcl`. `signoff run` gives the same extracted figures for the rows. The tables were made with si_bias as of commit 3fe0e52 (see Bias). Note that an ngspice transient carries no device noise, so the errors above hold no noise, and the noise figures come from .noise alone.
 
 Every row holds on both netlists at every corner and in every seed, the closest being eps_g over the 30 seeds on the extracted netlist, 0.201 % against 0.35 %. The cell holds a step of J/2 with a wide margin, but at ss a step of 0.75 J leaves 0.39 % to 0.95 % after the 60 ns window, and a step of J cuts the memory transistor of one half off, so about 6.2 % to 6.4 % is lost. The signal scale of the loop must therefore keep the steps of every cell near J/2 at this bias. The scale that `bin/ossizer scale` wrote into xschem/si_bpdsm.scale does so, because its largest step between samples is 5.16 I_ref, or 9.95 uA. dr_th misses its stretch limit of 75 dB by 9.7 dB to 10.5 dB. At I_ref = 5 uA it missed by about 2 dB (design review, M4), and the scale's I_ref of 1.93 uA lowers Delta^2 by 8.3 dB.
 
@@ -439,7 +439,7 @@ The estimate of eps_q from the sizes alone, W L C_ox (V_GS - V_T)/2 of the switc
 
 Two faults of `signoff/si_bpdsm.toml` are aimed at these rows. The figure of each was predicted from the operating point first, and then the fault was run once on a patched copy before its entry was added. The measured figures below come from a patched copy of the project, built as the fault's entry says and simulated with `signoff sim signoff/si_bpdsm.toml memcell --corner tt,ss,ff --samples 0`. The fault stage of `signoff run signoff/si_bpdsm.toml` gives the same figures. The first cell's figures are given after the table.
 
-memw_halved was run again on the testbenches that take their bias from si_bias, extracted with si_memcell. At ss the bias then gives about 6 % more current, and eps_s there fell from +2.582 % to +0.927 %, so the fault is still caught at tt and ss. regfb_open_eps_g was not run again, and its figures come from the testbenches with ideal bias sources.
+memw_halved was run again on the testbenches that take their bias from si_bias, extracted with si_memcell (si_bias as of commit 3fe0e52). At ss the bias then gives about 6 % more current, and eps_s there fell from +2.582 % to +0.927 %, so the fault is still caught at tt and ss. regfb_open_eps_g was not run again, and its figures come from the testbenches with ideal bias sources.
 
 | Fault | Patch | Prediction | Measured, extracted | Caught |
 |---|---|---|---|---|
