@@ -58,3 +58,20 @@ At ss_cold the pMOS thresholds are at their highest, so every pMOS V_SG grows. T
 At ff_hot_1v98 the pMOS V_SG falls with temperature, so the memory drain rises to 0.89 V and the fold cascode gate to 1.625 V while holding -J/2. The regulating stage is left 0.353 V of V_SD against 0.263 V of V_DSAT, which rises at 125 C. ff_hot_1v62 keeps at least 134 mV on every judged device.
 
 Neither shortfall moves the rows: eps_g and eps_q at ss_cold are the smallest of the table. The sink cascodes at ss_cold stand furthest from the rule. The cell is left unchanged, because every row holds, and the case is listed as finding M2 of doc/design_review.rst for the sizing issue, which regenerates every size and must keep the margin at the crossings too.
+
+## si_bias
+
+si_bias was run once at each crossing as an operating point of its extracted netlist (the present sizes, commit d60b4c4) into twenty loads like the cells' bias inputs, without mismatch, outside CI. The core starts at every crossing. The level of its outputs follows the resistor's corner, which the specification's corners pair with the temperature so that the two cancel:
+
+| Crossing | Level (uA) | Against 5 uA |
+|---|---:|---:|
+| tt | 5.019 | +0.4 % |
+| ss | 5.266 | +5.3 % |
+| ff | 5.181 | +3.6 % |
+| ss_cold | 3.621 | -27.6 % |
+| ff_hot_1v62 | 6.948 | +39.0 % |
+| tt_rc_high | 4.366 | -12.7 % |
+| tt_rc_low | 5.965 | +19.3 % |
+| ff_hot_1v98 | 7.276 | +45.5 % |
+
+Every crossing but the three corners misses the 10 % of the row bias_out, and at ff_hot_1v98 the cells would draw about 45 % more, which would take the modulator past the 1.5 mA of idd_active. The memory-cell crossings above were run with the bias that the first sizes of si_bias (commit 3fe0e52) give at each crossing, which spread in the same way. A beta multiplier follows the process spread of its resistor unless it is trimmed, and no trim is built (design review, B3; doc/bias.md, Crossings).
