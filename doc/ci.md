@@ -22,6 +22,8 @@ The time fell by 1047 s, 45 % of the 2304 s of the same machine and 43 % of the 
 
 The sizing of use case 2 added one step. A run of `.ci/run` on f78c8a2 in the same way took 1356 s. Of that, the acceptance of use case 2 (`tests/ossizer/size_acceptance.tcl`: the memory-cell testbenches at tt on both netlists, then a fresh `bin/ossizer size memcell` on one core) took 252 s, and `signoff run` 844 s. The acceptance runs alone, before signoff starts, so it adds its whole time to the critical path. Its ngspice runs could share the second core with the review decks, which was not done.
 
+si_bias added two costs, and CI no longer fits its 60 minutes on 2 cores. The bench bias runs the extracted si_bias at three corners (an EN step and a 10 us VDD ramp, 174 s at ss on one thread) and the EN step over 30 seeds. The memory-cell benches now simulate the extracted si_bias beside the extracted cells, so every run of memcell_settle and memcell_transfer carries 235 more transistors and their wiring. A transfer run at tt went from 49 s to 187 s and a settle run from 43 s to 143 s. In the run of `.ci/run` on a879457 on 2 cores (`taskset -c 0,1`, other simulations on the other cores), the project tests before signoff took about 21 minutes, of which the use case 2 acceptance took 473 s, and the bench memcell alone took about 27 minutes of signoff's spec. The whole run was not timed to its end before this note was written. The cost comes from the count of extracted transistors of si_bias, whose 118 pMOS and 93 nMOS units are each a device of their own. Fewer and wider units, or an extracted bias replaced in the transients by the currents of its own operating point, would bring the memory-cell runs back near their old cost. Neither is built.
+
 ## Cost of each testbench
 
 The tables below are written by `tclsh doc/ci_costs.tcl BUILD CI_OUTPUT` from the build folder and the output of the timed run of 20ac5cd. The first gives each testbench's cost on the extracted netlist at tt, from signoff's own runs, and how often CI runs it. The last sets the cost model against the measured wall time. The model places the jobs of the spec and of the faults on two cores in the order they started, and takes the other steps as printed, so its total follows from the cost of every run.
