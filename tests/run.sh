@@ -117,7 +117,6 @@ suite ossizer_loop tclsh tests/ossizer/loop.test
 suite ossizer_judge tclsh tests/ossizer/judge.test
 suite ossizer_cli tclsh tests/ossizer/cli.test
 suite ossizer_scale tclsh tests/ossizer/scale.test
-suite ossizer_size tclsh tests/ossizer/size.test
 step budget-check make budget-check
 step dft_numpy /usr/bin/python3 -m pytest -q -p no:cacheprovider tests/dft
 suite acceptance tclsh tests/ossizer/acceptance.tcl
@@ -137,6 +136,9 @@ suite step_study_table tclsh tests/benches/step_study_table.test
 suite compare_figures tclsh tests/benches/compare_figures.test
 suite ci_costs tclsh tests/benches/ci_costs.test
 step netlist make netlist
+# size.test prices the netlists of si_memcell and si_bias against the specification
+step spec make build/spec.json
+suite ossizer_size tclsh tests/ossizer/size.test
 suite steps tclsh tests/benches/steps.test
 step layout make layout
 step optable-check make optable-check
