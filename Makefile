@@ -6,12 +6,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 SIM_CORES ?= -j 2
 CONFIG := signoff/si_bpdsm.toml
-CELLS := si_memcell si_bias
-LAYOUT_CELLS := si_memcell si_bias
+CELLS := si_memcell si_bias si_resonator
+VARIANTS := si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2
+LAYOUT_CELLS := si_memcell si_bias si_resonator
+VARIANTS := si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2
 CORNERS := tt ss ff
 
 TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start
-NETLISTS := $(CELLS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(VARIANTS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
 
@@ -20,6 +22,7 @@ OSSIZER_SOURCES := bin/ossizer $(wildcard ossizer/*.tcl)
 PAPER_ERRORS := --eps_s 0.25% --eps_g 0.35% --eps_q 0.35% --eps_F 0.5% --eps_FB 0.5% --eps_gF 1% --eps_gFB 1%
 
 .PHONY: all netlist layout signoff optable optable-check memcell-doc guard-ring budget budget-doc budget-check \
+	variants variants-check \
 	sizing-doc scale size \
 	dft-cases acceptance bench-loop test clean
 .DELETE_ON_ERROR:
@@ -36,6 +39,30 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.params xschem/params.tcl xschem/xschemrc xschem/netlist.sh
 	xschem/netlist.sh $*
+
+# Cells with output copies, drawn by variants.tcl from si_memcell and its copy set
+VARIANT_SOURCES := xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.copies xschem/variants.tcl
+
+variants:
+	tclsh xschem/variants.tcl
+
+variants-check:
+	@rm -rf build/variants && mkdir -p build/variants
+	cp $(VARIANT_SOURCES) build/variants/
+	cd build/variants && tclsh variants.tcl > /dev/null
+	for variant in $(VARIANTS); do \
+		cmp build/variants/$$variant.sch xschem/$$variant.sch && cmp build/variants/$$variant.sym xschem/$$variant.sym \
+			|| { echo "variants-check: xschem/$$variant is stale, run make variants"; exit 1; }; \
+	done
+
+$(VARIANTS:%=build/xschem/%.spice): build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/si_memcell.params \
+		xschem/params.tcl xschem/xschemrc xschem/netlist.sh
+	xschem/netlist.sh $*
+
+build/xschem/si_resonator.spice: xschem/si_resonator.sch xschem/si_resonator.params $(VARIANTS:%=xschem/%.sch) \
+		$(VARIANTS:%=xschem/%.sym) xschem/si_memcell.sch xschem/si_memcell.params xschem/params.tcl xschem/xschemrc \
+		xschem/netlist.sh
+	xschem/netlist.sh si_resonator
 
 # Testbench netlists, which carry the schematics of their cells too
 build/xschem/tb/%.spice: xschem/tb/%.sch xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.params \

@@ -57,8 +57,8 @@ if [ $testbench -eq 0 ]; then
 else
     grep -qi '^\.end$' "$netlist" || fail "$netlist has no .end line"
 fi
-if grep -Eq '(memcell|bias)_size error' "$log"; then
-    grep -E '(memcell|bias)_size error' "$log" | sort -u >&2
+if grep -Eq '(memcell|bias|resonator)_size error' "$log"; then
+    grep -E '(memcell|bias|resonator)_size error' "$log" | sort -u >&2
     fail "size lookups failed, see $log"
 fi
 if grep -qi 'tcleval' "$netlist"; then

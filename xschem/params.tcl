@@ -13,6 +13,12 @@ namespace eval ::bias {
     variable text {}
     variable errors {}
 }
+namespace eval ::resonator {
+    variable file [file join [file dirname [file normalize [info script]]] si_resonator.params]
+    variable rows [dict create]
+    variable text {}
+    variable errors {}
+}
 
 # Let the sizing netlist a candidate from its own parameter file
 if {[info exists ::env(MEMCELL_PARAMS)] && $::env(MEMCELL_PARAMS) ne {}} {
@@ -20,6 +26,9 @@ if {[info exists ::env(MEMCELL_PARAMS)] && $::env(MEMCELL_PARAMS) ne {}} {
 }
 if {[info exists ::env(BIAS_PARAMS)] && $::env(BIAS_PARAMS) ne {}} {
     set ::bias::file [file normalize $::env(BIAS_PARAMS)]
+}
+if {[info exists ::env(RESONATOR_PARAMS)] && $::env(RESONATOR_PARAMS) ne {}} {
+    set ::resonator::file [file normalize $::env(RESONATOR_PARAMS)]
 }
 
 # Parse params text into a dict: role -> {w l nf m}
@@ -136,4 +145,9 @@ proc memcell_size {role field} {
 # Sizes of si_bias, as in W="tcleval([bias_size corediode W])"
 proc bias_size {role field} {
     return [::params::lookup bias bias_size $role $field]
+}
+
+# Sizes of si_resonator, as in W="tcleval([resonator_size steer W])"
+proc resonator_size {role field} {
+    return [::params::lookup resonator resonator_size $role $field]
 }
