@@ -12,7 +12,7 @@ LAYOUT_CELLS := si_memcell si_bias si_resonator
 VARIANTS := si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2
 CORNERS := tt ss ff
 
-TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start
+TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start resonator_cm
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(VARIANTS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
@@ -69,6 +69,9 @@ build/xschem/tb/%.spice: xschem/tb/%.sch xschem/si_memcell.sch xschem/si_memcell
 		xschem/si_bias.sch xschem/si_bias.sym xschem/si_bias.params \
 		xschem/params.tcl xschem/xschemrc xschem/netlist.sh
 	xschem/netlist.sh tb/$*
+
+build/xschem/tb/resonator_cm.spice: xschem/tb/resonator_cm.sch xschem/si_resonator.sym build/xschem/si_resonator.spice
+	xschem/netlist.sh tb/resonator_cm
 
 # The bias testbench names si_bias in a netlist line, which signoff fills, and sizes its loads from si_memcell.params
 build/xschem/tb/bias_start.spice: xschem/tb/bias_start.sch xschem/si_memcell.params xschem/params.tcl xschem/xschemrc \

@@ -1,0 +1,62 @@
+# si_resonator bench figures
+
+namespace eval ::resonator_figures {
+    variable cells {a1a a1b b1a b1b}
+    variable model sky130_fd_pr__pfet_01v8
+}
+
+# Memory-transistor current vectors of the four cells on the schematic netlist
+proc ::resonator_figures::memory_vectors {text instance} {
+    variable cells
+    variable model
+    if {![regexp -nocase -line {^\.subckt\s+si_resonator\s} $text]} {
+        error "no .subckt si_resonator in the netlist"
+    }
+    set vectors [dict create]
+    foreach cell $cells {
+        if {![regexp -nocase -line "^x$cell\\s.*\\s(si_memcell\\w*)\\s*$" $text -> subckt]} {
+            error "no cell x$cell in si_resonator"
+        }
+        foreach half {p n} {
+            if {![regexp -nocase -line "^xmem$half\\s.*\\s$model\\s" $text]} {
+                error "no memory transistor XMEM[string toupper $half] of $model in the netlist"
+            }
+            dict set vectors $cell $half "@m.$instance.x$cell.xmem$half.m$model\[id\]"
+        }
+    }
+    return $vectors
+}
+
+# Measures at the end of phi2 of every cycle from the step on, named NAME_K
+proc ::resonator_figures::sample_lines {probes fs gap step cycles} {
+    set lines {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set time [format %.6e [expr {($step + $k + 1) / double($fs) - $gap}]]
+        dict for {name vector} $probes {
+            lappend lines ".meas tran ${name}_$k find $vector at=$time"
+        }
+    }
+    join $lines \n
+}
+
+# Per-cycle series: each cell's CMFB output and held common-mode memory current
+proc ::resonator_figures::quantities {measured cycles} {
+    variable cells
+    set series [dict create]
+    foreach cell $cells {
+        set cmfb {}
+        set memory {}
+        for {set k 0} {$k < $cycles} {incr k} {
+            foreach name [list cmfb_${cell}_$k memp_${cell}_$k memn_${cell}_$k] {
+                if {![dict exists $measured $name]} {
+                    error "no sample $name"
+                }
+            }
+            lappend cmfb [dict get $measured cmfb_${cell}_$k]
+            lappend memory [expr {0.5 * ([dict get $measured memp_${cell}_$k] + [dict get $measured memn_${cell}_$k])}]
+        }
+        dict set series cmfb_$cell $cmfb
+        dict set series memory_$cell $memory
+    }
+    return $series
+}
