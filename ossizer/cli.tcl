@@ -113,6 +113,8 @@ namespace eval ::ossizer::cli {
                 {spec path "" - "specification, JSON or TOML" build/spec.json}
                 {scale path "" - "signal scale written by ossizer scale" xschem/si_bpdsm.scale}
                 {fixed path "" - "sizes that the sizing keeps" xschem/si_memcell.fixed}
+                {copies path "" - "copy set of the variants with output copies" xschem/si_memcell.copies}
+                {resonator path "" - "sizes of si_resonator, whose dump the price counts" xschem/si_resonator.params}
                 {out path "" - "parameter file written" xschem/si_memcell.params}
                 {work path "" - "folder of the ngspice runs, emptied first" build/size}
                 {bias path "" - "netlist of si_bias, whose operating point prices the bias" build/xschem/si_bias.spice}
@@ -980,6 +982,7 @@ proc ::ossizer::cli::size {args} {
         error "size knows the cell memcell, not '[dict get $options cell]'"
     }
     foreach {name default} {spec build/spec.json scale xschem/si_bpdsm.scale fixed xschem/si_memcell.fixed
+            copies xschem/si_memcell.copies resonator xschem/si_resonator.params
             out xschem/si_memcell.params work build/size bias build/xschem/si_bias.spice} {
         if {![dict exists $options $name]} {
             dict set options $name [file join $::ossizer::root $default]
@@ -987,6 +990,15 @@ proc ::ossizer::cli::size {args} {
     }
     set extracted [expr {[dict exists $options extracted] ? [dict get $options extracted] : ""}]
     set report [::ossizer::size::memcell [dict get $options spec] [dict get $options scale] \
-        [dict get $options fixed] [dict get $options out] [dict get $options work] [dict get $options bias] $extracted]
-    ::ossizer::size::report $report [dict get $options out]
+        [dict get $options fixed] [dict get $options copies] [dict get $options resonator] \
+        [dict get $options out] [dict get $options work] [dict get $options bias] $extracted]
+    set text [::ossizer::size::report $report [dict get $options out]]
+
+    # Print the sizing of a refused modulator too, then refuse it
+    if {[dict get $report refusal] ne {}} {
+        puts $text
+        flush stdout
+        error [dict get $report refusal]
+    }
+    return $text
 }

@@ -32,6 +32,24 @@ namespace eval ::ossizer::size {
         "si_clkgen and si_wake" 22
     }
 
+    # Copy weights of the scaled loop, and the cell whose held peak each copy carries
+    variable weights {
+        forward   {expression {1.0 / $a1} cell A1a}
+        feedback  {expression {2.0 * $a1} cell B1a}
+        ares      {expression {$k2 / 2.0} cell B1a}
+        forward2  {expression {1.0} cell A2a}
+        feedback2 {expression {2.0} cell B2a}
+        tap       {expression {1.0} cell B2a}
+    }
+
+    # Rules of the copies; doc/sizing.md gives the reason for each value
+    variable copy_rules {
+        headroom     3e-6
+        length       0.5
+        diode_units  2
+        resonators   2
+    }
+
     # Outputs of si_bias: the eight cells, then si_dac and si_quantizer
     variable outputs {ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibn7 ibn8 ibnd ibnq ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibp7 ibp8 ibpd ibpq}
 }
@@ -106,6 +124,140 @@ proc ::ossizer::size::read_fixed {path} {
         }
     }
     return $rows
+}
+
+# Read the copy set: variant, copy, weight, kind and the two ports
+proc ::ossizer::size::read_copies {path} {
+    variable weights
+    set copies {}
+    set names {}
+    set lineno 0
+    foreach line [split [slurp $path] \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 6} {
+            error "$path:$lineno: expected 'variant copy weight kind port_p port_n', found: $line"
+        }
+        lassign $fields variant copy weight kind port_p port_n
+        if {![regexp {^si_memcell_([a-z0-9]+)$} $variant -> short]} {
+            error "$path:$lineno: a variant is named si_memcell_NAME, not $variant"
+        }
+        if {![regexp {^[a-z][a-z0-9]*$} $copy] || $copy in $names} {
+            error "$path:$lineno: bad or repeated copy name $copy"
+        }
+        if {![dict exists $weights $weight]} {
+            error "$path:$lineno: unknown weight $weight, which must be one of [join [dict keys $weights] {, }]"
+        }
+        if {$kind ni {fixed damped}} {
+            error "$path:$lineno: kind $kind is neither fixed nor damped"
+        }
+        lappend names $copy
+        lappend copies [dict create variant $variant short $short copy $copy weight $weight kind $kind ports [list $port_p $port_n]]
+    }
+    if {[llength $copies] == 0} {
+        error "$path holds no copies"
+    }
+    return $copies
+}
+
+# Variants in the order of the copy set, each with its copies
+proc ::ossizer::size::variants {copies} {
+    set variants [dict create]
+    foreach entry $copies {
+        dict lappend variants [dict get $entry variant] $entry
+    }
+    return $variants
+}
+
+# Weight of a named copy, and the held peak of the cell that carries it
+proc ::ossizer::size::weight {scale name} {
+    variable weights
+    set a1 [dict get $scale a1]
+    set k2 [dict get $scale k2]
+    set value [expr [dict get $weights $name expression]]
+    set cell [dict get $weights $name cell]
+    if {![dict exists $scale peak_$cell]} {
+        error "the signal scale holds no peak_$cell, which the $name copy needs"
+    }
+    list $value [expr {[dict get $scale peak_$cell] * [dict get $scale iref]}]
+}
+
+# Rows of every copy in the cell's own densities, and the source units of each copy
+#
+# The fold, the source cascode and the sink cascode keep the fingers per
+# unit of the cell's own fold, source cascode and sink cascode. A fixed copy
+# sinks the units that the cell stores at zero signal, sink and trim less
+# source, for every weight.
+proc ::ossizer::size::copy_rows {rows copies scale} {
+    variable rules
+    variable copy_rules
+    set unit [dict get $rules unit]
+    set memory [dict get $rows memory]
+    set fingers [dict get $memory nf]
+    set sources [dict get $rows source m]
+    set stored [expr {[dict get $rows sink m] + [dict get $rows trim m] - $sources}]
+    set length [dict get $copy_rules length]
+    set diode [dict get $copy_rules diode_units]
+    set result [dict create]
+    set sourced [dict create]
+    foreach entry $copies {
+        dict with entry {}
+        lassign [weight $scale $weight] value peak
+        set nf [expr {max(1, round($fingers * $value))}]
+        set w [expr {round($value * [dict get $memory w] * $fingers / $nf * 1000.0) / 1000.0}]
+        set units [expr {int(ceil(($value * $peak + [dict get $copy_rules headroom]) / $unit - 1e-9))}]
+        set fold [expr {max(1, round([dict get $rows fold nf] * $units / double($sources)))}]
+        set sourcecas [expr {max(1, round([dict get $rows sourcecas nf] * $units / double($sources)))}]
+        set sinkcas_density [expr {[dict get $rows sinkcas nf] / double([dict get $rows sink m] + [dict get $rows trim m])}]
+        set unit_n [dict get $rows sink]
+        set unit_p [dict get $rows source]
+        dict set result ${copy}_copy [dict create w $w l $length nf $nf m 1]
+        dict set result ${copy}_fold [dict create w [dict get $rows fold w] l [dict get $rows fold l] nf $fold m 1]
+        dict set result ${copy}_source [dict create w [dict get $unit_p w] l [dict get $unit_p l] nf 1 m $units]
+        dict set result ${copy}_sourcecas [dict create w [dict get $rows sourcecas w] l [dict get $rows sourcecas l] nf $sourcecas m 1]
+        if {$kind eq "fixed"} {
+            set sink [expr {round($units + $stored * $value)}]
+            set mean 0
+        } else {
+            set sink $units
+            set mean [expr {round($value * $fingers * $diode / (2.0 * [dict get $rows sense nf]))}]
+        }
+        dict set result ${copy}_sink [dict create w [dict get $unit_n w] l [dict get $unit_n l] nf 1 m $sink]
+        dict set result ${copy}_sinkcas [dict create w [dict get $rows sinkcas w] l [dict get $rows sinkcas l] \
+            nf [expr {max(1, round(($sink + $mean) * $sinkcas_density))}] m 1]
+        if {$kind eq "damped"} {
+            dict set result ${copy}_sense [dict get $rows sense]
+            dict set result ${copy}_mean [dict create w [dict get $unit_n w] l [dict get $unit_n l] nf 1 m $mean]
+            dict set result ${copy}_meancas [dict create w [dict get $rows sinkcas w] l [dict get $rows sinkcas l] nf 1 m 1]
+            dict set result ${copy}_meandiode [dict create w [dict get $unit_n w] l [dict get $unit_n l] nf 1 m $diode]
+        }
+        dict set sourced $copy $units
+    }
+    list $result $sourced
+}
+
+# Roles of the copy rows and variant holds, in the order of the parameter file
+proc ::ossizer::size::copy_order {copies} {
+    set roles {}
+    foreach entry $copies {
+        set copy [dict get $entry copy]
+        foreach role {copy fold source sourcecas sink sinkcas} {
+            lappend roles ${copy}_$role
+        }
+        if {[dict get $entry kind] eq "damped"} {
+            foreach role {sense mean meancas meandiode} {
+                lappend roles ${copy}_$role
+            }
+        }
+    }
+    foreach variant [dict keys [variants $copies]] {
+        lappend roles [string range $variant [string length si_memcell_] end]_hold
+    }
+    return $roles
 }
 
 # The corners, limits and timing of the specification
@@ -207,8 +359,8 @@ proc ::ossizer::size::value {values key} {
     dict get $values $key
 }
 
-# Rows of the parameter file as text
-proc ::ossizer::size::params_text {rows header} {
+# Rows of the parameter file as text, the copy rows after the cell's own
+proc ::ossizer::size::params_text {rows header {extra {}}} {
     variable order
     set lines $header
     lappend lines "#" "# role        w      l      nf   m"
@@ -217,19 +369,76 @@ proc ::ossizer::size::params_text {rows header} {
         lappend lines [format "%-13s %-6s %-6s %-4s %s" $role \
             [::memcell::number [dict get $row w]] [::memcell::number [dict get $row l]] [dict get $row nf] [dict get $row m]]
     }
+    foreach role $extra {
+        set row [dict get $rows $role]
+        lappend lines [format "%-19s %-6s %-4s %-4s %s" $role \
+            [::memcell::number [dict get $row w]] [::memcell::number [dict get $row l]] [dict get $row nf] [dict get $row m]]
+    }
     return "[join $lines \n]\n"
 }
 
-# Netlist a candidate of si_memcell into its own folder
-proc ::ossizer::size::netlist {folder rows} {
+# Netlist a candidate of si_memcell, or of a variant with the copy rows, into its own folder
+proc ::ossizer::size::netlist {folder rows {cell si_memcell} {extra {}}} {
     file mkdir $folder
     set params [file join $folder si_memcell.params]
-    spit $params [params_text $rows {"# candidate of ossizer size memcell"}]
+    spit $params [params_text $rows {"# candidate of ossizer size memcell"} $extra]
     set script [file join $::ossizer::root xschem netlist.sh]
-    if {[catch {exec env MEMCELL_PARAMS=$params NETLIST_DIR=$folder $script si_memcell 2>@1} log]} {
-        error "xschem could not netlist the candidate in $folder: [lindex [split $log \n] end]"
+    if {[catch {exec env MEMCELL_PARAMS=$params NETLIST_DIR=$folder $script $cell 2>@1} log]} {
+        error "xschem could not netlist the candidate $cell in $folder: [lindex [split $log \n] end]"
     }
-    return [file join $folder si_memcell.spice]
+    return [file join $folder $cell.spice]
+}
+
+# A variant's netlist, its copy outputs in port order with their halves, and its gate devices
+proc ::ossizer::size::variant_cell {netlist cell entries} {
+    set text [regsub -all {\n\+} [slurp $netlist] { }]
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "no $cell subcircuit in $netlist"
+    }
+    set halves [dict create]
+    foreach entry $entries {
+        lassign [dict get $entry ports] port_p port_n
+        dict set halves [string tolower $port_p] p
+        dict set halves [string tolower $port_n] n
+    }
+    set base {vdd vss inp inn phi phib ibn ibp rst}
+    set ports [lmap port $ports {string tolower $port}]
+    if {[lrange $ports 0 8] ne $base} {
+        error "$cell in $netlist does not begin with the ports of si_memcell"
+    }
+    set outputs {}
+    foreach port [lrange $ports 9 end] {
+        if {![dict exists $halves $port]} {
+            error "$cell in $netlist has a port [string toupper $port] that no copy names"
+        }
+        lappend outputs $port [dict get $halves $port]
+    }
+    if {[llength $outputs] != 2 * [dict size $halves]} {
+        error "$cell in $netlist lacks a copy port"
+    }
+    dict create netlist $netlist cell $cell outputs $outputs devices [gate_devices $netlist]
+}
+
+# Copy and sense devices of a variant on each memory gate, other than the cell's own
+proc ::ossizer::size::gate_devices {netlist} {
+    set found [dict create p {} n {}]
+    set text [regsub -all {\n\+} [slurp $netlist] { }]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*(x\w+)\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8)\s} $line -> name gate model]} {
+            continue
+        }
+        set name [string tolower $name]
+        set gate [string tolower $gate]
+        if {$gate in {gatep gaten} && $name ni {xmemp xmemn xsenp xsenn}} {
+            dict lappend found [string index $gate end] [list $name [string tolower $model]]
+        }
+    }
+    foreach side {p n} {
+        if {[llength [dict get $found $side]] == 0} {
+            error "no copy device on gate$side in $netlist"
+        }
+    }
+    return $found
 }
 
 # Operating points of the bench of doc/memcell.md at one corner: stored currents, margins, supply
@@ -388,7 +597,10 @@ proc ::ossizer::size::probe {models instance device quantity} {
 # XS samples +u on INP and -u on INN, XC samples the opposite. XH and XY hold
 # XS's gates; XH's outputs sit at XS's folded nodes (clamp) and XY's at XC's
 # (copy), so the change of their output currents is the transfer error.
-proc ::ossizer::size::points_deck {netlist corner step caps} {
+#
+# With a variant, XS is the variant and each copy output sits at the voltage
+# of XS's own input on its half, where the next cell's input would hold it.
+proc ::ossizer::size::points_deck {netlist corner step caps {variant {}}} {
     set models [models $netlist]
     set vdd [dict get $corner vdd]
     set lines [list "* si_memcell sizing, [dict get $corner name]" [header $corner] ".include $netlist"]
@@ -396,7 +608,18 @@ proc ::ossizer::size::points_deck {netlist corner step caps} {
     foreach cell {s c h y} {
         lappend lines "ibn$cell vdd ibn$cell 5u" "ibp$cell ibp$cell 0 5u"
     }
-    lappend lines "xs vdd 0 sp sn on 0 ibns ibps rst si_memcell" "isp 0 sp 0" "isn sn 0 0"
+    if {$variant eq {}} {
+        lappend lines "xs vdd 0 sp sn on 0 ibns ibps rst si_memcell" "isp 0 sp 0" "isn sn 0 0"
+    } else {
+        set outputs {}
+        foreach {port side} [dict get $variant outputs] {
+            set node out_[string tolower $port]
+            lappend lines "e$node $node 0 s$side 0 1"
+            lappend outputs $node
+        }
+        lappend lines ".include [dict get $variant netlist]" \
+            "xs vdd 0 sp sn on 0 ibns ibps rst [join $outputs] [dict get $variant cell]" "isp 0 sp 0" "isn sn 0 0"
+    }
     lappend lines "xc vdd 0 cp cn on 0 ibnc ibpc rst si_memcell" "icp cp 0 0" "icn 0 cn 0"
     foreach {cell node} {h s y c} {
         lappend lines "x$cell vdd 0 ${cell}p ${cell}n 0 on ibn$cell ibp$cell rst si_memcell"
@@ -432,6 +655,15 @@ proc ::ossizer::size::points_deck {netlist corner step caps} {
             }
         }
         lappend lines "let supply_$state = -i(vdd)" "print supply_$state"
+        if {$variant ne {}} {
+            foreach side {p n} {
+                set sum [lmap device [dict get $variant devices $side] {
+                    lassign $device name model
+                    string cat "@m.xs.$name.m$model\[cgg\]"
+                }]
+                lappend lines "let copy_${side}_$state = [join $sum { + }]" "print copy_${side}_$state"
+            }
+        }
     }
     foreach side $caps {
         lappend lines "let cap_$side = @c.xcap$side.c1\[capacitance\]" "print cap_$side"
@@ -440,9 +672,9 @@ proc ::ossizer::size::points_deck {netlist corner step caps} {
     join $lines \n
 }
 
-proc ::ossizer::size::points {folder name netlist corner step {caps {}}} {
+proc ::ossizer::size::points {folder name netlist corner step {caps {}} {variant {}}} {
     file mkdir $folder
-    set values [ngspice $folder $name [points_deck $netlist $corner $step $caps]]
+    set values [ngspice $folder $name [points_deck $netlist $corner $step $caps $variant]]
     set log [slurp [file join $folder $name.log]]
     if {![regexp {toxe\s+(\S+)} $log -> toxe] || ![regexp {epsrox\s+(\S+)} $log -> epsrox]
         || ![string is double -strict $toxe] || ![string is double -strict $epsrox]} {
@@ -454,9 +686,15 @@ proc ::ossizer::size::points {folder name netlist corner step {caps {}}} {
     return $values
 }
 
-# Capacitance on a memory gate
+# Capacitance on a memory gate, with a variant's copy and sense devices
 proc ::ossizer::size::gate {values side state} {
-    expr {[value $values ch_${side}_$state] + [value $values cgg_${side}_$state] + [value $values sense_${side}_$state]}
+    expr {[value $values ch_${side}_$state] + [others $values $side $state]}
+}
+
+# Capacitance on a memory gate other than C_H
+proc ::ossizer::size::others {values side state} {
+    set copies [expr {[dict exists $values copy_${side}_$state] ? [dict get $values copy_${side}_$state] : 0.0}]
+    expr {[value $values cgg_${side}_$state] + [value $values sense_${side}_$state] + $copies}
 }
 
 # Differential held-current error of both halves, relative to the ideal change
@@ -544,7 +782,7 @@ proc ::ossizer::size::choose_hold {values window edge target} {
     foreach state {plus minus} {
         foreach side {p n} {
             set dead [expr {$edge * min(1.0, ([value $values vs_${side}_zero] + [value $values vth_sw_${side}_zero]) / $vdd)}]
-            set other [expr {[value $values cgg_${side}_$state] + [value $values sense_${side}_$state]}]
+            set other [others $values $side $state]
             set room [expr {[value $values gm_${side}_$state] * ($window - $dead) / log(0.5 / $target) - $other}]
             set least [expr {min($least, $room)}]
         }
@@ -728,31 +966,49 @@ proc ::ossizer::size::price_point {folder netlist corner bias} {
 
 # Supply current of the modulator at one corner
 #
-# A copy of weight w is a further output branch of the memory transistor with
-# its own sink, so it draws w times the stored current from VDD on each half.
-# si_bias's own supply holds the ten IBN outputs, so a cell counts only its
-# own I(VDD).
-proc ::ossizer::size::price {cells bias scale} {
+# A copy on each half draws its weight times the stored current through its
+# pMOS copy and its source units from VDD, each unit a mirror of the cell's
+# IBP diode. A damped copy adds a sense branch on each half, and each
+# resonator's dump draws its sink units of the IBN diode. si_bias's own
+# supply holds the ten IBN outputs, so a cell counts only its own I(VDD).
+proc ::ossizer::size::price {cells bias load} {
     variable blocks
-    set a1 [dict get $scale a1]
-    set k2 [dict get $scale k2]
-    set copies [dict create \
-        "forward A1 to B1" [expr {1.0 / $a1}] "feedback 2 a1 into A1" [expr {2.0 * $a1}] \
-        "A_RES into A2" [expr {$k2 / 2.0}] "forward A2 to B2" 1.0 "feedback 2 into A2" 2.0 "quantizer tap" 1.0]
+    foreach key {copies dump resonators diode_p diode_n sense_share} {
+        if {![dict exists $load $key]} {
+            error "the price has no $key"
+        }
+    }
 
-    # Eight cells and their mean stored current
+    # Eight cells, their mean stored current and the mean bias
     set sum 0.0
     set stored 0.0
+    set ibp 0.0
+    set ibn 0.0
     foreach cell {1 2 3 4 5 6 7 8} {
         set sum [expr {$sum + [dict get $cells idd_$cell]}]
         set stored [expr {$stored + [dict get $cells stored_$cell] / 8.0}]
+        set ibp [expr {$ibp + [dict get $bias ibp$cell] / 8.0}]
+        set ibn [expr {$ibn + [dict get $bias ibn$cell] / 8.0}]
     }
+    set unit_p [expr {$ibp / [dict get $load diode_p]}]
+    set unit_n [expr {$ibn / [dict get $load diode_n]}]
     set rows [list [list "si_memcell" 8 $sum]]
-    set weight 0.0
-    foreach {name w} $copies {
-        set weight [expr {$weight + $w}]
+
+    # Copies on both halves, and the sense branches of the damped ones
+    set damped 0
+    foreach entry [dict get $load copies] {
+        dict with entry {}
+        lappend rows [list [format "copy %s, %.4g x stored + %d units" $copy $value $units] 1 \
+            [expr {2.0 * ($value * $stored + $units * $unit_p)}]]
+        if {$kind eq "damped"} {
+            incr damped
+        }
     }
-    lappend rows [list "copies ([join [lmap {name w} $copies {format "%s %.2f" $name $w}] {, }])" 1 [expr {2.0 * $weight * $stored}]]
+    lappend rows [list "sense branches of the damped copies" $damped \
+        [expr {$damped * 2.0 * $stored * [dict get $load sense_share]}]]
+    set resonators [dict get $load resonators]
+    lappend rows [list "dump of a resonator, [dict get $load dump] units" $resonators \
+        [expr {$resonators * [dict get $load dump] * $unit_n}]]
     lappend rows [list "si_bias, with the ten IBN outputs" 1 [dict get $bias supply]]
     foreach {name entry} $blocks {
         lappend rows [list "$name (plan's estimate)" 1 [expr {$entry * 1e-6}]]
@@ -786,7 +1042,7 @@ proc ::ossizer::size::worst_supply {prices} {
 proc ::ossizer::size::check_supply {worst limit out} {
     lassign $worst corner total
     if {$total > $limit} {
-        error [format "the sizing draws %.3f mA at %s, over the limit of %.3f mA; %s is left as it was" \
+        error [format "the sizing draws %.3f mA at %s, over the limit of %.3f mA, so it is refused; %s holds its sizes" \
             [expr {$total * 1e3}] $corner [expr {$limit * 1e3}] $out]
     }
 }
@@ -804,7 +1060,7 @@ proc ::ossizer::size::variant {netlist folder pattern replacement} {
 }
 
 # Size si_memcell, predict its errors and price the modulator's current
-proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work bias_netlist {extracted {}}} {
+proc ::ossizer::size::memcell {spec_path scale_path fixed_path copies_path resonator_path out work bias_netlist {extracted {}}} {
     variable rules
     foreach tool {ngspice xschem} {
         if {[auto_execok $tool] eq {}} {
@@ -817,6 +1073,11 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work bias_net
     set spec [read_spec $spec_path]
     set scale [read_scale $scale_path]
     set fixed [read_fixed $fixed_path]
+    set copies [read_copies $copies_path]
+    foreach entry $copies {
+        weight $scale [dict get $entry weight]
+    }
+    set dump [read_dump $resonator_path]
     set wiring [expr {$extracted eq {} ? {} : [wiring $extracted]}]
     bias_ports $bias_netlist
     if {[file exists $out] && ![file writable $out] || ![file writable [file dirname [file normalize $out]]]} {
@@ -875,12 +1136,43 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work bias_net
     say [format "switch %s um: r_on C is %.2f tau at ss" $switch $pole]
     set rows [assemble $fixed $fingers $sinks $sources $switch $side]
 
-    # The sized cell at every corner
+    # Copy rows, and each variant's C_H with its copy and sense gates at ss
+    lassign [copy_rows $rows $copies $scale] copied sourced
+    set rows [dict merge $rows $copied]
+    set extra [copy_order $copies]
+    set groups [variants $copies]
+    dict for {variant entries} $groups {
+        dict set rows [short $variant]_hold [dict create w $side l $side nf 1 m 1]
+    }
+    set variant_holds [dict create]
+    dict for {variant entries} $groups {
+        set folder [file join $work [short $variant]]
+        set plain [netlist $folder $rows si_memcell $extra]
+        set cell [variant_cell [netlist $folder $rows $variant $extra] $variant $entries]
+        set values [points $folder points_ss $plain [dict get $corners ss] $step \
+            [range [dict get $rules side_least] [dict get $rules side_most]] $cell]
+        lassign [choose_hold $values $window [dict get $rules edge] [dict get $targets eps_s]] variant_side variant_room
+        dict set rows [short $variant]_hold [dict create w $variant_side l $variant_side nf 1 m 1]
+        dict set variant_holds $variant [dict create side $variant_side room $variant_room \
+            copies [expr {[value $values copy_p_zero] + 0.0}]]
+        say [format "%s: copies and senses add %.3f pF on a gate at ss, C_H %d x %d um with room for %.3f pF" \
+            $variant [expr {[value $values copy_p_zero] * 1e12}] $variant_side $variant_side [expr {$variant_room * 1e12}]]
+    }
+
+    # The sized cell and its variants at every corner
     set final [file join $work final]
-    set netlist [netlist $final $rows]
+    set netlist [netlist $final $rows si_memcell $extra]
     set points [dict create]
     foreach corner {tt ss ff} {
         dict set points $corner [points $final points_$corner $netlist [dict get $corners $corner] $step]
+    }
+    set variant_points [dict create]
+    dict for {variant entries} $groups {
+        set folder [file join $final [short $variant]]
+        set cell [variant_cell [netlist $folder $rows $variant $extra] $variant $entries]
+        foreach corner {tt ss ff} {
+            dict set variant_points $variant $corner [points $folder points_$corner $netlist [dict get $corners $corner] $step {} $cell]
+        }
     }
 
     # Thermal noise at every corner, from the devices' operating points
@@ -901,6 +1193,27 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work bias_net
             dr_th [dict get [::ossizer::noise::eq9 $cell $fs $bw $iref] dr_th] \
             dr_input [::ossizer::noise::modulator_dr $iref [dict get $input power]] \
             bench_dr_th [dict get [::ossizer::noise::eq9 [dict get $data bench] $fs $bw $iref] dr_th]]
+
+        # Each variant: the plain cell's devices on its own C_H and copy gates
+        set op [::noise_op::read_op [slurp [dict get $data log]]]
+        set variances [dict create]
+        foreach name $::ossizer::loop::cells {
+            dict set variances $name [dict get $cell cell]
+        }
+        dict for {variant entries} $groups {
+            set sizes [dict create hold [dict get $rows [short $variant]_hold]]
+            set c_h [::noise_op::hold_capacitance $::env(PDK_ROOT) [dict get $corners $corner cap] $sizes]
+            set copies_c [value [dict get $variant_points $variant $corner] copy_p_zero]
+            set devices [::noise_op::devices $op [expr {$c_h + $copies_c}]]
+            set figures [::ossizer::noise::cell [dict get $devices devices] [dict get $devices gm] \
+                [dict get $devices capacitance] [dict get $corners $corner temp]]
+            dict set variances [carrier $entries] [dict get $figures cell]
+            dict set noise $corner variants $variant [dict create rms_half [dict get $figures rms_half] \
+                ratio [dict get $figures ratio] dr_th [dict get [::ossizer::noise::eq9 $figures $fs $bw $iref] dr_th] \
+                cell [carrier $entries]]
+        }
+        set input [::ossizer::noise::input_power $variances $transfers $fs $bw]
+        dict set noise $corner dr_input_variants [::ossizer::noise::modulator_dr $iref [dict get $input power]]
     }
 
     # Predictions at tt and ss, and of the two faults
@@ -937,29 +1250,86 @@ proc ::ossizer::size::memcell {spec_path scale_path fixed_path out work bias_net
     set open [variant $netlist $folder {^(XREGP\s+regp\s+)drainp(\s)} {\1VSS\2}]
     dict set predicted regfb_open [transfer [points $folder points_tt $open [dict get $corners tt] $step]]
 
-    # Supply current at every corner, with the cells at the bias of si_bias
+    # Variants' settling at every corner, with their copy gates
+    set variant_predicted [dict create]
+    dict for {variant by_corner} $variant_points {
+        foreach corner {tt ss ff} {
+            dict set variant_predicted $variant $corner [settling [dict get $by_corner $corner] $window [dict get $rules edge]]
+        }
+    }
+
+    # Supply current at every corner, with the cells, copies and dumps at the bias of si_bias
+    set load [price_load $rows $copies $sourced $dump]
     set prices [dict create]
     set cells [dict create]
     foreach corner {tt ss ff} {
         dict set cells $corner [price_point $final $netlist [dict get $corners $corner] [dict get $bias $corner]]
-        dict set prices $corner [price [dict get $cells $corner] [dict get $bias $corner] $scale]
+        dict set prices $corner [price [dict get $cells $corner] [dict get $bias $corner] $load]
     }
     set worst [worst_supply $prices]
 
+    # Keep the refusal for the caller, because the sizes are written either way
+    if {[catch {check_supply $worst [dict get $spec supply] $out} refusal]} {
+        say $refusal
+    } else {
+        set refusal {}
+    }
     set report [dict create rows $rows predicted $predicted corners_predicted $corners_predicted wiring $wiring noise $noise prices $prices worst $worst targets $targets \
         window $window side $side room $room switch $switch pole $pole fingers $fingers sinks $sinks sources $sources \
-        points $points cells $cells bias $bias scale $scale spec $spec]
-    check_supply $worst [dict get $spec supply] $out
+        points $points cells $cells bias $bias scale $scale spec $spec copies $copies sourced $sourced \
+        variant_holds $variant_holds variant_predicted $variant_predicted refusal $refusal]
 
-    # Write the parameter file whole, or not at all
+    # Write the parameter file whole
     set header [list "# si_memcell sizes" \
-        "# Generated by bin/ossizer size memcell from [file tail $spec_path], [file tail $scale_path] and [file tail $fixed_path]; do not edit." \
+        "# Generated by bin/ossizer size memcell from [file tail $spec_path], [file tail $scale_path], [file tail $fixed_path] and [file tail $copies_path]; do not edit." \
         "# The rules are given in doc/sizing.md. Widths and lengths in um, w is the" \
         "# width of one finger, so a device is w * nf wide, and m is the count of parallel devices."]
     set partial $out.partial
-    spit $partial [params_text $rows $header]
+    spit $partial [params_text $rows $header $extra]
     file rename -force $partial $out
     return $report
+}
+
+# Short name of a variant, as in its hold row
+proc ::ossizer::size::short {variant} {
+    string range $variant [string length si_memcell_] end
+}
+
+# Cell of the loop that a variant stands for, from the weights of its copies
+proc ::ossizer::size::carrier {entries} {
+    variable weights
+    set cells [lsort -unique [lmap entry $entries {dict get $weights [dict get $entry weight] cell}]]
+    if {[llength $cells] != 1} {
+        error "the copies of [dict get [lindex $entries 0] variant] are carried by [join $cells { and }], not by one cell"
+    }
+    return [lindex $cells 0]
+}
+
+# Sink units of each resonator's dump from the resonator's parameter file
+proc ::ossizer::size::read_dump {path} {
+    if {[catch {::memcell::parse [slurp $path] $path} rows]} {
+        error $rows
+    }
+    if {![dict exists $rows dumpsink]} {
+        error "$path holds no row for dumpsink"
+    }
+    dict get $rows dumpsink m
+}
+
+# What the price needs of the rows: copies, bias diodes, sense share and dump
+proc ::ossizer::size::price_load {rows copies sourced dump} {
+    variable copy_rules
+    set scale_of {row {expr {[dict get $row w] * [dict get $row nf] * [dict get $row m] / [dict get $row l]}}}
+    set load [dict create copies {} dump $dump resonators [dict get $copy_rules resonators] \
+        diode_p [expr {[apply $scale_of [dict get $rows biasp]] / [apply $scale_of [dict get $rows source]] * [dict get $rows source m]}] \
+        diode_n [expr {[apply $scale_of [dict get $rows biasn]] / [apply $scale_of [dict get $rows sink]] * [dict get $rows sink m]}] \
+        sense_share [expr {[apply $scale_of [dict get $rows sense]] / [apply $scale_of [dict get $rows memory]]}]]
+    foreach entry $copies {
+        set copy [dict get $entry copy]
+        set value [expr {[apply $scale_of [dict get $rows ${copy}_copy]] / [apply $scale_of [dict get $rows memory]]}]
+        dict lappend load copies [dict create copy $copy value $value units [dict get $sourced $copy] kind [dict get $entry kind]]
+    }
+    return $load
 }
 
 proc ::ossizer::size::range {low high} {
@@ -1064,6 +1434,32 @@ proc ::ossizer::size::report {report out} {
         lappend lines "| $role | [::memcell::number [dict get $row w]] | [::memcell::number [dict get $row l]] | [dict get $row nf] | [dict get $row m] | $reason |"
     }
 
+    lappend lines "" "Output copies, each on both halves:" "" "| copy | kind | weight | source units | row | w | l | nf | m |" \
+        "|------|------|--------|--------------|-----|---|---|----|---|"
+    foreach entry $copies {
+        set copy [dict get $entry copy]
+        set first "| $copy | [dict get $entry kind] | [format %.4g [lindex [weight $scale [dict get $entry weight]] 0]] | [dict get $sourced $copy] |"
+        foreach role [lsearch -all -inline [copy_order [list $entry]] ${copy}_*] {
+            set row [dict get $rows $role]
+            lappend lines "$first [string range $role [string length ${copy}_] end] | [::memcell::number [dict get $row w]] | [::memcell::number [dict get $row l]] | [dict get $row nf] | [dict get $row m] |"
+            set first "| | | | |"
+        }
+    }
+
+    lappend lines "" "C_H of the variants, with the copy and sense gates on each memory gate:" "" \
+        "| variant | copy and sense gates at ss, zero signal (pF) | room at ss (pF) | C_H (um) | eps_s tt | eps_s ss | eps_s ff | within target |" \
+        "|---------|---------------------------------------------|-----------------|----------|----------|----------|----------|---------------|"
+    lappend lines [format "| si_memcell | 0 | %.3f | %d x %d | %s | %s | %s | %s |" [expr {$room * 1e12}] $side $side \
+        {*}[lmap corner {tt ss ff} {apply $percent [dict get $corners_predicted schematic $corner eps_s]}] \
+        [expr {[tcl::mathfunc::max {*}[lmap corner {tt ss ff} {expr {abs([dict get $corners_predicted schematic $corner eps_s])}}]] <= [dict get $targets eps_s] ? "yes" : "no"}]]
+    dict for {variant hold} $variant_holds {
+        set values [lmap corner {tt ss ff} {dict get $variant_predicted $variant $corner}]
+        set largest [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+        lappend lines [format "| %s | %.3f | %.3f | %d x %d | %s | %s | %s | %s |" $variant [expr {[dict get $hold copies] * 1e12}] \
+            [expr {[dict get $hold room] * 1e12}] [dict get $hold side] [dict get $hold side] \
+            {*}[lmap value $values {apply $percent $value}] [expr {$largest <= [dict get $targets eps_s] ? "yes" : "no"}]]
+    }
+
     lappend lines "" "Predicted errors, signed:" "" "| figure | schematic | extracted wiring | target |" "|--------|-----------|------------------|--------|"
     foreach {name label key} {eps_s "eps_s at tt" eps_s eps_g "eps_g at tt" eps_g eps_q "eps_q at tt" eps_q} {
         set wired [expr {[dict exists $predicted extracted] ? [apply $percent [dict get $predicted extracted $key]] : "not read"}]
@@ -1097,6 +1493,17 @@ proc ::ossizer::size::report {report out} {
         lappend lines [format "| %s | %.1f | %.2f | %.2f dB | %.2f dB | %.2f dB |" $corner [expr {[dict get $figures rms_half] * 1e9}] \
             [dict get $figures ratio] [dict get $figures dr_th] [dict get $figures dr_input] [dict get $figures bench_dr_th]]
     }
+    lappend lines "" "Thermal noise of the variants, the cell's devices on the variant's C_H and copy gates:" "" \
+        "| corner | variant | cell | one half (nA rms) | over kT/C | dr_th from (9), one cell |" \
+        "|--------|---------|------|-------------------|-----------|--------------------------|"
+    foreach corner {tt ss ff} {
+        dict for {variant figures} [dict get $noise $corner variants] {
+            lappend lines [format "| %s | %s | %s | %.1f | %.2f | %.2f dB |" $corner $variant [dict get $figures cell] \
+                [expr {[dict get $figures rms_half] * 1e9}] [dict get $figures ratio] [dict get $figures dr_th]]
+        }
+    }
+    lappend lines "" "DR at the modulator input with the variants in their cells: [join [lmap corner {tt ss ff} \
+        {format "%.2f dB at %s" [dict get $noise $corner dr_input_variants] $corner}] {, }]"
 
     lappend lines "" "Supply current (uA):" "" "| block | count | tt | ss | ff |" "|-------|-------|----|----|----|"
     set names [lmap row [lindex [dict get $prices tt] 0] {lindex $row 0}]
@@ -1128,6 +1535,9 @@ proc ::ossizer::size::report {report out} {
     }
     lappend lines "" [format "worst corner %s: %.3f mA against the limit of %.3f mA" [lindex $worst 0] \
         [expr {[lindex $worst 1] * 1e3}] [expr {[dict get $spec supply] * 1e3}]]
+    if {$refusal ne {}} {
+        lappend lines "REFUSED: $refusal"
+    }
     lappend lines "wrote $out"
     join $lines \n
 }

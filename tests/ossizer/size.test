@@ -96,6 +96,109 @@ test corner-json {the corners pass to JSON and back} -body {
         [dict get [lindex [dict get $back corner] 0] vdd]
 } -result {2 high 1.8}
 
+# Copy set and copy rows
+proc memcell_rows {} {
+    global root
+    ::memcell::parse [ossizer::size::slurp [file join $root xschem si_memcell.params]] si_memcell.params
+}
+
+proc peak_scale {peak_a1a peak_b1a peak_a2a peak_b2a} {
+    dict create j 2e-5 held 0.5 iref 1.93e-6 a1 0.69 k2 0.67 \
+        peak_A1a $peak_a1a peak_B1a $peak_b1a peak_A2a $peak_a2a peak_B2a $peak_b2a
+}
+
+test copies-read {the committed copy set gives six copies in four variants} -body {
+    set copies [ossizer::size::read_copies [file join $root xschem si_memcell.copies]]
+    list [llength $copies] [dict keys [ossizer::size::variants $copies]] [lmap entry $copies {dict get $entry kind}]
+} -result {6 {si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2} {fixed damped fixed fixed damped fixed}}
+
+test copies-bad-kind {a copy of an unknown kind is refused} -body {
+    refusal {ossizer::size::read_copies [file join $cases copies_bad_kind.txt]}
+} -match glob -result {*copies_bad_kind.txt:3: kind mirrored is neither fixed nor damped}
+
+test copies-missing-field {a copy without its second port is refused} -body {
+    refusal {ossizer::size::read_copies [file join $cases copies_missing_field.txt]}
+} -match glob -result {*copies_missing_field.txt:3: expected 'variant copy weight kind port_p port_n'*}
+
+test copies-unknown-weight {a weight that the scaled loop does not name is refused} -body {
+    refusal {ossizer::size::read_copies [file join $cases copies_unknown_weight.txt]}
+} -match glob -result {*copies_unknown_weight.txt:3: unknown weight feedback3*}
+
+test copies-missing-file {a missing copy set is refused} -body {
+    refusal {ossizer::size::read_copies [file join $cases no_such.txt]}
+} -match glob -result {cannot read *no_such.txt}
+
+test copies-no-peak {a scale without the peak of a carrying cell is refused} -body {
+    refusal {ossizer::size::weight {a1 0.69 k2 0.67 iref 1.93e-6} ares}
+} -match glob -result {*holds no peak_B1a, which the ares copy needs}
+
+test copy-rows-hand {the fixed forward and damped feedback rows of the case follow the rules} -body {
+    set copies [ossizer::size::read_copies [file join $cases copies_ok.txt]]
+    lassign [ossizer::size::copy_rows [memcell_rows] $copies [peak_scale 3.558809 3.156151 2.896511 2.392050]] rows units
+    # forward 1/0.69 = 1.4493: nf round(11.59) = 12 of 1.4493 x 48/12 = 5.797 um;
+    # 1.4493 x 6.869 uA + 3 uA = 12.95 uA, so 6 units; fold round(24/7) = 3,
+    # source cascode round(12/7) = 2, sink round(6 + 9 x 1.4493) = 19, its cascode round(19/4) = 5
+    # feedback 1.38: nf 11 of 6.022 um; 1.38 x 6.091 uA + 3 uA = 11.41 uA, so 5 units;
+    # fold round(20/7) = 3, source cascode round(10/7) = 1, sink 5, mean round(11.04) = 11,
+    # sink cascode round(16/4) = 4
+    set hand {
+        forward1_copy {5.797 0.5 12 1} forward1_fold {8 0.5 3 1} forward1_source {4 1 1 6}
+        forward1_sourcecas {8 0.5 2 1} forward1_sink {4 1 1 19} forward1_sinkcas {8 0.5 5 1}
+        feedback1_copy {6.022 0.5 11 1} feedback1_fold {8 0.5 3 1} feedback1_source {4 1 1 5}
+        feedback1_sourcecas {8 0.5 1 1} feedback1_sink {4 1 1 5} feedback1_sinkcas {8 0.5 4 1}
+        feedback1_sense {6 0.5 1 1} feedback1_mean {4 1 1 11} feedback1_meancas {8 0.5 1 1}
+        feedback1_meandiode {4 1 1 2}
+    }
+    set misses {}
+    dict for {role expected} $hand {
+        set row [dict get $rows $role]
+        set got [list [::memcell::number [dict get $row w]] [::memcell::number [dict get $row l]] [dict get $row nf] [dict get $row m]]
+        if {$got ne $expected} {
+            lappend misses "$role $got"
+        }
+    }
+    list [expr {[lsort [dict keys $rows]] eq [lsort [dict keys $hand]]}] $misses $units [ossizer::size::copy_order $copies]
+} -result {1 {} {forward1 6 feedback1 5} {forward1_copy forward1_fold forward1_source forward1_sourcecas forward1_sink forward1_sinkcas feedback1_copy feedback1_fold feedback1_source feedback1_sourcecas feedback1_sink feedback1_sinkcas feedback1_sense feedback1_mean feedback1_meancas feedback1_meandiode fwd1_hold fb1_hold}}
+
+test copy-units-just-past {a forward2 copy needing exactly 12.5 uA takes 5 units, 0.1 nA more takes 6} -body {
+    set copies [list [dict create variant si_memcell_fwd2 short fwd2 copy forward2 weight forward2 kind fixed ports {FWP FWN}]]
+    set results {}
+    # weight 1, peak x I_ref of 9.5 uA and 9.5001 uA, plus 3 uA
+    foreach peak [list [expr {9.5e-6 / 1.93e-6}] [expr {9.5001e-6 / 1.93e-6}]] {
+        lassign [ossizer::size::copy_rows [memcell_rows] $copies [peak_scale 1 1 $peak 1]] rows units
+        lappend results [dict get $units forward2] [dict get $rows forward2_sink m]
+    }
+    set results
+} -result {5 14 6 15}
+
+test copy-rows-committed {the copy rows of the committed parameter file are those of the rules} -body {
+    set rows [memcell_rows]
+    set copies [ossizer::size::read_copies [file join $root xschem si_memcell.copies]]
+    set scale [ossizer::size::read_scale [file join $root xschem si_bpdsm.scale]]
+    lassign [ossizer::size::copy_rows $rows $copies $scale] copied units
+    set misses {}
+    dict for {role row} $copied {
+        if {[dict get $rows $role] ne $row} {
+            lappend misses $role
+        }
+    }
+    list $misses [expr {[dict get $rows hold w] == 24}]
+} -result {{} 1}
+
+# Copy and sense gates of a variant from its netlist
+test variant-gates {the fb1 variant has the feedback copy, its sense and the ares copy on each gate} -body {
+    set netlist [file join $root build xschem si_memcell_fb1.spice]
+    set copies [ossizer::size::read_copies [file join $root xschem si_memcell.copies]]
+    set cell [ossizer::size::variant_cell $netlist si_memcell_fb1 [dict get [ossizer::size::variants $copies] si_memcell_fb1]]
+    list [dict get $cell outputs] [lmap device [dict get $cell devices p] {lindex $device 0}] [llength [dict get $cell devices n]]
+} -result {{fbp p fbn n arp p arn n} {xcfeedback1_cpp xcfeedback1_msp xcares_cpp} 3}
+
+test variant-gates-port {a variant port that no copy names is refused} -body {
+    set netlist [file join $root build xschem si_memcell_fb1.spice]
+    set copies [ossizer::size::read_copies [file join $cases copies_ok.txt]]
+    refusal {ossizer::size::variant_cell $netlist si_memcell_fb1 [dict get [ossizer::size::variants $copies] si_memcell_fb1]}
+} -match glob -result {*has a port ARP that no copy names}
+
 # Wiring of an extracted netlist
 test wiring-hand {the gate loads and couplings of the case add up} -body {
     set wiring [ossizer::size::wiring [file join $cases wiring_ok.spice]]
@@ -185,6 +288,24 @@ test hold-largest {the largest square within the room is kept} -body {
     list $side [close_to $found $room 1e-9] [expr {$side * $side * 2e-15 <= $room}] [expr {($side + 1) ** 2 * 2e-15 > $room}]
 } -result {22 1 1 1}
 
+test hold-copies {0.1 pF of copy gates leaves 0.893 pF of room, so the 21 um square} -body {
+    set values [hold_values]
+    foreach key [dict keys $values cgg_*] {
+        dict set values [string map {cgg copy} $key] 1e-13
+    }
+    set room [expr {1e-4 * 59.475e-9 / log(400) - 1e-13}]
+    lassign [ossizer::size::choose_hold $values 60e-9 0.6e-9 0.00125] side found
+    list $side [close_to $found $room 1e-9]
+} -result {21 1}
+
+test settling-copies {0.5 pF of copy gates on 1 pF makes the pole 15 ns} -body {
+    set values [cell_values 1e-4 1e-4]
+    foreach key [dict keys $values cgg_*] {
+        dict set values [string map {cgg copy} $key] 5e-13
+    }
+    close_to [ossizer::size::settling $values 60e-9 0.6e-9] [expr {-exp(-59.475 / 15)}] 1e-9
+} -result 1
+
 test hold-none {a window with room for less than the smallest square is refused} -body {
     refusal {ossizer::size::choose_hold [hold_values] 0.6e-9 0.6e-9 0.00125}
 } -match glob -result {*less than the smallest C_H}
@@ -241,29 +362,68 @@ proc bias_op {supply} {
     return $bias
 }
 
-test price-hand {eight cells, copies of 7.25 J on both halves, si_bias with its IBN outputs and three blocks} -body {
-    lassign [ossizer::size::price [cell_ops] [bias_op 62e-6] {a1 0.5 k2 0.5}] rows total
-    # 836 + 2 x (2 + 1 + 0.25 + 1 + 2 + 1) x 20 + 62 + 28 + 14 + 22 uA, with no 8 x 5 uA of IBN in the cells
-    list [close_to $total 1252e-6 1e-9] [llength $rows] [close_to [lindex $rows 0 2] 836e-6 1e-9] \
-        [close_to [lindex $rows 2 2] 62e-6 1e-9]
-} -result {1 6 1 1}
+# Two copies of the case: 1.5 with 6 units, fixed, and 2 with 5 units, damped
+proc copy_load {} {
+    dict create copies {
+        {copy forward value 1.5 units 6 kind fixed}
+        {copy feedback value 2.0 units 5 kind damped}
+    } dump 8 resonators 2 diode_p 2 diode_n 2 sense_share 0.125
+}
 
-test price-just-past {a total of 1.4999 mA passes and 1.5001 mA is refused} -body {
+test price-hand {eight cells, two copies, a sense pair, two dumps, si_bias with its IBN outputs and three blocks} -body {
+    lassign [ossizer::size::price [cell_ops] [bias_op 62e-6] [copy_load]] rows total
+    # stored 20 uA, units of 2.5 uA: copies 2 x (30 + 15) and 2 x (40 + 12.5) uA,
+    # sense 2 x 20/8 uA, dumps 2 x 8 x 2.5 uA, so 836 + 90 + 105 + 5 + 40 + 62 + 28 + 14 + 22 uA
+    list [close_to $total 1202e-6 1e-9] [llength $rows] [close_to [lindex $rows 0 2] 836e-6 1e-9] \
+        [close_to [lindex $rows 1 2] 90e-6 1e-9] [close_to [lindex $rows 2 2] 105e-6 1e-9] \
+        [close_to [lindex $rows 3 2] 5e-6 1e-9] [close_to [lindex $rows 4 2] 40e-6 1e-9] [close_to [lindex $rows 5 2] 62e-6 1e-9]
+} -result {1 9 1 1 1 1 1 1}
+
+test price-load {the committed rows price a forward copy of 69.564/48, units of half a bias diode and a sense of 1/8} -body {
+    set rows [memcell_rows]
+    set copies [ossizer::size::read_copies [file join $root xschem si_memcell.copies]]
+    set scale [ossizer::size::read_scale [file join $root xschem si_bpdsm.scale]]
+    lassign [ossizer::size::copy_rows $rows $copies $scale] copied units
+    set load [ossizer::size::price_load $rows $copies $units [ossizer::size::read_dump [file join $root xschem si_resonator.params]]]
+    set forward [lindex [dict get $load copies] 0]
+    list [close_to [dict get $forward value] [expr {69.564 / 48}] 1e-9] [dict get $forward units] \
+        [dict get $load diode_p] [dict get $load diode_n] [dict get $load sense_share] [dict get $load dump] \
+        [tcl::mathop::+ {*}[lmap entry [dict get $load copies] {dict get $entry units}]]
+} -result {1 6 2.0 2.0 0.125 8 27}
+
+test price-no-dump {a resonator parameter file without the dump sink is refused} -body {
+    refusal {ossizer::size::read_dump [file join $cases resonator_no_dump.txt]}
+} -match glob -result {*holds no row for dumpsink}
+
+test price-just-past {with the copies counted, a total of 1.4999 mA passes and 1.5001 mA is refused} -body {
     set results {}
     foreach total {1499.9 1500.1} {
-        set price [ossizer::size::price [cell_ops] [bias_op [expr {(62 + $total - 1252) * 1e-6}]] {a1 0.5 k2 0.5}]
+        set price [ossizer::size::price [cell_ops] [bias_op [expr {(62 + $total - 1202) * 1e-6}]] [copy_load]]
         lappend results [refusal {ossizer::size::check_supply [ossizer::size::worst_supply [list tt $price]] 1.5e-3 out}]
     }
     set results
 } -match glob -result {accepted {the sizing draws 1.500 mA at tt, over the limit of 1.500 mA*}}
 
 test price-worst-bias {the corner whose si_bias draws more is the worst, in either order} -body {
-    set low [ossizer::size::price [cell_ops] [bias_op 62e-6] {a1 0.5 k2 0.5}]
-    set high [ossizer::size::price [cell_ops] [bias_op 66e-6] {a1 0.5 k2 0.5}]
+    set low [ossizer::size::price [cell_ops] [bias_op 62e-6] [copy_load]]
+    set high [ossizer::size::price [cell_ops] [bias_op 66e-6] [copy_load]]
     set first [ossizer::size::worst_supply [list tt $low ss $high]]
     set second [ossizer::size::worst_supply [list tt $high ss $low]]
-    list [lindex $first 0] [close_to [lindex $first 1] 1256e-6 1e-9] [lindex $second 0] [close_to [lindex $second 1] 1256e-6 1e-9]
+    list [lindex $first 0] [close_to [lindex $first 1] 1206e-6 1e-9] [lindex $second 0] [close_to [lindex $second 1] 1206e-6 1e-9]
 } -result {ss 1 tt 1}
+
+test price-worst-copies {a corner whose si_bias draws 8 uA less but whose units are 10 % larger is the worst, in either order} -body {
+    set low [ossizer::size::price [cell_ops] [bias_op 70e-6] [copy_load]]
+    set bias [bias_op 62e-6]
+    foreach output $ossizer::size::outputs {
+        dict set bias $output 5.5e-6
+    }
+    set high [ossizer::size::price [cell_ops] $bias [copy_load]]
+    # the units rise by 0.25 uA: 2 x 11 source units and 16 dump units, 9.5 uA against the 8 uA less of si_bias
+    set first [ossizer::size::worst_supply [list tt $low ss $high]]
+    set second [ossizer::size::worst_supply [list ss $high tt $low]]
+    list [lindex $first 0] [lindex $second 0] [close_to [expr {[lindex $high 1] - [lindex $low 1]}] 1.5e-6 1e-6]
+} -result {ss ss 1}
 
 test worst-both-orders {the worst corner is found whichever comes first} -body {
     list [lindex [ossizer::size::worst_supply {tt {{} 1.2e-3} ss {{} 1.3e-3} ff {{} 1.1e-3}}] 0] \
@@ -317,6 +477,23 @@ test price-deck-bench {at 5 uA the price deck's cell draws and stores what the b
     unset -nocomplain env(SPICE_USERINIT_DIR) env(OMP_NUM_THREADS)
 } -result {1 1 1}
 
+test variant-gates-tt {the kit's cgg of the fb1 copy and sense gates is the memory's cgg per um times their width, within 15 %} -body {
+    set copies [ossizer::size::read_copies [file join $root xschem si_memcell.copies]]
+    set cell [ossizer::size::variant_cell [file join $root build xschem si_memcell_fb1.spice] si_memcell_fb1 \
+        [dict get [ossizer::size::variants $copies] si_memcell_fb1]]
+    set values [ossizer::size::points [file join $scratch fb1] points_tt [file join $root build xschem si_memcell.spice] \
+        $tt 1e-5 {} $cell]
+
+    # feedback copy 11 x 6.022 um, its sense 6 um and the ares copy 3 x 5.36 um, all at 0.5 um like the 48 um memory
+    set width [expr {11 * 6.022 + 6 + 3 * 5.36}]
+    set expected [expr {[dict get $values cgg_p_zero] / 48.0 * $width}]
+    puts [format "variant-gates-tt: copy and sense gates %.1f fF against %.1f fF from the memory's %.1f fF over 48 um" \
+        [expr {[dict get $values copy_p_zero] * 1e15}] [expr {$expected * 1e15}] [expr {[dict get $values cgg_p_zero] * 1e15}]]
+    list [close_to [dict get $values copy_p_zero] $expected 0.15] [close_to [dict get $values copy_n_zero] [dict get $values copy_p_zero] 0.05]
+} -cleanup {
+    unset -nocomplain env(SPICE_USERINIT_DIR) env(OMP_NUM_THREADS)
+} -result {1 1}
+
 # Refusals of the command line: one line on stderr, exit 1, the parameter file untouched
 proc run_size {name args} {
     global root scratch
@@ -344,20 +521,37 @@ test refuse-garbled-spec {a garbled specification} -body {
     run_size garbled_spec memcell --spec [file join $cases spec_garbled.json]
 } -result {1 1 untouched 0}
 
+# The reason on stderr of a refusal of run_size
+proc reason {name} {
+    global scratch
+    set channel [open [file join $scratch $name.err]]
+    set line [lindex [lsearch -all -inline [split [read $channel] \n] "ossizer: *"] 0]
+    close $channel
+    return $line
+}
+
 test refuse-window {a sampling frequency that leaves no window} -body {
-    run_size window memcell --spec [file join $cases spec_fast.json] --scale [file join $cases scale_ok.txt]
-} -result {1 1 untouched 0}
+    list {*}[run_size window memcell --spec [file join $cases spec_fast.json] --scale [file join $cases scale_ok.txt]] [reason window]
+} -match glob -result {1 1 untouched 0 {ossizer: half a period less the gap leaves no sampling window*}}
 
 test refuse-negative-current {a negative J} -body {
     run_size negative memcell --scale [file join $cases scale_negative.txt]
 } -result {1 1 untouched 0}
 
 test refuse-beyond {a signal scale whose largest step lies just past held x J} -body {
-    run_size beyond memcell --scale [file join $cases scale_beyond.txt]
-} -result {1 1 untouched 0}
+    list {*}[run_size beyond memcell --scale [file join $cases scale_beyond.txt]] [reason beyond]
+} -match glob -result {1 1 untouched 0 {ossizer: the signal scale asks a step of *}}
 
 test refuse-fixed {kept rows that set C_H} -body {
     run_size fixed memcell --fixed [file join $cases fixed_sets_hold.txt]
+} -result {1 1 untouched 0}
+
+test refuse-copies-garbled {a copy set with a copy of an unknown kind} -body {
+    run_size copies_garbled memcell --copies [file join $cases copies_bad_kind.txt]
+} -result {1 1 untouched 0}
+
+test refuse-copies-missing {a missing copy set} -body {
+    run_size copies_missing memcell --copies [file join $cases no_such.txt]
 } -result {1 1 untouched 0}
 
 test refuse-cell {a cell that the sizing does not know} -body {
@@ -406,8 +600,8 @@ test refuse-ngspice {an ngspice run that fails} -body {
     set env(PATH) [file join $cases fake_ngspice]:$saved
     set result [run_size ngspice memcell --scale [file join $cases scale_ok.txt]]
     set env(PATH) $saved
-    set result
-} -result {1 1 untouched 0}
+    lappend result [reason ngspice]
+} -match glob -result {1 1 untouched 0 {ossizer: ngspice failed on *}}
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

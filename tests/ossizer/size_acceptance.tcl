@@ -77,9 +77,31 @@ if {![file exists $netlist]} {
 # Size the cell again, with the wiring of the extraction
 say "running bin/ossizer size memcell"
 set params [file join $folder si_memcell.params]
-if {[catch {exec tclsh bin/ossizer size memcell --work [file join $folder work] --out $params \
-        --extracted $netlist 2> [file join $folder size.err]} report]} {
-    give_up "ossizer size memcell failed: [lindex [split [string trim [slurp [file join $folder size.err]]] \n] end]"
+set pending [slurp signoff/pending]
+set refused [catch {exec tclsh bin/ossizer size memcell --work [file join $folder work] --out $params \
+        --extracted $netlist 2> [file join $folder size.err]} report]
+set last [lindex [split [string trim [slurp [file join $folder size.err]]] \n] end]
+
+# Judge the supply: a sizing over the limit still writes its sizes and report
+set row ossizer:miss:size_supply
+set listed [regexp -line "^$row\\s" $pending]
+if {$refused && [regexp {^ossizer: (the sizing draws .* over the limit of .*)$} $last -> refusal]} {
+    set report [regsub {\n?child process exited abnormally$} $report {}]
+    if {$listed} {
+        say "miss supply: $refusal, listed as $row"
+        incr misses
+    } else {
+        say "FAIL supply: $refusal"
+        incr failed
+    }
+} elseif {$refused} {
+    give_up "ossizer size memcell failed: $last"
+} elseif {$listed} {
+    say "FAIL supply: within the limit, so the row $row must leave signoff/pending"
+    incr failed
+} else {
+    say "check supply: within the limit at every corner"
+    incr passed
 }
 set channel [open [file join $folder report.md] w]
 puts $channel $report
@@ -95,7 +117,6 @@ if {[slurp $params] eq [slurp xschem/si_memcell.params]} {
 }
 
 # Compare each figure with its prediction, within 30 %
-set pending [slurp signoff/pending]
 foreach {netlist column} {schematic 1 extracted 2} {
     foreach figure {eps_s eps_g eps_q} {
         set guess [predicted $report "$figure at tt" $column]
