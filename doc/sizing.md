@@ -1,21 +1,24 @@
 # Signal scale and memory-cell sizing
 
-si_memcell is sized by `bin/ossizer size memcell` from the specification, the error budget of use case 1 and the signal scale of the loop, which `bin/ossizer scale` sets first. The sizing writes xschem/si_memcell.params, which the schematic, the symbol and the Magic generator all read, and it prints the errors, the thermal noise and the supply current that it expects. The rules follow "A CMOS 0.8-μm Transistor-Only 1.63-MHz Switched-Current Bandpass ΣΔ Modulator for AM Signal A/D Conversion" (Section III-A for the memory cell, Section III-B and equation (9) for the noise), with C_H as a cap_mim_m3_1 in place of the paper's MOS capacitor.
+si_memcell is sized by `bin/ossizer size memcell` from the specification, the error budget of use case 1 and the signal scale of the loop, which `bin/ossizer scale` sets first. The sizing writes xschem/si_memcell.params, which the schematic, the symbol, the variants with output copies and the Magic generator all read, and it prints the errors, the thermal noise and the supply current that it expects. The same file holds the rows of the output copies of si_resonator and the C_H of each variant, which the sizing sets from the copy set xschem/si_memcell.copies. The rules follow "A CMOS 0.8-μm Transistor-Only 1.63-MHz Switched-Current Bandpass ΣΔ Modulator for AM Signal A/D Conversion" (Section III-A for the memory cell, Section III-B and equation (9) for the noise), with C_H as a cap_mim_m3_1 in place of the paper's MOS capacitor.
 
 ## Running it
 
 | Command | Result |
 |---|---|
 | `make scale` (`bin/ossizer scale --out xschem/si_bpdsm.scale`) | largest stable input, rated input, a1, k2 and I_ref for J, written as the scale file (about a minute) |
-| `make size` (`bin/ossizer size memcell`) | xschem/si_memcell.params, with the sizes, predicted errors, noise and supply current printed (about 3 minutes of ngspice on one core) |
+| `make size` (`bin/ossizer size memcell`) | xschem/si_memcell.params, with the sizes, predicted errors, noise and supply current printed (about 6 minutes of ngspice on one core) |
 | `bin/ossizer size memcell --extracted NETLIST` | the same, with the wiring of an extracted si_memcell counted in the predictions |
 | `bin/ossizer size memcell --bias NETLIST` | the same, with the supply current priced from another si_bias netlist |
+| `bin/ossizer size memcell --copies FILE --resonator FILE` | the same, with another copy set or si_resonator parameter file (defaults xschem/si_memcell.copies and xschem/si_resonator.params) |
 | `make sizing-doc` | the scale table of this note |
 | `tclsh tests/ossizer/size_acceptance.tcl` | the acceptance of use case 2 (below), in `make test` |
 
-Both files are generated and name their generator in their first lines. Do not edit them. Change the rule, the scale file's inputs or xschem/si_memcell.fixed (the sizes that the sizing keeps, with their reasons in doc/memcell.md) and run the commands again. `tests/ossizer/size_acceptance.tcl` fails when the committed parameter file differs from a fresh run.
+Both files are generated and name their generator in their first lines. Do not edit them. Change the rule, the scale file's inputs, xschem/si_memcell.fixed (the sizes that the sizing keeps, with their reasons in doc/memcell.md) or the copy set, and run the commands again. After a change of the copy set, run `make variants` as well, which draws the variant schematics. `tests/ossizer/size_acceptance.tcl` fails when the committed parameter file differs from a fresh run.
 
-The sizing reads `build/spec.json` (from `make build/spec.json`) and the schematic netlist of si_bias, `build/xschem/si_bias.spice` from `make netlist` (or the file given with `--bias`). It needs ngspice, xschem and the kit under PDK_ROOT, and runs every ngspice deck on one thread in `build/size`. Its progress goes to stderr. Bad input (a missing or garbled specification, scale or kept-size file, a J or I_ref that is not positive, a sampling frequency that leaves no window, an ngspice run that fails, a si_bias netlist that is missing, lacks a port or gives an output current that is not a positive number, a worst-corner current over the limit) gives one line that begins with `ossizer:` on stderr and exit status 1, and the parameter file is left as it was. It is written whole or not at all. `tests/ossizer/size.test` holds twelve such cases.
+The sizing reads `build/spec.json` (from `make build/spec.json`) and the schematic netlist of si_bias, `build/xschem/si_bias.spice` from `make netlist` (or the file given with `--bias`). It needs ngspice, xschem and the kit under PDK_ROOT, and runs every ngspice deck on one thread in `build/size`. Its progress goes to stderr. Bad input (a missing or garbled specification, scale, kept-size file or copy set, a copy of an unknown kind or weight, a scale without the peak of a cell that carries a copy, a J or I_ref that is not positive, a sampling frequency that leaves no window, an ngspice run that fails, a si_bias netlist that is missing, lacks a port or gives an output current that is not a positive number) gives one line that begins with `ossizer:` on stderr and exit status 1, and the parameter file is left as it was. It is written whole or not at all. `tests/ossizer/size.test` holds fourteen such cases.
+
+A sizing whose worst-corner supply current is over the limit of idd_active is refused as well, with the same line and exit status 1. Its sizes are written, though, and its report is printed with a line that begins with `REFUSED:`, so that the copy rows and the variants' C_H follow the rules whatever the current. The supply current is not a check of the cell, and the sizes cannot lower it.
 
 ## Signal scale
 
@@ -86,7 +89,66 @@ The switch rule keeps the pole of the switch and C_H from slowing the settling. 
 
 The larger C_H slows the common mode of an integrator by one cycle at tt on the extracted netlist (cm_settle 862.5 ns against 737.5 ns at 23 um, limit 1000 ns, doc/memcell.md, Common mode in an integrator), which leaves 137.5 ns of margin.
 
-The resonator's output copies will load the memory gates (finding Q3 of the design review). They are not built yet, so C_H counts no copy load. The resonator's issue extends the rule with the copies, which will make C_H smaller.
+The plain si_memcell carries no output copy, so its C_H counts no copy load. The variants' C_H, which does, is given under Output copies.
+
+## Output copies
+
+The cells of si_resonator pass their held current on through output copies of the memory pair. Each is a variant of si_memcell, drawn by xschem/variants.tcl from si_memcell.sch and the copy set xschem/si_memcell.copies, and sized from the rows COPY_ROLE and SHORT_hold of xschem/si_memcell.params. On each half a copy has a pMOS copy of the memory transistor on the memory gate, an nMOS fold whose gate is the cell's regulator output (so the copy's drain sits at the memory drain's voltage), a cascoded pMOS source of F units of 2.5 uA from IBP and a cascoded nMOS sink. A fixed copy sinks the units that the cell stores at zero signal on top of its source units. A damped copy sinks its source units plus a mirror of a cascoded nMOS diode, which a sense finger on each memory gate feeds, so it passes weight x (I_MP - I_MN)/2 and no common mode.
+
+The weight of a copy is a coefficient of the scaled loop, and its peak is the held peak of the cell that carries it (peak_CELL x I_ref from the scale file):
+
+| Weight | Value | Carried by | Held peak (uA) |
+|---|---|---|---:|
+| forward | 1/a1 = 1.4493 | A1a | 6.87 |
+| feedback | 2 a1 = 1.38 | B1a | 6.09 |
+| ares | k2/2 = 0.335 | B1a | 6.09 |
+| forward2 | 1 | A2a | 5.59 |
+| feedback2 | 2 | B2a | 4.62 |
+| tap | 1 | B2a | 4.62 |
+
+The rows follow from the weight w, the cell's own rows and these rules:
+
+| Row | Rule |
+|---|---|
+| copy | round(8 w) fingers (at least one) of the memory's 6/0.5 um finger, each w x 48 um / nf wide, rounded to 1 nm, so the copy is w times the memory |
+| source | F units of 2.5 uA, the least count with F x 2.5 uA >= w x peak + 3 uA, so the copy's fold keeps at least 3 uA when the copy delivers its peak |
+| fold | max(1, round(4 F/7)) fingers of 8/0.5 um, the fingers per source unit of the cell's own fold |
+| sourcecas | max(1, round(2 F/7)) fingers of 8/0.5 um, as the cell's source cascode |
+| sink, fixed copy | round(F + 9 w) units of 4/1 um, where 9 units is what the cell stores at zero signal (sink 11 and trim 5, less source 7) |
+| sink, damped copy | F units |
+| mean, damped copy | round(8 w) units, which turn the sense current (I_MP + I_MN)/8 in the two-unit diode into w (I_MP + I_MN)/2 |
+| meandiode, meancas | two units of 4/1 um, and one 8/0.5 um finger |
+| sinkcas | max(1, round((sink + mean)/4)) fingers of 8/0.5 um, as the cell's four fingers for 16 units |
+| sense | one 6/0.5 um finger on each memory gate |
+
+The fold, the cascodes and the sink scale with the cell's own rows, which the sizing reads, so they follow a change of the cell. The sizing gives these rows (`bin/ossizer size memcell` at commit 3c62308):
+
+| Copy | Variant | Kind | Copy (nf x w um) | F | fold | sourcecas | sink | sinkcas | mean |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|
+| forward1 | si_memcell_fwd1 | fixed | 12 x 5.797 | 6 | 3 | 2 | 19 | 5 | |
+| feedback1 | si_memcell_fb1 | damped | 11 x 6.022 | 5 | 3 | 1 | 5 | 4 | 11 |
+| ares | si_memcell_fb1 | fixed | 3 x 5.36 | 3 | 2 | 1 | 6 | 2 | |
+| forward2 | si_memcell_fwd2 | fixed | 8 x 6 | 4 | 2 | 1 | 13 | 3 | |
+| feedback2 | si_memcell_fb2 | damped | 16 x 6 | 5 | 3 | 1 | 5 | 5 | 16 |
+| tap | si_memcell_fb2 | fixed | 8 x 6 | 4 | 2 | 1 | 13 | 3 | |
+
+The first rows of the copies were chosen before the rules and gave the source cascodes of feedback1 and feedback2 two fingers, where the rule gives round(10/7) = 1. The rule's row is the one written. With one finger the cascode takes more of the headroom above the source units. The sizing does not judge the saturation margins of the copies' devices, as it does those of the cell's own devices, so no bench holds them yet.
+
+### C_H of the variants
+
+Every copy and sense finger hangs on the memory gate, so a variant's C_H is sized by the rule of `hold` with their gate capacitance added to that of the memory and its sense device. The sizing netlists each variant, sets it in place of the sampling cell of its operating-point deck (each copy output held at the voltage of the cell's own input on its half) and takes the kit's C_gg of every copy and sense device on the gate at ss, at zero and at plus and minus J/2. The largest square whose single pole settles within the eps_s target at ss is the variant's C_H. The plain si_memcell's `hold` row stays 24 x 24 um.
+
+| Variant | Copy and sense gates at ss, zero signal | Room at ss | C_H | eps_s at tt | eps_s at ss | eps_s at ff |
+|---|---:|---:|---|---:|---:|---:|
+| si_memcell | 0 | 1.388 pF | 24 x 24 um | -0.0139 % | -0.0902 % | -0.0008 % |
+| si_memcell_fwd1 | 0.144 pF | 1.254 pF | 23 x 23 um | -0.0189 % | -0.1021 % | -0.0016 % |
+| si_memcell_fb1 | 0.183 pF | 1.218 pF | 23 x 23 um | -0.0236 % | -0.1188 % | -0.0022 % |
+| si_memcell_fwd2 | 0.100 pF | 1.295 pF | 23 x 23 um | -0.0143 % | -0.0849 % | -0.0010 % |
+| si_memcell_fb2 | 0.311 pF | 1.099 pF | 21 x 21 um | -0.0177 % | -0.0842 % | -0.0019 % |
+
+The figures come from `bin/ossizer size memcell` at commit 3c62308, on the schematic netlists. Every eps_s lies within the target of 0.125 %. The first hand rows gave 22, 21, 22 and 19 um, and the rule's squares are one or two steps larger. A variant has no extracted netlist yet, so these figures count no wiring, and the extracted si_memcell already leaves its 24 um C_H no room at ss (Predictions and measurements).
+
+`tests/ossizer/size.test` holds the copy rows of a fixed and a damped copy to a hand calculation from the rules, the source units just past their bound (a copy needing exactly 12.5 uA takes 5 units, 0.1 nA more takes 6), the committed rows to the rules, and the C_H rule with 0.1 pF of copy gates (21 um where the case gives 22 um without). It also checks the kit's C_gg of the copy and sense devices of si_memcell_fb1 at tt against the memory's own C_gg per um times their 88.3 um of gate (196.8 fF against 196.6 fF, within 15 %).
 
 ## Predictions and measurements
 
@@ -148,11 +210,23 @@ Two figures follow from it. Equation (9) of the paper gives dr_th for one cell, 
 | ss | 39.4 | 5.63 | 65.66 dB | 47.67 dB | 65.15 dB |
 | ff | 47.4 | 5.37 | 64.37 dB | 46.07 dB | 64.49 dB |
 
+A variant has its own C_H and the gates of its copies and sense fingers on each memory gate, which lower the noise bandwidth g_m/(4 C). The sizing predicts each variant with the plain cell's devices at each corner on that capacitance, the copy gates taken from the variant's operating point at zero signal, and the DR at the modulator input with each variant's noise in the cell it stands for (A1a, B1a, A2a and B2a, the other cells plain):
+
+| Corner | si_memcell_fwd1 (A1a) | si_memcell_fb1 (B1a) | si_memcell_fwd2 (A2a) | si_memcell_fb2 (B2a) | DR at the modulator input, with the variants |
+|---|---:|---:|---:|---:|---:|
+| tt | 42.2 nA, 65.22 dB | 41.5 nA, 65.34 dB | 42.9 nA, 65.08 dB | 42.1 nA, 65.23 dB | 47.01 dB |
+| ss | 38.9 nA, 65.76 dB | 38.4 nA, 65.85 dB | 39.5 nA, 65.64 dB | 39.3 nA, 65.68 dB | 47.75 dB |
+| ff | 45.8 nA, 64.64 dB | 45.0 nA, 64.78 dB | 46.8 nA, 64.47 dB | 45.1 nA, 64.75 dB | 46.25 dB |
+
+Each entry gives one half's noise (rms) and dr_th from (9) for one cell, from `bin/ossizer size memcell` at commit 3c62308. The copies' own drain noise, which reaches the next cell and not the memory gate, is not counted. The variants' dr_th lies between 0.02 dB below and 0.41 dB above the plain cell's at the same corner, because the copy gates make up for the smaller C_H.
+
 The DR at the modulator input limits the modulator. It lies 18 dB below (9), because (9) counts one cell, weights its sampled noise by (tau/T)^2 of about 0.23, and leaves out both A1's gain of 1/a1 and the hold. At 46 dB to 48 dB it is far below the 60 dB of dr_eq7 and the 55 dB of the stretch row sndr. Note that no transient of the project carries device noise, so neither the 1024-cycle SNDR nor any other bench will see this, and it is listed as finding S3 of the design review. The sink and trim sources carry 74 % of each half's noise, so the next gain is a quieter sink, and current spent in the first resonator buys more than current in the second, because the first resonator carries 99.98 % of the input noise.
 
 ## Supply current
 
-The supply current of the modulator is priced at every corner, and the sizing refuses a sizing whose worst corner exceeds the 1.5 mA of idd_active. Every current of every cell is a mirror of the IBN and IBP inputs, so the price starts from si_bias. At each corner an operating point of its schematic netlist, with EN high and each of its twenty outputs into a diode of the size of a cell's bias input (rows biasn and biasp of xschem/si_memcell.params), gives the current of every output and si_bias's own current from VDD. The sized cell is then simulated eight times at zero signal while sampling, each copy fed by its own pair of outputs, and each cell is priced from its own I(VDD). A copy of weight w is a further output branch of the memory transistor with its own sink, so it draws w times the cells' stored current from VDD on each half, taken at the same bias. The copies are those of the scaled loop: the forward copy from A1 to B1 (1/a1), the feedback of 2 a1 into A1, A_RES into A2 (k2/2), the forward copy from A2 to B2 (1), the feedback of 2 into A2, and a quantizer tap of weight 1. The blocks that are not built are priced at the plan's estimates.
+The supply current of the modulator is priced at every corner, and the sizing refuses a sizing whose worst corner exceeds the 1.5 mA of idd_active. Every current of every cell is a mirror of the IBN and IBP inputs, so the price starts from si_bias. At each corner an operating point of its schematic netlist, with EN high and each of its twenty outputs into a diode of the size of a cell's bias input (rows biasn and biasp of xschem/si_memcell.params), gives the current of every output and si_bias's own current from VDD. The sized cell is then simulated eight times at zero signal while sampling, each instance fed by its own pair of outputs, and each cell is priced from its own I(VDD).
+
+The copies, their sense branches and the dumps are priced from the same operating points. On each half a copy draws its weight times the cells' mean stored current through its pMOS copy, and its F source units from VDD, each unit half of the mean IBP output, because a unit mirrors the cell's two-unit IBP diode. The weight is that of the drawn copy, its width over the memory's 48 um. A damped copy adds a sense finger on each half, 6 um of the memory's 48 um, which draws an eighth of the stored current. Each of the two resonators has a dump node, a pMOS diode into the dumpsink units of xschem/si_resonator.params (8 units), priced as that many halves of the mean IBN output. The blocks that are not built are priced at the plan's estimates.
 
 Each current from VDD is counted in exactly one row:
 
@@ -162,9 +236,12 @@ Each current from VDD is counted in exactly one row:
 | the two branches of the beta multiplier, and the start-up and BIASOK pull-ups | si_bias |
 | the eight IBP outputs, which each cell's pMOS diode draws from VDD and si_bias sinks to VSS | si_memcell |
 | every other branch of a cell | si_memcell |
+| the pMOS copy and source units of a copy on both halves | the copy's row |
+| the sense fingers of the damped copies, which feed their mean diodes | sense branches |
+| the dump diode of each resonator | dump |
 | IBPD and IBPQ, and everything else in si_dac and si_quantizer | the plan's estimates of si_dac and si_quantizer |
 
-The figures below come from `bin/ossizer size memcell` at commit d60b4c4, with si_bias at its present sizes (doc/bias.md). The run inside `tclsh tests/ossizer/size_acceptance.tcl` prices the same way.
+The figures below come from `bin/ossizer size memcell` at commit 3c62308, with si_bias at its present sizes (doc/bias.md). The run inside `tclsh tests/ossizer/size_acceptance.tcl` prices the same way.
 
 | Corner | Into IBN, each cell (uA) | From IBP, each cell (uA) | si_memcell I(VDD), each (uA) |
 |---|---:|---:|---:|
@@ -175,29 +252,32 @@ The figures below come from `bin/ossizer size memcell` at commit d60b4c4, with s
 | Block | Count | tt (uA) | ss (uA) | ff (uA) |
 |---|---:|---:|---:|---:|
 | si_memcell, without the current into IBN | 8 | 865.2 | 914.6 | 890.4 |
-| copies, 7.16 times the stored current on each half | | 293.7 | 315.2 | 296.3 |
+| copy forward1, 1.449 x stored + 6 units | 1 | 89.6 | 95.4 | 91.4 |
+| copy feedback1, 1.38 x stored + 5 units | 1 | 81.8 | 87.1 | 83.3 |
+| copy ares, 0.335 x stored + 3 units | 1 | 28.8 | 30.6 | 29.6 |
+| copy forward2, 1 x stored + 4 units | 1 | 61.1 | 65.1 | 62.3 |
+| copy feedback2, 2 x stored + 5 units | 1 | 107.2 | 114.4 | 108.9 |
+| copy tap, 1 x stored + 4 units | 1 | 61.1 | 65.1 | 62.3 |
+| sense branches of the damped copies | 2 | 10.2 | 11.0 | 10.3 |
+| dump of a resonator, 8 units | 2 | 40.0 | 42.1 | 41.2 |
 | si_bias, with its ten IBN outputs | 1 | 71.4 | 74.3 | 74.6 |
 | si_dac (plan's estimate) | 1 | 28.0 | 28.0 | 28.0 |
 | si_quantizer (plan's estimate) | 1 | 14.0 | 14.0 | 14.0 |
 | si_clkgen and si_wake (plan's estimate) | 1 | 22.0 | 22.0 | 22.0 |
-| total | | 1294.2 | 1368.1 | 1325.4 |
+| total | | 1480.5 | 1563.7 | 1518.4 |
 
-The worst corner is ss at 1.368 mA, 0.132 mA under the limit. The bias rises by 5.1 % at ss and 2.9 % at ff over tt into IBN, and the cells and copies follow it. The previous table, with ideal 5 uA into every cell and si_bias at the plan's 20 uA, gave 1273.5, 1283.6 and 1266.5 uA, so the margin at ss shrinks by 84.5 uA:
+The worst corner is ss at 1.564 mA, 63.7 uA over the limit, and ff is over it too by 18.4 uA. The sizing is therefore refused. It writes its sizes and exits with status 1. tt stays 19.5 uA under the limit. The earlier price counted a copy as 7.16 times the stored current on each half and nothing else, and gave 1294.2, 1368.1 and 1325.4 uA (`bin/ossizer size memcell` at commit d60b4c4). At ss the copies now cost 195.6 uA more:
 
 | Change at ss | uA |
 |---|---:|
-| the cells' own current at the bias of si_bias, simulated in the kit's compatibility mode (below), less the 40 uA that they drew into IBN | +51.0 |
-| the copies at the stored current of that bias | +19.2 |
-| si_bias at 74.3 uA in place of its estimate of 20 uA and those 40 uA | +14.3 |
-| total | +84.5 |
+| the 27 source units of the six copies on both halves, at 2.64 uA a unit | +142.5 |
+| the dumps of the two resonators | +42.1 |
+| the sense fingers of the two damped copies | +11.0 |
+| total | +195.6 |
 
-The previous cell figures were taken without the kit's ngbehavior=hsa, and the cells are now simulated in that mode, as every other deck of the sizing is. At 5 uA and tt a cell then draws 107.88 uA in place of 107.32 uA and stores 20.53 uA in place of 20.30 uA, about 8 uA over eight cells. The code before this change already gives 1281.2, 1293.0 and 1273.7 uA (`bin/ossizer size memcell` at commit 253a576), because its final runs of the cell bench inherited that mode from the sizing's other decks (design review, B13).
+The source units are what lets a copy deliver its peak, so they grow with the copy's weight and its cell's held peak, and each copy carries 3 uA of headroom. The current from the stored memory current is still taken from the plain cell's price deck, not from a deck of the variants, which draw the same stored current on the same bias. si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.26 uA that si_bias gives at ss. A rise of the bias's level over mismatch raises the cells, copies and dumps with it (the row bias_level_mc holds it within 10 %, doc/bias.md).
 
-A spread of the bias's level over mismatch moves the cells and copies with it. At ss the margin of 0.132 mA allows the level to rise by about 10.6 % before the total reaches 1.5 mA, and the row bias_level_mc holds the level within 10 % over the 30 seeds at tt (8.96 % at most on the extracted netlist, doc/bias.md).
-
-si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.26 uA that si_bias gives at ss.
-
-`tests/ossizer/size.test` holds the arithmetic to a hand sum (eight cells of 101 uA to 108 uA, 7.25 times 20 uA of copies on each half, si_bias at 62 uA and the three blocks give 1252 uA, with no IBN current in the cells) and refuses a total just past 1.5 mA. It holds si_bias at tt to about 5 uA on every output and its supply to fourteen outputs' worth and the two sense branches (the core of 20 uA and the ten IBN outputs, against 14 x IBN1 + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
+`tests/ossizer/size.test` holds the arithmetic to a hand sum at one corner (eight cells of 101 uA to 108 uA, a fixed copy of 1.5 with 6 units and a damped copy of 2 with 5 units at 20 uA stored and 2.5 uA units, their sense pair, two dumps of 8 units, si_bias at 62 uA and the three blocks give 1202 uA, with no IBN current in the cells). It refuses a total just past 1.5 mA with the copies counted, and picks the worst corner in either order, both where si_bias draws more and where si_bias draws 8 uA less but the units are 10 % larger. It holds si_bias at tt to about 5 uA on every output and its supply to fourteen outputs' worth and the two sense branches (the core of 20 uA and the ten IBN outputs, against 14 x IBN1 + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
 
 ## Runs
 
@@ -208,5 +288,5 @@ si_dac and si_quantizer are still estimates. If the plan's figures already hold 
 | scale table | `make sizing-doc` |
 | noise against .noise | `tclsh tests/ossizer/noise.test` (noise-bench-tt) |
 | refusals, hand sums, rules just past their limits, si_bias and the price deck at tt | `tclsh tests/ossizer/size.test` |
-| supply current | `bin/ossizer size memcell` at commit d60b4c4 |
-| supply current before si_bias was priced | `bin/ossizer size memcell` at commit 253a576 |
+| copy rows, variants' C_H and eps_s, variants' noise, supply current with the copies | `bin/ossizer size memcell` at commit 3c62308 |
+| supply current with the copies at 7.16 times the stored current | `bin/ossizer size memcell` at commit d60b4c4 |
