@@ -14,7 +14,7 @@ si_memcell is sized by `bin/ossizer size memcell` from the specification, the er
 | `make sizing-doc` | the scale table of this note |
 | `tclsh tests/ossizer/size_acceptance.tcl` | the acceptance of use case 2 (below), in `make test` |
 
-Both files are generated and name their generator in their first lines. Do not edit them. Change the rule, the scale file's inputs, xschem/si_memcell.fixed (the sizes that the sizing keeps, with their reasons in doc/memcell.md) or the copy set, and run the commands again. After a change of the copy set, run `make variants` as well, which draws the variant schematics. `tests/ossizer/size_acceptance.tcl` fails when the committed parameter file differs from a fresh run.
+Both files are generated and name their generator in their first lines. Do not edit them. Change the rule, the scale file's inputs, xschem/si_memcell.fixed (the sizes that the sizing keeps, with their reasons in doc/memcell.md) or the copy set, and run the commands again. After a change of the copy set, run `make variants` as well, which draws the variant schematics. `tests/ossizer/size_acceptance.tcl` fails when the committed parameter file differs from a fresh run. It also fails while the fresh run is refused on its supply current, unless signoff/pending lists the row ossizer:miss:size_supply, and then it counts a listed miss.
 
 The sizing reads `build/spec.json` (from `make build/spec.json`) and the schematic netlist of si_bias, `build/xschem/si_bias.spice` from `make netlist` (or the file given with `--bias`). It needs ngspice, xschem and the kit under PDK_ROOT, and runs every ngspice deck on one thread in `build/size`. Its progress goes to stderr. Bad input (a missing or garbled specification, scale, kept-size file or copy set, a copy of an unknown kind or weight, a scale without the peak of a cell that carries a copy, a J or I_ref that is not positive, a sampling frequency that leaves no window, an ngspice run that fails, a si_bias netlist that is missing, lacks a port or gives an output current that is not a positive number) gives one line that begins with `ossizer:` on stderr and exit status 1, and the parameter file is left as it was. It is written whole or not at all. `tests/ossizer/size.test` holds fourteen such cases.
 
@@ -161,13 +161,13 @@ The sizing predicts each error from its own operating points:
 | eps_q | the charge that the switch's gate-side terminal and the dummy's two terminals give up between their on and off operating points (the model's own charge partition), plus the overlap coupling of PHI and PHIB, turned into a held-current error by g_m at each input |
 | with --extracted | the wiring capacitance on each memory gate is added to C_H, its coupling to the cell's own folded node to the switch's C_ds, and its coupling to PHI and PHIB to the overlaps |
 
-The acceptance of use case 2 runs the memory-cell testbenches at tt on both netlists (`signoff sim signoff/si_bpdsm.toml memcell --corner tt --samples 0`, with `--schematic` for the schematic) and compares each signed figure with the prediction, which must lie within 30 %. The figures below come from one run of `tclsh tests/ossizer/size_acceptance.tcl` on the cell with C_H at 24 um. The transients carry no device noise.
+The acceptance of use case 2 runs the memory-cell testbenches at tt on both netlists (`signoff sim signoff/si_bpdsm.toml memcell --corner tt --samples 0`, with `--schematic` for the schematic) and compares each signed figure with the prediction, which must lie within 30 %. The figures below come from one run of `tclsh tests/ossizer/size_acceptance.tcl` at commit de7ecab, on the cell with C_H at 24 um fed by si_bias. The transients carry no device noise. The same run fails on the supply current (Supply current), which it judges before the errors.
 
 | Figure at tt | Measured, schematic | Predicted, schematic | Ratio | Measured, extracted | Predicted, extracted wiring | Ratio |
 |---|---:|---:|---:|---:|---:|---:|
-| eps_s | +0.0001 % | -0.0139 % | -0.01 (miss) | +0.0123 % | -0.0220 % | -0.56 (miss) |
-| eps_g | -0.0106 % | -0.0111 % | 0.96 | -0.1585 % | -0.1510 % | 1.05 |
-| eps_q | -0.0360 % | -0.1032 % | 0.35 (miss) | -0.0795 % | -0.1363 % | 0.58 (miss) |
+| eps_s | +0.0008 % | -0.0139 % | -0.05 (miss) | +0.0148 % | -0.0220 % | -0.67 (miss) |
+| eps_g | -0.0109 % | -0.0111 % | 0.98 | -0.1586 % | -0.1510 % | 1.05 |
+| eps_q | -0.0363 % | -0.1032 % | 0.35 (miss) | -0.0796 % | -0.1363 % | 0.58 (miss) |
 
 The sizing also holds every predicted error at every corner to its target, on the schematic and with the extracted wiring (the same run):
 
@@ -184,7 +184,7 @@ eps_q at ff with the wiring is predicted past its target, where the bench measur
 
 eps_g holds on both netlists. On the extracted netlist it is fifteen times the schematic's figure, and the prediction finds why: the wiring couples about 0.9 fF from each folded node onto its own memory gate, so the gate moves by that share of the output swing when the output moves from the clamp to the copy.
 
-eps_s misses on both netlists. The single pole predicts a shortfall of 0.014 %, while the cell settles within 0.0001 % on the schematic and overshoots by 0.012 % on the extracted netlist. The memory switch and the folded node add a second pole, and the regulated cascode a third, so the cell's last nanoseconds are not one exponential. The same model fails at ss (ossizer:miss:eps_s_single_pole), and only this one model was tried for the comparison. The rule for C_H is kept on the single pole, which overstates the error and so errs on the safe side. The rows ossizer:miss:size_eps_s_schematic and ossizer:miss:size_eps_s_extracted list the miss.
+eps_s misses on both netlists. The single pole predicts a shortfall of 0.014 %, while the cell overshoots by 0.0008 % on the schematic and by 0.015 % on the extracted netlist. The memory switch and the folded node add a second pole, and the regulated cascode a third, so the cell's last nanoseconds are not one exponential. The same model fails at ss (ossizer:miss:eps_s_single_pole), and only this one model was tried for the comparison. The rule for C_H is kept on the single pole, which overstates the error and so errs on the safe side. The rows ossizer:miss:size_eps_s_schematic and ossizer:miss:size_eps_s_extracted list the miss.
 
 eps_q misses after three attempts. All three predict too large an error, because eps_q is the small difference of the switch's and the dummy's charges, and each model misplaces part of both.
 
@@ -241,7 +241,7 @@ Each current from VDD is counted in exactly one row:
 | the dump diode of each resonator | dump |
 | IBPD and IBPQ, and everything else in si_dac and si_quantizer | the plan's estimates of si_dac and si_quantizer |
 
-The figures below come from `bin/ossizer size memcell` at commit 3c62308, with si_bias at its present sizes (doc/bias.md). The run inside `tclsh tests/ossizer/size_acceptance.tcl` prices the same way.
+The figures below come from `bin/ossizer size memcell` at commit 3c62308, with si_bias at its present sizes (doc/bias.md). The run inside `tclsh tests/ossizer/size_acceptance.tcl` at commit de7ecab gives the same totals.
 
 | Corner | Into IBN, each cell (uA) | From IBP, each cell (uA) | si_memcell I(VDD), each (uA) |
 |---|---:|---:|---:|
@@ -283,7 +283,7 @@ The source units are what lets a copy deliver its peak, so they grow with the co
 
 | Figures | Run |
 |---|---|
-| sizes, predictions, noise, supply current | `bin/ossizer size memcell --extracted build/tests/size/extracted/netlists/si_memcell.spice`, inside `tclsh tests/ossizer/size_acceptance.tcl` |
+| sizes, predictions, noise, supply current | `bin/ossizer size memcell --extracted build/tests/size/extracted/netlists/si_memcell.spice`, inside `tclsh tests/ossizer/size_acceptance.tcl` at commit de7ecab |
 | measured errors of the acceptance | the same test's `signoff sim` runs at tt |
 | scale table | `make sizing-doc` |
 | noise against .noise | `tclsh tests/ossizer/noise.test` (noise-bench-tt) |
