@@ -255,7 +255,7 @@ proc ::ossizer::size::copy_order {copies} {
         }
     }
     foreach variant [dict keys [variants $copies]] {
-        lappend roles [string range $variant [string length si_memcell_] end]_hold
+        lappend roles [short $variant]_hold
     }
     return $roles
 }

@@ -439,6 +439,24 @@ test supply-just-past {1.5 mA passes and 1.5001 mA is refused} -body {
     list [refusal {ossizer::size::check_supply {ss 1.5e-3} 1.5e-3 out}] [refusal {ossizer::size::check_supply {ss 1.5001e-3} 1.5e-3 out}]
 } -match glob -result {accepted {the sizing draws 1.500 mA at ss, over the limit of 1.500 mA*}}
 
+test refused-prints {a sizing refused on its supply prints its report and then fails with the refusal} -setup {
+    rename ossizer::size::memcell ossizer::size::saved_memcell
+    rename ossizer::size::report ossizer::size::saved_report
+    proc ossizer::size::memcell {args} {
+        dict create refusal "the sizing draws 1.564 mA at ss, over the limit of 1.500 mA, so it is refused; out holds its sizes"
+    }
+    proc ossizer::size::report {report out} {
+        return "sized report of $out"
+    }
+} -body {
+    list [catch {ossizer::cli::size memcell --out x.params} message] $message
+} -cleanup {
+    rename ossizer::size::memcell {}
+    rename ossizer::size::report {}
+    rename ossizer::size::saved_memcell ossizer::size::memcell
+    rename ossizer::size::saved_report ossizer::size::report
+} -output "sized report of x.params\n" -result {1 {the sizing draws 1.564 mA at ss, over the limit of 1.500 mA, so it is refused; out holds its sizes}}
+
 # si_bias and the price deck against a hand sum and the bench of doc/memcell.md, at tt
 set spec [ossizer::size::read_spec [file join $root build spec.json]]
 set tt [dict get $spec corners tt]

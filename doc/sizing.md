@@ -277,7 +277,7 @@ The worst corner is ss at 1.564 mA, 63.7 uA over the limit, and ff is over it to
 
 The source units are what lets a copy deliver its peak, so they grow with the copy's weight and its cell's held peak, and each copy carries 3 uA of headroom. The current from the stored memory current is still taken from the plain cell's price deck, not from a deck of the variants, which draw the same stored current on the same bias. si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.26 uA that si_bias gives at ss. A rise of the bias's level over mismatch raises the cells, copies and dumps with it (the row bias_level_mc holds it within 10 %, doc/bias.md).
 
-`tests/ossizer/size.test` holds the arithmetic to a hand sum at one corner (eight cells of 101 uA to 108 uA, a fixed copy of 1.5 with 6 units and a damped copy of 2 with 5 units at 20 uA stored and 2.5 uA units, their sense pair, two dumps of 8 units, si_bias at 62 uA and the three blocks give 1202 uA, with no IBN current in the cells). It refuses a total just past 1.5 mA with the copies counted, and picks the worst corner in either order, both where si_bias draws more and where si_bias draws 8 uA less but the units are 10 % larger. It holds si_bias at tt to about 5 uA on every output and its supply to fourteen outputs' worth and the two sense branches (the core of 20 uA and the ten IBN outputs, against 14 x IBN1 + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
+`tests/ossizer/size.test` holds the arithmetic to a hand sum at one corner (eight cells of 101 uA to 108 uA, a fixed copy of 1.5 with 6 units and a damped copy of 2 with 5 units at 20 uA stored and 2.5 uA units, their sense pair, two dumps of 8 units, si_bias at 62 uA and the three blocks give 1202 uA, with no IBN current in the cells). It refuses a total just past 1.5 mA with the copies counted, checks that a sizing refused on its supply prints its report before it fails, and picks the worst corner in either order, both where si_bias draws more and where si_bias draws 8 uA less but the units are 10 % larger. It holds si_bias at tt to about 5 uA on every output and its supply to fourteen outputs' worth and the two sense branches (the core of 20 uA and the ten IBN outputs, against 14 x IBN1 + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
 
 ## Runs
 
