@@ -8,8 +8,7 @@ SIM_CORES ?= -j 2
 CONFIG := signoff/si_bpdsm.toml
 CELLS := si_memcell si_bias si_resonator
 VARIANTS := si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2
-LAYOUT_CELLS := si_memcell si_bias si_resonator
-VARIANTS := si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2
+LAYOUT_CELLS := si_memcell si_bias
 CORNERS := tt ss ff
 
 TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start resonator_cm
