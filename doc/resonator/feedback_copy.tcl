@@ -6,19 +6,12 @@ source [file join $root xschem tb noise_op.tcl]
 source [file join $root xschem tb noise_post.tcl]
 
 proc fail {message} {
+    if {[info exists ::feedback_copy::library]} {
+        error $message
+    }
     puts stderr "feedback_copy: FAIL: $message"
     exit 1
 }
-
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh doc/resonator/feedback_copy.tcl TREE CORNER OUT"
-    puts stderr "  TREE is a netlisted copy of the project (doc/resonator/damping.sh build), CORNER tt, ss or ff."
-    puts stderr "  Prints the feedback copy's ratio error, g_oFB, common-mode gain, supply current and noise."
-    exit 1
-}
-lassign $argv tree cornerName out
-set tree [file normalize $tree]
-set out [file normalize $out]
 
 proc slurp {path} {
     if {[catch {open $path} channel]} {
@@ -40,52 +33,8 @@ proc scale_row {text name} {
     fail "no row $name in the signal scale"
 }
 
-# Find the corner, the cell and the feedback weight
-set spec [file join $tree build spec.json]
-set cell [file join $tree build xschem si_memcell_fb1.spice]
-foreach path [list $spec $cell] {
-    if {![file isfile $path]} {
-        fail "no $path; run doc/resonator/damping.sh build first"
-    }
-}
-if {[catch {::noise_op::corner $spec $cornerName} corner]} {
-    fail $corner
-}
-set scale [slurp [file join $tree xschem si_bpdsm.scale]]
-set weight [expr {2.0 * [scale_row $scale a1]}]
-set half [expr {[scale_row $scale j] * [scale_row $scale held]}]
-set peak [expr {[scale_row $scale peak_B1a] * [scale_row $scale iref]}]
-set vdd [dict get $corner vdd]
-set cellText [slurp $cell]
-if {![regexp -line {^\.subckt si_memcell_fb1 VDD VSS INP INN PHI PHIB IBN IBP RST FBP FBN ARP ARN\s*$} $cellText]} {
-    fail "$cell: the ports of si_memcell_fb1 are not VDD VSS INP INN PHI PHIB IBN IBP RST FBP FBN ARP ARN"
-}
-
-# List the feedback copy's devices with their models
-set copyDevices [dict create]
-foreach line [split [string map [list "\n+" " "] $cellText] \n] {
-    if {[regexp -nocase {^\s*(xcfeedback1_\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8)\s} $line -> name model]} {
-        dict set copyDevices [string tolower $name] [string tolower $model]
-    }
-}
-if {[dict size $copyDevices] < 12} {
-    fail "$cell holds [dict size $copyDevices] devices of the feedback copy, fewer than the 12 of a fixed copy"
-}
 proc current_vector {name model} {
     return "@m.xa.$name.m$model\[id\]"
-}
-
-# Sort the devices: supply side, and the damping's own beyond a fixed copy
-set supplySide {}
-set extra {}
-foreach name [dict keys $copyDevices] {
-    set role [string range $name [string length xcfeedback1_] end]
-    if {[regexp {^(cp|s|ms|xs)[pn]$} $role]} {
-        lappend supplySide $name
-    }
-    if {![regexp {^(cp|f|s|sc|kc|k)[pn]$} $role]} {
-        lappend extra $name
-    }
 }
 
 proc run_deck {folder name lines} {
@@ -128,6 +77,101 @@ proc need {values name} {
         fail "no $name in the run's output"
     }
     dict get $values $name
+}
+
+proc differential {held case} {
+    list [expr {[need $held ${case}_fbp] - [need $held ${case}_fbn]}] [expr {[need $held ${case}_memp] - [need $held ${case}_memn]}]
+}
+
+proc ratio {held weight level plus minus} {
+    lassign [differential $held ${plus}_mid] outPlus memPlus
+    lassign [differential $held ${minus}_mid] outMinus memMinus
+    if {abs($memPlus - $memMinus) < 2.0 * $level} {
+        fail "the held differential current moved by only [format %.3g [expr {$memPlus - $memMinus}]] A between $plus and $minus"
+    }
+    expr {($outPlus - $outMinus) / ($weight * ($memPlus - $memMinus))}
+}
+
+# Largest output conductance of FBP and FBN over the given states
+proc largest_conductance {held step states} {
+    set largest {}
+    foreach state $states {
+        foreach side {fbp fbn} {
+            set g [expr {-([need $held ${state}_high_$side] - [need $held ${state}_low_$side]) / (2 * $step)}]
+            puts [format "g_o_%s_%s_ns = %.4f" $state $side [expr {$g * 1e9}]]
+            if {$largest eq {} || $g > $largest} {
+                set largest $g
+            }
+        }
+    }
+    return $largest
+}
+
+# Hold a check's ratio within its band
+proc within {what ratio low high} {
+    if {![string is double -strict $ratio] || $ratio < $low || $ratio > $high} {
+        fail "$what is [format %.3g $ratio] times the hand figure, outside $low to $high"
+    }
+}
+
+# Stop here when a test sources the procedures
+if {[info exists ::feedback_copy::library]} {
+    return
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh doc/resonator/feedback_copy.tcl TREE CORNER OUT"
+    puts stderr "  TREE is a netlisted copy of the project (doc/resonator/damping.sh build), CORNER tt, ss or ff."
+    puts stderr "  Prints the feedback copy's ratio error, g_oFB, common-mode gain, supply current and noise."
+    exit 1
+}
+lassign $argv tree cornerName out
+set tree [file normalize $tree]
+set out [file normalize $out]
+
+# Find the corner, the cell and the feedback weight
+set spec [file join $tree build spec.json]
+set cell [file join $tree build xschem si_memcell_fb1.spice]
+foreach path [list $spec $cell] {
+    if {![file isfile $path]} {
+        fail "no $path; run doc/resonator/damping.sh build first"
+    }
+}
+if {[catch {::noise_op::corner $spec $cornerName} corner]} {
+    fail $corner
+}
+set scale [slurp [file join $tree xschem si_bpdsm.scale]]
+set weight [expr {2.0 * [scale_row $scale a1]}]
+set half [expr {[scale_row $scale j] * [scale_row $scale held]}]
+set peak [expr {[scale_row $scale peak_B1a] * [scale_row $scale iref]}]
+set vdd [dict get $corner vdd]
+set cellText [slurp $cell]
+if {![regexp -line {^\.subckt si_memcell_fb1 VDD VSS INP INN PHI PHIB IBN IBP RST FBP FBN ARP ARN\s*$} $cellText]} {
+    fail "$cell: the ports of si_memcell_fb1 are not VDD VSS INP INN PHI PHIB IBN IBP RST FBP FBN ARP ARN"
+}
+
+# List the feedback copy's devices with their models
+set copyDevices [dict create]
+foreach line [split [string map [list "\n+" " "] $cellText] \n] {
+    if {[regexp -nocase {^\s*(xcfeedback1_\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8)\s} $line -> name model]} {
+        dict set copyDevices [string tolower $name] [string tolower $model]
+    }
+}
+if {[dict size $copyDevices] < 12} {
+    fail "$cell holds [dict size $copyDevices] devices of the feedback copy, fewer than the 12 of a fixed copy"
+}
+
+# Sort the devices: supply side, and the damping's own beyond a fixed copy
+set supplySide {}
+set extra {}
+foreach name [dict keys $copyDevices] {
+    set role [string range $name [string length xcfeedback1_] end]
+    if {[regexp {^(cp|s|ms|xs)[pn]$} $role]} {
+        lappend supplySide $name
+    }
+    if {![regexp {^(cp|f|s|sc|kc|k)[pn]$} $role]} {
+        lappend extra $name
+    }
 }
 
 file delete -force $out
@@ -197,34 +241,12 @@ lappend lines ".endc" ".end"
 set held [values [run_deck $out hold $lines]]
 
 # Ratio of the differential output to w times the differential held current, plus against minus
-proc differential {held case} {
-    list [expr {[need $held ${case}_fbp] - [need $held ${case}_fbn]}] [expr {[need $held ${case}_memp] - [need $held ${case}_memn]}]
-}
-proc ratio {held weight level plus minus} {
-    lassign [differential $held ${plus}_mid] outPlus memPlus
-    lassign [differential $held ${minus}_mid] outMinus memMinus
-    if {abs($memPlus - $memMinus) < 2.0 * $level} {
-        fail "the held differential current moved by only [format %.3g [expr {$memPlus - $memMinus}]] A between $plus and $minus"
-    }
-    expr {($outPlus - $outMinus) / ($weight * ($memPlus - $memMinus))}
-}
 set ratio [ratio $held $weight $peak plus minus]
 set ratioHalf [ratio $held $weight $half plushalf minushalf]
 
 # Output conductance of each half from the 20 mV move, the largest over the three states
-set conductance 0.0
-set conductanceHalf 0.0
-foreach state {zero plus minus plushalf minushalf} {
-    foreach side {fbp fbn} {
-        set g [expr {-([need $held ${state}_high_$side] - [need $held ${state}_low_$side]) / (2 * $step)}]
-        puts [format "g_o_%s_%s_ns = %.4f" $state $side [expr {$g * 1e9}]]
-        if {[string match *half $state]} {
-            set conductanceHalf [expr {max($conductanceHalf, $g)}]
-        } else {
-            set conductance [expr {max($conductance, $g)}]
-        }
-    }
-}
+set conductance [largest_conductance $held $step {zero plus minus}]
+set conductanceHalf [largest_conductance $held $step {plushalf minushalf}]
 
 # Common-mode gain of the copy: a common move of both held gates
 set memDelta [expr {([need $held common_mid_memp] + [need $held common_mid_memn] - [need $held zero_mid_memp] - [need $held zero_mid_memn]) / 2}]
@@ -359,21 +381,17 @@ foreach side {p n} {
     }
 }
 if {$hand > 0} {
-    set ratio [expr {$extraOwn / $hand}]
+    set noiseRatio [expr {$extraOwn / $hand}]
     puts [format "copy_extra_white_hand_a2hz = %.5g" $hand]
-    puts [format "copy_extra_white_hand_ratio = %.3f" $ratio]
-    if {$ratio < 0.6 || $ratio > 1.6} {
-        fail "the damping's output noise is [format %.3g $ratio] times the hand figure, outside 0.6 to 1.6"
-    }
+    puts [format "copy_extra_white_hand_ratio = %.3f" $noiseRatio]
+    within "the damping's output noise" $noiseRatio 0.6 1.6
 }
 
 # Check g_oFB against the small-signal run
 set acRatio [expr {[need $held g_o_ac_fbp] / (-([need $held zero_high_fbp] - [need $held zero_low_fbp]) / (2 * $step))}]
 puts [format "g_o_ac_zero_fbp_ns = %.4f" [expr {1e9 * [need $held g_o_ac_fbp]}]]
 puts [format "g_o_ac_ratio = %.4f" $acRatio]
-if {$acRatio < 0.8 || $acRatio > 1.25} {
-    fail "g_o from the small-signal run is [format %.3g $acRatio] times the figure from the 20 mV move"
-}
+within "g_o from the small-signal run" $acRatio 0.8 1.25
 
 # Check the copy's supply by hand: w/2 or w of each memory current, the source units and the sense devices
 set memSum [expr {[need $held zero_mid_memp] + [need $held zero_mid_memn]}]
@@ -383,9 +401,7 @@ set supplyHand [expr {$copyShare * $weight * $memSum + 2 * 12.5e-6 + $senses * $
 set supplyRatio [expr {$supply / $supplyHand}]
 puts [format "copy_supply_hand_ua = %.2f" [expr {1e6 * $supplyHand}]]
 puts [format "copy_supply_hand_ratio = %.4f" $supplyRatio]
-if {$supplyRatio < 0.9 || $supplyRatio > 1.1} {
-    fail "the copy's supply is [format %.3g $supplyRatio] times the hand figure, outside 0.9 to 1.1"
-}
+within "the copy's supply" $supplyRatio 0.9 1.1
 
 # Refer the copy's noise to the next cell's input current, which is (i_P - i_N)/2
 puts [format "copy_own_referred_a2hz = %.5g" [expr {$copyOwn / 4}]]

@@ -78,7 +78,7 @@ The mean mirror (damped) is kept. It settles the common-mode step in one cycle a
 
 ### Notes on the runs
 
-The undamped resonator meets res_cm_settle at tt with 7 cycles, and misses it at ss and ff with 14. Its held common mode does not return to that of the damped resonator. After the step A1a's common mode moves in each cycle by 0.85 to 0.89 of the previous cycle's move at tt and ff for six cycles, as the common-mode pole of 0.86 predicts (at ss the moves shrink and then grow again), until the resonator snaps into another state within one or two cycles (cycle 8 at tt, cycles 10 to 12 at ss and ff, where B1a's common mode leaps to 37 uA at ss for one cycle). It then holds A1a at 11.5 uA to 14.7 uA and B1a at 25.4 uA to 27.0 uA. At tt every quantity then alternates by about 0.1 uA from cycle to cycle, within the 0.5 % band. The row counts the cycle at which the resonator comes to rest, so a resonator that runs into another state counts as settled. The fault res_undamped is caught at ss and ff only, and at tt it is one cycle inside the row.
+The undamped resonator meets res_cm_settle at tt with 7 cycles, and misses it at ss and ff with 14. Its held common mode does not return to that of the damped resonator. After the step A1a's common mode moves in each cycle by 0.85 to 0.89 of the previous cycle's move at tt and ff for six cycles, as the common-mode pole of 0.86 predicts (at ss the moves shrink and then grow again). The motion then stops within one or two cycles (cycle 8 at tt, cycles 10 to 12 at ss and ff, where B1a's common mode leaps to 37 uA at ss for one cycle), with A1a at 11.5 uA to 14.7 uA and B1a at 25.4 uA to 27.0 uA. At tt every quantity then alternates by about 0.1 uA from cycle to cycle, within the 0.5 % band. What stops the motion was not found. At tt none of the memory transistors, trims and fold cascodes of A1a and B1a, nor the fold transistors of B1a's feedback copy and A1a's forward copy, is cut off at the end of phi2 in cycles 0 to 13, where the smallest of them, B1a's trims, still carry 5.3 uA (`tclsh doc/resonator/cm_probe.tcl OUT/cm_undamped_tt/spec/resonator_cm/tt_fs_8000000.0/resonator/deck.spice OUT/probe_undamped_tt 14`). The end of phi1 was not probed. The row counts the cycle at which the common mode comes to rest, wherever that is, so the fault res_undamped is caught at ss and ff only, and at tt it is one cycle inside the row.
 
 The copy's source of five units (12.5 uA) is sized for B1a's largest held current in the loop, where the copy delivers 8.4 uA on a half. At plus and minus J/2 it would deliver 13.8 uA, so the fold transistor of one half cuts off, and every candidate reads a ratio error of -3.5 % to -11.9 % and g_oFB of 186 nS to 267 nS there (second table). These figures describe the copy outside its range, not the damping.
 
