@@ -61,12 +61,21 @@ proc copy_figures {path} {
     return $figures
 }
 
+# Read every run before anything is printed
+set runs [dict create]
+foreach candidate $candidates {
+    foreach corner $corners {
+        dict set runs $candidate $corner cm [cm_figures [file join $out cm_${candidate}_$corner.txt]]
+        dict set runs $candidate $corner copy [copy_figures [file join $out copy_${candidate}_$corner.txt]]
+    }
+}
+
 puts "| Candidate | Corner | res_cm_settle_cycles | Held common mode, final (uA) | res_idd_ua | Ratio error of the copy (%) | g_oFB (nS) | Copy's common-mode gain | Copy's supply (uA) | Gate noise of the damping's devices (%) | Copy's own noise at the next input (A^2/Hz) | Wake run with RST low latches | Runs |"
 puts "|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---|---|"
 foreach candidate $candidates {
     foreach corner $corners {
-        set cm [cm_figures [file join $out cm_${candidate}_$corner.txt]]
-        set copy [copy_figures [file join $out copy_${candidate}_$corner.txt]]
+        set cm [dict get $runs $candidate $corner cm]
+        set copy [dict get $runs $candidate $corner copy]
         set held {}
         foreach cell {a1a a1b b1a b1b} {
             lappend held [format %.1f [dict get $cm memory_${cell}_final_ua]]
@@ -83,7 +92,7 @@ puts "| Candidate | Corner | Ratio error at J/2 (%) | g_oFB at J/2 (nS) | White 
 puts "|---|---|---:|---:|---:|---:|"
 foreach candidate $candidates {
     foreach corner $corners {
-        set copy [copy_figures [file join $out copy_${candidate}_$corner.txt]]
+        set copy [dict get $runs $candidate $corner copy]
         puts [format "| %s | %s | %+.2f | %.0f | %.3g | %.3g |" $candidate $corner [dict get $copy ratio_error_half_pct] \
             [dict get $copy g_ofb_half_ns] [dict get $copy gate_white_v2] [dict get $copy s_cell]]
     }

@@ -109,7 +109,7 @@ proc largest_conductance {held step states} {
 
 # Hold a check's ratio within its band
 proc within {what ratio low high} {
-    if {![string is double -strict $ratio] || $ratio < $low || $ratio > $high} {
+    if {!([string is double -strict $ratio] && $ratio >= $low && $ratio <= $high)} {
         fail "$what is [format %.3g $ratio] times the hand figure, outside $low to $high"
     }
 }
