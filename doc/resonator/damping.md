@@ -74,7 +74,7 @@ The column "Wake run with RST low latches" is filled from the wake runs of the r
 
 ### Choice
 
-The mean mirror (damped) is kept. It settles the common-mode step in one cycle at every corner, and its copy returns 0.02 to 0.05 of the common mode against 1.37 for a fixed copy. Its ratio error, -0.91 % to -1.04 %, spreads over the corners as little as the fixed copy's (-0.89 % to -1.04 %), so it is mostly an offset of the copy itself that the copy's width can size out. The shared diode carries both sense currents, so the noise of the sense devices and the diode reaches both halves alike and leaves the difference. Only the two mirror transistors add differential noise, and they replace twelve sink units of the fixed copy, so the copy's own noise at the next input is that of the fixed copy (1.4e-23 A^2/Hz at tt). It costs the two sense devices, about 5.1 uA a cell, and res_idd_ua is 657 uA at tt against 649 uA undamped. The crossed copy draws 27.5 uA less a cell (628 uA at tt) and lowers g_oFB by about 40 %, but each half's sense device and diode reach only that half, through the mirror's gain of 5.5, so its own noise at the next input is 2.6 times the mean mirror's and 2.7 to 2.8 times the cell's S_cell. Its differential gain also passes half through the sense mirror, and its ratio error moves from -0.75 % at ss to +0.54 % at ff. The cell gain of 0.32 settles the step (poles near g^2 (2 + sqrt 3) = 0.38), but its copy still returns the common mode with a gain of 1.37, and the trial in doc/memcell.md left the start-up latch of design review C1 in place and took margin from eps_s and eps_q.
+The mean mirror (damped) is kept. It settles the common-mode step in one cycle at every corner, and its copy returns 0.02 to 0.05 of the common mode against 1.37 for a fixed copy. Its ratio error, -0.91 % to -1.04 %, spreads over the corners as little as the fixed copy's (-0.89 % to -1.04 %), so it is mostly an offset of the copy itself that the copy's width can size out. The shared diode carries both sense currents, so the noise of the sense devices and the diode reaches both halves alike and leaves the difference. Only the two mirror transistors add differential noise, and they replace twelve sink units of the fixed copy, so the copy's own noise at the next input is that of the fixed copy (1.4e-23 A^2/Hz at tt). It costs the two sense devices, 5.1 uA a cell. The undamped resonator's res_idd_ua (649 uA at tt against 657 uA) is no fair base for that cost, because its cells hold another common mode. The crossed copy draws 27.5 uA less a cell (628 uA at tt) and lowers g_oFB by about 40 %, but each half's sense device and diode reach only that half, through the mirror's gain of 5.5, so its own noise at the next input is 2.6 times the mean mirror's and 2.7 to 2.8 times the cell's S_cell. Its differential gain also passes half through the sense mirror, and its ratio error moves from -0.75 % at ss to +0.54 % at ff. The cell gain of 0.32 settles the step (poles near g^2 (2 + sqrt 3) = 0.38), but its copy still returns the common mode with a gain of 1.37, and the trial in doc/memcell.md left the start-up latch of design review C1 in place and took margin from eps_s and eps_q.
 
 ### Notes on the runs
 
@@ -82,8 +82,10 @@ The undamped resonator meets res_cm_settle at tt with 7 cycles, and misses it at
 
 The copy's source of five units (12.5 uA) is sized for B1a's largest held current in the loop, where the copy delivers 8.4 uA on a half. At plus and minus J/2 it would deliver 13.8 uA, so the fold transistor of one half cuts off, and every candidate reads a ratio error of -3.5 % to -11.9 % and g_oFB of 186 nS to 267 nS there (second table). These figures describe the copy outside its range, not the damping.
 
+For every candidate the copy's own noise at the next input is about the S_cell of a cell (1.2e-23 to 1.7e-23 A^2/Hz for the fixed copy and the mean mirror), so the feedback copy adds about as much white noise at A1a's input as A1a itself.
+
 The damping's devices add 0.08 % to 0.12 % of the white noise at the memory gates, which is below the accuracy of the comparison. The whole white gate noise moves more with the gate capacitance: the sense devices of the mean mirror lower it by 1.3 % against the fixed copy at tt, and the half-size copy of the crossed candidate raises it by 6.5 %, because C_H (row fb1_hold) was sized with the full copy on the gate.
 
 ### Checks
 
-`doc/resonator/feedback_copy.tcl` checks three of its figures at every run and fails outside the band. g_oFB is read a second time from a small-signal run at 1 kHz in the zero state, and the two agree within 0.2 % (band 0.8 to 1.25). The copy's supply is held to w I_M (or w/2 I_M) of each half plus five source units of 2.5 uA and one eighth of I_M for each sense device, within 1.6 % (band 0.9 to 1.1). The damping's output noise is held to 4 k T gamma g_m of each of its devices from the operating point, with the sense and diode noise taken through the mirror's gain and the shared mean left out of the difference, and gamma 0.85 (pMOS) and 1.9 (nMOS) as in ossizer's noise model. The simulated noise is 0.80 to 0.97 of that figure (band 0.6 to 1.6). The ratio error is read from the same currents as the copy's common-mode gain, and for the fixed copy that gain reads 1.371 to 1.373 against w = 1.38. The damped resonator at tt gives the figures of the bench's own run on the tree as it stands (1 cycle, 657.34 uA).
+`doc/resonator/feedback_copy.tcl` checks three of its figures at every run and fails outside the band. g_oFB is read a second time from a small-signal run at 1 kHz in the zero state, and the two agree within 0.2 % (band 0.8 to 1.25). The copy's supply is held to w I_M (or w/2 I_M) of each half plus five source units of 2.5 uA and one eighth of I_M for each sense device, within 1.6 % (band 0.9 to 1.1). The damping's output noise is held to 4 k T gamma g_m of each of its devices from the operating point, with the sense and diode noise taken through the mirror's gain and the shared mean left out of the difference, and gamma 0.85 (pMOS) and 1.9 (nMOS) as in ossizer's noise model. The simulated noise is 0.80 to 0.97 of that figure (band 0.6 to 1.6). The ratio error is read from the same currents as the copy's common-mode gain, and for the fixed copy that gain reads 1.371 to 1.373 against w = 1.38.
