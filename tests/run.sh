@@ -130,6 +130,8 @@ suite noise_post tclsh tests/benches/noise_post.test
 suite memcell_figures tclsh tests/benches/memcell_figures.test
 suite integrator_figures tclsh tests/benches/integrator_figures.test
 suite bias_figures tclsh tests/benches/bias_figures.test
+suite resonator_figures tclsh tests/benches/resonator_figures.test
+suite damping tclsh tests/benches/damping.test
 suite memcell_tables tclsh tests/benches/memcell_tables.test
 suite step_study tclsh tests/benches/step_study.test
 suite step_study_table tclsh tests/benches/step_study_table.test

@@ -142,6 +142,7 @@ close $channel
 
 # Settling of each quantity and the latest
 set settles [dict create]
+set finals [dict create]
 dict for {quantity samples} $series {
     if {[catch {::integrator_figures::settle_cycle $samples} cycle]} {
         fail "$quantity: $cycle"
@@ -149,6 +150,7 @@ dict for {quantity samples} $series {
     dict set settles $quantity $cycle
     set final [::integrator_figures::final_value $samples]
     if {[string match memory* $quantity]} {
+        dict set finals $quantity $final
         puts [format "%s_final_ua = %.4f" $quantity [expr {1e6 * $final}]]
     } else {
         puts [format "%s_final = %.5f" $quantity $final]
@@ -159,3 +161,11 @@ lassign [::integrator_figures::latest $settles] quantity cycle
 puts stderr "resonator: $quantity settles last"
 puts "res_cm_settle_cycles = $cycle"
 puts [format "res_idd_ua = %.2f" [expr {-1e6 * [dict get $measured res_idd]}]]
+
+# Held common mode against the cells' bias J
+if {[catch {::resonator_figures::bias_j xschem/si_bpdsm.scale} j]} {
+    fail $j
+}
+lassign [::resonator_figures::shift $finals $j] quantity distance
+puts stderr "resonator: $quantity lies farthest from J"
+puts [format "res_cm_shift_ua = %.3f" [expr {1e6 * $distance}]]

@@ -60,3 +60,32 @@ proc ::resonator_figures::quantities {measured cycles} {
     }
     return $series
 }
+
+# Memory-cell bias J from the signal scale
+proc ::resonator_figures::bias_j {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^j\s+(\S+)\s*$} $text -> j] || ![string is double -strict $j] || $j <= 0} {
+        error "$path gives no positive j"
+    }
+    return $j
+}
+
+# Largest distance of a cell's final held common-mode current from J
+proc ::resonator_figures::shift {finals j} {
+    if {[dict size $finals] == 0} {
+        error "no held common-mode currents"
+    }
+    set worst -1
+    dict for {name value} $finals {
+        set distance [expr {abs($value - $j)}]
+        if {$distance > $worst} {
+            set worst $distance
+            set cell $name
+        }
+    }
+    list $cell $worst
+}
