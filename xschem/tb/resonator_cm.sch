@@ -138,10 +138,11 @@ C {code_shown.sym} 900 -700 0 0 {name=bench only_toplevel=false value="* cycle n
 * every cell samples through the first window, so no held gate starts from the charge of the operating point
 * the resonator has its own supply VDDR, so its current is read apart from the bias and the load
 * RST is high through the first hold of B1a, and the feedback is open while RST is high
-.param ibias=5u icm=2u edge=0.6n gap=2.5n overlap=1n rst_cycles=2 step_cycle=12 cycles=48
+.param ibias=5u icm=2u edge=0.6n gap=2.5n overlap=1n rst_cycles=2 step_cycle=6 cycles=48
 .param tcyc=\{1/fs\} half=\{0.5/fs\} tw=\{half-gap\} d=\{gap+overlap\} trst=\{rst_cycles*tcyc-gap\}
 .param step_time=\{step_cycle*tcyc-gap\} tstop=\{(step_cycle+cycles)*tcyc\}
 
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
-.tran 0.5n \{tstop\} 0 0.5n
+* KLU and a 2 ns step move no figure against 0.1 ns at ss (doc/resonator.md, Time step)
+.options klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.tran 2n \{tstop\} 0 2n
 .meas tran res_idd avg i(vddr) from=\{tstop-8*tcyc\} to=\{tstop\}"}
