@@ -21,7 +21,7 @@ OSSIZER := tclsh bin/ossizer
 OSSIZER_SOURCES := bin/ossizer $(wildcard ossizer/*.tcl)
 PAPER_ERRORS := --eps_s 0.25% --eps_g 0.35% --eps_q 0.35% --eps_F 0.5% --eps_FB 0.5% --eps_gF 1% --eps_gFB 1%
 
-.PHONY: all netlist layout signoff optable optable-check memcell-doc guard-ring budget budget-doc budget-check \
+.PHONY: all netlist layout signoff optable optable-check resonator-optable resonator-optable-check memcell-doc guard-ring budget budget-doc budget-check \
 	variants variants-check \
 	sizing-doc scale size \
 	dft-cases acceptance bench-loop test clean
@@ -97,6 +97,31 @@ optable: build/op/table.md
 
 optable-check: build/op/table.md
 	tclsh doc/splice.tcl --check doc/memcell.md op-table $<
+
+# Operating points of si_resonator at every corner, from a short run of the common-mode bench with a
+# differential input, and the steering switch's r_on and the copies' g_o beside them
+RES_OP_RESULTS := $(CORNERS:%=build/resop/%.result) $(CORNERS:%=build/resop/%.ron) $(CORNERS:%=build/resop/%.go)
+RES_OP_SOURCES := xschem/tb/resonator_op.tcl xschem/tb/memcell_figures.tcl xschem/tb/noise_op.tcl build/spec.json
+
+build/resop/%.result: build/xschem/si_resonator.spice build/xschem/tb/resonator_cm.spice xschem/si_bpdsm.scale \
+		$(RES_OP_SOURCES)
+	tclsh xschem/tb/resonator_op.tcl run $* build/xschem/si_resonator.spice build/xschem/tb/resonator_cm.spice \
+		xschem/si_bpdsm.scale build/spec.json build/resop
+
+build/resop/%.ron: xschem/si_resonator.params $(RES_OP_SOURCES)
+	tclsh xschem/tb/resonator_op.tcl ron $* build/spec.json build/resop
+
+build/resop/%.go: build/xschem/si_resonator.spice $(RES_OP_SOURCES)
+	tclsh xschem/tb/resonator_op.tcl gocheck $* build/xschem/si_resonator.spice build/spec.json build/resop
+
+build/resop/table.md: build/ossizer/budget_spec.txt $(RES_OP_RESULTS)
+	tclsh xschem/tb/resonator_op.tcl table $^ > $@
+
+resonator-optable: build/resop/table.md
+	tclsh doc/splice.tcl doc/resonator/optable.md resonator-op-table $<
+
+resonator-optable-check: build/resop/table.md
+	tclsh doc/splice.tcl --check doc/resonator/optable.md resonator-op-table $<
 
 # Measured errors of si_memcell on both netlists; signoff's sim runs take about 7 minutes on 2 cores
 memcell-doc: $(NETLISTS) $(LAYOUTS)
