@@ -108,8 +108,8 @@ build/resop/%.result: build/xschem/si_resonator.spice build/xschem/tb/resonator_
 	tclsh xschem/tb/resonator_op.tcl run $* build/xschem/si_resonator.spice build/xschem/tb/resonator_cm.spice \
 		xschem/si_bpdsm.scale build/spec.json build/resop
 
-build/resop/%.ron: xschem/si_resonator.params $(RES_OP_SOURCES)
-	tclsh xschem/tb/resonator_op.tcl ron $* build/spec.json build/resop
+build/resop/%.ron: build/resop/%.result xschem/si_resonator.params $(RES_OP_SOURCES)
+	tclsh xschem/tb/resonator_op.tcl ron $* build/spec.json build/resop $<
 
 build/resop/%.go: build/xschem/si_resonator.spice $(RES_OP_SOURCES)
 	tclsh xschem/tb/resonator_op.tcl gocheck $* build/xschem/si_resonator.spice build/spec.json build/resop

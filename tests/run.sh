@@ -124,6 +124,7 @@ suite bench_loop tclsh tests/ossizer/bench_loop.test
 step bench-loop bench_loop
 suite params tclsh tests/xschem/params_test.tcl
 suite optable tclsh tests/optable/optable.test
+suite resonator_optable tclsh tests/optable/resonator_op.test
 suite guard_ring tests/guard_ring/run.sh
 suite extracted_check tclsh tests/extracted/check.test
 suite noise_post tclsh tests/benches/noise_post.test
@@ -142,6 +143,7 @@ suite ossizer_size tclsh tests/ossizer/size.test
 suite steps tclsh tests/benches/steps.test
 step layout make layout
 step optable-check make optable-check
+step resonator-optable-check make resonator-optable-check
 suite size_acceptance tclsh tests/ossizer/size_acceptance.tcl
 suite handcheck tclsh tests/optable/handcheck.tcl xschem/si_memcell.params build/op/tt.result
 suite noise_handcheck tclsh tests/benches/noise_handcheck.tcl

@@ -1,7 +1,7 @@
 # si_resonator operating points
 #
 #   tclsh xschem/tb/resonator_op.tcl run CORNER NETLIST BENCH SCALE SPEC_JSON OUTDIR
-#   tclsh xschem/tb/resonator_op.tcl ron CORNER SPEC_JSON OUTDIR
+#   tclsh xschem/tb/resonator_op.tcl ron CORNER SPEC_JSON OUTDIR RESULT
 #   tclsh xschem/tb/resonator_op.tcl table BUDGET RESULT ... > table.md
 
 package require json
@@ -27,13 +27,25 @@ namespace eval resonator_op {
     variable ron_volts {0.70 0.73 0.76 0.79 0.82 0.85 0.88 0.91}
     variable ron_step 1e-3
 
+    # Steering switches of the forward and feedback copies: switch, phase
+    # in which it delivers, and its two terminals
+    variable terminals {
+        xsfwp phi2 fw_p b1a_p
+        xsfwn phi2 fw_n b1a_n
+        xsfbp phi1 fb_n a1a_p
+        xsfbn phi1 fb_p a1a_n
+    }
+
     # The check of the g_o formula holds each half J/4 from its bias, where
     # every copy's fold still conducts
     variable go_input 5e-6
     variable go_volts {0.80 0.81}
 
-    # A second simulation must agree with the first within 10 %
+    # A second simulation must agree with the first within 10 %, and 1/g_ds
+    # with r_on within 25 %, because g_ds leaves out the series resistances
+    # (20 % of r_on at ff)
     variable agreement 0.1
+    variable series 0.25
 
     variable roles {cp copy f fold s source sc "source cascode" kc "sink cascode" k sink ms sense m "mean mirror"
         mc "mean cascode" md "mean diode"}
@@ -342,33 +354,69 @@ proc resonator_op::run {corner_name netlist bench scale_file spec_json outdir} {
     close $channel
 }
 
-# r_on of one steering switch against the voltage of both its terminals
-proc resonator_op::ron {corner_name spec_json outdir} {
+# r_on of the steering switch against the voltage of both its terminals, and
+# again by a 1 mV step at the terminal voltages of every delivering read of RESULT
+#
+# The step is kept as r_on, because the g_ds that ngspice reports for this
+# model leaves out its source and drain resistances (rdsmod = 1).
+proc resonator_op::ron {corner_name spec_json outdir result} {
+    variable home
     variable ron_volts
     variable ron_step
+    variable terminals
     set corner [corner $spec_json $corner_name]
-    variable home
     source [file join $home .. params.tcl]
-    set widths [list [resonator_size steer W]]
+    set steer [resonator_size steer W]
+    set widths [list $steer]
     if {[info exists ::env(RESONATOR_OP_WIDTHS)]} {
-        set widths $::env(RESONATOR_OP_WIDTHS)
+        set widths [lsort -unique -real [concat $widths $::env(RESONATOR_OP_WIDTHS)]]
     }
     set length [resonator_size steer L]
     set vdd [dict get $corner vdd]
+    set data [load $result]
+    if {[dict get $data corner] ne $corner_name} {
+        fail "$result is not at corner $corner_name"
+    }
+    set values [dict get $data values]
+
+    # Sweep, both terminals at V
     set lines [list "* steering switch r_on, corner $corner_name"]
     lappend lines {*}[::noise_op::models_of $corner] ".temp [dict get $corner temp]"
     lappend lines "vg g 0 $vdd" "vs s 0 0.8" "vd d s $ron_step"
     set index 0
     foreach width $widths {
-        lappend lines "vm$index d dm$index 0" "xsw$index dm$index g s 0 sky130_fd_pr__nfet_01v8 W=$width L=$length nf=1\
-            ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W'"
+        lappend lines "vm$index d dm$index 0" [switch_line xsw$index dm$index s $width $length]
         incr index
+    }
+
+    # In-place points, drain on the higher terminal
+    set points {}
+    foreach {switch phase high low} $terminals {
+        foreach read [phase_reads $values $phase] {
+            set a [get $values $read node.$high]
+            set b [get $values $read node.$low]
+            set k [llength $points]
+            lappend points [list $switch $read [expr {max($a, $b)}]]
+            lappend lines "vpd$k pd$k 0 [expr {max($a, $b)}]" "vps$k ps$k 0 [expr {min($a, $b)}]" \
+                [switch_line xpt$k pd$k ps$k $steer $length]
+        }
     }
     lappend lines ".control"
     foreach volts $ron_volts {
         lappend lines "alter vs dc = $volts" "op"
         for {set k 0} {$k < [llength $widths]} {incr k} {
             lappend lines "let ron_${k}_[string map {. p} $volts] = $ron_step / i(vm$k)" "print ron_${k}_[string map {. p} $volts]"
+        }
+    }
+    foreach sign {0 1} {
+        if {$sign} {
+            for {set k 0} {$k < [llength $points]} {incr k} {
+                lappend lines "alter vpd$k dc = [expr {[lindex $points $k 2] + $ron_step}]"
+            }
+        }
+        lappend lines "op"
+        for {set k 0} {$k < [llength $points]} {incr k} {
+            lappend lines "let point_${sign}_$k = -i(vpd$k)" "print point_${sign}_$k"
         }
     }
     lappend lines ".endc" ".end"
@@ -382,17 +430,30 @@ proc resonator_op::ron {corner_name spec_json outdir} {
     set out {}
     for {set k 0} {$k < [llength $widths]} {incr k} {
         foreach volts $ron_volts {
-            set name ron_${k}_[string map {. p} $volts]
-            if {![regexp -line "^$name = (\\S+)" $log -> value] || ![string is double -strict $value] || $value <= 0} {
-                fail "no r_on for [lindex $widths $k] um at $volts V, corner $corner_name"
+            set value [value $log ron_${k}_[string map {. p} $volts]]
+            if {$value <= 0} {
+                fail "r_on of [lindex $widths $k] um at $volts V is not positive at $corner_name"
             }
             lappend out "ron [lindex $widths $k] $volts $value"
         }
+    }
+    for {set k 0} {$k < [llength $points]} {incr k} {
+        set step [expr {[value $log point_1_$k] - [value $log point_0_$k]}]
+        if {$step <= 0} {
+            fail "no current step through the switch at point $k, $corner_name"
+        }
+        lappend out "point [join [lrange [lindex $points $k] 0 1] " "] [expr {$ron_step / $step}]"
     }
     set channel [open $outdir/$corner_name.ron w]
     puts $channel "corner $corner_name $vdd [dict get $corner temp]"
     puts $channel [join $out \n]
     close $channel
+}
+
+proc resonator_op::switch_line {name drain source width length} {
+    return "$name $drain g $source 0 sky130_fd_pr__nfet_01v8 W=$width L=$length nf=1\
+        ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'\
+        ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
 }
 
 proc resonator_op::value {log name} {
@@ -522,17 +583,22 @@ proc resonator_op::load_ron {file} {
         fail "$file has no corner line"
     }
     set points {}
+    set inplace {}
     foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 4 || [lindex $line 0] ne "ron" || ![string is double -strict [lindex $line 3]]
+        if {[llength $line] != 4 || [lindex $line 0] ni {ron point} || ![string is double -strict [lindex $line 3]]
                 || [lindex $line 3] <= 0} {
             fail "$file: unreadable line '$line'"
         }
-        lappend points [lrange $line 1 3]
+        if {[lindex $line 0] eq "ron"} {
+            lappend points [lrange $line 1 3]
+        } else {
+            lappend inplace [lrange $line 1 3]
+        }
     }
-    if {[llength $points] == 0} {
-        fail "$file holds no r_on"
+    if {[llength $points] == 0 || [llength $inplace] == 0} {
+        fail "$file holds no r_on sweep or no in-place points"
     }
-    return [list $corner $points]
+    return [list $corner $points $inplace]
 }
 
 proc resonator_op::load_go {file} {
@@ -552,33 +618,6 @@ proc resonator_op::load_go {file} {
         fail "$file holds no g_o"
     }
     return [list $corner $rows]
-}
-
-proc resonator_op::steer_width {} {
-    variable home
-    if {[catch {
-        source [file join $home .. params.tcl]
-        resonator_size steer W
-    } width]} {
-        fail "no steering switch width: $width"
-    }
-    return $width
-}
-
-# r_on at a voltage, linear between the swept points of one width
-proc resonator_op::interpolate {points width volts} {
-    set line [lsort -real -index 1 [lsearch -all -inline -exact -index 0 $points $width]]
-    if {[llength $line] < 2} {
-        fail "no r_on sweep for $width um"
-    }
-    foreach low [lrange $line 0 end-1] high [lrange $line 1 end] {
-        lassign $low -> v0 r0
-        lassign $high -> v1 r1
-        if {$volts >= $v0 && $volts <= $v1} {
-            return [expr {$r0 + ($r1 - $r0) * ($volts - $v0) / ($v1 - $v0)}]
-        }
-    }
-    fail "[format %.3f $volts] V lies outside the r_on sweep"
 }
 
 proc resonator_op::get {values read key} {
@@ -636,11 +675,17 @@ proc resonator_op::output_conductance {values read cell copy half} {
 }
 
 # Largest r_on g_o of a copy while it delivers: eps r_on g_o read half
-proc resonator_op::eps {values copy phase switches} {
+#
+# rons holds r_on by switch and read, from the switch alone at the terminal
+# voltages of each read.
+proc resonator_op::eps {values rons copy phase switches} {
     set worst {}
     foreach read [phase_reads $values $phase] {
         foreach {half switch} $switches {
-            set ron [expr {1.0 / [get $values $read $switch.gds]}]
+            if {![dict exists $rons $switch $read]} {
+                fail "no r_on of $switch at $read"
+            }
+            set ron [dict get $rons $switch $read]
             set go [output_conductance $values $read [expr {$copy eq "forward1" ? "xa1a" : "xb1a"}] $copy $half]
             set eps [expr {$ron * $go}]
             if {$worst eq {} || $eps > [lindex $worst 0]} {
@@ -696,16 +741,17 @@ proc resonator_op::table {budget_file files} {
         fail "no result files"
     }
     variable agreement
+    variable series
     set budget [budget $budget_file]
-    set steer [steer_width]
     set corners [dict create]
     set rons [dict create]
     set gos [dict create]
-    set checks [dict create]
+    set points_at [dict create]
     foreach file $files {
         if {[string match *.ron $file]} {
-            lassign [load_ron $file] corner points
+            lassign [load_ron $file] corner points inplace
             dict set rons $corner $points
+            dict set points_at $corner $inplace
         } elseif {[string match *.go $file]} {
             lassign [load_go $file] corner rows
             dict set gos $corner $rows
@@ -826,15 +872,21 @@ proc resonator_op::table {budget_file files} {
     }
 
     # r_on g_o of the copies that carry eps_F and eps_FB
-    lappend out "" "Steering-switch error of the forward and feedback copies while they deliver, the largest over reads and halves:" "" \
+    lappend out "" "Steering-switch error r_on g_o of the forward and feedback copies while they deliver, the largest over reads and halves:" "" \
         "| Corner | r_on forward (kohm) | g_oF (nS) | eps_F | r_on feedback (kohm) | g_oFB (nS) | eps_FB | budget | within |" \
         "|---|---:|---:|---:|---:|---:|---:|---:|---|"
     dict for {corner data} $corners {
         set values [dict get $data values]
-        lassign [eps $values forward1 phi2 {p xsfwp n xsfwn}] epsF ronF goF readF halfF
-        lassign [eps $values feedback1 phi1 {p xsfbn n xsfbp}] epsFB ronFB goFB readFB halfFB
-        dict set checks $corner [list $ronF [get $values $readF node.b1a_$halfF] \
-            $ronFB [get $values $readFB node.a1a_[dict get {p n n p} $halfFB]]]
+        if {![dict exists $points_at $corner]} {
+            fail "no r_on run at $corner"
+        }
+        set stepped [dict create]
+        foreach point [dict get $points_at $corner] {
+            lassign $point switch read ron
+            dict set stepped $switch $read $ron
+        }
+        lassign [eps $values $stepped forward1 phi2 {p xsfwp n xsfwn}] epsF ronF goF
+        lassign [eps $values $stepped feedback1 phi1 {p xsfbn n xsfbp}] epsFB ronFB goFB
         set within [expr {$epsF <= [dict get $budget eps_F] && $epsFB <= [dict get $budget eps_FB]}]
         lappend out [format "| %s | %.2f | %.1f | %.3f %% | %.2f | %.1f | %.3f %% | %.3f %% | %s |" $corner \
             [expr {$ronF / 1e3}] [expr {$goF * 1e9}] [expr {$epsF * 100}] [expr {$ronFB / 1e3}] [expr {$goFB * 1e9}] \
@@ -849,24 +901,40 @@ proc resonator_op::table {budget_file files} {
 
     # r_on against the voltage of both terminals, and the in-place r_on beside it
     if {[dict size $rons] > 0} {
-        lappend out "" "r_on of the worst point above, in place (1/g_ds in the transient) and from the switch alone at the same voltage:" "" \
-            "| Corner | copy | terminal voltage (V) | in place (kohm) | switch alone (kohm) | ratio |" "|---|---|---:|---:|---:|---:|"
-        dict for {corner check} $checks {
-            if {![dict exists $rons $corner]} {
+        lappend out "" "r_on while the copies deliver, from a 1 mV step of the switch alone at the terminal voltages of every read, and 1/g_ds in place, which leaves out the model's source and drain resistances (kohm):" "" \
+            "| Corner | switches | largest 1/g_ds in place | r_on there | ratio, lowest | ratio, highest |" "|---|---|---:|---:|---:|---:|"
+        dict for {corner data} $corners {
+            if {![dict exists $points_at $corner]} {
                 fail "no r_on run at $corner"
             }
-            foreach {copy ron volts} [list forward {*}[lrange $check 0 1] feedback {*}[lrange $check 2 3]] {
-                set alone [interpolate [dict get $rons $corner] $steer $volts]
-                set ratio [expr {$ron / $alone}]
-                lappend out [format "| %s | %s | %.3f | %.3f | %.3f | %.3f |" $corner $copy $volts [expr {$ron / 1e3}] \
-                    [expr {$alone / 1e3}] $ratio]
-                if {abs($ratio - 1) > $agreement} {
-                    lappend misses [format "r_on of the %s switch at %s: in place %.3f kohm against %.3f kohm alone" \
-                        $copy $corner [expr {$ron / 1e3}] [expr {$alone / 1e3}]]
+            set values [dict get $data values]
+            foreach {copy switches} {forward {xsfwp xsfwn} feedback {xsfbp xsfbn}} {
+                set ratios {}
+                set largest {0 0}
+                foreach point [dict get $points_at $corner] {
+                    lassign $point switch read alone
+                    if {$switch ni $switches} {
+                        continue
+                    }
+                    set ron [expr {1.0 / [get $values $read $switch.gds]}]
+                    lappend ratios [expr {$ron / $alone}]
+                    if {$ron > [lindex $largest 0]} {
+                        set largest [list $ron $alone]
+                    }
+                }
+                if {[llength $ratios] == 0} {
+                    fail "no in-place r_on point of the $copy switches at $corner"
+                }
+                set low [tcl::mathfunc::min {*}$ratios]
+                set high [tcl::mathfunc::max {*}$ratios]
+                lappend out [format "| %s | %s | %.3f | %.3f | %.3f | %.3f |" $corner [join $switches ", "] \
+                    [expr {[lindex $largest 0] / 1e3}] [expr {[lindex $largest 1] / 1e3}] $low $high]
+                if {abs($low - 1) > $series || abs($high - 1) > $series} {
+                    lappend misses [format "r_on of the %s switches at %s: 1/g_ds in place over r_on from %.3f to %.3f" \
+                        $copy $corner $low $high]
                 }
             }
         }
-
         set widths [lsort -unique -real [lmap point [lindex [dict values $rons] 0] {lindex $point 0}]]
         set header "| V (V) |"
         set rule "|---|"
@@ -933,8 +1001,8 @@ if {[info script] eq $::argv0} {
             resonator_op::run {*}[lrange $argv 1 end]
         }
         ron {
-            if {[llength $argv] != 4} {
-                resonator_op::fail "usage: ron CORNER SPEC_JSON OUTDIR"
+            if {[llength $argv] != 5} {
+                resonator_op::fail "usage: ron CORNER SPEC_JSON OUTDIR RESULT"
             }
             resonator_op::ron {*}[lrange $argv 1 end]
         }
@@ -950,7 +1018,7 @@ if {[info script] eq $::argv0} {
             puts stderr "resonator_op: $misses misses"
         }
         default {
-            resonator_op::fail "usage: run CORNER NETLIST BENCH SCALE SPEC_JSON OUTDIR | ron CORNER SPEC_JSON OUTDIR | table BUDGET RESULT ..."
+            resonator_op::fail "usage: run CORNER NETLIST BENCH SCALE SPEC_JSON OUTDIR | ron CORNER SPEC_JSON OUTDIR RESULT | table BUDGET RESULT ..."
         }
     }
 }
