@@ -2,6 +2,7 @@
 #
 #   tclsh xschem/tb/resonator_op.tcl run CORNER NETLIST BENCH SCALE SPEC_JSON OUTDIR
 #   tclsh xschem/tb/resonator_op.tcl ron CORNER SPEC_JSON OUTDIR RESULT
+#   tclsh xschem/tb/resonator_op.tcl gocheck CORNER NETLIST SPEC_JSON OUTDIR
 #   tclsh xschem/tb/resonator_op.tcl table BUDGET RESULT ... > table.md
 
 package require json
@@ -19,7 +20,6 @@ namespace eval resonator_op {
     variable input_cycle 3
     variable first_read 5
     variable read_cycles 4
-    variable phases {phi1 phi2}
     variable cells {xa1a xa1b xb1a xb1b}
     variable cell_names {xa1a A1a xa1b A1b xb1a B1a xb1b B1b}
 
@@ -733,7 +733,6 @@ proc resonator_op::label {device kinds} {
 
 proc resonator_op::table {budget_file files} {
     variable headroom
-    variable phases
     variable cells
     variable cell_names
     variable nodes
@@ -1018,7 +1017,7 @@ if {[info script] eq $::argv0} {
             puts stderr "resonator_op: $misses misses"
         }
         default {
-            resonator_op::fail "usage: run CORNER NETLIST BENCH SCALE SPEC_JSON OUTDIR | ron CORNER SPEC_JSON OUTDIR RESULT | table BUDGET RESULT ..."
+            resonator_op::fail "usage: run CORNER NETLIST BENCH SCALE SPEC_JSON OUTDIR | ron CORNER SPEC_JSON OUTDIR RESULT | gocheck CORNER NETLIST SPEC_JSON OUTDIR | table BUDGET RESULT ..."
         }
     }
 }
