@@ -231,6 +231,38 @@ test missing-ron-corner {an r_on file without the result's corner fails} -body {
     list $status [regexp {no r_on run at tt} $output]
 } -result {1 1}
 
+test garbled-ron {a garbled r_on line fails} -body {
+    write $scratch/garbled.ron "corner tt 1.8 27\nron 8 0.8 -500\n"
+    lassign [run $script table $cases/budget.txt $cases/tt.result $scratch/garbled.ron] status output
+    list $status [regexp {unreadable line} $output]
+} -result {1 1}
+
+test garbled-go {a g_o line without its step fails} -body {
+    write $scratch/garbled.go "corner tt 1.8 27\ngo forward1.p 6e-8\n"
+    lassign [run $script table $cases/budget.txt $cases/tt.result $cases/tt.ron $scratch/garbled.go] status output
+    list $status [regexp {unreadable line} $output]
+} -result {1 1}
+
+test no-corner-line {a result without its corner line fails} -body {
+    write $scratch/nocorner.result [join [lrange [split [slurp $cases/tt.result] \n] 1 end] \n]
+    lassign [table $scratch/nocorner.result] status output
+    list $status [regexp {has no corner line} $output]
+} -result {1 1}
+
+test bench-without-step {a bench whose .param line lacks icm fails} -body {
+    write $scratch/bench.spice "* bench\n.param ibias=5u gap=2.5n step_cycle=12 cycles=48\n.tran 0.5n 1u\n.end\n"
+    set corner [dict create name tt process tt vdd 1.8 temp 27]
+    set status [catch {exec tclsh << "source $script; puts \[resonator_op::deck x.spice $scratch/bench.spice [list $corner] 8e6 a_full {3 5e-6} {}\]" 2>@1} output]
+    list $status [regexp {no single .param match for \\micm} $output]
+} -result {1 1}
+
+test bench-edited {the deck takes the step out, ends after the reads and adds the input} -body {
+    write $scratch/bench.spice "* bench\n.param ibias=5u icm=2u gap=2.5n step_cycle=12 cycles=48\n.tran 0.5n 1u\n.end\n"
+    set corner [dict create name tt process tt vdd 1.8 temp 27]
+    set deck [resonator_op::deck x.spice $scratch/bench.spice $corner 8e6 a_full {3 5e-6} {}]
+    list [regexp {icm=0 gap=2.5n step_cycle=0 cycles=9} $deck] [regexp {BOPP 0 inp I = 'v\(phi1d\)/1.8\*\(5.000000e-06\*\(u\(time-3.725000e-07\)} $deck]
+} -result {1 1}
+
 test no-arguments {a table of nothing fails} -body {
     lindex [run $script table $cases/budget.txt] 0
 } -result 1

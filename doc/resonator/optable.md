@@ -11,7 +11,7 @@ The input drives the held currents to J/2, the largest value that the signal sca
 
 Four cycles of free running show every held value with both signs, so every copy is read with its largest current in each direction, once while it delivers into its destination and once while it is dumped. A1a's forward copy delivers at the end of PHI2 and is dumped at the end of PHI1. B1a's feedback and A_RES copies deliver at the end of PHI1 and are dumped at the end of PHI2. The first table below shows the held currents that each state reached.
 
-Every device of the output copies, of the damping (sense devices, mean diode, mean cascode and mean mirror) and of the dump branch is judged against 100 mV of V_DS - V_DSAT, and so is every device of the four cells except their switches. ngspice reports V_DS of a pMOS with the sign of an nMOS, so the margin is taken without a magnitude on V_DS, and a device whose drain falls below its source comes out negative. The steering and dump switches work in triode and are not judged. The nodes at their terminals are listed instead, from lowest to highest over both states.
+Every device of the output copies, of the damping (sense devices, mean diode, mean cascode and mean mirror) and of the dump branch is judged against 100 mV of V_DS - V_DSAT, and so is every device of the four cells except their switches. ngspice reports V_DS of a pMOS with the sign of an nMOS, so the margin is taken without a magnitude on V_DS, and a device whose drain falls below its source comes out negative. The steering and dump switches work in triode and are not judged. The nodes at their terminals are listed instead, from lowest to highest over both states. The bench's input is a current gated by PHI1D, so INP and INN are open while PHI1D is low, and their values at the end of PHI2 only show where the open node drifts.
 
 ### Steering switches and eps_F
 
