@@ -44,7 +44,6 @@ namespace eval ::ossizer::size {
 
     # Rules of the copies; doc/sizing.md gives the reason for each value
     variable copy_rules {
-        headroom     3e-6
         length       0.5
         diode_units  2
         resonators   2
@@ -186,12 +185,13 @@ proc ::ossizer::size::weight {scale name} {
     list $value [expr {[dict get $scale peak_$cell] * [dict get $scale iref]}]
 }
 
-# Rows of every copy in the cell's own densities, and the source units of each copy
+# Rows of every copy, each the cell's own output branch scaled by its weight, and the source units of each copy
 #
-# The fold, the source cascode and the sink cascode keep the fingers per
-# unit of the cell's own fold, source cascode and sink cascode. A fixed copy
-# sinks the units that the cell stores at zero signal, sink and trim less
-# source, for every weight.
+# A copy of weight w has w times the cell's source units, fold, source
+# cascode and sink cascode, so its fold carries w times the cell's fold
+# current and keeps the cell's margins at a held J/2. The fold is rounded up,
+# because a narrower fold lowers the copy's drain and the sink cascode's V_DS.
+# A fixed copy sinks w times the cell's sink and trim units.
 proc ::ossizer::size::copy_rows {rows copies scale} {
     variable rules
     variable copy_rules
@@ -199,7 +199,6 @@ proc ::ossizer::size::copy_rows {rows copies scale} {
     set memory [dict get $rows memory]
     set fingers [dict get $memory nf]
     set sources [dict get $rows source m]
-    set stored [expr {[dict get $rows sink m] + [dict get $rows trim m] - $sources}]
     set length [dict get $copy_rules length]
     set diode [dict get $copy_rules diode_units]
     set result [dict create]
@@ -209,10 +208,12 @@ proc ::ossizer::size::copy_rows {rows copies scale} {
         lassign [weight $scale $weight] value peak
         set nf [expr {max(1, round($fingers * $value))}]
         set w [expr {round($value * [dict get $memory w] * $fingers / $nf * 1000.0) / 1000.0}]
-        set units [expr {int(ceil(($value * $peak + [dict get $copy_rules headroom]) / $unit - 1e-9))}]
-        set fold [expr {max(1, round([dict get $rows fold nf] * $units / double($sources)))}]
-        set sourcecas [expr {max(1, round([dict get $rows sourcecas nf] * $units / double($sources)))}]
-        set sinkcas_density [expr {[dict get $rows sinkcas nf] / double([dict get $rows sink m] + [dict get $rows trim m])}]
+        set units [expr {max(1, round($sources * $value))}]
+        say [format "copy %s: weight %.4f, %d source units, so its fold keeps %.1f uA at its cell's held peak of %.2f uA" \
+            $copy $value $units [expr {($units * $unit - $value * $peak) * 1e6}] [expr {$peak * 1e6}]]
+        set fold [expr {max(1, int(ceil([dict get $rows fold nf] * $value - 1e-9)))}]
+        set sourcecas [expr {max(1, round([dict get $rows sourcecas nf] * $value))}]
+        set sinkcas [expr {max(1, round([dict get $rows sinkcas nf] * $value))}]
         set unit_n [dict get $rows sink]
         set unit_p [dict get $rows source]
         dict set result ${copy}_copy [dict create w $w l $length nf $nf m 1]
@@ -220,15 +221,14 @@ proc ::ossizer::size::copy_rows {rows copies scale} {
         dict set result ${copy}_source [dict create w [dict get $unit_p w] l [dict get $unit_p l] nf 1 m $units]
         dict set result ${copy}_sourcecas [dict create w [dict get $rows sourcecas w] l [dict get $rows sourcecas l] nf $sourcecas m 1]
         if {$kind eq "fixed"} {
-            set sink [expr {round($units + $stored * $value)}]
+            set sink [expr {max(1, round(([dict get $rows sink m] + [dict get $rows trim m]) * $value))}]
             set mean 0
         } else {
             set sink $units
             set mean [expr {round($value * $fingers * $diode / (2.0 * [dict get $rows sense nf]))}]
         }
         dict set result ${copy}_sink [dict create w [dict get $unit_n w] l [dict get $unit_n l] nf 1 m $sink]
-        dict set result ${copy}_sinkcas [dict create w [dict get $rows sinkcas w] l [dict get $rows sinkcas l] \
-            nf [expr {max(1, round(($sink + $mean) * $sinkcas_density))}] m 1]
+        dict set result ${copy}_sinkcas [dict create w [dict get $rows sinkcas w] l [dict get $rows sinkcas l] nf $sinkcas m 1]
         if {$kind eq "damped"} {
             dict set result ${copy}_sense [dict get $rows sense]
             dict set result ${copy}_mean [dict create w [dict get $unit_n w] l [dict get $unit_n l] nf 1 m $mean]

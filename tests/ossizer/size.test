@@ -136,16 +136,15 @@ test copy-rows-hand {the fixed forward and damped feedback rows of the case foll
     set copies [ossizer::size::read_copies [file join $cases copies_ok.txt]]
     lassign [ossizer::size::copy_rows [memcell_rows] $copies [peak_scale 3.558809 3.156151 2.896511 2.392050]] rows units
     # forward 1/0.69 = 1.4493: nf round(11.59) = 12 of 1.4493 x 48/12 = 5.797 um;
-    # 1.4493 x 6.869 uA + 3 uA = 12.95 uA, so 6 units; fold round(24/7) = 3,
-    # source cascode round(12/7) = 2, sink round(6 + 9 x 1.4493) = 19, its cascode round(19/4) = 5
-    # feedback 1.38: nf 11 of 6.022 um; 1.38 x 6.091 uA + 3 uA = 11.41 uA, so 5 units;
-    # fold round(20/7) = 3, source cascode round(10/7) = 1, sink 5, mean round(11.04) = 11,
-    # sink cascode round(16/4) = 4
+    # source round(7 x 1.4493) = 10 units, fold ceil(4 x 1.4493) = 6, source cascode round(2 x 1.4493) = 3,
+    # sink round(16 x 1.4493) = 23, its cascode round(4 x 1.4493) = 6
+    # feedback 1.38: nf 11 of 6.022 um; source round(9.66) = 10 units, fold ceil(5.52) = 6,
+    # source cascode round(2.76) = 3, sink 10, mean round(11.04) = 11, sink cascode round(5.52) = 6
     set hand {
-        forward1_copy {5.797 0.5 12 1} forward1_fold {8 0.5 3 1} forward1_source {4 1 1 6}
-        forward1_sourcecas {8 0.5 2 1} forward1_sink {4 1 1 19} forward1_sinkcas {8 0.5 5 1}
-        feedback1_copy {6.022 0.5 11 1} feedback1_fold {8 0.5 3 1} feedback1_source {4 1 1 5}
-        feedback1_sourcecas {8 0.5 1 1} feedback1_sink {4 1 1 5} feedback1_sinkcas {8 0.5 4 1}
+        forward1_copy {5.797 0.5 12 1} forward1_fold {8 0.5 6 1} forward1_source {4 1 1 10}
+        forward1_sourcecas {8 0.5 3 1} forward1_sink {4 1 1 23} forward1_sinkcas {8 0.5 6 1}
+        feedback1_copy {6.022 0.5 11 1} feedback1_fold {8 0.5 6 1} feedback1_source {4 1 1 10}
+        feedback1_sourcecas {8 0.5 3 1} feedback1_sink {4 1 1 10} feedback1_sinkcas {8 0.5 6 1}
         feedback1_sense {6 0.5 1 1} feedback1_mean {4 1 1 11} feedback1_meancas {8 0.5 1 1}
         feedback1_meandiode {4 1 1 2}
     }
@@ -158,18 +157,19 @@ test copy-rows-hand {the fixed forward and damped feedback rows of the case foll
         }
     }
     list [expr {[lsort [dict keys $rows]] eq [lsort [dict keys $hand]]}] $misses $units [ossizer::size::copy_order $copies]
-} -result {1 {} {forward1 6 feedback1 5} {forward1_copy forward1_fold forward1_source forward1_sourcecas forward1_sink forward1_sinkcas feedback1_copy feedback1_fold feedback1_source feedback1_sourcecas feedback1_sink feedback1_sinkcas feedback1_sense feedback1_mean feedback1_meancas feedback1_meandiode fwd1_hold fb1_hold}}
+} -result {1 {} {forward1 10 feedback1 10} {forward1_copy forward1_fold forward1_source forward1_sourcecas forward1_sink forward1_sinkcas feedback1_copy feedback1_fold feedback1_source feedback1_sourcecas feedback1_sink feedback1_sinkcas feedback1_sense feedback1_mean feedback1_meancas feedback1_meandiode fwd1_hold fb1_hold}}
 
-test copy-units-just-past {a forward2 copy needing exactly 12.5 uA takes 5 units, 0.1 nA more takes 6} -body {
-    set copies [list [dict create variant si_memcell_fwd2 short fwd2 copy forward2 weight forward2 kind fixed ports {FWP FWN}]]
+test copy-units-just-past {an ares copy takes 2 source units up to 7 w = 2.5 and 3 just past it, and one more fold finger just past 4 w = 1} -body {
+    set copies [list [dict create variant si_memcell_fb1 short fb1 copy ares weight ares kind fixed ports {ARP ARN}]]
     set results {}
-    # weight 1, peak x I_ref of 9.5 uA and 9.5001 uA, plus 3 uA
-    foreach peak [list [expr {9.5e-6 / 1.93e-6}] [expr {9.5001e-6 / 1.93e-6}]] {
-        lassign [ossizer::size::copy_rows [memcell_rows] $copies [peak_scale 1 1 $peak 1]] rows units
-        lappend results [dict get $units forward2] [dict get $rows forward2_sink m]
+    # ares is k2/2, so 7 w = 2.5 at k2 = 5/7 and 4 w = 1 at k2 = 0.5
+    foreach k2 {0.71428 0.71430 0.5 0.5001} {
+        set scale [dict replace [peak_scale 1 1 1 1] k2 $k2]
+        lassign [ossizer::size::copy_rows [memcell_rows] $copies $scale] rows units
+        lappend results [dict get $units ares] [dict get $rows ares_fold nf]
     }
     set results
-} -result {5 14 6 15}
+} -result {2 2 3 2 2 1 2 2}
 
 test copy-rows-committed {the copy rows of the committed parameter file are those of the rules} -body {
     set rows [memcell_rows]
@@ -389,7 +389,7 @@ test price-load {the committed rows price a forward copy of 69.564/48, units of 
     list [close_to [dict get $forward value] [expr {69.564 / 48}] 1e-9] [dict get $forward units] \
         [dict get $load diode_p] [dict get $load diode_n] [dict get $load sense_share] [dict get $load dump] \
         [tcl::mathop::+ {*}[lmap entry [dict get $load copies] {dict get $entry units}]]
-} -result {1 6 2.0 2.0 0.125 8 27}
+} -result {1 10 2.0 2.0 0.125 8 50}
 
 test price-no-dump {a resonator parameter file without the dump sink is refused} -body {
     refusal {ossizer::size::read_dump [file join $cases resonator_no_dump.txt]}
