@@ -239,11 +239,13 @@ proc resonator_op::deck {netlist bench corner fs state inputs devices} {
             fail "$bench: no single .param match for $pattern"
         }
     }
+    # Keep the step of this runner's own study, whatever the bench's step is
+    set step 0.5n
     if {[info exists ::env(RESONATOR_OP_STEP)]} {
         set step $::env(RESONATOR_OP_STEP)
-        if {[regsub -line {^\.tran .*$} $body ".tran $step \{tstop\} 0 $step" body] != 1} {
-            fail "$bench: no .tran line"
-        }
+    }
+    if {[regsub -line {^\.tran .*$} $body ".tran $step \{tstop\} 0 $step" body] != 1} {
+        fail "$bench: no .tran line"
     }
     set gap [::memcell_figures::bench_parameter $body gap]
 
