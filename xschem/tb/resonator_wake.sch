@@ -52,28 +52,28 @@ C {lab_pin.sym} -1200 -770 0 0 {name=l29 sig_type=std_logic lab=0}
 C {vsource.sym} -1200 -660 0 0 {name=VDD value="\{vdd\}"}
 C {lab_pin.sym} -1200 -690 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1200 -630 0 0 {name=l31 sig_type=std_logic lab=0}
-C {isource.sym} -1200 -520 0 0 {name=IBN1 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 -520 0 0 {name=IBN1 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 -550 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1200 -490 0 0 {name=l33 sig_type=std_logic lab=ibn1}
-C {isource.sym} -1200 -380 0 0 {name=IBN2 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 -380 0 0 {name=IBN2 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 -410 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1200 -350 0 0 {name=l35 sig_type=std_logic lab=ibn2}
-C {isource.sym} -1200 -240 0 0 {name=IBN3 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 -240 0 0 {name=IBN3 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 -270 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1200 -210 0 0 {name=l37 sig_type=std_logic lab=ibn3}
-C {isource.sym} -1200 -100 0 0 {name=IBN4 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 -100 0 0 {name=IBN4 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 -130 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1200 -70 0 0 {name=l39 sig_type=std_logic lab=ibn4}
-C {isource.sym} -1200 40 0 0 {name=IBP1 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 40 0 0 {name=IBP1 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 10 0 0 {name=l40 sig_type=std_logic lab=ibp1}
 C {lab_pin.sym} -1200 70 0 0 {name=l41 sig_type=std_logic lab=0}
-C {isource.sym} -1200 180 0 0 {name=IBP2 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 180 0 0 {name=IBP2 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 150 0 0 {name=l42 sig_type=std_logic lab=ibp2}
 C {lab_pin.sym} -1200 210 0 0 {name=l43 sig_type=std_logic lab=0}
-C {isource.sym} -1200 320 0 0 {name=IBP3 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 320 0 0 {name=IBP3 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 290 0 0 {name=l44 sig_type=std_logic lab=ibp3}
 C {lab_pin.sym} -1200 350 0 0 {name=l45 sig_type=std_logic lab=0}
-C {isource.sym} -1200 460 0 0 {name=IBP4 value="pwl(0 0 \{tbias\} 0 \{tbias+edge\} \{ibias\})"}
+C {isource.sym} -1200 460 0 0 {name=IBP4 value="pwl(0 0 \{tbias\} 0 \{tbias+ramp\} \{ibias\})"}
 C {lab_pin.sym} -1200 430 0 0 {name=l46 sig_type=std_logic lab=ibp4}
 C {lab_pin.sym} -1200 490 0 0 {name=l47 sig_type=std_logic lab=0}
 C {isource.sym} -1200 600 0 0 {name=ILOAD value="20u"}
@@ -117,11 +117,11 @@ C {bsource.sym} -1450 600 0 0 {name=BDMP VAR=V FUNC="'max(v(phi2d), v(rst))'"}
 C {lab_pin.sym} -1450 570 0 0 {name=l82 sig_type=std_logic lab=dmp}
 C {lab_pin.sym} -1450 630 0 0 {name=l83 sig_type=std_logic lab=0}
 C {code_shown.sym} 900 -700 0 0 {name=bench only_toplevel=false value="* cycle n: A1a samples from n*tcyc for tw, B1a from n*tcyc+half for tw
-* the clocks run from t = 0 and the bias steps from 0 at tbias, with no cell preset
+* the clocks run from t = 0 and the bias rises from 0 at tbias in ramp, with no cell preset
 * the resonator has its own supply VDDR, so its current is read apart from the bias and the load
 * rst_level=1 holds RST high until the end of phi2 in cycle rst_cycles-1, with the feedback open
 * rst_level=0 keeps RST low, so the crossed feedback closes on PHI1D from the first cycle
-.param ibias=5u edge=0.6n gap=2.5n overlap=1n tbias=10n rst_level=1 rst_cycles=9 cycles=48
+.param ibias=5u edge=0.6n gap=2.5n overlap=1n tbias=10n ramp=0.6n rst_level=1 rst_cycles=9 cycles=48
 .param tcyc=\{1/fs\} half=\{0.5/fs\} tw=\{half-gap\} d=\{gap+overlap\}
 .param vrst=\{rst_level*vdd\} trst=\{rst_cycles*tcyc-gap\} tstop=\{cycles*tcyc\}
 

@@ -1,5 +1,5 @@
 # si_resonator wake from zero bias
-#   tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T?
+#   tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T? ?--ramp T?
 #   tclsh xschem/tb/resonator_wake.tcl report OUTDIR CORNER...
 # CASE closed keeps RST low, so the crossed feedback is closed while the bias
 # starts; CASE release holds RST high and releases it at the end of a hold.
@@ -74,7 +74,7 @@ proc ::resonator_wake::specification {path corner_name} {
 }
 
 # Write, run and read one case
-proc ::resonator_wake::run {corner_name case folder netlist bench step} {
+proc ::resonator_wake::run {corner_name case folder netlist bench step ramp} {
     variable cases
     if {$case ni $cases} {
         fail "no case $case: must be one of $cases"
@@ -94,6 +94,9 @@ proc ::resonator_wake::run {corner_name case folder netlist bench step} {
     set body [::memcell_figures::bench_lines [slurp $bench "bench netlist"]]
     if {[catch {
         set body [set_parameter $body rst_level [expr {$case eq "release" ? 1 : 0}]]
+        if {$ramp ne {}} {
+            set body [set_parameter $body ramp $ramp]
+        }
         set cycles [expr {round([::memcell_figures::bench_parameter $body cycles])}]
         set gap [::memcell_figures::bench_parameter $body gap]
         set tbias [::memcell_figures::bench_parameter $body tbias]
@@ -172,7 +175,7 @@ proc ::resonator_wake::run {corner_name case folder netlist bench step} {
     }
     spit [file join $folder samples.txt] "[join $rows \n]\n"
     set settings [list fs $fs gap $gap tbias $tbias rst_cycles $rst_cycles cycles $cycles \
-        step [expr {$step eq {} ? "bench" : $step}] seconds [expr {[clock seconds] - $start}] \
+        step [expr {$step eq {} ? "bench" : $step}] ramp [expr {$ramp eq {} ? "bench" : $ramp}] seconds [expr {[clock seconds] - $start}] \
         idd_ua [format %.2f [expr {-1e6 * [dict get $measured res_idd]}]]]
     spit [file join $folder settings.txt] "$settings\n"
     puts stderr "resonator_wake: $case at $corner_name took [dict get $settings seconds] s"
@@ -357,11 +360,11 @@ set command [lindex $argv 0]
 switch -- $command {
     run {
         if {[llength $argv] < 4 || [llength $argv] % 2 != 0} {
-            fail "usage: tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T?"
+            fail "usage: tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T? ?--ramp T?"
         }
         lassign $argv -> corner case outdir
         set options [dict create --netlist build/xschem/si_resonator.spice \
-            --bench build/xschem/tb/resonator_wake.spice --step {}]
+            --bench build/xschem/tb/resonator_wake.spice --step {} --ramp {}]
         foreach {key value} [lrange $argv 4 end] {
             if {![dict exists $options $key]} {
                 fail "unknown option $key"
@@ -373,12 +376,14 @@ switch -- $command {
                 fail "no file [dict get $options $key]; run make netlist"
             }
         }
-        set step [dict get $options --step]
-        if {$step ne {} && [catch {::memcell_figures::spice_number $step}]} {
-            fail "not a time step: $step"
+        foreach key {--step --ramp} {
+            set value [dict get $options $key]
+            if {$value ne {} && [catch {::memcell_figures::spice_number $value}]} {
+                fail "$key: not a time: $value"
+            }
         }
-        ::resonator_wake::run $corner $case [file join $outdir $corner $case] \
-            [dict get $options --netlist] [dict get $options --bench] $step
+        ::resonator_wake::run $corner $case [file join $outdir $corner $case] [dict get $options --netlist] \
+            [dict get $options --bench] [dict get $options --step] [dict get $options --ramp]
     }
     report {
         if {[llength $argv] < 3} {
