@@ -61,7 +61,11 @@ Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_w
 | ff | B1a | 25.466 | 20.105 | +26.66 | 0.5149 | -21.603 | yes |
 | ff | B1b | 12.464 | 20.013 | -37.72 | 0.6839 | +4.067 | yes |
 
-The latched state is reached within three cycles and then holds still to the end of the run, with no differential current (the two halves agree to the printed digits). The resonator then draws 1723 uA, 1652 uA and 1639 uA from its own supply at tt, ss and ff, against 655 uA, 664 uA and 648 uA in the release case. In the first cycles the feedback copy of B1a, whose mean mirror starts from zero while its sources are already on, drives A1a far from its operating point: A1a holds 1.2 uA at cycle 1 in the closed case and 19.5 uA in the release case at tt. B1a's CMFB output then stays at 0.47 V (tt) from cycle 1 on, against 0.63 V in the release case.
+The latched state is reached within three cycles and then holds still to the end of the run, with no differential current (the two halves agree to the printed digits). It is a state of B1a's regulated cascode. A run of the closed and release decks at tt that keeps every node voltage over the last two cycles (cycles 46 and 47) shows B1a's memory drains at 1.786 V to 1.792 V, its regulator outputs (regp, regn) at -0.03 V to +0.01 V, so its fold cascodes are off, and its memory gates at 0.38 V to 0.48 V. The memory transistors then run in triode with their drains near VDD and carry the current of their sinks, which is the 26 uA that B1a appears to hold, and the cell no longer samples. In the release case the same nodes sit at 0.56 V to 0.59 V (drains), 1.29 V to 1.32 V (regp) and 0.79 V to 0.80 V (gates). The three other cells keep their regulated cascodes and are pushed to the other held currents by B1a's outputs. Note that the regulator is off whenever the memory drain reaches VDD, so the loop of the regulated cascode has this second stable state in every cell, and the wake with the feedback closed drives B1a into it.
+
+The copies of B1a share its memory gates, so with V_SG near 1.4 V they would pass far more than their weight. The sink of the feedback copy holds its mean mirror, whose gate rises to 1.55 V (0.64 V in the release case) as the sense devices on the same gates conduct, so the feedback copy draws its large current through that mirror. This is the extra supply current: the resonator draws 1723 uA, 1652 uA and 1639 uA from its own supply at tt, ss and ff, against 655 uA, 664 uA and 648 uA in the release case. The undamped copy's fixed sink limits that current.
+
+In the first cycles the feedback copy of B1a drives A1a far from its operating point: A1a holds 1.2 uA at cycle 1 in the closed case and 19.5 uA in the release case at tt, and B1a's CMFB output stays at 0.47 V (tt) from cycle 1 on, against 0.63 V in the release case. Which current first pulls B1a's drains to the rail was not traced.
 
 ### Undamped resonator
 
