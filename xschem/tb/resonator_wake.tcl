@@ -181,9 +181,19 @@ proc ::resonator_wake::run {corner_name case folder netlist bench step ramp} {
     puts stderr "resonator_wake: $case at $corner_name took [dict get $settings seconds] s"
 }
 
+# Text of a run file; a missing one is an error
+proc ::resonator_wake::text_of {path what} {
+    if {![file isfile $path] || [catch {open $path} channel]} {
+        error "no $what $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Samples of one run folder as a dict of series
 proc ::resonator_wake::samples {folder} {
-    set text [string trim [slurp [file join $folder samples.txt] samples]]
+    set text [string trim [text_of [file join $folder samples.txt] samples]]
     set lines [split $text \n]
     set names [lrange [lindex $lines 0] 1 end]
     if {[lindex $lines 0 0] ne "cycle" || [llength $names] == 0} {
@@ -205,7 +215,7 @@ proc ::resonator_wake::samples {folder} {
 }
 
 proc ::resonator_wake::settings {folder} {
-    set settings [string trim [slurp [file join $folder settings.txt] settings]]
+    set settings [string trim [text_of [file join $folder settings.txt] settings]]
     foreach key {fs gap tbias rst_cycles cycles idd_ua} {
         if {![dict exists $settings $key]} {
             error "[file join $folder settings.txt] holds no $key"
@@ -356,44 +366,46 @@ proc ::resonator_wake::report {outdir corners} {
 }
 
 # Command line
-set command [lindex $argv 0]
-switch -- $command {
-    run {
-        if {[llength $argv] < 4 || [llength $argv] % 2 != 0} {
-            fail "usage: tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T? ?--ramp T?"
-        }
-        lassign $argv -> corner case outdir
-        set options [dict create --netlist build/xschem/si_resonator.spice \
-            --bench build/xschem/tb/resonator_wake.spice --step {} --ramp {}]
-        foreach {key value} [lrange $argv 4 end] {
-            if {![dict exists $options $key]} {
-                fail "unknown option $key"
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    switch -- $command {
+        run {
+            if {[llength $argv] < 4 || [llength $argv] % 2 != 0} {
+                fail "usage: tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T? ?--ramp T?"
             }
-            dict set options $key $value
+            lassign $argv -> corner case outdir
+            set options [dict create --netlist build/xschem/si_resonator.spice \
+                --bench build/xschem/tb/resonator_wake.spice --step {} --ramp {}]
+            foreach {key value} [lrange $argv 4 end] {
+                if {![dict exists $options $key]} {
+                    fail "unknown option $key"
+                }
+                dict set options $key $value
+            }
+            foreach key {--netlist --bench} {
+                if {![file isfile [dict get $options $key]]} {
+                    fail "no file [dict get $options $key]; run make netlist"
+                }
+            }
+            foreach key {--step --ramp} {
+                set value [dict get $options $key]
+                if {$value ne {} && [catch {::memcell_figures::spice_number $value}]} {
+                    fail "$key: not a time: $value"
+                }
+            }
+            ::resonator_wake::run $corner $case [file join $outdir $corner $case] [dict get $options --netlist] \
+                [dict get $options --bench] [dict get $options --step] [dict get $options --ramp]
         }
-        foreach key {--netlist --bench} {
-            if {![file isfile [dict get $options $key]]} {
-                fail "no file [dict get $options $key]; run make netlist"
+        report {
+            if {[llength $argv] < 3} {
+                fail "usage: tclsh xschem/tb/resonator_wake.tcl report OUTDIR CORNER..."
+            }
+            if {[::resonator_wake::report [lindex $argv 1] [lrange $argv 2 end]] > 0} {
+                fail "a cell latched"
             }
         }
-        foreach key {--step --ramp} {
-            set value [dict get $options $key]
-            if {$value ne {} && [catch {::memcell_figures::spice_number $value}]} {
-                fail "$key: not a time: $value"
-            }
+        default {
+            fail "usage: tclsh xschem/tb/resonator_wake.tcl run|report ..."
         }
-        ::resonator_wake::run $corner $case [file join $outdir $corner $case] [dict get $options --netlist] \
-            [dict get $options --bench] [dict get $options --step] [dict get $options --ramp]
-    }
-    report {
-        if {[llength $argv] < 3} {
-            fail "usage: tclsh xschem/tb/resonator_wake.tcl report OUTDIR CORNER..."
-        }
-        if {[::resonator_wake::report [lindex $argv 1] [lrange $argv 2 end]] > 0} {
-            fail "a cell latched"
-        }
-    }
-    default {
-        fail "usage: tclsh xschem/tb/resonator_wake.tcl run|report ..."
     }
 }
