@@ -93,9 +93,12 @@ test mirror-doubled {a mean mirror of twice its rows fails the mean ratio} -body
     set text [read_text [file join $root build xschem si_memcell_fb1.spice]]
     set count 0
     set lines {}
+    set inside 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^xcfeedback1_m[pn] } $line]} {
-            set line [regsub {mult=11 m=11} $line {mult=22 m=22}]
+        if {![string match +* $line]} {
+            set inside [regexp -nocase {^xcfeedback1_m[pn] } $line]
+        }
+        if {$inside && [regsub {mult=11 m=11} $line {mult=22 m=22} line]} {
             incr count
         }
         lappend lines $line
