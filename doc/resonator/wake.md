@@ -79,6 +79,12 @@ The same runs on a copy of the tree with tests/faults/res_undamped.patch applied
 
 The closed case fails on the undamped resonator at tt and ff, as review C1 found, so the case can fail. It does not fail at ss, where the undamped resonator ends in the same state in both cases. The undamped latched state at tt is the damped one's to within 0.05 uA in every cell, but without the extra supply current. The damping of the feedback copy therefore does not prevent the latch of the closed case. Only the release case, with the feedback open while the cells start, reaches the intended operating point.
 
+### Bias ramp of 400 ns
+
+si_bias starts in about 370 ns at ss, so both cases were run again with the four bias pairs rising linearly from 0 at 10 ns to 5 uA at 410 ns (`run CORNER CASE DIR --ramp 400n`).
+
+RAMP_TABLE
+
 ### Time step
 
 The figures above were compared once at ss against tstep = tmax = 0.1 ns (`run ss CASE DIR --step 0.1n`), on the damped resonator:
