@@ -83,7 +83,18 @@ The closed case fails on the undamped resonator at tt and ff, as review C1 found
 
 si_bias starts in about 370 ns at ss, so both cases were run again with the four bias pairs rising linearly from 0 at 10 ns to 5 uA at 410 ns (`run CORNER CASE DIR --ramp 400n`).
 
-RAMP_TABLE
+| Corner | Netlist | Closed case | I_DD closed (uA) | cmfb_settle_ns | feedback open (ns) | largest closing step |
+|---|---|---|---:|---:|---:|---|
+| tt | damped | latched, the same state as with the step (A1a 13.172 uA, B1a 26.321 uA, B1a's CMFB 0.4717 V) | 1722.81 | 737.5 | 737.5 | A1a +0.40 % |
+| ss | damped | not latched, every cell within 0.001 % of the release case | 663.63 | 1112.5 | 862.5 | A1a +0.56 %, out of its band |
+| ff | damped | not latched, every cell within 0.001 % of the release case | 647.93 | 737.5 | 737.5 | A1a +0.22 % |
+| tt | undamped | latched in another state: A1a 36.743 uA with its CMFB at 0.3833 V, A1b 12.527 uA, B1a 11.614 uA, B1b 24.848 uA | 632.71 | 1862.5 | 612.5 | B1a -1.36 % |
+
+The slower start removes the latch of the damped resonator at ss and ff but not at tt, so the closed case fails with a bias like that of si_bias too. In the release case the times from the bias step grow by the ramp, as expected, and the closing steps are those of the step runs within 0.06 points.
+
+### Commands
+
+Every run above is `tclsh xschem/tb/resonator_wake.tcl run CORNER CASE DIR` with the options named in its section, after `make netlist` and `xschem/netlist.sh tb/resonator_wake`, on tstep = tmax = 0.5 ns unless stated, followed by `tclsh xschem/tb/resonator_wake.tcl report DIR CORNER...`, which prints the tables and exits with status 1 when a cell is latched. `make resonator-wake` runs both cases at tt, ss and ff on build/xschem/si_resonator.spice into build/resonator_wake. The undamped runs pass `--netlist` and `--bench` of the patched copy's build, or run the same command inside that copy. The node voltages of the latched state come from the tt decks of both cases with `.tran 0.5n {tstop} 5.75u 0.5n` and no `.save` line, run as `ngspice -b -r`. A run takes 2 to 4 minutes on one core at 0.5 ns and 4.5 to 5.5 minutes at 0.1 ns.
 
 ### Time step
 
