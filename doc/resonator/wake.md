@@ -90,7 +90,7 @@ si_bias starts in about 370 ns at ss, so both cases were run again with the four
 | ff | damped | not latched, every cell within 0.001 % of the release case | 647.93 | 737.5 | 737.5 | A1a +0.22 % |
 | tt | undamped | latched in another state: A1a 36.743 uA with its CMFB at 0.3833 V, A1b 12.527 uA, B1a 11.614 uA, B1b 24.848 uA | 632.71 | 1862.5 | 612.5 | B1a -1.36 % |
 
-The slower start removes the latch of the damped resonator at ss and ff but not at tt, so the closed case fails with a bias like that of si_bias too. In the release case the times from the bias step grow by the ramp, as expected, and the closing steps are those of the step runs within 0.06 points.
+The slower start removes the latch of the damped resonator at ss and ff but not at tt, so the closed case fails with a bias like that of si_bias too. In the release case the times from the bias step grow with the ramp. The closing steps at tt and ff are those of the step runs within 0.03 points. At ss they are smaller (A1a +0.56 %, B1a -0.45 %, B1b +0.08 %, against +0.61 %, -0.59 % and +0.28 %), because the cells have had 400 ns less to settle before the release, and A1a's step still leaves its band.
 
 ### Commands
 
