@@ -35,7 +35,7 @@ Run with `make resonator-wake` (`tclsh xschem/tb/resonator_wake.tcl run CORNER r
 | ss | 1112.5 | 612.5 | 0.0 | 8 / 3 / +0.61 | 3 / 2 / -0.30 | 8 / 3 / -0.59 | 5 / 4 / +0.28 | 663.63 |
 | ff | 612.5 | 612.5 | 0.0 | 3 / 3 / +0.22 | 2 / 2 / -0.11 | 4 / 3 / -0.20 | 4 / 4 / +0.10 | 647.93 |
 
-With the feedback open, every CMFB output is within 0.5 % of its value before the closing 612.5 ns after the bias step at ss, inside the 0.75 us of the wake-up budget's CMFB row. Closing the feedback, however, moves the CMFB outputs of A1a and B1a by 0.61 % and 0.59 % at ss, out of their bands, so the budget's third row ("closing the feedback of 2 must move no CMFB output out of its band") is not met at ss, and cmfb_settle_ns at ss (1112.5 ns) is the sample at the release itself. No CMFB output leaves its band after the closing at any corner. At tt and ff the closing steps stay within 0.40 %. The step comes from the common mode that the damped copy delivers at its operating point: at tt its output carries +0.81 uA a side into the level of a cell input (see Hand checks), which goes to the dump while RST is high and into A1a once the feedback closes.
+With the feedback open, every CMFB output is within 0.5 % of its value before the closing 612.5 ns after the bias step at ss, inside the 0.75 us of the wake-up budget's CMFB row. Closing the feedback, however, moves the CMFB outputs of A1a and B1a by 0.61 % and 0.59 % at ss, out of their bands, so the budget's third row ("closing the feedback of 2 must move no CMFB output out of its band") is not met at ss, and cmfb_settle_ns at ss (1112.5 ns) is the sample at the release itself. No CMFB output leaves its band after the closing at any corner. At tt and ff the closing steps stay within 0.40 %. The step comes from the common mode that the damped copy delivers at its operating point: at tt its output delivers +0.76 uA to +0.81 uA a side into the level of a cell input at the two operating points of the hand check (see Hand checks), which goes to the dump while RST is high and into A1a once the feedback closes.
 
 | Wake-up budget row at ss | Budget | This bench |
 |---|---|---|
@@ -44,7 +44,7 @@ With the feedback open, every CMFB output is within 0.5 % of its value before th
 
 ### Closed case
 
-Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_wake`. Every cell of the damped resonator latches at every corner.
+Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_wake`. Every cell of the damped resonator latches at every corner, so the plan's requirement that a wake from zero bias with RST held low leaves no cell latched is not met.
 
 | Corner | Cell | Held common mode (uA) | Release case (uA) | Move (%) | CMFB (V) | CMFB move (%) | Latched |
 |---|---|---:|---:|---:|---:|---:|---|
@@ -61,9 +61,9 @@ Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_w
 | ff | B1a | 25.466 | 20.105 | +26.66 | 0.5149 | -21.603 | yes |
 | ff | B1b | 12.464 | 20.013 | -37.72 | 0.6839 | +4.067 | yes |
 
-The latched state is reached within three cycles and then holds still to the end of the run, with no differential current (the two halves agree to the printed digits). It is a state of B1a's regulated cascode. A run of the closed and release decks at tt that keeps every node voltage over the last two cycles (cycles 46 and 47) shows B1a's memory drains at 1.786 V to 1.792 V, its regulator outputs (regp, regn) at -0.03 V to +0.01 V, so its fold cascodes are off, and its memory gates at 0.38 V to 0.48 V. The memory transistors then run in triode with their drains near VDD and carry the current of their sinks, which is the 26 uA that B1a appears to hold, and the cell no longer samples. In the release case the same nodes sit at 0.56 V to 0.59 V (drains), 1.29 V to 1.32 V (regp) and 0.79 V to 0.80 V (gates). The three other cells keep their regulated cascodes and are pushed to the other held currents by B1a's outputs. Note that the regulator is off whenever the memory drain reaches VDD, so the loop of the regulated cascode has this second stable state in every cell, and the wake with the feedback closed drives B1a into it.
+The latched state is reached within three cycles and then holds still to the end of the run, with no differential current (the two halves agree to the printed digits). It is a state of B1a's regulated cascode. A run of the closed and release decks at tt that keeps every node voltage over the last two cycles (cycles 46 and 47) shows B1a's memory drains at 1.786 V to 1.792 V, its regulator outputs (regp, regn) at -0.03 V to +0.01 V, so its fold cascodes are off, and its memory gates at 0.38 V to 0.48 V. The memory transistors then run in triode with their drains near VDD and carry the current of their sinks, which is the 26 uA that B1a appears to hold, and the cell no longer samples. In the release case the same nodes sit at 0.56 V to 0.59 V (drains), 1.29 V to 1.32 V (regp) and 0.79 V to 0.80 V (gates). The three other cells keep their regulated cascodes and are pushed to the other held currents by B1a's outputs. Note that the regulator's gate is the memory drain, so once that drain reaches VDD the regulator, and with it the fold cascode, stays off. The wake with the feedback closed drives B1a there. Whether another cell can be driven into the same state was not tried.
 
-The copies of B1a share its memory gates, so with V_SG near 1.4 V they would pass far more than their weight. The sink of the feedback copy holds its mean mirror, whose gate rises to 1.55 V (0.64 V in the release case) as the sense devices on the same gates conduct, so the feedback copy draws its large current through that mirror. This is the extra supply current: the resonator draws 1723 uA, 1652 uA and 1639 uA from its own supply at tt, ss and ff, against 655 uA, 664 uA and 648 uA in the release case. The undamped copy's fixed sink limits that current.
+The copies of B1a share its memory gates, so with V_SG near 1.4 V they would pass far more than their weight. The sink of the feedback copy includes its mean mirror, whose gate rises to 1.55 V (0.64 V in the release case) as the sense devices on the same gates conduct, so the mirror no longer limits the copy's current. The resonator draws 1723 uA, 1652 uA and 1639 uA from its own supply at tt, ss and ff, against 655 uA, 664 uA and 648 uA in the release case. The node voltages point to B1a's feedback copy and its mean mirror as the path of the extra current, but no device current was kept. The undamped resonator in the same state draws no extra current, as the fixed sink of its copy would limit it.
 
 In the first cycles the feedback copy of B1a drives A1a far from its operating point: A1a holds 1.2 uA at cycle 1 in the closed case and 19.5 uA in the release case at tt, and B1a's CMFB output stays at 0.47 V (tt) from cycle 1 on, against 0.63 V in the release case. Which current first pulls B1a's drains to the rail was not traced.
 
