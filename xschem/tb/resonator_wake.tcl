@@ -1,8 +1,4 @@
 # si_resonator wake from zero bias
-#   tclsh xschem/tb/resonator_wake.tcl run CORNER CASE OUTDIR ?--netlist PATH? ?--bench PATH? ?--step T? ?--ramp T?
-#   tclsh xschem/tb/resonator_wake.tcl report OUTDIR CORNER...
-# CASE closed keeps RST low, so the crossed feedback is closed while the bias
-# starts; CASE release holds RST high and releases it at the end of a hold.
 
 package require json
 
@@ -12,6 +8,7 @@ source [file join $here integrator_figures.tcl]
 source [file join $here resonator_figures.tcl]
 source [file join $here noise_op.tcl]
 
+# Case closed keeps RST low, so the crossed feedback closes while the bias starts
 namespace eval ::resonator_wake {
     variable cases {closed release}
     variable latch_current 0.10
