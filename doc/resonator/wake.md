@@ -63,7 +63,7 @@ Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_w
 
 The latched state is reached within three cycles and then holds still to the end of the run, with no differential current (the two halves agree to the printed digits). It is a state of B1a's regulated cascode. A run of the closed and release decks at tt that keeps every node voltage over the last two cycles (cycles 46 and 47) shows B1a's memory drains at 1.786 V to 1.792 V, its regulator outputs (regp, regn) at -0.03 V to +0.01 V, so its fold cascodes are off, and its memory gates at 0.38 V to 0.48 V. The memory transistors then run in triode with their drains near VDD and carry the current of their sinks, which is the 26 uA that B1a appears to hold, and the cell no longer samples. In the release case the same nodes sit at 0.56 V to 0.59 V (drains), 1.29 V to 1.32 V (regp) and 0.79 V to 0.80 V (gates). The three other cells keep their regulated cascodes and are pushed to the other held currents by B1a's outputs. Note that the regulator's gate is the memory drain, so once that drain reaches VDD the regulator, and with it the fold cascode, stays off. The wake with the feedback closed drives B1a there. Whether another cell can be driven into the same state was not tried.
 
-The copies of B1a share its memory gates, so with V_SG near 1.4 V they would pass far more than their weight. The sink of the feedback copy includes its mean mirror, whose gate rises to 1.55 V (0.64 V in the release case) as the sense devices on the same gates conduct, so the mirror no longer limits the copy's current. The resonator draws 1723 uA, 1652 uA and 1639 uA from its own supply at tt, ss and ff, against 655 uA, 664 uA and 648 uA in the release case. The node voltages point to B1a's feedback copy and its mean mirror as the path of the extra current, but no device current was kept. The undamped resonator in the same state draws no extra current, as the fixed sink of its copy would limit it.
+The copies of B1a share its memory gates, so with V_SG near 1.4 V they would pass far more than their weight. The sink of the feedback copy includes its mean mirror, whose gate rises to 1.55 V (0.64 V in the release case) as the sense devices on the same gates conduct, so the mirror no longer limits the copy's current. The resonator draws 1723 uA, 1652 uA and 1639 uA from its own supply at tt, ss and ff, against 655 uA, 664 uA and 648 uA in the release case. A third run of the closed deck at tt that keeps B1a's device currents over the same two cycles shows the path: each half of B1a's feedback copy carries 521 uA on average (490 uA to 547 uA), 512 uA of it through the mean mirror, and each sense device 57 uA, where the A_RES copy carries 13 uA and the fold of the feedback copy none. The two halves of the copy and the sense devices together take about 1.15 mA. The undamped resonator in the same state draws no extra current, as the fixed sink of its copy limits it.
 
 In the first cycles the feedback copy of B1a drives A1a far from its operating point: A1a holds 1.2 uA at cycle 1 in the closed case and 19.5 uA in the release case at tt, and B1a's CMFB output stays at 0.47 V (tt) from cycle 1 on, against 0.63 V in the release case. Which current first pulls B1a's drains to the rail was not traced.
 
@@ -94,7 +94,7 @@ The slower start removes the latch of the damped resonator at ss and ff but not 
 
 ### Commands
 
-Every run above is `tclsh xschem/tb/resonator_wake.tcl run CORNER CASE DIR` with the options named in its section, after `make netlist` and `xschem/netlist.sh tb/resonator_wake`, on tstep = tmax = 0.5 ns unless stated, followed by `tclsh xschem/tb/resonator_wake.tcl report DIR CORNER...`, which prints the tables and exits with status 1 when a cell is latched. `make resonator-wake` runs both cases at tt, ss and ff on build/xschem/si_resonator.spice into build/resonator_wake. The undamped runs pass `--netlist` and `--bench` of the patched copy's build, or run the same command inside that copy. The node voltages of the latched state come from the tt decks of both cases with `.tran 0.5n {tstop} 5.75u 0.5n` and no `.save` line, run as `ngspice -b -r`. A run takes 2 to 4 minutes on one core at 0.5 ns and 4.5 to 5.5 minutes at 0.1 ns.
+Every run above is `tclsh xschem/tb/resonator_wake.tcl run CORNER CASE DIR` with the options named in its section, after `make netlist` and `xschem/netlist.sh tb/resonator_wake`, on tstep = tmax = 0.5 ns unless stated, followed by `tclsh xschem/tb/resonator_wake.tcl report DIR CORNER...`, which prints the tables and exits with status 1 when a cell is latched. `make resonator-wake` runs both cases at tt, ss and ff on build/xschem/si_resonator.spice into build/resonator_wake. The undamped runs pass `--netlist` and `--bench` of the patched copy's build, or run the same command inside that copy. The node voltages of the latched state come from the tt decks of both cases with `.tran 0.5n {tstop} 5.75u 0.5n` and no `.save` line, run as `ngspice -b -r`, and B1a's device currents from the closed deck with a `.save` line of their `@m...[id]` vectors. A run takes 2 to 4 minutes on one core at 0.5 ns and 4.5 to 5.5 minutes at 0.1 ns.
 
 ### Time step
 
