@@ -35,7 +35,7 @@ A damped copy of weight w sinks its source units plus a mirror of the mean of th
 
 with r = (feedback1_mean m / feedback1_meandiode m) (feedback1_sense width / memory width) 2. The rows of xschem/si_memcell.params give w = 66.242/48 = 1.38004 and r = (11/2) (6/48) 2 = 1.37500, so the sizes leave a common-mode gain of w - r = +0.00504.
 
-`tclsh tests/benches/resonator_copy_handcheck.tcl` runs two operating points at tt of one si_memcell_fb1 while it samples, with common-mode inputs of -1 uA and +1 uA on each side and every copy output held by a voltage source at the level of the cell's own input (0.794 V). It reads the output common-mode change over the held memory common-mode change, and the changes of the copy, the sense and the mean mirror devices. It passes when the copy's and the mean mirror's ratios lie within 3 % of w and r and when the output's gain lies within 0.67 to 1.5 times the difference of those two measured ratios.
+`tclsh tests/benches/resonator_copy_handcheck.tcl` runs two operating points at tt of one si_memcell_fb1 while it samples, with common-mode inputs of -1 uA and +1 uA on each side and every copy output held by a voltage source at the level of the cell's own input (0.794 V). It reads the output common-mode change over the held memory common-mode change, and the changes of the copy, the sense and the mean mirror devices. It passes when the copy's and the mean mirror's ratios lie within 3 % of w and r and when the output's gain lies within 0.67 to 1.5 times the difference of those two measured ratios. `tests/benches/resonator_copy_handcheck.test` tests these bounds just inside and just past each side, runs the check on the netlist as drawn and on a copy whose mean mirror has 22 devices instead of 11 (the mean ratio reads 2.665 and fails), and refuses a missing netlist and a garbled parameter file.
 
 | Figure (tt) | Sizes | Measured |
 |---|---:|---:|
