@@ -11,7 +11,7 @@ VARIANTS := si_memcell_fwd1 si_memcell_fb1 si_memcell_fwd2 si_memcell_fb2
 LAYOUT_CELLS := si_memcell si_bias
 CORNERS := tt ss ff
 
-TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start resonator_cm
+TESTBENCHES := memcell_settle memcell_transfer memcell_noise memcell_integrator bias_start resonator_cm resonator_wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(VARIANTS:%=build/xschem/%.spice) $(TESTBENCHES:%=build/xschem/tb/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 OP_RESULTS := $(CORNERS:%=build/op/%.result)
@@ -21,7 +21,7 @@ OSSIZER_SOURCES := bin/ossizer $(wildcard ossizer/*.tcl)
 PAPER_ERRORS := --eps_s 0.25% --eps_g 0.35% --eps_q 0.35% --eps_F 0.5% --eps_FB 0.5% --eps_gF 1% --eps_gFB 1%
 
 .PHONY: all netlist layout signoff optable optable-check resonator-optable resonator-optable-check memcell-doc guard-ring budget budget-doc budget-check \
-	variants variants-check \
+	variants variants-check resonator-wake \
 	sizing-doc scale size \
 	dft-cases acceptance bench-loop test clean
 .DELETE_ON_ERROR:
@@ -71,6 +71,9 @@ build/xschem/tb/%.spice: xschem/tb/%.sch xschem/si_memcell.sch xschem/si_memcell
 
 build/xschem/tb/resonator_cm.spice: xschem/tb/resonator_cm.sch xschem/si_resonator.sym build/xschem/si_resonator.spice
 	xschem/netlist.sh tb/resonator_cm
+
+build/xschem/tb/resonator_wake.spice: xschem/tb/resonator_wake.sch xschem/si_resonator.sym build/xschem/si_resonator.spice
+	xschem/netlist.sh tb/resonator_wake
 
 # The bias testbench names si_bias in a netlist line, which signoff fills, and sizes its loads from si_memcell.params
 build/xschem/tb/bias_start.spice: xschem/tb/bias_start.sch xschem/si_memcell.params xschem/params.tcl xschem/xschemrc \
@@ -186,6 +189,17 @@ acceptance:
 BENCH_PACKAGE ?= ossizer
 bench-loop:
 	tclsh tests/ossizer/bench_loop.tcl --package $(BENCH_PACKAGE) --python /usr/bin/python3
+
+# Wake of the first resonator from zero bias, two cases a corner of 2 to 4 minutes each on one core
+WAKE_RUNS := $(foreach corner,$(CORNERS),$(foreach case,closed release,build/resonator_wake/$(corner)/$(case)/samples.txt))
+
+$(WAKE_RUNS): build/resonator_wake/%/samples.txt: build/xschem/si_resonator.spice build/xschem/tb/resonator_wake.spice \
+		build/spec.json xschem/tb/resonator_wake.tcl xschem/tb/resonator_figures.tcl xschem/tb/integrator_figures.tcl
+	tclsh xschem/tb/resonator_wake.tcl run $(subst /, ,$*) build/resonator_wake
+
+resonator-wake: $(WAKE_RUNS)
+	tclsh xschem/tb/resonator_wake.tcl report build/resonator_wake $(CORNERS) > build/resonator_wake/report.md; \
+		status=$$?; cat build/resonator_wake/report.md; exit $$status
 
 # Project checks
 guard-ring: $(LAYOUTS)

@@ -138,6 +138,8 @@ suite step_study tclsh tests/benches/step_study.test
 suite step_study_table tclsh tests/benches/step_study_table.test
 suite compare_figures tclsh tests/benches/compare_figures.test
 suite ci_costs tclsh tests/benches/ci_costs.test
+suite resonator_wake_figures tclsh tests/benches/resonator_wake.test
+suite resonator_poles_check tclsh tests/benches/resonator_poles.test
 step netlist make netlist
 # size.test prices the netlists of si_memcell and si_bias against the specification
 step spec make build/spec.json
@@ -152,11 +154,14 @@ suite noise_handcheck tclsh tests/benches/noise_handcheck.tcl
 suite ossizer_noise tclsh tests/ossizer/noise.test
 suite memcell_handcheck tclsh tests/benches/memcell_handcheck.tcl
 suite cm_handcheck tclsh tests/benches/cm_handcheck.tcl
+suite resonator_copy_check tclsh tests/benches/resonator_copy_handcheck.test
+suite resonator_copy_handcheck tclsh tests/benches/resonator_copy_handcheck.tcl
 suite bias_handcheck tclsh tests/benches/bias_handcheck.tcl
 miss_step memcell_eps_s_window ossizer:miss:eps_s_single_pole tclsh tests/benches/memcell_handcheck.tcl window
 step guard-ring make guard-ring
 miss_step extracted ossizer:miss:extracted_memcell extracted_check
 step signoff signoff_whole
+miss_step resonator_poles ossizer:miss:res_undamped_poles tclsh tests/benches/resonator_poles.tcl
 suite bias_spread_check tclsh tests/benches/bias_spread.test
 miss_step bias_spread ossizer:miss:bias_out_spread tclsh tests/benches/bias_spread.tcl build/signoff/si_bpdsm/spec/bias
 

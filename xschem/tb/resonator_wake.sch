@@ -125,6 +125,6 @@ C {code_shown.sym} 900 -700 0 0 {name=bench only_toplevel=false value="* cycle n
 .param tcyc=\{1/fs\} half=\{0.5/fs\} tw=\{half-gap\} d=\{gap+overlap\}
 .param vrst=\{rst_level*vdd\} trst=\{rst_cycles*tcyc-gap\} tstop=\{cycles*tcyc\}
 
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.options klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 0.5n \{tstop\} 0 0.5n
 .meas tran res_idd avg i(vddr) from=\{tstop-8*tcyc\} to=\{tstop\}"}
