@@ -442,7 +442,7 @@ XDUT vddb 0 en biasok ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibn7 ibn8 ibnd ibnq ibp1 ibp
 .param ten=\{ramp*ton+(1-ramp)/fs\} v0=\{(1-ramp)*vdd\}
 .param tstop=\{ramp*(tramp+tsettle)+(1-ramp)*(ten+48/fs)\}
 
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.options klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 2n \{tstop\} 0 2n
 
 * supply current of the cell with EN low, before EN rises

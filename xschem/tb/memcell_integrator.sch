@@ -203,7 +203,7 @@ C {code_shown.sym} 1400 -900 0 0 {name=bench only_toplevel=false value="* cycle 
 .save v(xa.cmfb) v(xb.cmfb) i(vsap) i(vsan) i(vbap) i(vban) i(vabp) i(vabn)
 * reltol=1e-4 moves the samples by less than 0.05 % against 1e-5 and runs a quarter faster
 * a step above 0.2 ns moves settling cycles on the schematic netlist while the bias starts
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.options klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 0.2n \{(step_cycle+1)*tcyc\} 0 0.2n
 
 * common mode into A at the end of its window, and drawn by A from B at the end of B's window

@@ -165,7 +165,7 @@ Each transient testbench keeps the time step and the simulator options below. `t
 |---|---|---|
 | memcell_settle | `.tran 0.2n {tend} 0 0.2n` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 | memcell_transfer | `.tran 2n {3*tcyc-cut} 0 2n` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
-| memcell_integrator | `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_integrator | `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` | `klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 
 eps_s_075 at ss decides the step of memcell_settle, and eps_q at ff decides the reltol of memcell_transfer.
 
@@ -482,7 +482,7 @@ The fault trim_hold_cmfb of `signoff/si_bpdsm.toml` ties XTRH to cmfb instead of
 
 ### Time step
 
-The testbench runs `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` with reltol=1e-4. The step was chosen from the runs below, which compare each figure with a reference at tstep = tmax = 0.1 ns, the step that the earlier line `.tran 0.1n` gave. A setting is kept only if every printed figure moves by less than a tenth of its margin to its row and by less than 3 % of itself, and a figure without a row is held to 3 % alone. A settling cycle therefore may not move at all. The extracted runs come from `tclsh doc/step_study.tcl run integrator CORNER OUT NAME TSTEP TMAX RELTOL` and each table from `tclsh doc/step_study.tcl table integrator OUT REFERENCE NAME...`. Seconds are the elapsed time of ngspice with two runs at a time on two cores, so they compare only roughly. These runs were made with C_H at 23 x 23 um and were not repeated at 24 um.
+The testbench runs `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` with reltol=1e-4. The step was chosen from the runs below, which compare each figure with a reference at tstep = tmax = 0.1 ns, the step that the earlier line `.tran 0.1n` gave. A setting is kept only if every printed figure moves by less than a tenth of its margin to its row and by less than 3 % of itself, and a figure without a row is held to 3 % alone. A settling cycle therefore may not move at all. The extracted runs come from `tclsh doc/step_study.tcl run integrator CORNER OUT NAME TSTEP TMAX RELTOL` and each table from `tclsh doc/step_study.tcl table integrator OUT REFERENCE NAME...`. Seconds are the elapsed time of ngspice with two runs at a time on two cores, so they compare only roughly. These runs were made with C_H at 23 x 23 um and were not repeated at 24 um. The bench has since taken ngspice's KLU solver (option klu). On the extracted netlist at ss, `signoff sim signoff/si_bpdsm.toml integrator --corner ss` gave every printed figure to its last digit with and without it, in 222 s against 263 s.
 
 The reference was first checked at ss on the extracted netlist against tstep = tmax = 0.05 ns with reltol 1e-5, and no figure moved. Coarser steps were then tried at ss. Up to the tables of the schematic, every run has the common-mode step at cycle 50.
 
