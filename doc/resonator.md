@@ -41,8 +41,20 @@ si_memcell has no port on its memory gates, so the copies are drawn inside varia
 | XC*_K, XC*_KC | COPY_sink, COPY_sinkcas | cascoded nMOS sink on the copy's drain |
 | XC*_MS, XC*_MC, XC*_MD, XC*_M | COPY_sense, COPY_meancas, COPY_meandiode, COPY_mean | damped copies only: a one-finger sense pfet on each memory gate into a cascoded diode, mirrored into both sinks |
 
-The output delivers F units less the fold's current, which is the sink less w times the memory current. A fixed copy sinks F + 9 w units, the cell's sink less its source, so at zero signal it delivers w times the cell's held offset, and it passes w times the held current, common mode included. A damped copy sinks F units plus the mean mirror, which carries (m_mean / m_diode)(2/8) times the sum of the two memory currents, so it delivers w (I_MP - I_MN)/2 and passes no common mode. F is the least number of units that keeps the fold above 3 uA at the carrying cell's held peak (doc/sizing.md). The copy rows and each variant's C_H are written by `bin/ossizer size memcell`.
+The output delivers F units less the fold's current, which is the sink less w times the memory current. A fixed copy sinks F + 9 w units, the cell's sink less its source, so at zero signal it delivers w times the cell's held offset, and it passes w times the held current, common mode included. A damped copy sinks F units plus the mean mirror, which carries (m_mean / m_diode)(2/8) times the sum of the two memory currents, so it delivers w (I_MP - I_MN)/2 and passes no common mode. Each copy is the cell's own output branch scaled by its weight: w times the cell's seven source units, its fold of four fingers (rounded up), its source and sink cascodes, and for a fixed copy its sixteen sink units, so the fold carries w times the current of the cell's own fold and keeps the cell's margins at a held current of J/2 (see Operating points). The copy rows and each variant's C_H are written by `bin/ossizer size memcell` (doc/sizing.md).
 
 ### Dump
 
 A copy delivers current in both phases, but its destination samples in only one. While its own cell samples, A1a's forward copy is steered by PHI1D into the dump node, and B1a's copies by DMP. The dump node is a pfet diode of the memory transistor's size with a sink of 20 uA, so it sits at the level of a cell input and takes up to about 20 uA from the copies. A copy left open would run to a rail and dump its charge into the next cell when it is connected (doc/memcell.md, Cell-to-cell transfer).
+
+## Common-mode step
+
+The testbench xschem/tb/resonator_cm.sch feeds each cell from an ideal 5 uA bias pair and gives the resonator a supply of its own (VDDR), so that `res_idd_ua` is the resonator's own current. Every cell samples through the first window, so no held memory gate starts from the charge of the operating point. RST is high for two cycles with the feedback open, and at cycle 6 a step of 2 uA is added on each side of A1a's input, steered by PHI1D as a current from the previous stage would be. OUTP and OUTN run into a pfet diode at the level of a cell input. `xschem/tb/resonator.tcl` runs the testbench for 48 cycles after the step and prints the figures below. The arithmetic is in `xschem/tb/resonator_figures.tcl` and `xschem/tb/integrator_figures.tcl`, and `tests/benches/resonator_figures.test` checks it.
+
+| Figure | Definition |
+|---|---|
+| res_cm_settle_cycles | the last cycle after the step whose sample lies outside 0.5 % of its final value, the latest over eight quantities: the CMFB output (node cmfb) and the held common-mode memory current (I_MP + I_MN)/2 of each cell. Samples are taken once a cycle at the end of phi2, and the final value is the mean of the samples 40 to 47 after the step, as the plan's Wake-up section defines settling. |
+| res_cm_shift_ua | the largest distance of a cell's final held common-mode current from J = 20 uA (xschem/si_bpdsm.scale) |
+| res_idd_ua | the mean current of VDDR over the last eight cycles |
+
+The row res_cm_settle of `signoff/si_bpdsm.toml` holds res_cm_settle_cycles at 8 or fewer at every corner. Until the resonator is laid out, signoff judges it on the schematic as res_cm_settle/schematic, and the row stands on `signoff/pending`. The fault res_undamped draws the feedback copy as a fixed copy, which returns its common mode, and is aimed at that row.

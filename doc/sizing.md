@@ -93,9 +93,9 @@ The plain si_memcell carries no output copy, so its C_H counts no copy load. The
 
 ## Output copies
 
-The cells of si_resonator pass their held current on through output copies of the memory pair. Each is a variant of si_memcell, drawn by xschem/variants.tcl from si_memcell.sch and the copy set xschem/si_memcell.copies, and sized from the rows COPY_ROLE and SHORT_hold of xschem/si_memcell.params. On each half a copy has a pMOS copy of the memory transistor on the memory gate, an nMOS fold whose gate is the cell's regulator output (so the copy's drain sits at the memory drain's voltage), a cascoded pMOS source of F units of 2.5 uA from IBP and a cascoded nMOS sink. A fixed copy sinks the units that the cell stores at zero signal on top of its source units. A damped copy sinks its source units plus a mirror of a cascoded nMOS diode, which a sense finger on each memory gate feeds, so it passes weight x (I_MP - I_MN)/2 and no common mode.
+The cells of si_resonator pass their held current on through output copies of the memory pair. Each is a variant of si_memcell, drawn by xschem/variants.tcl from si_memcell.sch and the copy set xschem/si_memcell.copies, and sized from the rows COPY_ROLE and SHORT_hold of xschem/si_memcell.params. On each half a copy has a pMOS copy of the memory transistor on the memory gate, an nMOS fold whose gate is the cell's regulator output (so the copy's drain sits at the memory drain's voltage), a cascoded pMOS source of F units of 2.5 uA from IBP and a cascoded nMOS sink. Each copy is the cell's own output branch (source, fold, cascodes and sink) scaled by its weight, so every device of the copy runs at the current density of the cell's own device and keeps the cell's margins up to a held current of J/2. A fixed copy sinks w times the cell's sink and trim units. A damped copy sinks its source units plus a mirror of a cascoded nMOS diode, which a sense finger on each memory gate feeds, so it passes weight x (I_MP - I_MN)/2 and no common mode.
 
-The weight of a copy is a coefficient of the scaled loop, and its peak is the held peak of the cell that carries it (peak_CELL x I_ref from the scale file):
+The weight of a copy is a coefficient of the scaled loop. The held peak of the cell that carries it (peak_CELL x I_ref from the scale file) is printed with the current that the copy's fold keeps there:
 
 | Weight | Value | Carried by | Held peak (uA) |
 |---|---|---|---:|
@@ -111,28 +111,28 @@ The rows follow from the weight w, the cell's own rows and these rules:
 | Row | Rule |
 |---|---|
 | copy | round(8 w) fingers (at least one) of the memory's 6/0.5 um finger, each w x 48 um / nf wide, rounded to 1 nm, so the copy is w times the memory |
-| source | F units of 2.5 uA, the least count with F x 2.5 uA >= w x peak + 3 uA, so the copy's fold keeps at least 3 uA when the copy delivers its peak |
-| fold | max(1, round(4 F/7)) fingers of 8/0.5 um, the fingers per source unit of the cell's own fold |
-| sourcecas | max(1, round(2 F/7)) fingers of 8/0.5 um, as the cell's source cascode |
-| sink, fixed copy | round(F + 9 w) units of 4/1 um, where 9 units is what the cell stores at zero signal (sink 11 and trim 5, less source 7) |
+| source | F = max(1, round(7 w)) units of 2.5 uA, w times the cell's J_f of seven units |
+| fold | max(1, ceil(4 w)) fingers of 8/0.5 um, w times the cell's fold, rounded up so that the copy's drain does not sit below the memory drain |
+| sourcecas | max(1, round(2 w)) fingers of 8/0.5 um, as the cell's source cascode |
+| sink, fixed copy | max(1, round(16 w)) units of 4/1 um, w times the cell's sink and trim (11 and 5) |
 | sink, damped copy | F units |
 | mean, damped copy | round(8 w) units, which turn the sense current (I_MP + I_MN)/8 in the two-unit diode into w (I_MP + I_MN)/2 |
 | meandiode, meancas | two units of 4/1 um, and one 8/0.5 um finger |
-| sinkcas | max(1, round((sink + mean)/4)) fingers of 8/0.5 um, as the cell's four fingers for 16 units |
+| sinkcas | max(1, round(4 w)) fingers of 8/0.5 um, w times the cell's four fingers |
 | sense | one 6/0.5 um finger on each memory gate |
 
-The fold, the cascodes and the sink scale with the cell's own rows, which the sizing reads, so they follow a change of the cell. The sizing gives these rows (`bin/ossizer size memcell` at commit 3c62308):
+The fold, the cascodes and the sink scale with the cell's own rows, which the sizing reads, so they follow a change of the cell. The sizing gives these rows (`bin/ossizer size memcell` at commit f18aa78):
 
 | Copy | Variant | Kind | Copy (nf x w um) | F | fold | sourcecas | sink | sinkcas | mean |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|
-| forward1 | si_memcell_fwd1 | fixed | 12 x 5.797 | 6 | 3 | 2 | 19 | 5 | |
-| feedback1 | si_memcell_fb1 | damped | 11 x 6.022 | 5 | 3 | 1 | 5 | 4 | 11 |
-| ares | si_memcell_fb1 | fixed | 3 x 5.36 | 3 | 2 | 1 | 6 | 2 | |
-| forward2 | si_memcell_fwd2 | fixed | 8 x 6 | 4 | 2 | 1 | 13 | 3 | |
-| feedback2 | si_memcell_fb2 | damped | 16 x 6 | 5 | 3 | 1 | 5 | 5 | 16 |
-| tap | si_memcell_fb2 | fixed | 8 x 6 | 4 | 2 | 1 | 13 | 3 | |
+| forward1 | si_memcell_fwd1 | fixed | 12 x 5.797 | 10 | 6 | 3 | 23 | 6 | |
+| feedback1 | si_memcell_fb1 | damped | 11 x 6.022 | 10 | 6 | 3 | 10 | 6 | 11 |
+| ares | si_memcell_fb1 | fixed | 3 x 5.36 | 2 | 2 | 1 | 5 | 1 | |
+| forward2 | si_memcell_fwd2 | fixed | 8 x 6 | 7 | 4 | 2 | 16 | 4 | |
+| feedback2 | si_memcell_fb2 | damped | 16 x 6 | 14 | 8 | 4 | 14 | 8 | 16 |
+| tap | si_memcell_fb2 | fixed | 8 x 6 | 7 | 4 | 2 | 16 | 4 | |
 
-The first rows of the copies were chosen before the rules and gave the source cascodes of feedback1 and feedback2 two fingers, where the rule gives round(10/7) = 1. The rule's row is the one written. With one finger the cascode takes more of the headroom above the source units. The sizing does not judge the saturation margins of the copies' devices, as it does those of the cell's own devices, so no bench holds them yet.
+The first rule gave each copy the least source units that kept 3 uA in its fold at its cell's held peak (F x 2.5 uA >= w x peak + 3 uA), with the fold, the cascodes and a fixed sink of F + 9 w units at the cell's density per source unit. It drew 27 source units in all, against 50 now. The operating-point table of the resonator (doc/resonator.md, Operating points) then showed the fold of the feedback copy cut off at every corner with B1 at J/2, the forward copy's fold at 63 mV to 94 mV at ff, and the copies' sink cascodes at 81 mV to 96 mV at ss. With the present rule every device of the copies keeps 100 mV at tt, ss and ff. The sizing itself does not judge the copies' margins; `make resonator-optable-check` does.
 
 ### C_H of the variants
 
@@ -241,7 +241,7 @@ Each current from VDD is counted in exactly one row:
 | the dump diode of each resonator | dump |
 | IBPD and IBPQ, and everything else in si_dac and si_quantizer | the plan's estimates of si_dac and si_quantizer |
 
-The figures below come from `bin/ossizer size memcell` at commit 3c62308, with si_bias at its present sizes (doc/bias.md). The run inside `tclsh tests/ossizer/size_acceptance.tcl` at commit de7ecab gives the same totals.
+The figures below come from `bin/ossizer size memcell` at commit f18aa78, with si_bias at its present sizes (doc/bias.md).
 
 | Corner | Into IBN, each cell (uA) | From IBP, each cell (uA) | si_memcell I(VDD), each (uA) |
 |---|---:|---:|---:|
@@ -252,30 +252,30 @@ The figures below come from `bin/ossizer size memcell` at commit 3c62308, with s
 | Block | Count | tt (uA) | ss (uA) | ff (uA) |
 |---|---:|---:|---:|---:|
 | si_memcell, without the current into IBN | 8 | 865.2 | 914.6 | 890.4 |
-| copy forward1, 1.449 x stored + 6 units | 1 | 89.6 | 95.4 | 91.4 |
-| copy feedback1, 1.38 x stored + 5 units | 1 | 81.8 | 87.1 | 83.3 |
-| copy ares, 0.335 x stored + 3 units | 1 | 28.8 | 30.6 | 29.6 |
-| copy forward2, 1 x stored + 4 units | 1 | 61.1 | 65.1 | 62.3 |
-| copy feedback2, 2 x stored + 5 units | 1 | 107.2 | 114.4 | 108.9 |
-| copy tap, 1 x stored + 4 units | 1 | 61.1 | 65.1 | 62.3 |
+| copy forward1, 1.449 x stored + 10 units | 1 | 109.8 | 116.5 | 112.3 |
+| copy feedback1, 1.38 x stored + 10 units | 1 | 107.0 | 113.5 | 109.5 |
+| copy ares, 0.335 x stored + 2 units | 1 | 23.8 | 25.3 | 24.3 |
+| copy forward2, 1 x stored + 7 units | 1 | 76.3 | 80.9 | 78.0 |
+| copy feedback2, 2 x stored + 14 units | 1 | 152.5 | 161.9 | 156.1 |
+| copy tap, 1 x stored + 7 units | 1 | 76.3 | 80.9 | 78.0 |
 | sense branches of the damped copies | 2 | 10.2 | 11.0 | 10.3 |
 | dump of a resonator, 8 units | 2 | 40.0 | 42.1 | 41.2 |
 | si_bias, with its ten IBN outputs | 1 | 71.4 | 74.3 | 74.6 |
 | si_dac (plan's estimate) | 1 | 28.0 | 28.0 | 28.0 |
 | si_quantizer (plan's estimate) | 1 | 14.0 | 14.0 | 14.0 |
 | si_clkgen and si_wake (plan's estimate) | 1 | 22.0 | 22.0 | 22.0 |
-| total | | 1480.5 | 1563.7 | 1518.4 |
+| total | | 1596.4 | 1685.1 | 1638.9 |
 
-The worst corner is ss at 1.564 mA, 63.7 uA over the limit, and ff is over it too by 18.4 uA. The sizing is therefore refused. It writes its sizes and exits with status 1. tt stays 19.5 uA under the limit. The earlier price counted a copy as 7.16 times the stored current on each half and nothing else, and gave 1294.2, 1368.1 and 1325.4 uA (`bin/ossizer size memcell` at commit d60b4c4). At ss the copies now cost 195.6 uA more:
+The worst corner is ss at 1.685 mA, 185.1 uA over the limit, and tt and ff are over it too, by 96.4 uA and 138.9 uA. The sizing is therefore refused. It writes its sizes and exits with status 1. The earlier price counted a copy as 7.16 times the stored current on each half and nothing else, and gave 1294.2, 1368.1 and 1325.4 uA (`bin/ossizer size memcell` at commit d60b4c4). The first rule of the copies' source units gave 1480.5, 1563.7 and 1518.4 uA (commit 3c62308). At ss the copies now cost 317.0 uA more than the earlier price:
 
 | Change at ss | uA |
 |---|---:|
-| the 27 source units of the six copies on both halves, at 2.64 uA a unit | +142.5 |
+| the 50 source units of the six copies on both halves, at 2.64 uA a unit | +263.9 |
 | the dumps of the two resonators | +42.1 |
 | the sense fingers of the two damped copies | +11.0 |
-| total | +195.6 |
+| total | +317.0 |
 
-The source units are what lets a copy deliver its peak, so they grow with the copy's weight and its cell's held peak, and each copy carries 3 uA of headroom. The current from the stored memory current is still taken from the plain cell's price deck, not from a deck of the variants, which draw the same stored current on the same bias. si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.26 uA that si_bias gives at ss. A rise of the bias's level over mismatch raises the cells, copies and dumps with it (the row bias_level_mc holds it within 10 %, doc/bias.md).
+The copies are the largest item after the cells themselves, because every copy is a second output stage of weight w, with the memory transistor's current and the fold's J_f both scaled by w. The weights of the scaled loop add up to 7.16, so the copies cost as much as about five cells. Together, three changes could bring the total under 1.5 mA, each for a later issue: a quantizer tap of weight 1/4 in place of 1 (about 60 uA at ss), a J for the cells of the second resonator that fits its smaller held peaks (A2 and B2 hold at most 5.59 uA, about a quarter of J), and the source units sized at each cell's own held peak instead of at J/2, which the operating-point table would then have to judge at those peaks. The current from the stored memory current is still taken from the plain cell's price deck, not from a deck of the variants, which draw the same stored current on the same bias. si_dac and si_quantizer are still estimates. If the plan's figures already hold their own 5 uA into IBND and IBNQ, those 10 uA are counted twice, which errs on the safe side. The margins of the sizing rules are still judged with ideal 5 uA at every corner, not at the 5.26 uA that si_bias gives at ss. A rise of the bias's level over mismatch raises the cells, copies and dumps with it (the row bias_level_mc holds it within 10 %, doc/bias.md).
 
 `tests/ossizer/size.test` holds the arithmetic to a hand sum at one corner (eight cells of 101 uA to 108 uA, a fixed copy of 1.5 with 6 units and a damped copy of 2 with 5 units at 20 uA stored and 2.5 uA units, their sense pair, two dumps of 8 units, si_bias at 62 uA and the three blocks give 1202 uA, with no IBN current in the cells). It refuses a total just past 1.5 mA with the copies counted, checks that a sizing refused on its supply prints its report before it fails, and picks the worst corner in either order, both where si_bias draws more and where si_bias draws 8 uA less but the units are 10 % larger. It holds si_bias at tt to about 5 uA on every output and its supply to fourteen outputs' worth and the two sense branches (the core of 20 uA and the ten IBN outputs, against 14 x IBN1 + 1.4 uA), and the price deck's cell at 5 uA to the bench of `make optable` run in the same mode.
 
@@ -288,5 +288,6 @@ The source units are what lets a copy deliver its peak, so they grow with the co
 | scale table | `make sizing-doc` |
 | noise against .noise | `tclsh tests/ossizer/noise.test` (noise-bench-tt) |
 | refusals, hand sums, rules just past their limits, si_bias and the price deck at tt | `tclsh tests/ossizer/size.test` |
-| copy rows, variants' C_H and eps_s, variants' noise, supply current with the copies | `bin/ossizer size memcell` at commit 3c62308 |
+| copy rows, supply current with the copies | `bin/ossizer size memcell` at commit f18aa78 |
+| variants' C_H and eps_s, variants' noise, supply current with the first rule of the copies | `bin/ossizer size memcell` at commit 3c62308 |
 | supply current with the copies at 7.16 times the stored current | `bin/ossizer size memcell` at commit d60b4c4 |
