@@ -120,10 +120,10 @@ build/resop/table.md: build/ossizer/budget_spec.txt $(RES_OP_RESULTS)
 	tclsh xschem/tb/resonator_op.tcl table $^ > $@
 
 resonator-optable: build/resop/table.md
-	tclsh doc/splice.tcl doc/resonator/optable.md resonator-op-table $<
+	tclsh doc/splice.tcl doc/resonator.md resonator-op-table $<
 
 resonator-optable-check: build/resop/table.md
-	tclsh doc/splice.tcl --check doc/resonator/optable.md resonator-op-table $<
+	tclsh doc/splice.tcl --check doc/resonator.md resonator-op-table $<
 
 # Measured errors of si_memcell on both netlists; signoff's sim runs take about 7 minutes on 2 cores
 memcell-doc: $(NETLISTS) $(LAYOUTS)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost, S1 to S5 from a study of the signal scale against the built cell, S6 onwards from the review of the changed plan of use case 2, and B1 to B12 from a review of the first design of si_bias by a reviewer who had only its requirements, the plan's sections on the cells, the current budget and the wake-up, and the design. B13 was found while si_bias was priced.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost, S1 to S5 from a study of the signal scale against the built cell, S6 onwards from the review of the changed plan of use case 2, and B1 to B12 from a review of the first design of si_bias by a reviewer who had only its requirements, the plan's sections on the cells, the current budget and the wake-up, and the design. B13 was found while si_bias was priced. N1 to N10 were found while the first resonator was drawn and its benches were built, and W1 onwards come from a review of si_resonator by a reviewer who had only its requirements and doc/resonator.md.
 
 Ordinary operation
 ------------------
@@ -391,7 +391,7 @@ A reviewer that had only the requirements, the changed design note and the netli
      - A resonator of four cells with the crossed feedback of 2 latches in its common mode after the bias steps up from zero: at tt four cells hold 4.5 uA to 37.5 uA of common mode for all of 6 us (about 20.4 uA when settled), also with RST high, and at ss the common mode is still moving at 6 us. The crossed feedback returns the common mode with a gain of +2, the memory gates start near 0 V, and the cell keeps its gain of about 0.47 only for common-mode inputs of -12 uA to +16 uA. With the crossed feedback closed 1.6 us after the bias step nothing latches, and the common mode settles by 2.25 us (ff) to 3.13 us (ss). Small-signal, the loop's common-mode poles are g^2 (2 +- sqrt 3), 0.86 for g = 0.48, so a resonator stays stable only for g below 0.52 and settles slowly near it.
      - high
      - In si_resonator and si_wake: the crossed feedback stays open while RST is high and until the CMFB outputs have settled, and the resonator damps its own common-mode loop (P3), for example with a feedback mirror that passes only the differential current. A cell gain of 0.32 (XCMN at one unit) was tried and left the latch in place (doc/memcell.md, Common-mode rejection).
-     - The cases ``resonator_wake`` (tt, ss and ff), ``resonator_wake_rst`` (tt), ``resonator_feedback_late`` (tt, ss and ff) and ``cm_range`` (tt and ss) in ``doc/review/v3``. Rows ossizer:cell:si_resonator and ossizer:cell:si_wake on ``signoff/pending``.
+     - The cases ``resonator_wake`` (tt, ss and ff), ``resonator_wake_rst`` (tt), ``resonator_feedback_late`` (tt, ss and ff) and ``cm_range`` (tt and ss) in ``doc/review/v3``. si_resonator now damps its common mode with the mean mirror (row res_cm_settle, doc/resonator.md), but the wake with the feedback closed still latches (finding N2). Rows ossizer:miss:res_wake_closed and ossizer:cell:si_wake on ``signoff/pending``.
    * - C2
      - RST stores a zero only if it stays high through most of a hold. With plus and minus 10 uA applied while RST is high and RST released 2 ns into the hold, 13.3 uA (ss) and 4.47 uA (tt) of the 20 uA differential remain, and 2.25 uA at ss when released 30 ns into the hold. After a whole hold with RST high, 0.45 uA (ss). The change of the trims plays no part.
      - medium
@@ -439,7 +439,7 @@ Review of the resonator, wake-up and transient cost
      - si_memcell has no place for the output copies of the feedback of 2, A_RES, the tap and the scaled forward paths. The copies and a sense branch add 130 fF to 170 fF on the most loaded gates, which takes eps_s at ss to its limit, and they bring the ss current to 1.34 mA to 1.49 mA.
      - high
      - Copies become parameters of si_memcell in the memory pair's common centroid, C_H is sized with the largest copy load, and the current model of size memcell counts every copy and sense branch.
-     - Not built: the cells with copies and the supply testbench. Rows ossizer:cell:si_resonator, ossizer:usecase:sizing and si_bpdsm:spec:idd_active.
+     - The variants of xschem/variants.tcl and ``bin/ossizer size memcell``, which sizes each variant's C_H with its copy and sense gates from the kit's C_gg (doc/sizing.md, Output copies) and prices every copy, sense branch and dump at every corner. ``tests/ossizer/size.test`` holds the rows, the C_H rule with copy gates and the price to hand figures. The priced supply is 1.685 mA at ss, over the limit (finding N5). The supply testbench of si_bpdsm is not built: rows ossizer:miss:size_supply and si_bpdsm:spec:idd_active.
    * - Q4
      - A step kept at tt because eps_s moves by less than a tenth of its margin can still move eps_s by twice its value at tt, far beyond the 3 % that the 30 % acceptance needs, and is too coarse again at ss.
      - medium
@@ -449,7 +449,7 @@ Review of the resonator, wake-up and transient cost
      - Neither common-mode check of the resonator can fail. The wake run closes the feedback only after RST, and the common-mode step only prints a count.
      - medium
      - A project row holds the common-mode step at 8 cycles or fewer on the extracted resonator at every corner, a fault that removes the damping must fail it, and the wake case is run once with RST held low.
-     - Not built: the resonator's common-mode testbench, its row and fault. Rows ossizer:cell:si_resonator and si_bpdsm:spec:res_cm_settle when the resonator exists.
+     - The bench resonator_cm and the row res_cm_settle, judged on the schematic until the layout exists (si_bpdsm:spec:res_cm_settle), the fault res_undamped, which fails it at every corner (finding N1), and the closed case of ``make resonator-wake``, which latches (finding N2, ossizer:miss:res_wake_closed).
 
 Signal scale and sizing
 -----------------------
@@ -620,3 +620,66 @@ One reviewer had the requirements of si_bias, the plan's sections on the cells, 
      - medium
      - The op table's bench writes its own .spiceinit with ngbehavior=hsa, as signoff's runs do. A fresh ``size memcell`` writes the same parameter file, and the op tables of doc/memcell.md were regenerated.
      - ``make optable-check`` and the parameter-file check of ``tests/ossizer/size_acceptance.tcl``.
+
+Building the first resonator
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The fault res_undamped met the row res_cm_settle at tt. Without the damping the common mode moves away by about 0.86 of its last move each cycle and comes to rest at the edge of a cell's common-mode range, and the row counts the cycles to that rest. With the first copy rows and the step at cycle 12 it rested after 7 cycles at tt, within the 8 of the row, so the fault was caught at ss and ff alone (14 cycles).
+     - high
+     - The step comes at cycle 6, and the bench prints res_cm_shift_ua, the largest distance of a settled held common mode from J. With the present rows the undamped resonator needs 14, 11 and 12 cycles at tt, ss and ff and rests 12.6 uA to 19.7 uA from J, against 1 cycle and at most 2.8 uA damped. A stretch row res_cm_shift holds the distance at 5 uA.
+     - The fault res_undamped against res_cm_settle at every corner, the stretch row res_cm_shift, and ``tests/benches/resonator_poles.tcl``, a listed miss (ossizer:miss:res_undamped_poles) because the undamped run does not follow its poles.
+   * - N2
+     - With RST held low, so that the crossed feedback is closed while the bias steps up from zero, every cell of the damped resonator ends latched at tt, ss and ff (make resonator-wake, closed case). B1a's regulated cascode sits in a second stable state: its memory drains at VDD, its regulator outputs near 0 V, its fold cascodes off and its gates near 0.4 V, where the memory transistors carry the sink current in triode and the cell no longer samples. The other cells are pushed to 13 uA to 24 uA, and the resonator draws about 1.7 mA. The undamped resonator latches in the same state at tt and ff.
+     - high
+     - None in the cells yet. The wake rule (feedback open while RST is high, RST released after a whole hold) reaches the operating point at every corner. The state is reached when a sampling cell's input is pulled by more than its J_f while the held gates still carry the charge of the zero-bias start, so a clamp that keeps a cell's regulator output off the rail, or every memory switch closed while RST is high, are the candidates for si_memcell and si_clkgen.
+     - The closed case of ``make resonator-wake``, listed as ossizer:miss:res_wake_closed. Rows ossizer:cell:si_resonator and ossizer:cell:si_wake.
+   * - N3
+     - Closing the feedback after RST moves the CMFB outputs of A1a and B1a by +0.61 % and -0.59 % at ss (first copy rows), out of their 0.5 % band, so the third row of the plan's wake-up budget ("closing the feedback of 2 must move no CMFB output out of its band") is not met at ss. The damped copy delivers about +0.8 uA of common mode on each side at its operating point.
+     - medium
+     - None yet. Every output is back in its band at the first sample after the closing. The copy's source and sink units can be balanced against the offset when si_wake is drawn.
+     - The release case of ``make resonator-wake``. Row ossizer:cell:si_wake.
+   * - N4
+     - With the first copy rows (source units for the held peak plus 3 uA), the feedback copy's fold cut off at every corner with B1 at J/2 and the copy delivered 9 % too little, the forward copy's fold kept 63 mV at ff, and the copies' sink cascodes kept 81 mV to 96 mV at ss.
+     - high
+     - Each copy is now the cell's output branch scaled by its weight. Every device keeps at least 100 mV at tt, ss and ff.
+     - ``make resonator-optable-check`` and ``tests/ossizer/size.test`` (copy rows against a hand calculation).
+   * - N5
+     - With the scaled copies, their sense branches and the dumps of both resonators, the modulator is priced at 1596.4, 1685.1 and 1638.9 uA at tt, ss and ff, over the 1.5 mA of idd_active at every corner, and ``bin/ossizer size memcell`` refuses its sizing.
+     - high
+     - None in this issue. A quantizer tap of weight 1/4, a lower J for the second resonator's cells and source units sized at each cell's held peak are named in doc/sizing.md.
+     - ``tests/ossizer/size_acceptance.tcl`` (listed as ossizer:miss:size_supply) and the row si_bpdsm:spec:idd_active.
+   * - N6
+     - The feedback copy's own white noise referred to the next cell's input is about the S_cell of a cell (1.2e-23 to 1.7e-23 A^2/Hz, with or without the damping), so the white noise at A1a's input is about twice the one-cell figure that the row dr_th is judged on.
+     - medium
+     - None yet. The noise prediction of the loop must count the copies.
+     - The damping table of doc/resonator.md (``doc/resonator/feedback_copy.tcl``). Row ossizer:stretch:dr_th.
+   * - N7
+     - The feedback copy passes its weight with a ratio error of -0.89 % to -1.04 % at B1a's held peak at tt, ss and ff, with or without the damping. A ratio error of the feedback of 2 moves the resonator's poles, which (7) cannot see.
+     - medium
+     - The next issue measures every copy's ratio error in place and holds the loop's DR with it (rows res_dr_loop and res_dr_loop_mc). The error is mostly systematic, so the copy's width can take it out.
+     - The damping table of doc/resonator.md. Row ossizer:cell:si_resonator.
+   * - N8
+     - The damped copy's common-mode gain is +0.045 at tt, nine times w - r = +0.005 of its sizes, because the copy and the sense devices each move by about 1 % with their drain voltages.
+     - low
+     - The hand check holds the gain against the measured ratios, and each ratio within 3 % of the sizes.
+     - ``tests/benches/resonator_copy_handcheck.tcl`` and its tests.
+   * - N9
+     - ``xschem/tb/memcell_op.tcl`` judges the margin with the magnitude of V_DS, so a device whose drain fell below its source would still pass the memory-cell table.
+     - low
+     - None yet. The resonator's table (``xschem/tb/resonator_op.tcl``) takes V_DS with its sign, and every device of the cells there keeps at least 102 mV.
+     - ``make resonator-optable-check``. The memory-cell table is not changed.
+   * - N10
+     - A resonator started from its operating point with the clocks running holds its held cells' gates at the charge of that point, near 0 V at zero bias, and the first run of the common-mode bench latched at tt with the bias present from the start.
+     - medium
+     - The common-mode bench lets every cell sample through the first window. For the modulator, every memory switch closed while RST is high would give the same start, which si_clkgen and si_wake must decide with finding N2.
+     - The bench resonator_cm. Rows ossizer:cell:si_clkgen and ossizer:cell:si_wake.
