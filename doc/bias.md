@@ -100,7 +100,7 @@ A run fails, with status 1 and one line on stderr, on an ngspice error, a time s
 |---|---|---|
 | bias_start | `.tran 2n {tstop} 0 2n` | `klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 
-Gear integration is used because trapezoidal integration leaves a ringing error of a few percent on the current through a 0 V source into a diode, even when every node voltage is still. The KLU solver (option klu) moves no figure by more than 8e-6 of itself (idd_pd_na at ss, 13.2421 against 13.2420 nA, on the extracted netlist over the runs of `signoff sim signoff/si_bpdsm.toml bias --corner ss`) and runs about three times faster. The step was chosen at ss with `doc/step_study.tcl` against tstep = tmax = 0.1 ns at reltol 1e-5, which was itself compared with 0.05 ns at reltol 1e-6, on the first sizes. Every figure agreed to its last printed digit except biasok_ns, which moved by 0.1 ns. With the present sizes the step was checked again at ss on the extracted netlist:
+Gear integration is used because trapezoidal integration leaves a ringing error of a few percent on the current through a 0 V source into a diode, even when every node voltage is still. The KLU solver (option klu) moves no figure by more than 9e-6 of itself (idd_pd_na of seed 25, 11.5764 against 11.5763 nA) over the 31 extracted runs of `signoff sim signoff/si_bpdsm.toml bias --corner ss`, which took 599 s with it against 685 s without. The step was chosen at ss with `doc/step_study.tcl` against tstep = tmax = 0.1 ns at reltol 1e-5, which was itself compared with 0.05 ns at reltol 1e-6, on the first sizes. Every figure agreed to its last printed digit except biasok_ns, which moved by 0.1 ns. With the present sizes the step was checked again at ss on the extracted netlist:
 
     tclsh doc/step_study.tcl run bias ss build/steps/ss ref 0.1n 0.1n 1e-5
     tclsh doc/step_study.tcl run bias ss build/steps/ss t2n_r4 2n 2n 1e-4
