@@ -147,7 +147,7 @@ suite ossizer_size tclsh tests/ossizer/size.test
 suite steps tclsh tests/benches/steps.test
 step layout make layout
 step optable-check make optable-check
-step resonator-optable-check make resonator-optable-check
+step resonator-optable-check make -j 2 resonator-optable-check
 suite size_acceptance tclsh tests/ossizer/size_acceptance.tcl
 suite handcheck tclsh tests/optable/handcheck.tcl xschem/si_memcell.params build/op/tt.result
 suite noise_handcheck tclsh tests/benches/noise_handcheck.tcl
