@@ -24,6 +24,20 @@ The sizing of use case 2 added one step. A run of `.ci/run` on f78c8a2 in the sa
 
 si_bias added two costs, and CI no longer fits its 60 minutes on 2 cores. The bench bias runs the extracted si_bias at three corners (an EN step and a 10 us VDD ramp, 174 s at ss on one thread) and the EN step over 30 seeds. The memory-cell benches now simulate the extracted si_bias beside the extracted cells, so every run of memcell_settle and memcell_transfer carries 235 more transistors and their wiring. A transfer run at tt went from 49 s to 187 s and a settle run from 43 s to 143 s. In the run of `.ci/run` on a879457 on 2 cores (`taskset -c 0,1`, other simulations on the other cores), the project tests before signoff took about 21 minutes, of which the use case 2 acceptance took 473 s, and the bench memcell alone took about 27 minutes of signoff's spec. The whole run was not timed to its end before this note was written. The cost comes from the count of extracted transistors of si_bias, whose 118 pMOS and 93 nMOS units are each a device of their own. Fewer and wider units, or an extracted bias replaced in the transients by the currents of its own operating point, would bring the memory-cell runs back near their old cost. Neither is built.
 
+The project's CI on a879457 ended in 3229 s on its own 2-core machine, and failed only because `tests/ossizer/size.test` ran before the netlists it prices were built.
+
+The first resonator added these runs, each on one core:
+
+| Run | Netlist | Runs in CI | s a run at ss | Where |
+|---|---|---:|---:|---|
+| resonator_cm, 54 cycles at 2 ns | schematic | 3 | 101.6 | signoff spec |
+| resonator_cm in the fault res_undamped | schematic | 3 | about 100 | signoff faults, one after another |
+| operating points of the resonator, 9 cycles at 0.5 ns, with r_on and g_o | schematic | 3 corners | about 80 | `make -j 2 resonator-optable-check` |
+| the damped copy's common-mode hand check, two operating points | one variant | 1 | a few | make test |
+| the wake runs, 48 cycles at 0.5 ns | schematic | 0 | 118 to 170 | `make resonator-wake`, not in CI |
+
+Two changes pay for part of it. Every transient bench of the resonator, the integrator and si_bias now runs on ngspice's KLU solver (option klu), which gives the figures of the default solver to 9e-6 of themselves or better and cuts the integrator's runs at ss from 263 s to 222 s, the bias bench's from 685 s to 599 s and the resonator bench's from 251 s to 153 s (doc/memcell.md, doc/bias.md, doc/resonator.md). KLU cannot run a .noise analysis, so it is not a setting of `[spice]`. The resonator's step of 2 ns, chosen by its study, costs 23162 time points where 0.1 ns costs 82493. The acceptance of use case 2 grew with the copies, because `bin/ossizer size memcell` now also netlists the four variants and takes their operating points at three corners, and it took about 9 minutes on one busy core.
+
 ## Cost of each testbench
 
 The tables below are written by `tclsh doc/ci_costs.tcl BUILD CI_OUTPUT` from the build folder and the output of the timed run of 20ac5cd. The first gives each testbench's cost on the extracted netlist at tt, from signoff's own runs, and how often CI runs it. The last sets the cost model against the measured wall time. The model places the jobs of the spec and of the faults on two cores in the order they started, and takes the other steps as printed, so its total follows from the cost of every run.
