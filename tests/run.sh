@@ -140,6 +140,7 @@ suite compare_figures tclsh tests/benches/compare_figures.test
 suite ci_costs tclsh tests/benches/ci_costs.test
 suite resonator_wake_figures tclsh tests/benches/resonator_wake.test
 suite resonator_poles_check tclsh tests/benches/resonator_poles.test
+step variants-check make variants-check
 step netlist make netlist
 # size.test prices the netlists of si_memcell and si_bias against the specification
 step spec make build/spec.json

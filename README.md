@@ -48,7 +48,7 @@ A failing test case is never removed. When it cannot be mended at once, it stays
 
 ## Specification
 
-The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own rows valid_margin, cm_gain and cm_settle (doc/memcell.md, Common mode in an integrator) and bias_settle, bias_ramp, bias_out, bias_level_mc and bias_pd of si_bias (doc/bias.md, Testbench). The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
+The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of the locked file (`rsync -rl --exclude pending ../shared/lock/ .`) and must never be edited. `signoff/si_bpdsm.toml` includes it, lists every cell of the modulator and adds the project's own rows valid_margin, cm_gain and cm_settle (doc/memcell.md, Common mode in an integrator) bias_settle, bias_ramp, bias_out, bias_level_mc and bias_pd of si_bias (doc/bias.md, Testbench), and res_cm_settle and the stretch row res_cm_shift of si_resonator (doc/resonator.md, Common-mode step). The Makefile converts the limits to `build/spec.json` with Python's tomllib, so no limit is typed twice.
 
 ## Make targets
 
@@ -59,6 +59,9 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `signoff` | `signoff run signoff/si_bpdsm.toml`, whole |
 | `optable` | operating points of si_memcell at every corner, spliced into `doc/memcell.md` |
 | `optable-check` | fails when the tables in `doc/memcell.md` differ from a fresh run |
+| `variants` | the cells with output copies, `xschem/si_memcell_*.sch` and `.sym`, from `xschem/si_memcell.sch` and the copy set `xschem/si_memcell.copies` (`variants-check` fails when a committed variant differs from a fresh one) |
+| `resonator-optable` | node voltages, saturation margins and the steering switches' eps_F of si_resonator at every corner, spliced into `doc/resonator.md` (`resonator-optable-check` fails when they differ from a fresh run) |
+| `resonator-wake` | the wake of the first resonator from zero bias at every corner, with RST held low and with the wake rule, into `build/resonator_wake` (about 20 minutes on one core); it exits with status 1 while a cell latches |
 | `memcell-doc` | the error benches of si_memcell through `signoff sim`, on the schematic and on the extracted netlist, at every corner and over 30 seeds, spliced into `doc/memcell.md` (about 15 minutes on 2 cores; `SIM_CORES="-j 4"` uses more) |
 | `guard-ring` | the guard-ring check on every laid-out cell of the configuration |
 | `budget` | `bin/ossizer budget` for the specification and for the paper's conditions, in `build/ossizer/` |
@@ -70,7 +73,7 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 | `sizing-doc` | the signal-scale table, spliced into `doc/sizing.md` |
 | `dft-cases` | the bitstreams of the numpy cross-check in `tests/cases/dft` |
 | `bench-loop` | samples per second of the behavioural loop (65536 samples, no errors) and of a Python error-feedback loop of (1 + z^-2)^2 run by `/usr/bin/python3`, and their ratio (doc/ci.md, Loop benchmark). `BENCH_PACKAGE=DIR` times another copy of `ossizer/` |
-| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, signal scale, sizing rules, noise, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check, the arithmetic of the memory-cell, integrator and bias benches, the step study, the before-and-after comparison and the CI cost table, the builds, the check of each testbench's time step against its design note, `optable-check`, the use case 2 acceptance (a fresh `size memcell` equal to the committed parameter file, and its predictions against the memory-cell testbenches at tt), the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q, the common-mode gain and the output current of si_bias, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the spread of si_bias's outputs over the 30 seeds of signoff's run against the row bias_out (a listed miss), then the verdict and the pending list |
+| `test` | the tests of ossizer (equations, loop, DFT, acceptance limits, signal scale, sizing rules, noise, bad input), `budget-check`, the numpy cross-check, the acceptance test and a run of `bench-loop`, then the tests of the parameter reader, the operating-point tables, the guard-ring check, the extracted-netlist check, the arithmetic of the memory-cell, integrator and bias benches, the step study, the before-and-after comparison and the CI cost table, the builds, the check of each testbench's time step against its design note, `optable-check`, the use case 2 acceptance (a fresh `size memcell` equal to the committed parameter file, and its predictions against the memory-cell testbenches at tt), the supply hand check, the hand checks of dr_th, eps_s, eps_g, eps_q, the common-mode gain, the output current of si_bias and the damped copy's common-mode gain, `resonator-optable-check`, `variants-check`, `guard-ring`, the review decks on the extracted netlist judged against the limits, and `signoff`, then the undamped resonator's settling from signoff's fault run against its poles (a listed miss) and the spread of si_bias's outputs over the 30 seeds of signoff's run against the row bias_out (a listed miss), then the verdict and the pending list |
 
 ## Cells
 
@@ -78,7 +81,8 @@ The specification is locked. `signoff/si_bpdsm.limits.toml` is an exact copy of 
 |---|---|---|
 | si_memcell | schematic, symbol, layout, drc, lvs and pex in signoff, operating points at every corner, eps_s, eps_g and eps_q judged by signoff on the extracted netlist at every corner and over 30 seeds with the cells fed by si_bias, common-mode gain and settling of two cells as an integrator judged by the project rows cm_gain and cm_settle | doc/memcell.md |
 | si_bias | schematic, symbol, layout, drc, lvs and pex in signoff, output currents, supply and power-down current, settling from EN and a start from a VDD ramp judged by signoff on the extracted netlist at every corner, the level of the outputs over 30 seeds; it feeds the memory-cell benches and is priced by `size memcell` | doc/bias.md |
-| si_resonator, si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
+| si_resonator | the first resonator on the schematic, with its cells' output copies drawn as variants of si_memcell and the mean-mirror common-mode damping; its common-mode step is judged by the project row res_cm_settle on the schematic, its operating points by `resonator-optable-check`; not laid out, and the seven errors of Fig. 2(b) are not measured yet | doc/resonator.md |
+| si_dac, si_quantizer, si_clkgen, si_wake, si_bpdsm | not drawn | listed in `signoff/pending` |
 
 ## Guard-ring check
 
@@ -106,6 +110,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | regfb_open_eps_g | the same patch | the row eps_g (1.98 % at ss) |
 | memw_halved | halves the memory transistors' width in xschem/si_memcell.params | the row eps_s (0.415 % at tt, 0.927 % at ss) |
 | trim_hold_cmfb | ties the trim gates to cmfb instead of IBN while the cell holds, in xschem/si_memcell.sch and layout/si_memcell.tcl | the row cm_settle (4112.5 ns at ff, 4862.5 ns at ss, 5987.5 ns at tt) |
+| res_undamped | draws the feedback copy of si_resonator as a fixed copy, without the mean mirror, in xschem/si_memcell.copies and si_memcell.params | the row res_cm_settle (14, 11 and 12 cycles at tt, ss and ff on the schematic) |
 | guard_ring_gap | opens the p-tap ring of the shared ring procedure | the guard-ring check |
 | xi1_eps_s_3 | changes the 4 eps_s term of xi1 in ossizer/eq7.tcl to 3 eps_s | the use case 1 acceptance test |
 | xi1_eps_s_2 | changes the same term to 2 eps_s | the use case 1 acceptance test |
