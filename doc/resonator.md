@@ -521,14 +521,14 @@ with r = (feedback1_mean m / feedback1_meandiode m) (feedback1_sense width / mem
 
 | Figure (tt) | Sizes | Measured |
 |---|---:|---:|
-| copy ratio, change of I_copy over the held common mode | w = 1.38004 | 1.39119 |
+| copy ratio, change of I_copy over the held common mode | w = 1.38004 | 1.39153 |
 | sense ratio | 0.12500 | 0.12370 |
-| mean mirror ratio | r = 1.37500 | 1.35100 |
-| copy common-mode gain | w - r = +0.00504 | +0.04523 |
-| difference of the measured ratios | | +0.04019 |
-| gain of the A_RES copy (fixed) | 0.3350 | 0.3468 |
+| mean mirror ratio | r = 1.37500 | 1.35671 |
+| copy common-mode gain | w - r = +0.00504 | +0.04220 |
+| difference of the measured ratios | | +0.03482 |
+| gain of the A_RES copy (fixed) | 0.3350 | 0.3457 |
 
-The residual is tiny against the weight of 1.38, but it is nine times the plain ratio of the sizes, because w - r is the difference of two numbers near 1.38 and each moves by about 1 % with the drain voltages. The sense devices work at a V_SD of 1.165 V against 1.226 V for the memory transistor, so at the operating point they pass 0.6 % less than their width ratio (0.12425), and the mean mirror passes 5.460 instead of 5.5. The changes differ again from these DC ratios: the copy's drain follows the regulator, whose output moves with the memory current, so the copy gains 0.8 % over w, while the mean path loses 1.7 % against r. These channel-length effects set the residual, and the check therefore holds the copy's gain against the measured ratios, which it matches to 13 %, and holds each ratio against the sizes. The fixed A_RES copy passes its weight within 3.5 %, which shows that the two-point measurement reads a copy's common mode at its full size. With a common-mode gain f = 0.045 in the feedback in place of 2 a1, the loop's equation becomes (z - g^2)^2 = (f/a1) g^2 z, whose roots at g = 0.4777 are 0.295 and 0.177 around the integrators' double pole at g^2 = 0.228, against 0.852 without the damping.
+The residual is tiny against the weight of 1.38, but it is eight times the plain ratio of the sizes, because w - r is the difference of two numbers near 1.38 and each moves by about 1 % with the drain voltages. The sense devices work at a V_SD of 1.165 V against 1.226 V for the memory transistor, so at the operating point they pass 0.6 % less than their width ratio (0.12425), and the mean mirror passes 5.470 instead of 5.5. The changes differ again from these DC ratios: the copy's drain follows the regulator, whose output moves with the memory current, so the copy gains 0.8 % over w, while the mean path loses 1.3 % against r. These channel-length effects set the residual, and the check therefore holds the copy's gain against the measured ratios, which it matches to 21 %, and holds each ratio against the sizes. The fixed A_RES copy passes its weight within 3.2 %, which shows that the two-point measurement reads a copy's common mode at its full size. With a common-mode gain f = 0.042 in the feedback in place of 2 a1, the loop's equation becomes (z - g^2)^2 = (f/a1) g^2 z, whose roots at g = 0.4777 are 0.292 and 0.178 around the integrators' double pole at g^2 = 0.228, against 0.852 without the damping.
 
 ## Supply current
 
