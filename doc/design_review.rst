@@ -429,7 +429,7 @@ Review of the resonator, wake-up and transient cost
      - EN-to-valid may not close at ss. A bias start of 0.3 us and a CMFB settling of 12 cycles already give en_to_valid near 2.3 us once the count rule, one clock period of EN-to-CLK phase and a release at the end of a hold are added.
      - high
      - A wake-up budget at ss that must close before si_wake is drawn, and a faster start (a CMFB preset while RST is high, for example) where it does not.
-     - Not built: the wake-up prediction of use case 3 and the start-up testbench at ss. Rows ossizer:usecase:wakeup, ossizer:cell:si_wake and si_bpdsm:spec:en_to_valid.
+     - Not built: the wake-up prediction of use case 3 and the start-up testbench at ss. Rows ossizer:usecase:wakeup, ossizer:cell:si_wake and si_bpdsm:spec:en_to_valid. The budget's CMFB row at ss is filled by the release case of ``make resonator-wake`` for the first resonator with an ideal bias step (doc/resonator.md, Wake from zero bias), and its third row is not met (finding N3).
    * - Q2
      - The fine-step runs do not fit the CI time. At 2.4 s a cycle for two extracted cells, the 30 seeds of the transfer testbench, the resonator's error runs and the memory-cell corner and fault runs cost about 230 s for every simulated cycle.
      - high
@@ -444,7 +444,7 @@ Review of the resonator, wake-up and transient cost
      - A step kept at tt because eps_s moves by less than a tenth of its margin can still move eps_s by twice its value at tt, far beyond the 3 % that the 30 % acceptance needs, and is too coarse again at ss.
      - medium
      - Each step is chosen at the most sensitive corner against the tighter of a tenth of the margin and 3 % of the figure, and the 0.1 ns reference is first compared with 0.05 ns and a tighter reltol.
-     - The step studies in doc/memcell.md (Time steps for memcell_settle and memcell_transfer, Time step of the integrator), made with ``doc/step_study.tcl``, and ``tests/benches/steps.test``, which fails when a testbench's .tran line or options differ from its note. The 3 % bound of eps_s at ff lies below what the simulator resolves, so it is unmet there (doc/ci.md).
+     - The step studies in doc/memcell.md (Time steps for memcell_settle and memcell_transfer, Time step of the integrator), made with ``doc/step_study.tcl``, and ``tests/benches/steps.test``, which fails when a testbench's .tran line or options differ from its note. The 3 % bound of eps_s at ff lies below what the simulator resolves, so it is unmet there (doc/ci.md). The resonator's benches record their studies in doc/resonator.md (Time steps, and the wake runs' Time step).
    * - Q5
      - Neither common-mode check of the resonator can fail. The wake run closes the feedback only after RST, and the common-mode step only prints a count.
      - medium
