@@ -142,7 +142,7 @@ C {code_shown.sym} 900 -700 0 0 {name=bench only_toplevel=false value="* cycle n
 .param tcyc=\{1/fs\} half=\{0.5/fs\} tw=\{half-gap\} d=\{gap+overlap\} trst=\{rst_cycles*tcyc-gap\}
 .param step_time=\{step_cycle*tcyc-gap\} tstop=\{(step_cycle+cycles)*tcyc\}
 
-* KLU and a 2 ns step move no figure against 0.1 ns at ss (doc/resonator.md, Time step)
+* KLU and a 1 ns step move no figure past its bound against 0.1 ns at ss (doc/resonator.md, Time steps)
 .options klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
-.tran 2n \{tstop\} 0 2n
+.tran 1n \{tstop\} 0 1n
 .meas tran res_idd avg i(vddr) from=\{tstop-8*tcyc\} to=\{tstop\}"}

@@ -546,26 +546,28 @@ The price of the first resonator is four cells, the forward, feedback and A_RES 
 
 | Testbench | .tran | .options |
 |---|---|---|
-| resonator_cm | `.tran 2n {tstop} 0 2n` | `klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| resonator_cm | `.tran 1n {tstop} 0 1n` | `klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 | resonator_wake | `.tran 0.5n {tstop} 0 0.5n` | `klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 
-The common-mode bench was studied at ss, its most sensitive corner, with `tclsh doc/step_study.tcl run resonator_cm ss OUT NAME TSTEP TMAX RELTOL` and `tclsh doc/step_study.tcl table resonator_cm OUT ref ...`, on the first copy rows. The reference at tstep = tmax = 0.1 ns agrees with 0.05 ns at reltol 1e-5 to the last printed digit but one held current (22.8622 against 22.8623 uA). A setting is kept when every figure moves by less than a tenth of its margin to its row and by less than 3 % of itself, so no settling cycle may move.
+The common-mode bench was studied at ss, its most sensitive corner, with `tclsh doc/step_study.tcl run resonator_cm ss OUT NAME TSTEP TMAX RELTOL` and `tclsh doc/step_study.tcl table resonator_cm OUT ref ...`. A setting is kept when every figure moves by less than a tenth of its margin to its row and by less than 3 % of itself, so no settling cycle may move. On the first copy rows the reference at tstep = tmax = 0.1 ns agreed with 0.05 ns at reltol 1e-5 to the last printed digit but one held current (22.8622 against 22.8623 uA), and every step up to 2 ns kept every figure within its bound. With the present rows (commit a726190) 2 ns moves A1a's settling by a cycle and res_cm_shift_ua by 3.6 %, so the bench runs at 1 ns:
 
-| Figure | Bound | 0.1n/0.1n, 1e-4 | 0.05n/0.05n, 1e-5 | 0.5n/0.5n, 1e-4 | 1n/1n, 1e-4 | 2n/2n, 1e-4 |
-|---|---:|---:|---:|---:|---:|---:|
-| memory_a1a_final_ua | 0.578 (3 %) | 19.2655 | 19.2655 | 19.2662 | 19.2698 | 19.2903 |
-| memory_a1b_final_ua | 0.66 (3 %) | 21.9914 | 21.9914 | 21.9908 | 21.9877 | 21.9705 |
-| memory_b1a_final_ua | 0.686 (3 %) | 22.8622 | 22.8623 | 22.8589 | 22.8458 | 22.7948 |
-| memory_b1b_final_ua | 0.607 (3 %) | 20.2329 | 20.2328 | 20.2353 | 20.2438 | 20.2747 |
-| cmfb_a1a_final | 0.0181 (3 %) | 0.60181 | 0.60181 | 0.60180 | 0.60178 | 0.60166 |
-| cmfb_b1a_final | 0.0174 (3 %) | 0.57871 | 0.57871 | 0.57873 | 0.57881 | 0.57905 |
-| every settling cycle | 0 | as the reference | same | same | same | same |
-| res_cm_settle_cycles | 0.03 (3 %) | 1 | 1 | 1 | 1 | 1 |
-| res_idd_ua | 20 (3 %) | 665.66 | 665.66 | 665.65 | 665.62 | 665.48 |
-| time points | | 82493 | 166434 | 31357 | 25491 | 23162 |
-| seconds | | 284.8 | 603.8 | 315.0 | 92.9 | 101.6 |
+| Figure | Bound | 0.1n/0.1n, 1e-4 | 0.5n/0.5n, 1e-4 | 1n/1n, 1e-4 | 2n/2n, 1e-4 |
+|---|---:|---:|---:|---:|---:|
+| memory_a1a_final_ua | 0.575 (3 %) | 19.1763 | 19.1782 | 19.1858 | 19.2184 |
+| memory_a1b_final_ua | 0.661 (3 %) | 22.0369 | 22.0356 | 22.0302 | 22.0066 |
+| memory_b1a_final_ua | 0.687 (3 %) | 22.9114 | 22.9050 | 22.8824 | 22.8069 |
+| memory_b1b_final_ua | 0.606 (3 %) | 20.2032 | 20.2071 | 20.2207 | 20.2644 |
+| cmfb_a1a_final | 0.0181 (3 %) | 0.60235 | 0.60233 | 0.60229 | 0.60210 |
+| cmfb_b1a_final | 0.0174 (3 %) | 0.57838 | 0.57842 | 0.57853 | 0.57886 |
+| memory_a1a_settle_cycles | 0.03 (3 %) | 1 | 1 | 1 | 0 (too far) |
+| every other settling cycle | 0 | as the reference | same | same | same |
+| res_cm_settle_cycles | 0.03 (3 %) | 1 | 1 | 1 | 1 |
+| res_idd_ua | 21.1 (3 %) | 704.28 | 704.27 | 704.21 | 704.01 |
+| res_cm_shift_ua | 0.0873 (3 %) | 2.911 | 2.905 | 2.882 | 2.807 (too far) |
+| time points | | 82733 | 31654 | 25934 | 23537 |
+| seconds | | 345.8 | 126.3 | 112.9 | 109.4 |
 
-Every setting keeps every figure within its bound, so the bench runs at 2 ns. The seconds are elapsed times with other runs on the machine and compare only roughly. The KLU solver gives the figures of the default solver to 2e-6 of themselves (the bench at tt, with the step at cycle 12 and 0.5 ns, in 153 s against 251 s). The wake bench keeps the 0.5 ns of its own study (Wake from zero bias, Time step), and the KLU solver was added to it afterwards.
+The seconds are elapsed times with other runs on the machine and compare only roughly. The KLU solver gives the figures of the default solver to 2e-6 of themselves (the bench at tt, with the step at cycle 12 and 0.5 ns, in 153 s against 251 s). The wake bench keeps the 0.5 ns of its own study (Wake from zero bias, Time step), and the KLU solver was added to it afterwards.
 
 ## Open items
 
