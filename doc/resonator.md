@@ -395,39 +395,41 @@ Both cases end with the same circuit (RST low, feedback closed, zero input), so 
 
 ### Release case
 
-Run with `make resonator-wake` (`tclsh xschem/tb/resonator_wake.tcl run CORNER release build/resonator_wake` and `report build/resonator_wake tt ss ff`), on build/xschem/si_resonator.spice at tstep = tmax = 0.5 ns. Each cell's column gives the cycle of its last sample outside the band, then the same with the feedback open, then its closing step in percent.
+Run with `make resonator-wake` (`tclsh xschem/tb/resonator_wake.tcl run CORNER release build/resonator_wake` and `report build/resonator_wake tt ss ff`), on build/xschem/si_resonator.spice at tstep = tmax = 0.5 ns, at commit a726190. Each cell's column gives the cycle of its last sample outside the band, then the same with the feedback open, then its closing step in percent.
 
 | Corner | cmfb_settle_ns | feedback open (ns) | after closing (ns) | A1a | A1b | B1a | B1b | I_DD (uA) |
 |---|---:|---:|---:|---|---|---|---|---:|
-| tt | 362.5 | 487.5 | 0.0 | 0 / 1 / +0.40 | 0 / 0 / -0.20 | 2 / 2 / -0.38 | 2 / 3 / +0.18 | 655.18 |
-| ss | 1112.5 | 612.5 | 0.0 | 8 / 3 / +0.61 | 3 / 2 / -0.30 | 8 / 3 / -0.59 | 5 / 4 / +0.28 | 663.63 |
-| ff | 612.5 | 612.5 | 0.0 | 3 / 3 / +0.22 | 2 / 2 / -0.11 | 4 / 3 / -0.20 | 4 / 4 / +0.10 | 647.93 |
+| tt | 1112.5 | 737.5 | 0.0 | 8 / 4 / +0.51 | 4 / 3 / -0.26 | 8 / 4 / -0.50 | 5 / 5 / +0.25 | 692.79 |
+| ss | 1112.5 | 612.5 | 0.0 | 8 / 3 / +0.66 | 3 / 2 / -0.33 | 8 / 4 / -0.63 | 5 / 4 / +0.30 | 702.00 |
+| ff | 737.5 | 612.5 | 0.0 | 4 / 3 / +0.38 | 3 / 3 / -0.19 | 5 / 4 / -0.36 | 5 / 4 / +0.18 | 684.62 |
 
-With the feedback open, every CMFB output is within 0.5 % of its value before the closing 612.5 ns after the bias step at ss, inside the 0.75 us of the wake-up budget's CMFB row. Closing the feedback, however, moves the CMFB outputs of A1a and B1a by 0.61 % and 0.59 % at ss, out of their bands, so the budget's third row ("closing the feedback of 2 must move no CMFB output out of its band") is not met at ss, and cmfb_settle_ns at ss (1112.5 ns) is the sample at the release itself. No CMFB output leaves its band after the closing at any corner. At tt and ff the closing steps stay within 0.40 %. The step comes from the common mode that the damped copy delivers at its operating point: at tt its output delivers +0.76 uA to +0.81 uA a side into the level of a cell input at the two operating points of the hand check (see Hand checks), which goes to the dump while RST is high and into A1a once the feedback closes.
+With the feedback open, every CMFB output is within 0.5 % of its value before the closing 612.5 ns after the bias step at ss, inside the 0.75 us of the wake-up budget's CMFB row. Closing the feedback, however, moves the CMFB outputs of A1a and B1a by +0.66 % and -0.63 % at ss and by +0.51 % and -0.50 % at tt, out of their bands, so the budget's third row ("closing the feedback of 2 must move no CMFB output out of its band") is not met, and cmfb_settle_ns at tt and ss (1112.5 ns) is the sample at the release itself. No CMFB output leaves its band after the closing at any corner. The step comes from the common mode that the damped copy delivers at its operating point: at tt its output delivers about +0.8 uA a side into the level of a cell input (see Hand checks), which goes to the dump while RST is high and into A1a once the feedback closes. With the first copy rows (commit 2ca75cb) the closing steps were +0.61 % and -0.59 % at ss and within 0.40 % at tt.
 
 | Wake-up budget row at ss | Budget | This bench |
 |---|---|---|
 | every cell's CMFB within 0.5 % after the bias | 0.75 us | 0.6125 us with the feedback open (first resonator, four cells, ideal bias step) |
-| closing the feedback of 2, which must move no CMFB output out of its band | 0 us | not met: A1a moves by 0.61 % and B1a by 0.59 %, and every output is back in its band at the first sample after the closing |
+| closing the feedback of 2, which must move no CMFB output out of its band | 0 us | not met: A1a moves by 0.66 % and B1a by 0.63 %, and every output is back in its band at the first sample after the closing |
 
 ### Closed case
 
-Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_wake`. Every cell of the damped resonator latches at every corner, so the plan's requirement that a wake from zero bias with RST held low leaves no cell latched is not met.
+Run with `tclsh xschem/tb/resonator_wake.tcl run CORNER closed build/resonator_wake`. Every cell of the damped resonator latches at every corner, so the plan's requirement that a wake from zero bias with RST held low leaves no cell latched is not met. It is listed as ossizer:miss:res_wake_closed.
 
 | Corner | Cell | Held common mode (uA) | Release case (uA) | Move (%) | CMFB (V) | CMFB move (%) | Latched |
 |---|---|---:|---:|---:|---:|---:|---|
-| tt | A1a | 13.172 | 20.034 | -34.25 | 0.6605 | +4.491 | yes |
-| tt | A1b | 24.200 | 20.821 | +16.23 | 0.6073 | -3.291 | yes |
-| tt | B1a | 26.321 | 21.007 | +25.30 | 0.4717 | -24.777 | yes |
-| tt | B1b | 12.852 | 20.341 | -36.82 | 0.6618 | +4.970 | yes |
-| ss | A1a | 13.966 | 20.490 | -31.84 | 0.6276 | +5.577 | yes |
-| ss | A1b | 24.501 | 21.396 | +14.51 | 0.5649 | -4.070 | yes |
-| ss | B1a | 26.997 | 21.749 | +24.13 | 0.4070 | -30.602 | yes |
-| ss | B1b | 13.457 | 20.772 | -35.22 | 0.6299 | +6.287 | yes |
-| ff | A1a | 12.625 | 19.678 | -35.84 | 0.6833 | +3.742 | yes |
-| ff | A1b | 23.709 | 20.229 | +17.20 | 0.6387 | -2.674 | yes |
-| ff | B1a | 25.466 | 20.105 | +26.66 | 0.5149 | -21.603 | yes |
-| ff | B1b | 12.464 | 20.013 | -37.72 | 0.6839 | +4.067 | yes |
+| tt | A1a | 1.273 | 19.898 | -93.60 | 0.6904 | +9.101 | yes |
+| tt | A1b | 26.276 | 20.890 | +25.78 | 0.4716 | -24.862 | yes |
+| tt | B1a | 26.310 | 21.005 | +25.26 | 0.4716 | -24.782 | yes |
+| tt | B1b | 13.343 | 20.341 | -34.40 | 0.6575 | +4.288 | yes |
+| ss | A1a | 7.829 | 20.447 | -61.71 | 0.6478 | +8.917 | yes |
+| ss | A1b | 26.842 | 21.415 | +25.34 | 0.5391 | -8.417 | yes |
+| ss | B1a | 27.027 | 21.723 | +24.42 | 0.4070 | -30.630 | yes |
+| ss | B1b | 13.810 | 20.781 | -33.54 | 0.6268 | +5.766 | yes |
+| ff | A1a | 0.661 | 19.421 | -96.60 | 0.7082 | +7.337 | yes |
+| ff | A1b | 25.529 | 20.358 | +25.40 | 0.5147 | -21.489 | yes |
+| ff | B1a | 25.650 | 20.106 | +27.58 | 0.5148 | -21.602 | yes |
+| ff | B1b | 13.488 | 20.013 | -32.61 | 0.6782 | +3.199 | yes |
+
+With the present copy rows A1b's CMFB output falls with B1a's at tt and ff, which suggests that A1b has reached the same state, and A1a is left holding 0.7 uA to 7.8 uA. The node voltages below were kept on the first copy rows (commit 2ca75cb), where the closed case latched B1a alone in that state and left A1a at 12.6 uA to 14.0 uA.
 
 The latched state is reached within three cycles and then holds still to the end of the run, with no differential current (the two halves agree to the printed digits). It is a state of B1a's regulated cascode. A run of the closed and release decks at tt that keeps every node voltage over the last two cycles (cycles 46 and 47) shows B1a's memory drains at 1.786 V to 1.792 V, its regulator outputs (regp, regn) at -0.03 V to +0.01 V, so its fold cascodes are off, and its memory gates at 0.38 V to 0.48 V. The memory transistors then run in triode with their drains near VDD and carry the current of their sinks, which is the 26 uA that B1a appears to hold, and the cell no longer samples. In the release case the same nodes sit at 0.56 V to 0.59 V (drains), 1.29 V to 1.32 V (regp) and 0.79 V to 0.80 V (gates). The three other cells keep their regulated cascodes and are pushed to the other held currents by B1a's outputs. Note that the regulator's gate is the memory drain, so once that drain reaches VDD the regulator, and with it the fold cascode, stays off. The wake with the feedback closed drives B1a there. Whether another cell can be driven into the same state was not tried.
 
@@ -436,6 +438,8 @@ The copies of B1a share its memory gates, so with V_SG near 1.4 V they would pas
 In the first cycles the feedback copy of B1a drives A1a far from its operating point: A1a holds 1.2 uA at cycle 1 in the closed case and 19.5 uA in the release case at tt, and B1a's CMFB output stays at 0.47 V (tt) from cycle 1 on, against 0.63 V in the release case. Which current first pulls B1a's drains to the rail was not traced.
 
 ### Undamped resonator
+
+The runs of this section and the next were made on the first copy rows (commit 2ca75cb).
 
 The same runs on a copy of the tree with tests/faults/res_undamped.patch applied (`git apply`, then `make variants netlist`), where the feedback copy is a fixed copy that passes its common mode:
 
