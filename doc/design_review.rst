@@ -639,12 +639,12 @@ Building the first resonator
      - The step comes at cycle 6, and the bench prints res_cm_shift_ua, the largest distance of a settled held common mode from J. With the present rows the undamped resonator needs 14, 11 and 12 cycles at tt, ss and ff and rests 12.6 uA to 19.7 uA from J, against 1 cycle and at most 2.8 uA damped. A stretch row res_cm_shift holds the distance at 5 uA.
      - The fault res_undamped against res_cm_settle at every corner, the stretch row res_cm_shift, and ``tests/benches/resonator_poles.tcl``, a listed miss (ossizer:miss:res_undamped_poles) because the undamped run does not follow its poles.
    * - N2
-     - With RST held low, so that the crossed feedback is closed while the bias steps up from zero, every cell of the damped resonator ends latched at tt, ss and ff (make resonator-wake, closed case). B1a's regulated cascode sits in a second stable state: its memory drains at VDD, its regulator outputs near 0 V, its fold cascodes off and its gates near 0.4 V, where the memory transistors carry the sink current in triode and the cell no longer samples. The other cells are pushed to 13 uA to 24 uA, and the resonator draws about 1.7 mA. The undamped resonator latches in the same state at tt and ff.
+     - With RST held low, so that the crossed feedback is closed while the bias steps up from zero, every cell of the damped resonator ends latched at tt, ss and ff (make resonator-wake, closed case), holding 0.7 uA to 27.0 uA of common mode. On the first copy rows B1a's regulated cascode was found in a second stable state: its memory drains at VDD, its regulator outputs near 0 V, its fold cascodes off and its gates near 0.4 V, where the memory transistors carry the sink current in triode and the cell no longer samples, while the other cells were pushed to 13 uA to 24 uA and the resonator drew about 1.7 mA. The undamped resonator latched in the same state at tt and ff.
      - high
      - None in the cells yet. The wake rule (feedback open while RST is high, RST released after a whole hold) reaches the operating point at every corner. The state is reached when a sampling cell's input is pulled by more than its J_f while the held gates still carry the charge of the zero-bias start, so a clamp that keeps a cell's regulator output off the rail, or every memory switch closed while RST is high, are the candidates for si_memcell and si_clkgen.
      - The closed case of ``make resonator-wake``, listed as ossizer:miss:res_wake_closed. Rows ossizer:cell:si_resonator and ossizer:cell:si_wake.
    * - N3
-     - Closing the feedback after RST moves the CMFB outputs of A1a and B1a by +0.61 % and -0.59 % at ss (first copy rows), out of their 0.5 % band, so the third row of the plan's wake-up budget ("closing the feedback of 2 must move no CMFB output out of its band") is not met at ss. The damped copy delivers about +0.8 uA of common mode on each side at its operating point.
+     - Closing the feedback after RST moves the CMFB outputs of A1a and B1a by +0.66 % and -0.63 % at ss and by +0.51 % and -0.50 % at tt, out of their 0.5 % band, so the third row of the plan's wake-up budget ("closing the feedback of 2 must move no CMFB output out of its band") is not met at ss. The damped copy delivers about +0.8 uA of common mode on each side at its operating point.
      - medium
      - None yet. Every output is back in its band at the first sample after the closing. The copy's source and sink units can be balanced against the offset when si_wake is drawn.
      - The release case of ``make resonator-wake``. Row ossizer:cell:si_wake.
