@@ -516,7 +516,7 @@ ECP clampp 0 heldp 0 1
 ECN clampn 0 heldn 0 1
 .model swtrack sw vt=\{vdd/2\} vh=0.05 ron=1 roff=1e15
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
+.options klu reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear
 .tran 2n \{3*tcyc-cut\} 0 2n
 
 * current from si_bias into each cell at the first read and at the last, which the runner compares

@@ -164,7 +164,7 @@ Each transient testbench keeps the time step and the simulator options below. `t
 | Testbench | .tran | .options |
 |---|---|---|
 | memcell_settle | `.tran 0.2n {tend} 0 0.2n` | `reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
-| memcell_transfer | `.tran 2n {3*tcyc-cut} 0 2n` | `reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
+| memcell_transfer | `.tran 2n {3*tcyc-cut} 0 2n` | `klu reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 | memcell_integrator | `.tran 0.2n {(step_cycle+1)*tcyc} 0 0.2n` | `klu reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18 method=gear` |
 
 eps_s_075 at ss decides the step of memcell_settle, and eps_q at ff decides the reltol of memcell_transfer.
@@ -243,6 +243,8 @@ The rows eps_g_mc and eps_q_mc run memcell_transfer over 30 seeds at tt, so the 
 | within every bound | | yes | yes | yes |
 
 The time points and seconds count the plain run at tt and the 13 seeds.
+
+The bench has since taken ngspice's KLU solver (option klu), because its 30 seeds are the largest cost of CI. On the extracted netlist at ss with the cells fed by si_bias, `signoff sim signoff/si_bpdsm.toml memcell --corner ss --samples 0` gave eps_g of 0.14757 % against 0.14762 % and eps_q of 0.08467 % against 0.08462 % with and without it, and the transfer run took 48.6 s against 88.3 s. memcell_settle keeps the default solver: the same runs moved its eps_s at ss from 0.02681 % to 0.02706 %, within its bound of 3 %, but at tt and ff its figures lie near what the simulator resolves (doc/ci.md).
 
 #### Joined levels
 
