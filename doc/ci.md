@@ -36,7 +36,7 @@ The first resonator added these runs, each on one core:
 | the damped copy's common-mode hand check, two operating points | one variant | 1 | a few | make test |
 | the wake runs, 48 cycles at 0.5 ns | schematic | 0 | 118 to 170 | `make resonator-wake`, not in CI |
 
-Two changes pay for part of it. Every transient bench of the resonator, the integrator and si_bias now runs on ngspice's KLU solver (option klu), which gives the figures of the default solver to 9e-6 of themselves or better and cuts the integrator's runs at ss from 263 s to 222 s, the bias bench's from 685 s to 599 s and the resonator bench's from 251 s to 153 s (doc/memcell.md, doc/bias.md, doc/resonator.md). KLU cannot run a .noise analysis, so it is not a setting of `[spice]`. The resonator's step of 1 ns, chosen by its study, costs 25934 time points where 0.1 ns costs 82733. The acceptance of use case 2 grew with the copies, because `bin/ossizer size memcell` now also netlists the four variants and takes their operating points at three corners, and it took about 9 minutes on one busy core.
+Two changes pay for part of it. The transient benches of the resonator, the integrator, si_bias and memcell_transfer now run on ngspice's KLU solver (option klu). It gives the figures of the default solver to 9e-6 of themselves or better, and eps_g and eps_q to 0.06 %, and it cuts the integrator's runs at ss from 263 s to 222 s, the bias bench's from 685 s to 599 s, a transfer run from 88 s to 49 s and the resonator bench's from 251 s to 153 s (doc/memcell.md, doc/bias.md, doc/resonator.md). memcell_settle keeps the default solver, because KLU moved its eps_s at ss by 0.9 % and its figures at tt and ff lie near what the simulator resolves. KLU cannot run a .noise analysis, so it is not a setting of `[spice]`. The resonator's step of 1 ns, chosen by its study, costs 25934 time points where 0.1 ns costs 82733. The acceptance of use case 2 grew with the copies, because `bin/ossizer size memcell` now also netlists the four variants and takes their operating points at three corners, and it took about 9 minutes on one busy core.
 
 ## Cost of each testbench
 
