@@ -141,7 +141,7 @@ The copy's runs are operating points, small-signal and .noise runs, so no time s
 | gain032 | ff | -11.91 | 192 | 2.94e-08 | 1.15e-23 |
 <!-- damping-table end -->
 
-The column "Wake run with RST low latches" is filled from the wake runs of the resonator, which are described with them.
+The column "Wake run with RST low latches" refers to the closed case of the wake runs (Wake from zero bias). On the first copy rows the damped resonator latched at tt, ss and ff and the undamped one at tt and ff, and with the present rows the damped one latches at every corner. The crossed and gain032 candidates were not run through the wake bench. The damping therefore decides the common-mode step and not the wake, which the wake rule must carry.
 
 ### Choice
 
