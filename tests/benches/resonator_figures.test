@@ -110,6 +110,35 @@ test shift-empty {no held currents is refused} -body {
     refusal {::resonator_figures::shift {} 20e-6}
 } -result {no held common-mode currents}
 
+# A stand-in for ngspice that prints the log of a case file
+proc fake_ngspice {log} {
+    global scratch
+    set bin [file join $scratch bin]
+    file mkdir $bin
+    write [file join $scratch log.txt] $log
+    write [file join $bin ngspice] "#!/bin/sh\ncat [file join $scratch log.txt]\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set ::env(PATH) "$bin:$::env(PATH)"
+}
+
+test run-deck-good {a log with the analysis at the corner's temperature is returned} -body {
+    fake_ngspice "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nx_0 = 1"
+    string match "*x_0 = 1*" [::resonator_figures::run_deck deck.spice [file join $scratch run.log] 125]
+} -result 1
+
+test run-deck-refusals {a wrong temperature, no analysis and a small time step are refused} -body {
+    set results {}
+    foreach log {"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" "x_0 = 1" "Doing analysis at TEMP = 125.000000\ntimestep too small"} {
+        fake_ngspice $log
+        lappend results [refusal {::resonator_figures::run_deck deck.spice [file join $scratch run.log] 125}]
+    }
+    join $results \n
+} -match glob -result "the run was at 27.000000 C, not 125 C\nngspice ran no analysis, see *run.log\nngspice printed 'timestep too small', see *run.log"
+
+test samples-text {one line a cycle under a heading} -body {
+    ::resonator_figures::samples_text {cmfb_a1a {0.6 0.61} memory_a1a {2e-05 2.1e-05}} 2
+} -result "cycle cmfb_a1a memory_a1a\n0 0.6 2e-05\n1 0.61 2.1e-05\n"
+
 # The runner's refusals without signoff's settings
 test runner-no-settings {the runner refuses to run outside signoff} -body {
     set saved [array get ::env SIGNOFF_*]

@@ -96,22 +96,8 @@ close $channel
 # Run it with one thread, in its own folder
 puts stderr "resonator: running [expr {$step + $cycles}] cycles with the common-mode step at cycle $step"
 set log [file join $folder run.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-    fail "ngspice failed, see $log"
-}
-set text [slurp $log log]
-foreach line [split $text \n] {
-    foreach pattern {{(?i)^\s*error\b} {(?i)timestep too small} {(?i)failed!?\s*$} {(?i)singular matrix}} {
-        if {[regexp -- $pattern $line]} {
-            fail "ngspice printed '[string trim $line]', see $log"
-        }
-    }
-}
-if {![regexp {Doing analysis at TEMP = (\S+)} $text -> used]} {
-    fail "ngspice ran no analysis, see $log"
-}
-if {abs($used - $temp) > 0.01} {
-    fail "the run was at $used C, not $temp C"
+if {[catch {::resonator_figures::run_deck $deck $log $temp} text]} {
+    fail $text
 }
 
 # Read the samples
@@ -130,14 +116,7 @@ if {[catch {::resonator_figures::quantities $measured $cycles} series]} {
 
 # Keep the samples for plots and hand checks
 set channel [open [file join $folder samples.txt] w]
-puts $channel "cycle [join [dict keys $series]]"
-for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-    set row $cycle
-    dict for {quantity samples} $series {
-        lappend row [format %.6g [lindex $samples $cycle]]
-    }
-    puts $channel [join $row " "]
-}
+puts -nonewline $channel [::resonator_figures::samples_text $series $cycles]
 close $channel
 
 # Settling of each quantity and the latest

@@ -89,3 +89,40 @@ proc ::resonator_figures::shift {finals j} {
     }
     list $cell $worst
 }
+
+# Run one ngspice deck and check its log; returns the log text or raises the reason
+proc ::resonator_figures::run_deck {deck log temp} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
+        error "ngspice failed, see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        foreach pattern {{(?i)^\s*error\b} {(?i)timestep too small} {(?i)failed!?\s*$} {(?i)singular matrix}} {
+            if {[regexp -- $pattern $line]} {
+                error "ngspice printed '[string trim $line]', see $log"
+            }
+        }
+    }
+    if {![regexp {Doing analysis at TEMP = (\S+)} $text -> used]} {
+        error "ngspice ran no analysis, see $log"
+    }
+    if {abs($used - $temp) > 0.01} {
+        error "the run was at $used C, not $temp C"
+    }
+    return $text
+}
+
+# Samples of every quantity, one line a cycle under a heading
+proc ::resonator_figures::samples_text {series cycles} {
+    set rows [list "cycle [join [dict keys $series]]"]
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set row $cycle
+        dict for {quantity samples} $series {
+            lappend row [format %.6g [lindex $samples $cycle]]
+        }
+        lappend rows [join $row " "]
+    }
+    return "[join $rows \n]\n"
+}

@@ -134,19 +134,8 @@ proc ::resonator_wake::run {corner_name case folder netlist bench step ramp} {
     puts stderr "resonator_wake: running $case at $corner_name, $cycles cycles"
     set log [file join $folder run.log]
     set start [clock seconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-        fail "ngspice failed, see $log"
-    }
-    set text [slurp $log log]
-    foreach line [split $text \n] {
-        foreach pattern {{(?i)^\s*error\b} {(?i)timestep too small} {(?i)failed!?\s*$} {(?i)singular matrix}} {
-            if {[regexp -- $pattern $line]} {
-                fail "ngspice printed '[string trim $line]', see $log"
-            }
-        }
-    }
-    if {![regexp {Doing analysis at TEMP = (\S+)} $text -> used] || abs($used - $temp) > 0.01} {
-        fail "the run was not at $temp C, see $log"
+    if {[catch {::resonator_figures::run_deck $deck $log $temp} text]} {
+        fail $text
     }
 
     # Keep the samples and the settings that the report needs
@@ -162,15 +151,7 @@ proc ::resonator_wake::run {corner_name case folder netlist bench step ramp} {
     if {[catch {::resonator_figures::quantities $measured $cycles} series]} {
         fail "$log: $series"
     }
-    set rows [list "cycle [join [dict keys $series]]"]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set row $cycle
-        dict for {quantity samples} $series {
-            lappend row [format %.6g [lindex $samples $cycle]]
-        }
-        lappend rows [join $row " "]
-    }
-    spit [file join $folder samples.txt] "[join $rows \n]\n"
+    spit [file join $folder samples.txt] [::resonator_figures::samples_text $series $cycles]
     set settings [list fs $fs gap $gap tbias $tbias rst_cycles $rst_cycles cycles $cycles \
         step [expr {$step eq {} ? "bench" : $step}] ramp [expr {$ramp eq {} ? "bench" : $ramp}] seconds [expr {[clock seconds] - $start}] \
         idd_ua [format %.2f [expr {-1e6 * [dict get $measured res_idd]}]]]
