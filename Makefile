@@ -40,7 +40,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.params xschem/params.tcl xschem/xsch
 	xschem/netlist.sh $*
 
 # Cells with output copies, drawn by variants.tcl from si_memcell and its copy set
-VARIANT_SOURCES := xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.copies xschem/variants.tcl
+VARIANT_SOURCES := xschem/si_memcell.sch xschem/si_memcell.sym xschem/si_memcell.copies xschem/variants.tcl xschem/params.tcl
 
 variants:
 	tclsh xschem/variants.tcl

@@ -128,39 +128,7 @@ proc ::ossizer::size::read_fixed {path} {
 # Read the copy set: variant, copy, weight, kind and the two ports
 proc ::ossizer::size::read_copies {path} {
     variable weights
-    set copies {}
-    set names {}
-    set lineno 0
-    foreach line [split [slurp $path] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 6} {
-            error "$path:$lineno: expected 'variant copy weight kind port_p port_n', found: $line"
-        }
-        lassign $fields variant copy weight kind port_p port_n
-        if {![regexp {^si_memcell_([a-z0-9]+)$} $variant -> short]} {
-            error "$path:$lineno: a variant is named si_memcell_NAME, not $variant"
-        }
-        if {![regexp {^[a-z][a-z0-9]*$} $copy] || $copy in $names} {
-            error "$path:$lineno: bad or repeated copy name $copy"
-        }
-        if {![dict exists $weights $weight]} {
-            error "$path:$lineno: unknown weight $weight, which must be one of [join [dict keys $weights] {, }]"
-        }
-        if {$kind ni {fixed damped}} {
-            error "$path:$lineno: kind $kind is neither fixed nor damped"
-        }
-        lappend names $copy
-        lappend copies [dict create variant $variant short $short copy $copy weight $weight kind $kind ports [list $port_p $port_n]]
-    }
-    if {[llength $copies] == 0} {
-        error "$path holds no copies"
-    }
-    return $copies
+    ::params::copies $path [dict keys $weights]
 }
 
 # Variants in the order of the copy set, each with its copies

@@ -151,3 +151,51 @@ proc bias_size {role field} {
 proc resonator_size {role field} {
     return [::params::lookup resonator resonator_size $role $field]
 }
+
+# Read a copy set: variant, copy, weight, kind and the two ports of each copy
+#   weights lists the weight names that the scaled loop defines
+proc ::params::copies {path weights} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set copies {}
+    set names {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 6} {
+            error "$path:$lineno: expected 'variant copy weight kind port_p port_n', found: $line"
+        }
+        lassign $fields variant copy weight kind port_p port_n
+        if {![regexp {^si_memcell_([a-z0-9]+)$} $variant -> short]} {
+            error "$path:$lineno: a variant is named si_memcell_NAME, not $variant"
+        }
+        if {![regexp {^[a-z][a-z0-9]*$} $copy] || $copy in $names} {
+            error "$path:$lineno: bad or repeated copy name $copy"
+        }
+        if {$weight ni $weights} {
+            error "$path:$lineno: unknown weight $weight, which must be one of [join $weights {, }]"
+        }
+        if {$kind ni {fixed damped}} {
+            error "$path:$lineno: kind $kind is neither fixed nor damped"
+        }
+        foreach port [list $port_p $port_n] {
+            if {![regexp {^[A-Z][A-Z0-9]*$} $port] || $port in {VDD VSS INP INN PHI PHIB IBN IBP RST}} {
+                error "$path:$lineno: bad port name $port"
+            }
+        }
+        lappend names $copy
+        lappend copies [dict create variant $variant short $short copy $copy weight $weight kind $kind ports [list $port_p $port_n]]
+    }
+    if {[llength $copies] == 0} {
+        error "$path holds no copies"
+    }
+    return $copies
+}

@@ -1,6 +1,7 @@
 # si_memcell variants with output copies
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here params.tcl]
 
 proc fail {message} {
     puts stderr "variants: FAIL: $message"
@@ -16,42 +17,14 @@ proc slurp {path} {
     return $text
 }
 
-# Read the copy set: variant copy weight kind ports
+# Read the copy set, grouped by variant
 proc read_copies {path} {
-    set variants [dict create]
-    set lineno 0
-    foreach line [split [slurp $path] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 6} {
-            fail "$path:$lineno: expected 'variant copy weight kind port_p port_n', found: $line"
-        }
-        lassign $fields variant copy weight kind port_p port_n
-        if {![regexp {^si_memcell_[a-z0-9]+$} $variant]} {
-            fail "$path:$lineno: a variant is named si_memcell_NAME, not $variant"
-        }
-        if {![regexp {^[a-z][a-z0-9]*$} $copy]} {
-            fail "$path:$lineno: bad copy name $copy"
-        }
-        if {$weight ni {forward feedback ares forward2 feedback2 tap}} {
-            fail "$path:$lineno: weight $weight is none of forward, feedback, ares, forward2, feedback2 and tap"
-        }
-        if {$kind ni {fixed damped}} {
-            fail "$path:$lineno: kind $kind is neither fixed nor damped"
-        }
-        foreach port [list $port_p $port_n] {
-            if {![regexp {^[A-Z][A-Z0-9]*$} $port] || $port in {VDD VSS INP INN PHI PHIB IBN IBP RST}} {
-                fail "$path:$lineno: bad port name $port"
-            }
-        }
-        dict lappend variants $variant [dict create copy $copy weight $weight kind $kind ports [list $port_p $port_n]]
+    if {[catch {::params::copies $path {forward feedback ares forward2 feedback2 tap}} copies]} {
+        fail $copies
     }
-    if {[dict size $variants] == 0} {
-        fail "$path: no copies"
+    set variants [dict create]
+    foreach entry $copies {
+        dict lappend variants [dict get $entry variant] $entry
     }
     return $variants
 }

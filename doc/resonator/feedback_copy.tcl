@@ -364,7 +364,7 @@ puts [format "copy_out_band_a2hz = %.5g" [need $noise copy_out_band]]
 puts [format "copy_own_white_a2hz = %.5g" $copyOwn]
 puts [format "copy_extra_white_a2hz = %.5g" $extraOwn]
 
-# Check the damping's output noise by hand: 4 k T gamma g_m of each device, the
+# Check the damping's output noise against 4 k T gamma g_m of each device, the
 # sense and diode through the mirror's gain, with the kit's channel-noise
 # factors of ossizer (0.85 pMOS, 1.9 nMOS). The shared mean's noise reaches both
 # halves alike and leaves the difference.
@@ -393,7 +393,7 @@ puts [format "g_o_ac_zero_fbp_ns = %.4f" [expr {1e9 * [need $held g_o_ac_fbp]}]]
 puts [format "g_o_ac_ratio = %.4f" $acRatio]
 within "g_o from the small-signal run" $acRatio 0.8 1.25
 
-# Check the copy's supply by hand: w/2 or w of each memory current, the source units and the sense devices
+# Check the copy's supply against a sum: w/2 or w of each memory current, the source units and the sense devices
 set memSum [expr {[need $held zero_mid_memp] + [need $held zero_mid_memn]}]
 set copyShare [expr {[dict exists $copyDevices xcfeedback1_xsp] ? 0.5 : 1.0}]
 set senses [llength [lsearch -all -regexp [dict keys $copyDevices] {^xcfeedback1_(ms|xs)[pn]$}]]

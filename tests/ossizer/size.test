@@ -124,6 +124,10 @@ test copies-unknown-weight {a weight that the scaled loop does not name is refus
     refusal {ossizer::size::read_copies [file join $cases copies_unknown_weight.txt]}
 } -match glob -result {*copies_unknown_weight.txt:3: unknown weight feedback3*}
 
+test copies-bad-port {a copy port named like a port of the cell is refused} -body {
+    refusal {ossizer::size::read_copies [file join $cases copies_bad_port.txt]}
+} -match glob -result {*copies_bad_port.txt:*: bad port name VDD}
+
 test copies-missing-file {a missing copy set is refused} -body {
     refusal {ossizer::size::read_copies [file join $cases no_such.txt]}
 } -match glob -result {cannot read *no_such.txt}
