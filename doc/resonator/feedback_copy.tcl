@@ -393,11 +393,16 @@ puts [format "g_o_ac_zero_fbp_ns = %.4f" [expr {1e9 * [need $held g_o_ac_fbp]}]]
 puts [format "g_o_ac_ratio = %.4f" $acRatio]
 within "g_o from the small-signal run" $acRatio 0.8 1.25
 
-# Check the copy's supply against a sum: w/2 or w of each memory current, the source units and the sense devices
+# Check the copy's supply against a sum: w/2 or w of each memory current, the tree's source units and the sense devices
 set memSum [expr {[need $held zero_mid_memp] + [need $held zero_mid_memn]}]
 set copyShare [expr {[dict exists $copyDevices xcfeedback1_xsp] ? 0.5 : 1.0}]
 set senses [llength [lsearch -all -regexp [dict keys $copyDevices] {^xcfeedback1_(ms|xs)[pn]$}]]
-set supplyHand [expr {$copyShare * $weight * $memSum + 2 * 12.5e-6 + $senses * $memSum / 2 / 8}]
+set sources [::memcell::parse [slurp [file join $tree xschem si_memcell.params]] si_memcell.params]
+if {![dict exists $sources feedback1_source]} {
+    fail "the tree's si_memcell.params has no row feedback1_source"
+}
+set units [dict get $sources feedback1_source m]
+set supplyHand [expr {$copyShare * $weight * $memSum + 2 * $units * 2.5e-6 + $senses * $memSum / 2 / 8}]
 set supplyRatio [expr {$supply / $supplyHand}]
 puts [format "copy_supply_hand_ua = %.2f" [expr {1e6 * $supplyHand}]]
 puts [format "copy_supply_hand_ratio = %.4f" $supplyRatio]
