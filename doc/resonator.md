@@ -67,7 +67,7 @@ The row res_cm_settle of `signoff/si_bpdsm.toml` holds res_cm_settle_cycles at 8
 
 The figures come from `signoff sim signoff/si_bpdsm.toml resonator_cm --schematic --corner C -j 1` at commit a726190, and the undamped columns from the same command on a copy of that tree with tests/faults/res_undamped.patch applied and `make variants netlist` run. The transient carries no device noise. The damped resonator's common mode settles one cycle after the step at every corner, because with the feedback copy passing no common mode each integrator is left with its own common-mode pole at g^2, about 0.23. Its cells still hold their common mode up to 2.8 uA from J, because the forward copy passes A1a's held offset on to B1a and the feedback copy delivers about +0.8 uA of common mode of its own (see Hand checks).
 
-Without the damping the common mode does not settle as a linear loop. It moves away by about 0.86 of its previous move in each cycle, as the pole g^2 (2 + √3) predicts, until one cell reaches the edge of its common-mode range, and then comes to rest there with a cell up to 19.7 uA from J. The count of res_cm_settle_cycles is the time to reach that edge. With the common-mode step at cycle 12 instead of 6 and the first copy rows, the undamped resonator came to rest after only 7 cycles at tt and met the row, so the fault was caught at ss and ff alone (14 cycles each, commit 2ca75cb). res_cm_shift_ua separates the two cases by a factor of 4 or more at every corner, and the stretch row res_cm_shift holds it at 5 uA (J/4: with the scale's held J/2, a shift of J/4 reaches 0.75 J from the bias, where eps_s at ss already grows, design review C5). It is a stretch row, which gates nothing: until the resonator is laid out a gating row on it would fail, and the locked pending list holds no row for it.
+Without the damping the common mode does not settle as a linear loop. It moves away by about 0.86 of its previous move in each cycle, as the pole g^2 (2 + √3) predicts, until one cell reaches the edge of its common-mode range, and then comes to rest there with a cell up to 19.7 uA from J. With the present copy rows it comes to rest at tt in the latched state of the closed wake case (A1a at 0.93 uA, A1b and B1a at 26.3 uA, review W6). The count of res_cm_settle_cycles is the time to reach that edge. With the common-mode step at cycle 12 instead of 6 and the first copy rows, the undamped resonator came to rest after only 7 cycles at tt and met the row, so the fault was caught at ss and ff alone (14 cycles each, commit 2ca75cb). res_cm_shift_ua separates the two cases by a factor of 4 or more at every corner, and the stretch row res_cm_shift holds it at 5 uA (J/4: with the scale's held J/2, a shift of J/4 reaches 0.75 J from the bias, where eps_s at ss already grows, design review C5). It is a stretch row, which gates nothing: until the resonator is laid out a gating row on it would fail, and the locked pending list holds no row for it.
 
 ## Common-mode damping
 
@@ -143,13 +143,23 @@ The copy's runs are operating points, small-signal and .noise runs, so no time s
 
 The column "Wake run with RST low latches" refers to the closed case of the wake runs (Wake from zero bias). On the first copy rows the damped resonator latched at tt, ss and ff and the undamped one at tt and ff, and with the present rows the damped one latches at every corner. The crossed and gain032 candidates were not run through the wake bench. The damping therefore decides the common-mode step and not the wake, which the wake rule must carry.
 
+The comparison above was made on the first copy rows. With the present rows (commit 33812dd), `doc/resonator/damping.sh copy damped C` gives the damped feedback copy these figures, and the choice stands:
+
+| Corner | Ratio error at B1a's peak (%) | Ratio error at J/2 (%) | g_oFB (nS) | Copy's common-mode gain | Common mode delivered at zero (uA) | Copy's supply (uA) | Copy's own noise at the next input (A^2/Hz) | S_cell (A^2/Hz) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | -0.12 | -0.12 | 76.2 | +0.035 | +1.00 | 109.8 | 1.88e-23 | 1.37e-23 |
+| ss | -0.11 | -0.12 | 72.6 | +0.045 | +0.89 | 111.4 | 2.21e-23 | 1.61e-23 |
+| ff | -0.13 | -0.13 | 93.8 | +0.016 | +0.94 | 108.4 | 1.57e-23 | 1.15e-23 |
+
+The scaled fold keeps the copy's ratio within 0.13 % up to J/2, where the first rows lost 9 % there. The copy's own noise is 1.37 times the S_cell of a cell at every corner.
+
 ### Choice
 
 The mean mirror (damped) is kept. It settles the common-mode step in one cycle at every corner, and its copy returns 0.02 to 0.05 of the common mode against 1.37 for a fixed copy. Its ratio error, -0.91 % to -1.04 %, spreads over the corners as little as the fixed copy's (-0.89 % to -1.04 %), so it is mostly an offset of the copy itself that the copy's width can size out. The shared diode carries both sense currents, so the noise of the sense devices and the diode reaches both halves alike and leaves the difference. Only the two mirror transistors add differential noise, and they replace twelve sink units of the fixed copy, so the copy's own noise at the next input is that of the fixed copy (1.4e-23 A^2/Hz at tt). It costs the two sense devices, 5.1 uA a cell. The undamped resonator's res_idd_ua (649 uA at tt against 657 uA) is no fair base for that cost, because its cells hold another common mode. The crossed copy draws 27.5 uA less a cell (628 uA at tt) and lowers g_oFB by about 40 %, but each half's sense device and diode reach only that half, through the mirror's gain of 5.5, so its own noise at the next input is 2.6 times the mean mirror's and 2.7 to 2.8 times the cell's S_cell. Its differential gain also passes half through the sense mirror, and its ratio error moves from -0.75 % at ss to +0.54 % at ff. The cell gain of 0.32 settles the step (poles near g^2 (2 + sqrt 3) = 0.38), but its copy still returns the common mode with a gain of 1.37, and the trial in doc/memcell.md left the start-up latch of design review C1 in place and took margin from eps_s and eps_q.
 
 ### Notes on the runs
 
-The undamped resonator meets res_cm_settle at tt with 7 cycles, and misses it at ss and ff with 14. Its held common mode does not return to that of the damped resonator. After the step A1a's common mode moves in each cycle by 0.85 to 0.89 of the previous cycle's move at tt and ff for six cycles, as the common-mode pole of 0.86 predicts (at ss the moves shrink and then grow again). The motion then stops within one or two cycles (cycle 8 at tt, cycles 10 to 12 at ss and ff, where B1a's common mode leaps to 37 uA at ss for one cycle), with A1a at 11.5 uA to 14.7 uA and B1a at 25.4 uA to 27.0 uA. At tt every quantity then alternates by about 0.1 uA from cycle to cycle, within the 0.5 % band. What stops the motion was not found. At tt none of the memory transistors, trims and fold cascodes of A1a and B1a, nor the fold transistors of B1a's feedback copy and A1a's forward copy, is cut off at the end of phi2 in cycles 0 to 13, where the smallest of them, B1a's trims, still carry 5.3 uA (`tclsh doc/resonator/cm_probe.tcl OUT/cm_undamped_tt/spec/resonator_cm/tt_fs_8000000.0/resonator/deck.spice OUT/probe_undamped_tt 14`). The end of phi1 was not probed. The row counts the cycle at which the common mode comes to rest, wherever that is, so the fault res_undamped is caught at ss and ff only, and at tt it is one cycle inside the row.
+On the first copy rows and with the step at cycle 12, the undamped resonator met res_cm_settle at tt with 7 cycles, and missed it at ss and ff with 14 (with the present rows it misses it at every corner, see Common-mode step). Its held common mode does not return to that of the damped resonator. After the step A1a's common mode moves in each cycle by 0.85 to 0.89 of the previous cycle's move at tt and ff for six cycles, as the common-mode pole of 0.86 predicts (at ss the moves shrink and then grow again). The motion then stops within one or two cycles (cycle 8 at tt, cycles 10 to 12 at ss and ff, where B1a's common mode leaps to 37 uA at ss for one cycle), with A1a at 11.5 uA to 14.7 uA and B1a at 25.4 uA to 27.0 uA. At tt every quantity then alternates by about 0.1 uA from cycle to cycle, within the 0.5 % band. What stops the motion was not found. At tt none of the memory transistors, trims and fold cascodes of A1a and B1a, nor the fold transistors of B1a's feedback copy and A1a's forward copy, is cut off at the end of phi2 in cycles 0 to 13, where the smallest of them, B1a's trims, still carry 5.3 uA (`tclsh doc/resonator/cm_probe.tcl OUT/cm_undamped_tt/spec/resonator_cm/tt_fs_8000000.0/resonator/deck.spice OUT/probe_undamped_tt 14`). The end of phi1 was not probed. The row counts the cycle at which the common mode comes to rest, wherever that is, so the fault res_undamped is caught at ss and ff only, and at tt it is one cycle inside the row.
 
 The copy's source of five units (12.5 uA) is sized for B1a's largest held current in the loop, where the copy delivers 8.4 uA on a half. At plus and minus J/2 it would deliver 13.8 uA, so the fold transistor of one half cuts off, and every candidate reads a ratio error of -3.5 % to -11.9 % and g_oFB of 186 nS to 267 nS there (second table). These figures describe the copy outside its range, not the damping.
 
@@ -462,7 +472,7 @@ si_bias starts in about 370 ns at ss, so both cases were run again with the four
 | ff | damped | not latched, every cell within 0.001 % of the release case | 647.93 | 737.5 | 737.5 | A1a +0.22 % |
 | tt | undamped | latched in another state: A1a 36.743 uA with its CMFB at 0.3833 V, A1b 12.527 uA, B1a 11.614 uA, B1b 24.848 uA | 632.71 | 1862.5 | 612.5 | B1a -1.36 % |
 
-The slower start removes the latch of the damped resonator at ss and ff but not at tt, so the closed case fails with a bias like that of si_bias too. In the release case the times from the bias step grow with the ramp. The closing steps at tt and ff are those of the step runs within 0.03 points. At ss they are smaller (A1a +0.56 %, B1a -0.45 %, B1b +0.08 %, against +0.61 %, -0.59 % and +0.28 %), because the cells have had 400 ns less to settle before the release, and A1a's step still leaves its band.
+The slower start removed the latch of the damped resonator at ss and ff but not at tt on the first copy rows. With the present rows it latches at ss and ff as well, in the same state as with the step (review W3), so the closed case fails with a bias like that of si_bias too. In the release case the times from the bias step grow with the ramp. The closing steps at tt and ff are those of the step runs within 0.03 points. At ss they are smaller (A1a +0.56 %, B1a -0.45 %, B1b +0.08 %, against +0.61 %, -0.59 % and +0.28 %), because the cells have had 400 ns less to settle before the release, and A1a's step still leaves its band.
 
 ### Commands
 
@@ -509,7 +519,7 @@ The fixtures come from `signoff sim signoff/si_bpdsm.toml integrator --schematic
 | res_cm_settle_cycles of the undamped run | 7 |
 | ratio | 0.304 |
 
-The undamped run does not follow its poles. Its held common modes drift after the step, by successive ratios of 0.80, 0.78, 0.75 and 0.71 in A1a over the first cycles (near the slow pole), and then stop at cycle 8 with A1a at 14.7 uA and B1a at 25.4 uA, where the damped resonator's cells hold 20.0 uA to 21.0 uA (release case of the wake runs at tt). From there the samples alternate between two values within the band until the end of the run. A rerun of the same deck at tt that keeps every node voltage over its last two cycles shows B1a at the edge of its common-mode range: its memory drains swing from 0.35 V to 0.68 V and its regulator outputs from 0.82 V to 1.34 V within a cycle, where the other cells stay within 0.55 V to 0.60 V and 1.27 V to 1.35 V. The cells' common-mode gain falls there, so the count of 7 cycles measures the drift to that edge and not the settling of a linear loop. The same run meets the row res_cm_settle (7 cycles against at most 8), so the fault res_undamped is not caught at tt on the netlist of the schematic.
+The undamped run does not follow its poles. Its held common modes drift after the step, by successive ratios of 0.80, 0.78, 0.75 and 0.71 in A1a over the first cycles (near the slow pole), and then stop at cycle 8 with A1a at 14.7 uA and B1a at 25.4 uA, where the damped resonator's cells hold 20.0 uA to 21.0 uA (release case of the wake runs at tt). From there the samples alternate between two values within the band until the end of the run. A rerun of the same deck at tt that keeps every node voltage over its last two cycles shows B1a at the edge of its common-mode range: its memory drains swing from 0.35 V to 0.68 V and its regulator outputs from 0.82 V to 1.34 V within a cycle, where the other cells stay within 0.55 V to 0.60 V and 1.27 V to 1.35 V. The cells' common-mode gain falls there, so the count of 7 cycles measures the drift to that edge and not the settling of a linear loop. These fixtures and figures are those of the first copy rows and the step at cycle 12. In CI the check reads the fault stage's own run of the present tree, where the undamped resonator needs 14 cycles at tt and comes to rest in the latched state of the closed wake case (review W6), which lies outside the band as well (14 against 23 predicted).
 
 At ss and ff the same fault gives 14 cycles (`signoff sim signoff/si_bpdsm.toml resonator_cm --schematic --corner ss` and `--corner ff` on the patched copy) and fails the row. B1a's CMFB output ends there at 0.40712 V (ss) and 0.5149 V (ff), the values of the latched closed case of the wake runs at those corners (0.40703 V and 0.51486 V, see Wake from zero bias), with A1a at 12.8 uA and 11.5 uA. Its node voltages were not kept, but the agreement to four digits suggests that B1a's regulated cascode has turned off as in the wake runs, so the fault is caught there by that latch and not by the slow poles either.
 
