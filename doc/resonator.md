@@ -16,7 +16,7 @@ si_resonator is the first resonator of si_bpdsm: two lossless discrete integrato
 | RST | in | shorts every cell's memory gates, which stores a zero differential current |
 | IBN1 to IBN4, IBP1 to IBP4 | in | the 5 uA bias pair of each cell, from si_bias |
 
-FB and DMP are separate ports because the crossed feedback stays open while RST is high and until the CMFB outputs have settled (design review, C1 and C2). si_clkgen and si_wake will drive them.
+FB and DMP are separate ports because the crossed feedback stays open while RST is high and until the CMFB outputs have settled (design review, C1 and C2). si_clkgen and si_wake will drive them. PHI1 and PHI2 must keep clocking while RST is high, for at least a whole hold of every cell: with both held low during RST, the shorted gates have no path to a defined level, every cell holds about 38 uA of common mode by the release, and the release ends in the latched state (review W1). Both held high during RST reach the operating point as well.
 
 ## Circuit
 
@@ -67,7 +67,7 @@ The row res_cm_settle of `signoff/si_bpdsm.toml` holds res_cm_settle_cycles at 8
 
 The figures come from `signoff sim signoff/si_bpdsm.toml resonator_cm --schematic --corner C -j 1` at commit a726190, and the undamped columns from the same command on a copy of that tree with tests/faults/res_undamped.patch applied and `make variants netlist` run. The transient carries no device noise. The damped resonator's common mode settles one cycle after the step at every corner, because with the feedback copy passing no common mode each integrator is left with its own common-mode pole at g^2, about 0.23. Its cells still hold their common mode up to 2.8 uA from J, because the forward copy passes A1a's held offset on to B1a and the feedback copy delivers about +0.8 uA of common mode of its own (see Hand checks).
 
-Without the damping the common mode does not settle as a linear loop. It moves away by about 0.86 of its previous move in each cycle, as the pole g^2 (2 + √3) predicts, until one cell reaches the edge of its common-mode range, and then comes to rest there with a cell up to 19.7 uA from J. With the present copy rows it comes to rest at tt in the latched state of the closed wake case (A1a at 0.93 uA, A1b and B1a at 26.3 uA, review W6). The count of res_cm_settle_cycles is the time to reach that edge. With the common-mode step at cycle 12 instead of 6 and the first copy rows, the undamped resonator came to rest after only 7 cycles at tt and met the row, so the fault was caught at ss and ff alone (14 cycles each, commit 2ca75cb). res_cm_shift_ua separates the two cases by a factor of 4 or more at every corner, and the stretch row res_cm_shift holds it at 5 uA (J/4: with the scale's held J/2, a shift of J/4 reaches 0.75 J from the bias, where eps_s at ss already grows, design review C5). It is a stretch row, which gates nothing: until the resonator is laid out a gating row on it would fail, and the locked pending list holds no row for it.
+Without the damping the common mode does not settle as a linear loop. It moves away by about 0.86 of its previous move in each cycle, as the pole g^2 (2 + √3) predicts, until one cell reaches the edge of its common-mode range, and then comes to rest there with a cell up to 19.7 uA from J. With the present copy rows it comes to rest at tt in the latched state of the closed wake case (A1a at 0.93 uA, A1b and B1a at 26.3 uA, review W6). The count of res_cm_settle_cycles is the time to reach that edge. With the common-mode step at cycle 12 instead of 6 and the first copy rows, the undamped resonator came to rest after only 7 cycles at tt and met the row, so the fault was caught at ss and ff alone (14 cycles each, commit 2ca75cb). res_cm_shift_ua separates the two cases by a factor of 4 or more at every corner, and the stretch row res_cm_shift holds it at 5 uA (J/4: with the scale's held J/2, a shift of J/4 reaches 0.75 J from the bias, where eps_s at ss already grows, design review C5). It is a stretch row, which gates nothing: until the resonator is laid out a gating row on it would fail, and the locked pending list holds no row for it. The same figure is the one that sees a resonator that woke into the latch of the closed wake case: started that way, the bench gives res_cm_settle_cycles of 5, within the row, with res_cm_shift_ua of 19.07 and res_idd_ua of 2092 (review W4). The common-mode range that the damped resonator takes is limited by the cells' own rejection: a step of -8 uA or +8 uA a side at tt settles in 2 and 3 cycles without a latch, but moves A1a by -0.64 uA and B1a by +0.61 uA for each uA of input common mode, as g/(1 - g^2) = 0.62 of an integrator predicts, so res_cm_shift_ua passes 5 uA once the input's common mode is more than about 6 uA a side from its nominal value (review W10). The previous stage and the DAC must keep to that range.
 
 ## Common-mode damping
 
@@ -583,6 +583,10 @@ The common-mode bench was studied at ss, its most sensitive corner, with `tclsh 
 
 The seconds are elapsed times with other runs on the machine and compare only roughly. The KLU solver gives the figures of the default solver to 2e-6 of themselves (the bench at tt, with the step at cycle 12 and 0.5 ns, in 153 s against 251 s). The wake bench keeps the 0.5 ns of its own study (Wake from zero bias, Time step), and the KLU solver was added to it afterwards.
 
+## Resonance
+
+The review's ringing runs (review W2) set the resonator ringing with a differential impulse after the wake rule's release and fit its poles from A1a's held differential current over 32 cycles. The poles lie 9.35 kHz (tt), 8.65 kHz (ss) and 9.83 kHz (ff) above fs/4, with radii of 0.9983 to 0.9995, outside the 10 kHz band at every corner. A fit of each cell's held current to its inputs puts the error in the forward copy, which passes 1.4606 to 1.4624 into B1a against 1/a1 = 1.44925 (+0.8 % to +0.9 %), while the feedback copy passes 1.3762 to 1.3772 against 1.38004, so the loop's gain is 2.011 to 2.014 instead of 2. Two mismatch seeds at tt moved the pole to about +5 kHz and each copy's ratio by up to 1 %. As the zero of the NTF, such a pole raises the in-band quantization noise by about 8 dB. The next issue measures every copy's ratio in place and holds the loop's DR with it (rows res_dr_loop and res_dr_loop_mc), and the copies' widths must then be trimmed for the systematic part and sized for matching. These runs are the review's and are not kept in the repository.
+
 ## Open items
 
-The seven errors of Fig. 2(b), dr_eq7 and the copies' ratio errors in place belong to the next issue, and the layout of the variants and the resonator to the one after. The second resonator's cells are drawn (si_memcell_fwd2 and si_memcell_fb2) but not assembled. The wake with RST held low latches (design review N2), closing the feedback moves two CMFB outputs out of their band at ss (N3), and the priced supply passes 1.5 mA at every corner (N5). `signoff/pending` lists each of them.
+The seven errors of Fig. 2(b), dr_eq7 and the copies' ratio errors in place belong to the next issue, with the resonance of review W2, and the layout of the variants and the resonator to the one after. The second resonator's cells are drawn (si_memcell_fwd2 and si_memcell_fb2) but not assembled. The wake with RST held low latches (design review N2), the wake rule works only while the memory switches keep clocking during RST (W1), closing the feedback moves two CMFB outputs out of their band at tt and ss (N3), and the priced supply passes 1.5 mA at every corner (N5). `signoff/pending` lists each of them.
