@@ -659,12 +659,12 @@ Building the first resonator
      - None in this issue. A quantizer tap of weight 1/4, a lower J for the second resonator's cells and source units sized at each cell's held peak are named in doc/sizing.md.
      - ``tests/ossizer/size_acceptance.tcl`` (listed as ossizer:miss:size_supply) and the row si_bpdsm:spec:idd_active.
    * - N6
-     - The feedback copy's own white noise referred to the next cell's input is about the S_cell of a cell (1.2e-23 to 1.7e-23 A^2/Hz, with or without the damping), so the white noise at A1a's input is about twice the one-cell figure that the row dr_th is judged on.
+     - The feedback copy's own white noise referred to the next cell's input is 1.37 times the S_cell of a cell with the present copy rows (1.6e-23 to 2.2e-23 A^2/Hz, review W7), so the white noise at A1a's input is more than twice the one-cell figure that the row dr_th is judged on.
      - medium
      - None yet. The noise prediction of the loop must count the copies.
      - The damping table of doc/resonator.md (``doc/resonator/feedback_copy.tcl``). Row ossizer:stretch:dr_th.
    * - N7
-     - The feedback copy passes its weight with a ratio error of -0.89 % to -1.04 % at B1a's held peak at tt, ss and ff, with or without the damping. A ratio error of the feedback of 2 moves the resonator's poles, which (7) cannot see.
+     - On the first copy rows the feedback copy passed its weight with a ratio error of -0.89 % to -1.04 % at B1a's held peak at tt, ss and ff, with or without the damping (-0.11 % to -0.13 % with the present rows). A ratio error of a copy moves the resonator's poles, which (7) cannot see, and the forward copy's +0.8 % puts them outside the band (W2).
      - medium
      - The next issue measures every copy's ratio error in place and holds the loop's DR with it (rows res_dr_loop and res_dr_loop_mc). The error is mostly systematic, so the copy's width can take it out.
      - The damping table of doc/resonator.md. Row ossizer:cell:si_resonator.
@@ -683,3 +683,68 @@ Building the first resonator
      - medium
      - The common-mode bench lets every cell sample through the first window. For the modulator, every memory switch closed while RST is high would give the same start, which si_clkgen and si_wake must decide with finding N2.
      - The bench resonator_cm. Rows ossizer:cell:si_clkgen and ossizer:cell:si_wake.
+
+Review of the first resonator
+-----------------------------
+
+One fresh reviewer had only the requirements (the resonator's issue and the locked specification) and doc/resonator.md, read the schematics and benches that the note names, and ran ngspice decks of their own. The decks stay outside the repository. Some of the reviewer's figures were taken before the note's wake tables were rerun on the present copy rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The wake rule works only because the memory switches keep clocking while RST is high. With PHI1 and PHI2 held low during RST and RST released at the end of phi2 in cycle 8, every cell holds about 38 uA of common mode by the release, the CMFB outputs sit near 0.02 V to 0.08 V, and the release ends in the latched state of the closed case at tt, ss and ff (A1a 0.66 uA to 7.8 uA, about 2 mA of supply). The open list asked si_clkgen for the opposite, PHI low in every cell while RST is high.
+     - high
+     - A requirement on si_clkgen and si_wake: PHI1 and PHI2 keep clocking for at least a whole hold of every cell while RST is high, or every memory switch is held closed during RST (both reach the operating point). doc/resonator.md (Ports) states it, and the si_clkgen row of ``signoff/pending`` carries the conflict with review V3.
+     - The release case of ``make resonator-wake``, whose clocks run during RST. The start-up testbench of si_bpdsm, not built.
+   * - W2
+     - The first resonator's poles lie 8.7 kHz to 9.8 kHz above fs/4 at tt, ss and ff, outside the 10 kHz band, because the forward copy passes 0.8 % to 0.9 % more than 1/a1 and the loop's gain is 2.011 to 2.014. Two mismatch seeds moved the pole to about +5 kHz. As the NTF's zero it would raise the in-band quantization noise by about 8 dB.
+     - high
+     - The next issue measures every copy's ratio in place, holds the loop's DR with the ratio errors (res_dr_loop, res_dr_loop_mc), trims the copies' widths for the systematic part and sizes them for matching. A ringing test of the pole against fs/4 belongs with those benches.
+     - doc/resonator.md (Resonance). Rows si_bpdsm:spec:dr_eq7 and ossizer:cell:si_resonator.
+   * - W3
+     - The note's wake tables and its 400 ns ramp runs were those of the first copy rows. Rerun on the present rows, closing the feedback also moves two CMFB outputs out of their band at tt, the closed case latches with A1a at 0.66 uA to 7.8 uA, and the 400 ns ramp latches at ss and ff too.
+     - medium
+     - The wake tables were rerun with ``make resonator-wake`` on the present rows and name their commit. The ramp table keeps the first rows and says so, with the present result in its text.
+     - ``make resonator-wake``.
+   * - W4
+     - The row res_cm_settle passes a latched resonator. Started in the latch of the closed wake case, the common-mode bench gives 5 cycles (limit 8) with res_idd_ua of 2092 and res_cm_shift_ua of 19.07.
+     - medium
+     - None in the row, whose figure the requirement defines. res_cm_shift_ua sees the latch, and its stretch row becomes a gating row when the resonator is laid out. The bench itself starts with every cell sampling, so it cannot start latched.
+     - The stretch row res_cm_shift.
+   * - W5
+     - A differential overload of 20 uA a side in one window leaves the lossless resonator ringing with its cells' common mode up to about 35 % off J and 822 uA of supply, until RST restores it.
+     - low
+     - None in this issue. si_wake or the modulator needs a condition for a reset after overload.
+     - Not covered. Row ossizer:cell:si_wake.
+   * - W6
+     - The undamped fault, the pole check's fixtures and the configuration's comment rested on 7 cycles at tt of the first copy rows. On the present tree the undamped resonator needs 14 cycles at tt and comes to rest in the closed wake case's latch.
+     - low
+     - The note and the configuration's comment now give the present result. The pole check reads the fault stage's own run in CI, so its fixtures only test its arithmetic.
+     - ``tests/benches/resonator_poles.tcl`` (a listed miss) on the fault stage's run.
+   * - W7
+     - The copy bench's supply sum counted five source units, so on the present rows it stopped at every corner with a supply 1.26 times its sum, and the damping table's ratio errors and noise are those of the first rows.
+     - low
+     - The sum takes the tree's source units. The damped copy's present figures are tabled beside the comparison: a ratio error of -0.11 % to -0.13 % up to J/2, and its own noise at 1.37 times S_cell.
+     - ``doc/resonator/damping.sh copy damped C`` at tt, ss and ff.
+   * - W8
+     - None: a latched resonator returns to its operating point within 0.01 uA after a reset of nine cycles with the clocks running.
+     - none
+     - si_wake can clear a latch with RST, once W1 is settled.
+     - The reviewer's run of the closed case with a reset.
+   * - W9
+     - None: the bench's ss figures at 2 ns reproduce against 0.1 ns within a tenth of their margins. The note's own study, which also holds every figure to 3 % of itself, moved the bench to 1 ns.
+     - none
+     - None.
+     - doc/resonator.md (Time steps).
+   * - W10
+     - None for the damping: steps of -8 uA and +8 uA a side settle in 2 and 3 cycles without a latch, but move the held common modes by 0.62 of the step, so res_cm_shift_ua passes 5 uA beyond about 6 uA a side.
+     - none
+     - The note gives that input common-mode range as a requirement on the previous stage and the DAC.
+     - doc/resonator.md (Common-mode step).
