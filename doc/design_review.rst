@@ -687,7 +687,7 @@ Building the first resonator
 Review of the first resonator
 -----------------------------
 
-One fresh reviewer had only the requirements (the resonator's issue and the locked specification) and doc/resonator.md, read the schematics and benches that the note names, and ran ngspice decks of their own. The decks stay outside the repository. Some of the reviewer's figures were taken before the note's wake tables were rerun on the present copy rows.
+One fresh reviewer had only the requirements (the resonator's issue and the locked specification) and doc/resonator.md, read the schematics and benches that the note names, the configuration and the pending list, and ran ngspice decks of their own. The decks stay outside the repository. Some of the reviewer's figures were taken before the note's wake tables were rerun on the present copy rows.
 
 .. list-table::
    :header-rows: 1
