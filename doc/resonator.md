@@ -61,11 +61,11 @@ The row res_cm_settle of `signoff/si_bpdsm.toml` holds res_cm_settle_cycles at 8
 
 | Corner | res_cm_settle_cycles | res_cm_shift_ua | res_idd_ua | undamped: res_cm_settle_cycles | undamped: res_cm_shift_ua |
 |---|---:|---:|---:|---:|---:|
-| tt | 1 | 2.21 | 695.1 | 14 | 19.07 |
-| ss | 1 | 2.81 | 704.0 | 11 | 12.58 |
-| ff | 1 | 1.85 | 686.8 | 12 | 19.72 |
+| tt | 1 | 2.20 | 695.0 | 14 | 19.07 |
+| ss | 1 | 2.88 | 704.2 | 11 | 12.58 |
+| ff | 1 | 1.85 | 686.9 | 12 | 19.72 |
 
-The figures come from `signoff sim signoff/si_bpdsm.toml resonator_cm --schematic --corner C -j 1` at commit a726190, and the undamped columns from the same command on a copy of that tree with tests/faults/res_undamped.patch applied and `make variants netlist` run. The transient carries no device noise. The damped resonator's common mode settles one cycle after the step at every corner, because with the feedback copy passing no common mode each integrator is left with its own common-mode pole at g^2, about 0.23. Its cells still hold their common mode up to 2.8 uA from J, because the forward copy passes A1a's held offset on to B1a and the feedback copy delivers about +0.8 uA of common mode of its own (see Hand checks).
+The figures come from the spec stage of `signoff run signoff/si_bpdsm.toml` inside `.ci/run` at commit 4b11ac3, and the undamped columns from its fault stage, which applies tests/faults/res_undamped.patch to a copy of the tree and runs `make variants netlist` there. The transient carries no device noise. The damped resonator's common mode settles one cycle after the step at every corner, because with the feedback copy passing no common mode each integrator is left with its own common-mode pole at g^2, about 0.23. Its cells still hold their common mode up to 2.9 uA from J, because the forward copy passes A1a's held offset on to B1a and the feedback copy delivers about +0.8 uA of common mode of its own (see Hand checks).
 
 Without the damping the common mode does not settle as a linear loop. It moves away by about 0.86 of its previous move in each cycle, as the pole g^2 (2 + √3) predicts, until one cell reaches the edge of its common-mode range, and then comes to rest there with a cell up to 19.7 uA from J. With the present copy rows it comes to rest at tt in the latched state of the closed wake case (A1a at 0.93 uA, A1b and B1a at 26.3 uA, review W6). The count of res_cm_settle_cycles is the time to reach that edge. With the common-mode step at cycle 12 instead of 6 and the first copy rows, the undamped resonator came to rest after only 7 cycles at tt and met the row, so the fault was caught at ss and ff alone (14 cycles each, commit 2ca75cb). res_cm_shift_ua separates the two cases by a factor of 4 or more at every corner, and the stretch row res_cm_shift holds it at 5 uA (J/4: with the scale's held J/2, a shift of J/4 reaches 0.75 J from the bias, where eps_s at ss already grows, design review C5). It is a stretch row, which gates nothing: until the resonator is laid out a gating row on it would fail, and the locked pending list holds no row for it. The same figure is the one that sees a resonator that woke into the latch of the closed wake case: started that way, the bench gives res_cm_settle_cycles of 5, within the row, with res_cm_shift_ua of 19.07 and res_idd_ua of 2092 (review W4). The common-mode range that the damped resonator takes is limited by the cells' own rejection: a step of -8 uA or +8 uA a side at tt settles in 2 and 3 cycles without a latch, but moves A1a by -0.64 uA and B1a by +0.61 uA for each uA of input common mode, as g/(1 - g^2) = 0.62 of an integrator predicts, so res_cm_shift_ua passes 5 uA once the input's common mode is more than about 6 uA a side from its nominal value (review W10). The previous stage and the DAC must keep to that range.
 
