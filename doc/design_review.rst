@@ -636,7 +636,7 @@ Building the first resonator
    * - N1
      - The fault res_undamped met the row res_cm_settle at tt. Without the damping the common mode moves away by about 0.86 of its last move each cycle and comes to rest at the edge of a cell's common-mode range, and the row counts the cycles to that rest. With the first copy rows and the step at cycle 12 it rested after 7 cycles at tt, within the 8 of the row, so the fault was caught at ss and ff alone (14 cycles).
      - high
-     - The step comes at cycle 6, and the bench prints res_cm_shift_ua, the largest distance of a settled held common mode from J. With the present rows the undamped resonator needs 14, 11 and 12 cycles at tt, ss and ff and rests 12.6 uA to 19.7 uA from J, against 1 cycle and at most 2.8 uA damped. A stretch row res_cm_shift holds the distance at 5 uA.
+     - The step comes at cycle 6, and the bench prints res_cm_shift_ua, the largest distance of a settled held common mode from J. With the present rows the undamped resonator needs 14, 11 and 12 cycles at tt, ss and ff and rests 12.6 uA to 19.7 uA from J, against 1 cycle and at most 2.9 uA damped. A stretch row res_cm_shift holds the distance at 5 uA.
      - The fault res_undamped against res_cm_settle at every corner, the stretch row res_cm_shift, and ``tests/benches/resonator_poles.tcl``, a listed miss (ossizer:miss:res_undamped_poles) because the undamped run does not follow its poles.
    * - N2
      - With RST held low, so that the crossed feedback is closed while the bias steps up from zero, every cell of the damped resonator ends latched at tt, ss and ff (make resonator-wake, closed case), holding 0.7 uA to 27.0 uA of common mode. On the first copy rows B1a's regulated cascode was found in a second stable state: its memory drains at VDD, its regulator outputs near 0 V, its fold cascodes off and its gates near 0.4 V, where the memory transistors carry the sink current in triode and the cell no longer samples, while the other cells were pushed to 13 uA to 24 uA and the resonator drew about 1.7 mA. The undamped resonator latched in the same state at tt and ff.
