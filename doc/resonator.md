@@ -519,7 +519,7 @@ The fixtures come from `signoff sim signoff/si_bpdsm.toml integrator --schematic
 | res_cm_settle_cycles of the undamped run | 7 |
 | ratio | 0.304 |
 
-The undamped run does not follow its poles. Its held common modes drift after the step, by successive ratios of 0.80, 0.78, 0.75 and 0.71 in A1a over the first cycles (near the slow pole), and then stop at cycle 8 with A1a at 14.7 uA and B1a at 25.4 uA, where the damped resonator's cells hold 20.0 uA to 21.0 uA (release case of the wake runs at tt). From there the samples alternate between two values within the band until the end of the run. A rerun of the same deck at tt that keeps every node voltage over its last two cycles shows B1a at the edge of its common-mode range: its memory drains swing from 0.35 V to 0.68 V and its regulator outputs from 0.82 V to 1.34 V within a cycle, where the other cells stay within 0.55 V to 0.60 V and 1.27 V to 1.35 V. The cells' common-mode gain falls there, so the count of 7 cycles measures the drift to that edge and not the settling of a linear loop. These fixtures and figures are those of the first copy rows and the step at cycle 12. In CI the check reads the fault stage's own run of the present tree, where the undamped resonator needs 14 cycles at tt and comes to rest in the latched state of the closed wake case (review W6), which lies outside the band as well (14 against 23 predicted).
+The undamped run does not follow its poles. Its held common modes drift after the step, by successive ratios of 0.80, 0.78, 0.75 and 0.71 in A1a over the first cycles (near the slow pole), and then stop at cycle 8 with A1a at 14.7 uA and B1a at 25.4 uA, where the damped resonator's cells hold 20.0 uA to 21.0 uA (release case of the wake runs at tt). From there the samples alternate between two values within the band until the end of the run. A rerun of the same deck at tt that keeps every node voltage over its last two cycles shows B1a at the edge of its common-mode range: its memory drains swing from 0.35 V to 0.68 V and its regulator outputs from 0.82 V to 1.34 V within a cycle, where the other cells stay within 0.55 V to 0.60 V and 1.27 V to 1.35 V. The cells' common-mode gain falls there, so the count of 7 cycles measures the drift to that edge and not the settling of a linear loop. These fixtures and figures are those of the first copy rows and the step at cycle 12. In CI the check reads the fault stage's own run of the present tree, where the undamped resonator needs 14 cycles at tt and comes to rest in the latched state of the closed wake case (review W6). That run starts farther from its resting state, so the check predicts 54 cycles and fails as well (`.ci/run` at 4b11ac3), and it stays a listed miss.
 
 At ss and ff the same fault gives 14 cycles (`signoff sim signoff/si_bpdsm.toml resonator_cm --schematic --corner ss` and `--corner ff` on the patched copy) and fails the row. B1a's CMFB output ends there at 0.40712 V (ss) and 0.5149 V (ff), the values of the latched closed case of the wake runs at those corners (0.40703 V and 0.51486 V, see Wake from zero bias), with A1a at 12.8 uA and 11.5 uA. Its node voltages were not kept, but the agreement to four digits suggests that B1a's regulated cascode has turned off as in the wake runs, so the fault is caught there by that latch and not by the slow poles either.
 
