@@ -38,7 +38,7 @@ The first resonator added these runs, each on one core:
 
 Two changes pay for part of it. The transient benches of the resonator, the integrator, si_bias and memcell_transfer now run on ngspice's KLU solver (option klu). It gives the figures of the default solver to 9e-6 of themselves or better, and eps_g and eps_q to 0.06 %, and it cuts the integrator's runs at ss from 263 s to 222 s, the bias bench's from 685 s to 599 s, a transfer run from 88 s to 49 s and the resonator bench's from 251 s to 153 s (doc/memcell.md, doc/bias.md, doc/resonator.md). memcell_settle keeps the default solver, because KLU moved its eps_s at ss by 0.9 % and its figures at tt and ff lie near what the simulator resolves. KLU cannot run a .noise analysis, so it is not a setting of `[spice]`. The resonator's step of 1 ns, chosen by its study, costs 25934 time points where 0.1 ns costs 82733. The acceptance of use case 2 grew with the copies, because `bin/ossizer size memcell` now also netlists the four variants and takes their operating points at three corners, and it took about 9 minutes on one busy core.
 
-A run of `.ci/run` on 4b11ac3 on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) while other simulations used the other cores of the machine, passed in 4609 s. signoff took 3292 s of it, the acceptance of use case 2 530 s, `resonator-optable-check` 173 s and the review decks 159 s. Inside signoff the runs of the spec took 2393 s of core time for the bench memcell, 648 s for integrator, 602 s for bias and 358 s for resonator_cm, and the faults 716 s for trim_hold_cmfb, 533 s for memw_halved, 516 s for res_undamped and 476 s for regfb_open_eps_g. The project's own 2-core machine ran a879457 in 3229 s, where this machine did not finish the same commit within an hour, so the two machines compare only roughly, and the time of the next CI on the project's machine is not known before it runs.
+A run of `.ci/run` on 4b11ac3 on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`) while other simulations used the other cores of the machine, passed in 4609 s. signoff took 3292 s of it, the acceptance of use case 2 530 s, `resonator-optable-check` 173 s and the review decks 159 s. Inside signoff the runs of the spec took 2393 s of core time for the bench memcell, 648 s for integrator, 602 s for bias and 358 s for resonator_cm, and the faults 716 s for trim_hold_cmfb, 533 s for memw_halved, 516 s for res_undamped and 476 s for regfb_open_eps_g. The project's own 2-core machine ran a879457 in 3229 s, with signoff at 1946 s. The two runs differ in commit, machine and load, so they compare only roughly, and the time of the next CI on the project's machine is not known before it runs.
 
 ## Cost of each testbench
 
