@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost, S1 to S5 from a study of the signal scale against the built cell, S6 onwards from the review of the changed plan of use case 2, and B1 to B12 from a review of the first design of si_bias by a reviewer who had only its requirements, the plan's sections on the cells, the current budget and the wake-up, and the design. B13 was found while si_bias was priced. N1 to N10 were found while the first resonator was drawn and its benches were built, and W1 onwards come from a review of si_resonator by a reviewer who had only its requirements and doc/resonator.md.
+This table holds every finding of the design reviews of si_bpdsm and ossizer, with its failing case, its severity, the fix, and the test or run that covers it. A finding whose test belongs to a later use case names that use case. Such a finding stays on ``signoff/pending`` under the row of the part that will carry the test. The first review's findings are O1 to B4. P1 to P3 were found while si_memcell was designed. V1 to V5 come from the review of the changed si_memcell plan, and F1 to F4 from a second review after the input and output moved to the folded node. Both reviewers ran ngspice against the requirements alone. F5 was found by running the second review's decks on the extracted netlist. R1 to R3 come from the second review of the plan, U1 to U11 from the review of use case 1, M1 to M5 were found while the memory-cell benches of use case 2 were built, M6 by a run of two cells as an integrator, M7 in a review script, C1 to C5 come from the review of the common-mode change, Q1 to Q5 from a review of the plan's resonator, wake-up and transient cost, S1 to S5 from a study of the signal scale against the built cell, S6 onwards from the review of the changed plan of use case 2, and B1 to B12 from a review of the first design of si_bias by a reviewer who had only its requirements, the plan's sections on the cells, the current budget and the wake-up, and the design. B13 was found while si_bias was priced, and B14 in its note. N1 to N10 were found while the first resonator was drawn and its benches were built, and W1 onwards come from a review of si_resonator by a reviewer who had only its requirements and doc/resonator.md.
 
 Ordinary operation
 ------------------
@@ -57,7 +57,7 @@ Limits, errors and mode changes
      - A 1 ns kick of 50 uA into 1 pF moves the mirror gates by 50 mV, so the beta multiplier can fall back to zero while the count completes and VALID rises.
      - high
      - Continuous start-up, VALID = count done and bias good, count at least 1.25 times the ss prediction.
-     - The row valid_margin (min 0 ns) is in signoff/si_bpdsm.toml now and pending until the start-up testbench of use case 3 exists. Re-wake, EN dip and slow-edge cases run outside CI in use case 3. As far as si_bias shows it, the bench bias covers the start-up: the row bias_ramp (a 10 us VDD ramp with EN rising at 1 us, every output within 0.5 % of the EN step's current at tt, ss and ff, 0.0000 % on the extracted netlist) and the row bias_settle (EN to every output within 0.5 %, 372 ns at ss on the extracted netlist), both in doc/bias.md, Results. The reviewer of si_bias also opened the core's loop at ng at ten corners and crossings and 90 seeds and found its gain above one everywhere below the operating point (finding B10).
+     - The row valid_margin (min 0 ns) is in signoff/si_bpdsm.toml now and pending until the start-up testbench of use case 3 exists. Re-wake, EN dip and slow-edge cases run outside CI in use case 3. As far as si_bias shows it, the bench bias covers the start-up: the row bias_ramp (a 10 us VDD ramp with EN rising at 1 us, every output within 0.5 % of the EN step's current at tt, ss and ff, 0.0000 % on the extracted netlist) and the row bias_settle (EN to the last sample of any output outside 0.5 %, 372 ns at ss on the extracted netlist, with every output inside its band from 497 ns on), both in doc/bias.md, Results. The reviewer of si_bias also opened the core's loop at ng at ten corners and crossings and 90 seeds and found its gain above one everywhere below the operating point (finding B10).
    * - L2
      - A band of 4.5 mV around 0.9 V is never entered for good when the clock ripple exceeds 9 mV peak to peak.
      - high
@@ -608,7 +608,7 @@ One reviewer had the requirements of si_bias, the plan's sections on the cells, 
    * - B11
      - None: the bias settled within 0.125 us at ss on the first design.
      - none
-     - The present design settles later on the extracted netlist, 372 ns at ss.
+     - The present design settles later on the extracted netlist, with its last sample outside the band at 372 ns at ss and its outputs inside the band from 497 ns on.
      - The row bias_settle (max 500 ns).
    * - B12
      - BIASOK rises about 100 ns before the outputs are within 0.5 %, so it marks a started core, not a settled one.
@@ -620,6 +620,11 @@ One reviewer had the requirements of si_bias, the plan's sections on the cells, 
      - medium
      - The op table's bench writes its own .spiceinit with ngbehavior=hsa, as signoff's runs do. A fresh ``size memcell`` writes the same parameter file, and the op tables of doc/memcell.md were regenerated.
      - ``make optable-check`` and the parameter-file check of ``tests/ossizer/size_acceptance.tcl``.
+   * - B14
+     - The notes gave settle_ns and cmfb_settle_ns as settling times, but each is the last sample outside the band, one sample (125 ns) before the output is inside it.
+     - low
+     - The notes say so.
+     - doc/bias.md and doc/resonator.md.
 
 Building the first resonator
 ----------------------------

@@ -29,7 +29,7 @@ The IBP outputs copy XMN1 with 2 units each, and the IBN outputs copy XMP1 with 
 
 ### Start-up
 
-A beta multiplier also rests with no current at all. The start-up circuit is continuous, so it also restarts a core that falls back to zero after EN has risen (design review, L1). A weak pMOS XSTU (0.42/15, gate on VSS) and the switch XSTS charge node x, and XSTN, a copy of XMN1 at three quarters of its width, pulls x low once the core runs. While x is high, the injector XSTI (0.7/1) pulls the pMOS line pg low, so current flows into XMN1 and the loop takes over. The pull-up carries 0.73 uA at tt, 0.41 uA at ss and 1.28 uA at ff, so the injector lets go when the reference branch carries about 10 % of its current at tt (5 % at ss, 17 % at ff). The injector's width trades the start at ss against the overshoot at ff. At 0.42/2 and at 0.42/1 the extracted bias settled only 497 ns after EN at ss, at the last sample that the row bias_settle allows, and at 1/1 the outputs overshot to 14 times their current at ff on the schematic.
+A beta multiplier also rests with no current at all. The start-up circuit is continuous, so it also restarts a core that falls back to zero after EN has risen (design review, L1). A weak pMOS XSTU (0.42/15, gate on VSS) and the switch XSTS charge node x, and XSTN, a copy of XMN1 at three quarters of its width, pulls x low once the core runs. While x is high, the injector XSTI (0.7/1) pulls the pMOS line pg low, so current flows into XMN1 and the loop takes over. The pull-up carries 0.73 uA at tt, 0.41 uA at ss and 1.28 uA at ff, so the injector lets go when the reference branch carries about 10 % of its current at tt (5 % at ss, 17 % at ff). The injector's width trades the start at ss against the overshoot at ff. At 0.42/2 and at 0.42/1 the extracted bias had its last sample outside the band 497 ns after EN at ss, the latest that the row bias_settle allows, so its outputs were inside the band only from 622 ns on. At 1/1 the outputs overshot to 14 times their current at ff on the schematic.
 
 ### Bias-good
 
@@ -51,7 +51,7 @@ While EN is low, XDNP ties pg to VDD and XDNN ties ng to VSS, so the core, every
 | outn | XON1 to XONQ | 4 | 1 | 1 | 8 | half of XMP1 |
 | startpullup | XSTU | 0.42 | 15 | 1 | 1 | 0.73 uA at tt |
 | startsense | XSTN | 4 | 1 | 1 | 3 | start-up threshold near 10 % |
-| startinject | XSTI | 0.7 | 1 | 1 | 1 | starts within 372 ns at ss, overshoot at ff (see Start-up) |
+| startinject | XSTI | 0.7 | 1 | 1 | 1 | outputs inside the band 497 ns after EN at ss, overshoot at ff (see Start-up) |
 | oksense | XOKP | 4 | 1 | 1 | 4 | 2.5 uA at the operating point |
 | okload | XOKD1 to XOKD6 | 0.42 | 15 | 6 | 1 | six in series, 0.62 uA at tt |
 | oklogicn, oklogicp | XI1N, XI1P | 0.42 | 1 | 1 | 1 | long channels on the slow node z |
@@ -75,7 +75,7 @@ si_bias runs from its own supply source (VDDB), so the current of that source is
 | EN step | ramp=0 | VDD at the corner's value, EN rising at 125 ns in 1 ns | 49 cycles of fs |
 | VDD ramp | ramp=1 | VDDB and VDDL from 0 to VDD over 10 us, EN equal to VDD from 1 us on | 12 us |
 
-Mismatch samples run the EN step alone, because no row draws samples of the ramp run. The EN step is sampled once a cycle of fs at the end of phi2, 2.5 ns before the end of each cycle of a grid that starts at t = 0. EN crosses VDD/2 at 125.5 ns, inside cycle 0, which is left out. The final value of a current is the mean of cycles 40 to 47 after EN, and an output has settled at the last sample outside 0.5 % of its final value (the plan's Wake-up section). The first sample comes 122 ns after EN, so settle_ns moves in steps of 125 ns.
+Mismatch samples run the EN step alone, because no row draws samples of the ramp run. The EN step is sampled once a cycle of fs at the end of phi2, 2.5 ns before the end of each cycle of a grid that starts at t = 0. EN crosses VDD/2 at 125.5 ns, inside cycle 0, which is left out. The final value of a current is the mean of cycles 40 to 47 after EN. settle_ns counts from EN to the last sample outside 0.5 % of the final value, which is the sampled rule of the plan's Wake-up section, so the output is inside its band from the next sample on, 125 ns later. The first sample comes 122 ns after EN, so settle_ns moves in steps of 125 ns.
 
 | Figure | Row | Meaning |
 |---|---|---|
@@ -85,12 +85,12 @@ Mismatch samples run the EN step alone, because no row draws samples of the ramp
 | level_ua, level_dev_pct | bias_level_mc (max 10 %, 30 seeds) | mean of the twenty outputs, and its deviation from 5 uA; level_dev_signed_pct keeps its sign |
 | idd_on_ua | | supply current of si_bias with EN high, with its ten IBN outputs |
 | idd_pd_na | bias_pd (max 1000 nA) | supply current of si_bias with EN low, mean of 25 ns to 115 ns |
-| ibn1_settle_ns ... ibpq_settle_ns, settle_ns | bias_settle (max 500 ns) | settling time of each output from EN, and the latest; settle_last is its place in the list (1 to 20) |
+| ibn1_settle_ns ... ibpq_settle_ns, settle_ns | bias_settle (max 500 ns) | time from EN to the last sample of each output outside 0.5 % of its final value, and the latest (the output is inside its band from the next sample on); settle_last is its place in the list (1 to 20) |
 | biasok_ns, biasok_rises | | EN to the last rise of BIASOK through VDD/2, and the count of rises |
 | ramp_dev_pct | bias_ramp (max 0.5 %) | largest deviation of an output over the last 500 ns of the ramp run from its final value in the EN step |
 | ramp_biasok_high, ramp_biasok_rises | | BIASOK above VDD/2 at the end of the ramp run (1 or 0), and its count of rises |
 
-The row bias_settle holds the 0.5 us that the plan's wake-up budget gives the bias at ss, at every corner. bias_ramp shows that the start-up never leaves the cell in its zero-current state. bias_pd holds the block to the modulator's whole power-down limit of 1 uA. bias_out and bias_level_mc hold the current within 10 %, which at ss leaves the modulator's supply under 1.5 mA (doc/sizing.md, Supply current).
+The row bias_settle holds the last sample outside the band to the 0.5 us that the plan's wake-up budget gives the bias at ss, at every corner, so it passes outputs that enter their band as late as the sample 622 ns after EN. bias_ramp shows that the start-up never leaves the cell in its zero-current state. bias_pd holds the block to the modulator's whole power-down limit of 1 uA. bias_out and bias_level_mc hold the current within 10 %, which at ss leaves the modulator's supply under 1.5 mA (doc/sizing.md, Supply current).
 
 A run fails, with status 1 and one line on stderr, on an ngspice error, a time step too small, a failed measure, a missing or garbled sample, a log without an analysis, or an analysis at another temperature than the corner's. `tests/benches/bias_figures.test` checks the arithmetic on the made-up logs of `tests/cases/bias/` and the runner's refusals with a stand-in for ngspice.
 

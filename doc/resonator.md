@@ -378,7 +378,7 @@ The runner sets its own step of 0.5 ns, whatever the step of the bench it reads.
 
 ## Wake from zero bias
 
-The testbench xschem/tb/resonator_wake.sch wakes the first resonator as EN would. The clocks run from t = 0 with the phases of the common-mode step bench (A1a's first window opens at t = 0, non-overlap gap 2.5 ns, steering phases 1 ns longer than their memory phases), and no cell is preset into its sampling phase. Each of the four bias pairs is an ideal source that steps from 0 to 5 uA at 10 ns, as in the integrator bench. This is much faster than si_bias, which starts in about 370 ns at ss (doc/bias.md), so the runs show the cells and the resonator alone and not the bias. The input currents are zero and OUTP and OUTN run into the pMOS load diode of the step bench. The run lasts 6 us (48 cycles at 8 MHz).
+The testbench xschem/tb/resonator_wake.sch wakes the first resonator as EN would. The clocks run from t = 0 with the phases of the common-mode step bench (A1a's first window opens at t = 0, non-overlap gap 2.5 ns, steering phases 1 ns longer than their memory phases), and no cell is preset into its sampling phase. Each of the four bias pairs is an ideal source that steps from 0 to 5 uA at 10 ns, as in the integrator bench. This is much faster than si_bias, whose outputs are inside their band 497 ns after EN at ss (doc/bias.md), so the runs show the cells and the resonator alone and not the bias. The input currents are zero and OUTP and OUTN run into the pMOS load diode of the step bench. The run lasts 6 us (48 cycles at 8 MHz).
 
 FB and DMP are drawn from RST as in the step bench: FB = PHI1D while RST is low, and DMP = PHI2D or RST. The runner `xschem/tb/resonator_wake.tcl` sets the parameter rst_level for two cases.
 
@@ -401,6 +401,8 @@ Every quantity is sampled once a cycle at the end of phi2, the final value is th
 | closing step | release | (final value - value at cycle 8) / final value of each CMFB output; more than 0.5 % moves that output out of its band |
 | latched | closed | a cell whose held common-mode current at the end (mean of cycles 40 to 47) lies more than 10 % from the release case's at the same corner, or whose CMFB output at the end lies outside the release case's 0.5 % band |
 
+Each of these times marks the last sample outside the band, so the output is inside its band from the next sample on, 125 ns later.
+
 Both cases end with the same circuit (RST low, feedback closed, zero input), so a cell that ends elsewhere in the closed case has found another stable state. The release case of the same netlist and corner is the reference, for the undamped resonator too.
 
 ### Release case
@@ -413,11 +415,11 @@ Run with `make resonator-wake` (`tclsh xschem/tb/resonator_wake.tcl run CORNER r
 | ss | 1112.5 | 612.5 | 0.0 | 8 / 3 / +0.66 | 3 / 2 / -0.33 | 8 / 4 / -0.63 | 5 / 4 / +0.30 | 702.00 |
 | ff | 737.5 | 612.5 | 0.0 | 4 / 3 / +0.38 | 3 / 3 / -0.19 | 5 / 4 / -0.36 | 5 / 4 / +0.18 | 684.62 |
 
-With the feedback open, every CMFB output is within 0.5 % of its value before the closing 612.5 ns after the bias step at ss, inside the 0.75 us of the wake-up budget's CMFB row. Closing the feedback, however, moves the CMFB outputs of A1a and B1a by +0.66 % and -0.63 % at ss and by +0.51 % and -0.50 % at tt, out of their bands, so the budget's third row ("closing the feedback of 2 must move no CMFB output out of its band") is not met, and cmfb_settle_ns at tt and ss (1112.5 ns) is the sample at the release itself. No CMFB output leaves its band after the closing at any corner. The step comes from the common mode that the damped copy delivers at its operating point: at tt its output delivers about +0.8 uA a side into the level of a cell input (see Hand checks), which goes to the dump while RST is high and into A1a once the feedback closes. With the first copy rows (commit 2ca75cb) the closing steps were +0.61 % and -0.59 % at ss and within 0.40 % at tt.
+With the feedback open, the last sample of any CMFB output outside 0.5 % of its value before the closing comes 612.5 ns after the bias step at ss, so every output is inside its band from the next sample on, 737.5 ns after the step. That is inside the 0.75 us of the wake-up budget's CMFB row, with 12.5 ns to spare. Closing the feedback, however, moves the CMFB outputs of A1a and B1a by +0.66 % and -0.63 % at ss and by +0.51 % and -0.50 % at tt, out of their bands, so the budget's third row ("closing the feedback of 2 must move no CMFB output out of its band") is not met, and the last sample outside the band at tt and ss (cmfb_settle_ns, 1112.5 ns) is the one at the release itself. No CMFB output leaves its band after the closing at any corner. The step comes from the common mode that the damped copy delivers at its operating point: at tt its output delivers about +0.8 uA a side into the level of a cell input (see Hand checks), which goes to the dump while RST is high and into A1a once the feedback closes. With the first copy rows (commit 2ca75cb) the closing steps were +0.61 % and -0.59 % at ss and within 0.40 % at tt.
 
 | Wake-up budget row at ss | Budget | This bench |
 |---|---|---|
-| every cell's CMFB within 0.5 % after the bias | 0.75 us | 0.6125 us with the feedback open (first resonator, four cells, ideal bias step) |
+| every cell's CMFB within 0.5 % after the bias | 0.75 us | last sample outside the band at 0.6125 us with the feedback open, inside it from 0.7375 us on (first resonator, four cells, ideal bias step) |
 | closing the feedback of 2, which must move no CMFB output out of its band | 0 us | not met: A1a moves by 0.66 % and B1a by 0.63 %, and every output is back in its band at the first sample after the closing |
 
 ### Closed case
@@ -463,7 +465,7 @@ The closed case fails on the undamped resonator at tt and ff, as review C1 found
 
 ### Bias ramp of 400 ns
 
-si_bias starts in about 370 ns at ss, so both cases were run again with the four bias pairs rising linearly from 0 at 10 ns to 5 uA at 410 ns (`run CORNER CASE DIR --ramp 400n`).
+The outputs of si_bias are not inside their band until 497 ns after EN at ss, so both cases were run again with the four bias pairs rising linearly from 0 at 10 ns to 5 uA at 410 ns (`run CORNER CASE DIR --ramp 400n`).
 
 | Corner | Netlist | Closed case | I_DD closed (uA) | cmfb_settle_ns | feedback open (ns) | largest closing step |
 |---|---|---|---:|---:|---:|---|
