@@ -75,7 +75,7 @@ si_bias runs from its own supply source (VDDB), so the current of that source is
 | EN step | ramp=0 | VDD at the corner's value, EN rising at 125 ns in 1 ns | 49 cycles of fs |
 | VDD ramp | ramp=1 | VDDB and VDDL from 0 to VDD over 10 us, EN equal to VDD from 1 us on | 12 us |
 
-Mismatch samples run the EN step alone, because no row draws samples of the ramp run. The EN step is sampled once a cycle of fs at the end of phi2, 2.5 ns before the end of each cycle of a grid that starts at t = 0. EN crosses VDD/2 at 125.5 ns, inside cycle 0, which is left out. The final value of a current is the mean of cycles 40 to 47 after EN. settle_ns counts from EN to the last sample outside 0.5 % of the final value, which is the sampled rule of the plan's Wake-up section, so the output is inside its band from the next sample on, 125 ns later. The first sample comes 122 ns after EN, so settle_ns moves in steps of 125 ns.
+Mismatch samples run the EN step alone, because no row draws samples of the ramp run. The EN step is sampled once a cycle of fs at the end of phi2, 2.5 ns before the end of each cycle of a grid that starts at t = 0. EN crosses VDD/2 at 125.5 ns, inside cycle 0, which is left out. The final value of a current is the mean of cycles 40 to 47 after EN, and settle_ns counts to the last sample outside 0.5 % of it, the sampled rule of the plan's Wake-up section. The first sample comes 122 ns after EN, so settle_ns moves in steps of 125 ns.
 
 | Figure | Row | Meaning |
 |---|---|---|
